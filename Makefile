@@ -1,0 +1,55 @@
+# ==============================================================================
+# Makefile  Simulation, tests and sign-off of alolna4
+# ==============================================================================
+
+PYTHON  ?= python3
+VENV    := build/venv
+BIN     := $(CURDIR)/$(VENV)/bin
+CONFIG  := signoff/alolna4.toml
+BANDS   := band_ghz=2.3,2.5,3.5,5.8
+WITH_PY := PATH=$(BIN):$$PATH
+
+.PHONY: all check test signoff calibrate taps clean
+
+# ------------------------------------------------------------------------------
+# Main job: function and S-parameters at typical in all four bands
+# ------------------------------------------------------------------------------
+all: $(VENV)/ready
+	$(WITH_PY) signoff sim $(CONFIG) function --corner typical --at $(BANDS)
+	$(WITH_PY) signoff sim $(CONFIG) sparam --corner typical --at $(BANDS)
+
+# ------------------------------------------------------------------------------
+# Python packages of the post scripts and tests
+# ------------------------------------------------------------------------------
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/python -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+check: test signoff
+
+test: $(VENV)/ready
+	$(BIN)/python -m pytest -q tests
+
+signoff: $(VENV)/ready
+	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "signoff run $$config"; \
+	  $(WITH_PY) signoff run $$config || status=1; \
+	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Records outside CI
+# ------------------------------------------------------------------------------
+# The conversion ratio of the detector bench is raw_db of this run.
+calibrate: $(VENV)/ready
+	$(WITH_PY) signoff sim $(CONFIG) detector --corner typical --at band_ghz=3.5
+
+# S-parameters with and without the detector taps, in a copy of the project.
+taps: $(VENV)/ready
+	$(WITH_PY) $(BIN)/python tools/taps.py
+
+clean:
+	rm -rf build spec

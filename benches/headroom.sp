@@ -1,0 +1,34 @@
+* headroom.sp  Saturation margin of M1, M2 and the follower sink
+* ==============================================================================
+.include spice/ind_q10.sp
+.include spice/lna_top.sp
+
+.param band_ghz   = 3.5
+.param from_ghz   = {band_ghz}
+.param t_switch   = 1n
+.param test_level = 0
+.param t_test     = 1n
+.include benches/stimulus.inc
+
+RSRC    rfin  0     50
+RLOAD   rfout 0     50
+
+XDUT    rfin rfout en0 en1 en2 test ibias det_in det_out vdd 0 lna_top fq={band_ghz*1e9}
+
+* The operating point is read at the end of a quiet transient, since a failed
+* .op would fall back to one anyway.
+.control
+save @n.xdut.xcore.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss]
+save @n.xdut.xcore.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss]
+save @n.xdut.xbuf.xms.nsg13_lv_nmos[vds]  @n.xdut.xbuf.xms.nsg13_lv_nmos[vdss]
+tran 10p 20n
+let m1   = 1000*(@n.xdut.xcore.xm1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss])
+let m2   = 1000*(@n.xdut.xcore.xm2.nsg13_lv_nmos[vds] - @n.xdut.xcore.xm2.nsg13_lv_nmos[vdss])
+let sink = 1000*(@n.xdut.xbuf.xms.nsg13_lv_nmos[vds]  - @n.xdut.xbuf.xms.nsg13_lv_nmos[vdss])
+meas tran m1_mv   find m1   at=20n
+meas tran m2_mv   find m2   at=20n
+meas tran sink_mv find sink at=20n
+let headroom_mv = min(m1_mv, min(m2_mv, sink_mv))
+print headroom_mv
+.endc
+.end

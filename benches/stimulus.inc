@@ -1,0 +1,35 @@
+* ==============================================================================
+* stimulus.inc  Supply, bias current, band code and TEST drive
+* ==============================================================================
+* The including deck sets band_ghz, from_ghz (band before t_switch), t_switch,
+* test_level (0 or 1) and t_test. EN and TEST come through 1 kohm with
+* 100 ps edges, as from the receiver's control register.
+
+* ------------------------------------------------------------------------------
+* Band code
+* ------------------------------------------------------------------------------
+.param en0_to   = {band_ghz < 5   ? vdd : 0}
+.param en1_to   = {band_ghz < 3   ? vdd : 0}
+.param en2_to   = {band_ghz < 2.4 ? vdd : 0}
+.param en0_from = {from_ghz < 5   ? vdd : 0}
+.param en1_from = {from_ghz < 3   ? vdd : 0}
+.param en2_from = {from_ghz < 2.4 ? vdd : 0}
+
+VEN0    en0_drive  0  PWL(0 {en0_from} {t_switch} {en0_from} {t_switch+100p} {en0_to})
+VEN1    en1_drive  0  PWL(0 {en1_from} {t_switch} {en1_from} {t_switch+100p} {en1_to})
+VEN2    en2_drive  0  PWL(0 {en2_from} {t_switch} {en2_from} {t_switch+100p} {en2_to})
+REN0    en0_drive  en0   1k
+REN1    en1_drive  en1   1k
+REN2    en2_drive  en2   1k
+
+* ------------------------------------------------------------------------------
+* Test mode
+* ------------------------------------------------------------------------------
+VTEST   test_drive 0  PWL(0 0 {t_test} 0 {t_test+100p} {test_level*vdd})
+RTEST   test_drive test  1k
+
+* ------------------------------------------------------------------------------
+* Supply and bias
+* ------------------------------------------------------------------------------
+VDD     vdd   0     {vdd}
+IBIAS   vdd   ibias 50u

@@ -1,0 +1,92 @@
+=============================
+alolna4 Design Review Table
+=============================
+
+1 Findings on the Plan
+======================
+
+The plan was broken by hand calculation before any circuit was drawn, and
+again by a second reading of the plan and the specification. Each finding
+below names its failing case, its severity, the fix taken and the test or run
+that covers it. Findings on the self-test sequencer are covered only once
+selftest_seq exists, and stand in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-1
+     - Typical, 5.8 GHz: S21 near 25 dB with Lt at Q 10 and no load resistor,
+       above the 20 dB limit, and higher again at fast_cold.
+     - Serious
+     - rppd load of about 380 ohm across the tank sets the gain to 13 to 17 dB
+       at typical in every band.
+     - Rows gain, function and noise_figure at every corner, fast_cold and
+       slow_hot included.
+   * - DR-2
+     - A 10-bit ADC cannot resolve the 0.2 to 1.2 mV input detector change at
+       -40 dBm.
+     - Serious
+     - Self-test tone at -30 dBm, output tap 10 dB lower, 12-bit ADC over
+       0 to VDD, 8-code floor on the input change.
+     - detector_gain row with the unequal taps; the rest with selftest_seq.
+   * - DR-3
+     - IBIAS open, TEST dead or no tone gives zero changes, and a
+       window test on zero passes every band.
+     - Serious
+     - Changes held at zero when negative, 8-code floor, full-width products.
+     - selftest_seq bench cases (not built yet).
+   * - DR-4
+     - Tone-off codes taken with the tone on, or before the detector settles,
+       and unbounded waits.
+     - Serious
+     - Seven-step sequence, settling count of at least 9 detector time
+       constants, bounded waits with timeout.
+     - selftest_seq bench cases and its co-simulation (not built yet).
+   * - DR-5
+     - Series loss resistor of the inductor model drops 58 mV of DC on Lt
+       and moves M1 away from its replica.
+     - Minor
+     - ind_q10 places the loss across L, so it drops no DC.
+     - power and headroom benches in every band.
+   * - DR-6
+     - VCAS had two sources, and the follower sink had no headroom budget at
+       slow_cold, 1.08 V, 5.8 GHz.
+     - Minor
+     - VCAS is VDD through rhigh in lna_bias, decoupled; headroom row on M1,
+       M2 and the sink.
+     - Project row headroom at slow_cold, 5.8 GHz state.
+   * - DR-7
+     - A tap change of 0.013 in the reflection coefficient moves S11 of
+       -20 dB by 1.2 dB, so a budget in dB misleads.
+     - Minor
+     - Budget of at most 0.015 change in the input reflection coefficient.
+     - make taps: sparam with and without the taps (see the datasheet).
+   * - DR-8
+     - After done the sequencer still drives the band enables.
+     - Minor
+     - The sequencer owns EN and TEST only while busy.
+     - selftest_seq bench case after done (not built yet).
+   * - DR-9
+     - The power deck has no band and fails to parse.
+     - Minor
+     - Every deck defines band_ghz = 3.5 as its default.
+     - supply_power row.
+   * - DR-10
+     - Fixed tank capacitance over its 150 fF budget with M2 as wide as M1.
+     - Minor
+     - Metal5 bottom plates face the switches. M2 first at half of M1; see
+       section 2 for why it is back at the width of M1.
+     - tank_centre row at every corner.
+   * - DR-11
+     - DET pins follow VDD one to one, so tester supply drift reads as
+       signal.
+     - Minor
+     - The tester reads each DET pin against the part's own VDD pin. The
+       detector post script takes every reading against v(vdd).
+     - No bench change, since bench supplies are quiet.

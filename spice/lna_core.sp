@@ -1,0 +1,75 @@
+* ==============================================================================
+* lna_core.sp  Cascode gain stage with switched tank capacitors
+* ==============================================================================
+* Fingers are 2 um wide. Junction areas and perimeters follow the kit's own
+* even-finger layout (end diffusions 0.34 um, shared ones 0.38 um), drain inside.
+
+.subckt lna_core gate deg tank vcas en0 en1 en2 vdd vss
+
+* ------------------------------------------------------------------------------
+* Cascode
+* ------------------------------------------------------------------------------
+* M1 at 8 mA gives gm near 70 mS, which sets the real part Ls*gm/Cgs of the
+* match. At 240 um its saturation voltage stays near 0.2 V at slow_cold.
+XM1     casc  gate  deg   vss  sg13_lv_nmos  w=240u l=0.13u ng=120
++       as=46.20p   ad=45.6p   ps=290.2u  pd=285.6u
+* M2 as wide as M1 lowers its VGS, so M1 keeps 100 mV above saturation at
+* 1.08 V with vcas at vdd. The smaller fixed tank capacitor pays for its drain.
+XM2     tank  vcas  casc  vss  sg13_lv_nmos  w=240u l=0.13u ng=120
++       as=46.20p   ad=45.6p   ps=290.2u  pd=285.6u
+
+* ------------------------------------------------------------------------------
+* Load
+* ------------------------------------------------------------------------------
+* RL across Lt sets the loaded Q near 3.5, so gain follows RL rather than gm.
+* No DC flows in it: Lt holds the tank at vdd.
+XRL     tank  vdd   vss   rppd  w=4u l=5.4u
+
+* ------------------------------------------------------------------------------
+* Band capacitors
+* ------------------------------------------------------------------------------
+* Fixed part tops up the device and wire parasitics to 376 fF with Lt = 2 nH.
+XCF     tank  vss   cap_cmim  w=5.8u  l=5.8u
+
+* Bottom plate (MINUS) faces the switch so its parasitic stays in the branch.
+XC0     tank  sw0   cap_cmim  w=20u   l=21.7u
+XC1     tank  sw1   cap_cmim  w=25u   l=26.3u
+XC2     tank  sw2   cap_cmim  w=15u   l=16.2u
+
+* Switch widths give a branch Q of 10 or more in the band each one sets.
+XS0     sw0   g0    vss   vss  sg13_lv_nmos  w=96u  l=0.13u ng=48
++       as=18.84p  ad=18.24p  ps=118.8u  pd=114.2u
+XS1     sw1   g1    vss   vss  sg13_lv_nmos  w=112u l=0.13u ng=56
++       as=21.88p  ad=21.28p  ps=137.9u  pd=133.3u
+XS2     sw2   g2    vss   vss  sg13_lv_nmos  w=40u  l=0.13u ng=20
++       as=8.2p    ad=7.6p    ps=52.2u   pd=47.6u
+
+* Gate feeds of 20 kohm float the gates at RF, so an on switch is not
+* loaded by its driver, and settle within 5 ns at slow_cold.
+XRG0    en0   g0    vss   rhigh  w=0.5u l=7u
+XRG1    en1   g1    vss   rhigh  w=0.5u l=7u
+XRG2    en2   g2    vss   rhigh  w=0.5u l=7u
+
+* Off drains go to vdd through 25 kohm from the inverted enable, which
+* reverse biases the junction and shrinks the off-branch residue.
+XRD0    enb0  sw0   vss   rhigh  w=0.5u l=8.4u
+XRD1    enb1  sw1   vss   rhigh  w=0.5u l=8.4u
+XRD2    enb2  sw2   vss   rhigh  w=0.5u l=8.4u
+
+* ------------------------------------------------------------------------------
+* Enable inverters
+* ------------------------------------------------------------------------------
+XIN0    enb0  en0   vss   vss  sg13_lv_nmos  w=1u l=0.13u ng=2
++       as=0.34p  ad=0.19p  ps=3.36u  pd=1.76u
+XIP0    enb0  en0   vdd   vdd  sg13_lv_pmos  w=2u l=0.13u ng=2
++       as=0.68p  ad=0.38p  ps=5.36u  pd=2.76u
+XIN1    enb1  en1   vss   vss  sg13_lv_nmos  w=1u l=0.13u ng=2
++       as=0.34p  ad=0.19p  ps=3.36u  pd=1.76u
+XIP1    enb1  en1   vdd   vdd  sg13_lv_pmos  w=2u l=0.13u ng=2
++       as=0.68p  ad=0.38p  ps=5.36u  pd=2.76u
+XIN2    enb2  en2   vss   vss  sg13_lv_nmos  w=1u l=0.13u ng=2
++       as=0.34p  ad=0.19p  ps=3.36u  pd=1.76u
+XIP2    enb2  en2   vdd   vdd  sg13_lv_pmos  w=2u l=0.13u ng=2
++       as=0.68p  ad=0.38p  ps=5.36u  pd=2.76u
+
+.ends lna_core

@@ -1,0 +1,57 @@
+* ==============================================================================
+* lna_top.sp  Four-band LNA with match, inductors and detector taps
+* ==============================================================================
+* fq is the band centre where the inductors have a Q of 10; track=1 holds
+* Q at 10 over the whole sweep instead.
+
+.include lna_core.sp
+.include lna_bias.sp
+.include out_buffer.sp
+.include rf_detector.sp
+
+.subckt lna_top rfin rfout en0 en1 en2 test ibias det_in det_out vdd vss
++ fq=3.5e9 track=0
+
+* ------------------------------------------------------------------------------
+* Input match
+* ------------------------------------------------------------------------------
+* Cb and the shunt Ld form a high-pass section that, with the Lg-Cgs series
+* resonance, keeps S11 below -10 dB from 2.3 to 5.8 GHz.
+XCB     rfin  inx   cap_cmim  w=23.7u  l=23.7u
+XLD     inx   vb1   ind_q10   l=5n    fq={fq}  track={track}
+XLG     inx   gate  ind_q10   l=5n    fq={fq}  track={track}
+XLS     deg   vss   ind_q10   l=0.8n  fq={fq}  track={track}
+
+* 10 pF holds the foot of Ld at RF ground (7 ohm at 2.3 GHz).
+XCV     vb1   vss   cap_cmim  w=81u    l=81u
+
+* ------------------------------------------------------------------------------
+* Gain stage, tank and buffer
+* ------------------------------------------------------------------------------
+XLT     tank  vdd   ind_q10   l=2n    fq={fq}  track={track}
+XCORE   gate  deg   tank  vcas  en0  en1  en2  vdd  vss  lna_core
+XBUF    tank  rfout vbn   vdd   vss  out_buffer
+XBIAS   ibias test  vb1   vcas  vbn  vbd  vdd  vss  lna_bias
+
+* ------------------------------------------------------------------------------
+* Detector taps
+* ------------------------------------------------------------------------------
+* The output tap divides about 10 dB more than the input one, so both
+* detectors see similar drive at the self-test tone.
+XTI     rfin  din   cap_cmim  w=5.1u   l=5.1u
+XTO     rfout dout  cap_cmim  w=3.4u   l=3.4u
+XTS     dout  vss   cap_cmim  w=5.6u   l=5.6u
+XDETI   din   vbd   det_in   vdd  vss  rf_detector
+XDETO   dout  vbd   det_out  vdd  vss  rf_detector
+
+* ------------------------------------------------------------------------------
+* Supply decoupling and wire loads
+* ------------------------------------------------------------------------------
+XCD     vdd   vss   cap_cmim  w=115u   l=115u
+XWI     rfin  vss   cparasitic  c=20f
+XWX     inx   vss   cparasitic  c=10f
+XWG     gate  vss   cparasitic  c=10f
+XWT     tank  vss   cparasitic  c=15f
+XWO     rfout vss   cparasitic  c=20f
+
+.ends lna_top
