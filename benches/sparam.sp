@@ -22,5 +22,6 @@ let s21_db = db(s_2_1)
 let s11_db = db(s_1_1)
 let s22_db = db(s_2_2)
 print s21_db s11_db s22_db
+wrdata s11.txt s_1_1
 .endc
 .end

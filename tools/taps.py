@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# taps.py  Input reflection change caused by the detector taps
+# ==============================================================================
+"""Runs the sparam bench at typical in every band on two copies of the
+project, one without the detector taps, and prints |delta Gamma| at RFIN."""
+
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+WORK = ROOT / "build" / "taps"
+BANDS = ["2.3", "2.5", "3.5", "5.8"]
+TAP_LINES = re.compile(r"^X(TI|TO|TS|DETI|DETO)\s", re.M)
+LIMIT = 0.015
+
+
+def copy(name, without_taps):
+    place = WORK / name
+    shutil.rmtree(place, ignore_errors=True)
+    for folder in ("spice", "benches", "signoff"):
+        shutil.copytree(ROOT / folder, place / folder)
+    if without_taps:
+        top = place / "spice" / "lna_top.sp"
+        text, count = TAP_LINES.subn("* ", top.read_text())
+        if count != 5:
+            sys.exit(f"error: expected 5 tap lines in lna_top, found {count}")
+        top.write_text(text)
+    return place
+
+
+def reflection(place):
+    subprocess.run(["signoff", "sim", "signoff/alolna4.toml", "sparam", "--corner", "typical",
+                    "--at", "band_ghz=" + ",".join(BANDS)], cwd=place, check=True)
+    found = {}
+    for band in BANDS:
+        files = list(place.glob(f"build/signoff/*/spec/sparam/typical_band_ghz_{band}/s11.txt"))
+        if len(files) != 1:
+            sys.exit(f"error: no single s11.txt for band {band} in {place}")
+        row = numpy.loadtxt(files[0], ndmin=2)
+        found[band] = complex(row[0, 1], row[0, 2])
+    return found
+
+
+def main():
+    with_taps = reflection(copy("with", False))
+    without_taps = reflection(copy("without", True))
+    worst = 0.0
+    for band in BANDS:
+        change = abs(with_taps[band] - without_taps[band])
+        worst = max(worst, change)
+        print(f"band {band} GHz: |S11| {abs(with_taps[band]):.4f} with taps, "
+              f"{abs(without_taps[band]):.4f} without, |delta Gamma| = {change:.4f}")
+    print(f"taps_delta_gamma = {worst:.4f}  (budget {LIMIT})")
+
+
+if __name__ == "__main__":
+    main()
