@@ -23,5 +23,9 @@ let s11_db = db(s_1_1)
 let s22_db = db(s_2_2)
 print s21_db s11_db s22_db
 wrdata s11.txt s_1_1
+
+* whole response for the datasheet plots
+sp lin 141 1e9 8e9
+wrdata sweep.txt s_1_1 s_2_1 s_2_2
 .endc
 .end

@@ -10,7 +10,7 @@
 
 * The ibias diode is itself the sink replica, so no branch is spent on vbn.
 * Its narrow fingers carry less per micron, which makes up for the sink
-* drain sitting at 0.45 V against 0.7 V here.
+* drain sitting at 0.45 V against 0.6 V here.
 xn0    ibias  ibias  vss   vss  sg13_lv_nmos w=1.64u l=0.26u ng=2
 +      ad=0.3116p as=0.5576p pd=2.4u ps=4.64u                    ; 50 uA, 1/60 of the 3 mA sink
 xrbn   ibias  vbn    vss   rhigh w=0.5u l=4u b=0                 ; 12 kohm
@@ -22,20 +22,20 @@ xcbn   vbn    vss          cap_cmim w=36u l=36u                  ; 2 pF
 
 xn1    pref   ibias  vss   vss  sg13_lv_nmos w=1.64u l=0.26u ng=2
 +      ad=0.3116p as=0.5576p pd=2.4u ps=4.64u                    ; copy of xn0
-xp0    pref   pref   vdd   vdd  sg13_lv_pmos w=16u l=1u ng=2
-+      ad=3.04p as=5.44p pd=16.76u ps=33.36u                     ; 50 uA, long for output resistance
-xp1    vb1r   pref   vdd   vdd  sg13_lv_pmos w=64u l=1u ng=8
-+      ad=12.16p as=14.56p pd=67.04u ps=83.64u                   ; 200 uA into the replica
+xp0    pref   pref   vdd   vdd  sg13_lv_pmos w=12u l=1u ng=6
++      ad=2.28p as=2.88p pd=14.28u ps=18.88u                     ; 50 uA, long for output resistance
+xp1    vb1r   pref   vdd   vdd  sg13_lv_pmos w=32u l=1u ng=16
++      ad=6.08p as=6.68p pd=38.08u ps=42.68u                     ; 133 uA into the replica
 
 * ------------------------------------------------------------------------------
 * Input device replica
 * ------------------------------------------------------------------------------
 
 * Cascoded diode. The replica drain sits at vcas less one Vgs, as M1 does.
-xm2r   vb1r   vcas   mid   vss  sg13_lv_nmos w=6u l=0.13u ng=3
-+      ad=1.44p as=1.44p pd=9.44u ps=9.44u                       ; 1/40 of M2
-xm1r   mid    vb1r   vss   vss  sg13_lv_nmos w=6u l=0.13u ng=3
-+      ad=1.44p as=1.44p pd=9.44u ps=9.44u                       ; 1/40 of M1
+xm2r   vb1r   vcas   mid   vss  sg13_lv_nmos w=4u l=0.13u ng=2
++      ad=0.76p as=1.36p pd=4.76u ps=9.36u                       ; 1/60 of M2
+xm1r   mid    vb1r   vss   vss  sg13_lv_nmos w=4u l=0.13u ng=2
++      ad=0.76p as=1.36p pd=4.76u ps=9.36u                       ; 1/60 of M1
 xrb1   vb1r   vb1    vss   rhigh w=0.5u l=1.5u b=0               ; 4.7 kohm into the top-level decoupling
 
 * ------------------------------------------------------------------------------
@@ -56,8 +56,8 @@ xni    testb  test   vss   vss  sg13_lv_nmos w=2u l=0.13u ng=2
 +      ad=0.38p as=0.68p pd=2.76u ps=5.36u
 
 * replica feed
-xp2    pdet   pref   vdd   vdd  sg13_lv_pmos w=5.6u l=1u ng=2
-+      ad=1.064p as=1.904p pd=6.36u ps=12.56u                    ; 17.5 uA
+xp2    pdet   pref   vdd   vdd  sg13_lv_pmos w=4u l=1u ng=2
++      ad=0.76p as=1.36p pd=4.76u ps=9.36u                       ; 16 uA
 xpsw   vbd    testb  pdet  vdd  sg13_lv_pmos w=2u l=0.13u ng=2
 +      ad=0.38p as=0.68p pd=2.76u ps=5.36u
 
