@@ -80,8 +80,10 @@ selftest_seq exists, and stand in signoff/pending until then.
    * - DR-10
      - Fixed tank capacitance over its 150 fF budget with M2 as wide as M1.
      - Minor
-     - Metal5 bottom plates face the switches. M2 first at half of M1; see
-       section 2 for why it is back at the width of M1.
+     - Metal5 bottom plates face the switches. M2 was first half of M1, and
+       is now as wide as M1 so that M1 stays saturated at slow_cold (design
+       notes, section 1.4). The device and wire capacitance came out below
+       the budget, so a smaller fixed capacitor keeps the tank centres.
      - tank_centre row at every corner.
    * - DR-11
      - DET pins follow VDD one to one, so tester supply drift reads as
@@ -90,3 +92,70 @@ selftest_seq exists, and stand in signoff/pending until then.
      - The tester reads each DET pin against the part's own VDD pin. The
        detector post script takes every reading against v(vdd).
      - No bench change, since bench supplies are quiet.
+
+2 Second Reading of the Plan
+============================
+
+A second reading of the plan and the specification found six more cases.
+Each was checked by the shortest run that could show it, where a part exists
+to run. The table below gives the outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R2-1
+     - Each detector reading is proportional to its own bias current, so a
+       few mV of Vth difference between the two detectors moves the gain
+       reading, and no run drew mismatch.
+     - Serious
+     - Held for the plan. The detector bench now runs with 10 fixed-seed
+       mismatch samples. The detectors run from a replica bias with 24
+       kohm gate feeds and a 2.4 um2 device, and the spread of the gain
+       error over 10 samples at typical in the 3.5 GHz band was
+       0.048 dB (sigma, schematic, signoff sim with --samples 10).
+     - Project row detector_gain_mismatch at 2.3 and 5.8 GHz.
+   * - R2-2
+     - ind_q10 with a fixed loss resistor has a Q of 10 fq/f, so the
+       inductors damp the ports far above the band and flatter K.
+     - Minor
+     - Held for the plan. ind_q10 takes track=1, which makes the loss follow
+       the analysis frequency, and the stability bench uses it. At typical
+       in the 2.3 GHz state K_min fell from 90.0 (fixed loss) to 82.3
+       (tracking loss), both far above 1 (schematic, stability bench).
+     - Rows stability_k and stability_delta.
+   * - R2-3
+     - An input reading at the 0.2 mV budget gives 6 to 8 codes at -30 dBm,
+       below the self-test's 8-code floor.
+     - Serious
+     - Held for the plan. The rule is in the self-test sequencer rules. The
+       reading is now a project row of at least 0.2 mV at every corner. The
+       suggested 0.4 mV is not met in every band (0.245 mV at slow_hot,
+       2.3 GHz, schematic).
+     - Project row detector_input_reading; selftest_code_floor in the
+       pending list.
+   * - R2-4
+     - The tester can't tell which band's tone the sequencer asks for.
+     - Serious
+     - Held for the plan. Band order, a band output and the band_fail bit
+       order are in the self-test sequencer rules.
+     - selftest_band_order in the pending list (not built yet).
+   * - R2-5
+     - A held adc_valid stores the input code as the output code, and a dead
+       amplifier passes.
+     - Serious
+     - Held for the plan. A four-phase handshake is in the self-test
+       sequencer rules.
+     - selftest_adc_handshake in the pending list (not built yet).
+   * - R2-6
+     - The settling count ignores the load on the DET pins.
+     - Serious
+     - Held for the plan. The settling count must come from the loaded time
+       constant at the slowest corner, once the DET load is given with the
+       ADC.
+     - selftest_det_settling in the pending list (not built yet).
