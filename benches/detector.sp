@@ -15,11 +15,11 @@
 .param t_test     = 1n
 .param t_rf       = 100n
 
-* Conversion ratio in dB: raw_db less pins_db of the calibration run on the
-* schematic at typical in the 3.5 GHz band, made by make calibrate (signoff sim
-* signoff/alolna4.toml detector --corner typical --at band_ghz=3.5) with the
-* detectors of 2026-12-23: raw_db 4.2968, pins_db 14.694.
-.param conv_db    = -10.397
+* Conversion ratio in dB: raw_db less pins_db of this bench at typical in the
+* 3.5 GHz band, on the schematic. Taken from the CI run of signoff run
+* signoff/alolna4.toml on commit 97e2787 (raw_db 4.265513, pins_db 14.669036).
+* make calibrate repeats that run alone.
+.param conv_db    = -10.4035
 
 .csparam band_ghz  = {band_ghz}
 .csparam conv_db   = {conv_db}

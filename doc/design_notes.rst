@@ -19,7 +19,8 @@ lone rppd (1 um by 10 um) and a lone rhigh (1 um by 10 um), each on its own
 scratch run at typical (ngspice 45, mos_tt, res_typ) gave 0.9999 for rppd
 (2639 ohm) and 0.9974 for rhigh (14.9 kohm), so both r3_cmc models make full
 thermal noise and nf_db needs no estimate beside it. The bench runs at every
-corner in CI and prints rppd_noise_ratio and rhigh_noise_ratio.
+corner in CI under the project's rows rppd_thermal_noise and
+rhigh_thermal_noise, which hold each ratio between 0.95 and 1.05.
 
 1.2 Tank centre far above every band
 ------------------------------------
@@ -60,6 +61,55 @@ The first follower (64 um) and sink (48 um, 0.26 um long) left the sink
 state. The follower's VGS of 0.8 V at that corner leaves the sink too little
 drain voltage. Both are now 96 um wide, which gives 0.33 V of VDS against a
 saturation voltage of 0.21 V in a scratch DC run at that corner.
+
+1.6 Detector reading below the self-test's wish
+------------------------------------------------
+
+The aim for the input detector was 0.4 mV at -40 dBm at every corner, so
+that the self-test tone gives a wide margin over its 8-code floor. Block
+runs of the detector on a 50 ohm source with a 40 fF tap (scratch decks,
+ngspice 45) read 0.31 mV at typical, 0.25 mV at slow_hot and 0.40 mV at
+fast_cold. The tap divides to 0.74, the weak-inversion slope is 1.4, and the
+detector's own output resistance is near its 110 kohm load, which halves
+the gain, while the 5 ns filter limit caps that load. A cascoded detector
+read about 45% more, but the spread of the two-detector ratio over 10
+mismatch samples rose from 0.08 dB to 0.53 dB, so it was dropped. Every
+corner clears the 0.2 mV budget, which is now a row. A 60 to 80 fF input
+tap would add about 1.5 dB of reading against the 0.015 reflection budget.
+
+1.7 Detector ratio moving with the band
+---------------------------------------
+
+Without a capacitor at the detector drain, the drain swings at RF and Miller
+feedback through the gate capacitance moved the 2.3 GHz reading 0.2 dB
+against the 5.8 GHz one. A 10 fF cap_cmim at the drain holds it, and the
+ratio now moves by 0.04 to 0.11 dB between the two bands at every corner.
+
+1.8 M1 current over the corners
+-------------------------------
+
+The mirror that feeds the PMOS reference sits at VDD less the PMOS diode
+voltage, 0.39 V at slow and 0.71 V at fast, against 0.55 to 0.66 V on the
+IBIAS diode, so M1 runs 7.0 mA at slow_cold and 8.85 mA at fast_cold in the
+block runs. At fast_cold the M2 replica also leaves saturation. A resistor
+level shift and a reference cascode both made the corners worse. The gain,
+noise and headroom rows hold at every corner, so the spread is kept and
+noted here.
+
+1.9 Replica fingers
+-------------------
+
+The M1 and M2 replicas were first 6 um with three fingers, to keep 200 uA at
+1/40 of the 240 um devices. They are now 4 um with two fingers at 133 uA,
+1/60 of M1 and M2, so every device has an even finger count and its drain
+inside, as the junction areas assume.
+
+1.10 A stalled mismatch run
+---------------------------
+
+One block-level mismatch run (seed 3), made while the replicas had three
+fingers, stopped advancing for 18 minutes and was killed. Its cause
+was not found. Every later run, with the final files, finished normally.
 
 2 Benches
 =========

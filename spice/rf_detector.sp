@@ -12,7 +12,7 @@ xmd  drain  rf     vss  vss  sg13_lv_nmos w=12u l=0.2u ng=6
 +    ad=2.28p as=2.88p pd=14.28u ps=18.88u                      ; 2.4 um2 for matching, 14 fF of gate on the tap
 
 * load
-xrl  vdd    drain  vss  rppd w=0.5u l=215u b=0                  ; 110 kohm, 0.67 V drop at 6 uA
+xrl  vdd    drain  vss  rppd w=0.5u l=215u b=0                  ; 110 kohm, 0.65 V drop at 6 uA
 
 * Keep the drain cap even though the filter follows. Without it the drain
 * swings at RF and Miller feedback moves the 2.3 GHz reading against 5.8 GHz.
