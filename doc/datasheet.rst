@@ -80,7 +80,95 @@ the tank.
 4 Electrical Characteristics
 ============================
 
-CHARACTERISTICS_TEXT
+The figures below come from the schematic, in the CI run of signoff run
+signoff/alolna4.toml on commit cad4af5 (spec/values.csv). Each cell gives the
+typical value and, in parentheses, the range over the four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - 2.3 GHz
+     - 2.5 GHz
+     - 3.5 GHz
+     - 5.8 GHz
+     - Limit
+   * - S21 (dB)
+     - 16.42 (14.19 to 16.96)
+     - 16.31 (14.14 to 16.93)
+     - 15.51 (13.77 to 16.12)
+     - 13.31 (12.65 to 13.90)
+     - 8 to 20
+   * - Transient gain after a band switch (dB)
+     - 16.40 (14.16 to 16.96)
+     - 16.28 (14.09 to 16.93)
+     - 15.46 (13.70 to 16.10)
+     - 13.13 (12.44 to 13.68)
+     - 8 to 20
+   * - Noise figure (dB)
+     - 2.36 (1.89 to 2.63)
+     - 2.12 (1.73 to 2.43)
+     - 1.93 (1.59 to 2.33)
+     - 3.01 (2.43 to 3.61)
+     - at most 5
+   * - S11 (dB)
+     - -17.97 (-31.81 to -13.25)
+     - -16.58 (-19.67 to -13.52)
+     - -14.98 (-17.37 to -12.51)
+     - -7.73 (-8.40 to -7.21)
+     - at most -6
+   * - Tank peak error (%)
+     - -1.10 (-5.09 to 3.47)
+     - -0.68 (-4.79 to 4.04)
+     - -0.63 (-4.18 to 3.30)
+     - -1.66 (-2.74 to -0.70)
+     - within 8
+   * - Least K, 0.5 to 15 GHz
+     - 82.5 (60.2 to 129.6)
+     - 69.0 (51.3 to 106.0)
+     - 35.4 (28.2 to 49.7)
+     - 13.5 (12.7 to 14.7)
+     - above 1
+   * - Greatest abs(delta)
+     - 0.60 (0.54 to 0.65)
+     - 0.60 (0.54 to 0.65)
+     - 0.60 (0.54 to 0.65)
+     - 0.85 (0.58 to 0.89)
+     - below 1
+
+The remaining figures of the same run are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Figure
+     - Where
+     - Limit
+   * - Supply power, test mode off
+     - 13.58 mW in every band state
+     - typical
+     - at most 18 mW
+   * - Least VDS above saturation (M1, M2, sink)
+     - 124 mV (the sink)
+     - slow_cold, 5.8 GHz state
+     - at least 100 mV (own row)
+   * - IIP3 at 3.5 GHz, tones at -25 dBm
+     - -11.41 dBm (-11.83 to -10.13)
+     - all corners
+     - at least -12 dBm (stretch)
+   * - Thermal noise of a lone rppd and rhigh over 4kTR
+     - 0.994 to 1.000
+     - all corners
+     - 0.95 to 1.05 (own rows)
+
+With Q = 10 at every frequency the stability bench reads a lower K than with
+the fixed loss of the other benches (82.3 against 90.0 at typical in the
+2.3 GHz state, from signoff sim of the stability bench with each setting).
+The curves below are the sparam bench's sweeps at typical
+(tools/plot_sparam.py, which writes this plot).
+
+.. image:: sparam_typical.png
 
 5 Detector Self-Test
 ====================
@@ -93,12 +181,67 @@ calibrate: raw_db 4.2968, pins_db 14.694). The output tap divides about 10 dB
 more than the input tap, and the ratio absorbs that difference. The datasheet
 S21 of a part follows from this reading and the characterized S11.
 
-DETECTOR_TEXT
+The table below gives the detector figures of the same CI run (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Figure
+     - Limit
+   * - Gain reading less abs(V(out)/V(in)) at the pins
+     - -0.16 to 0.14 dB over corners and bands
+     - within 1.5 dB
+   * - Same, 10 mismatch samples at typical, 2.3 and 5.8 GHz
+     - -0.13 to 0.15 dB
+     - within 1.5 dB (own row)
+   * - Input reading at -40 dBm
+     - 0.25 mV (slow_hot, 2.3 GHz) to 0.74 mV
+     - at least 0.2 mV (own row)
+   * - Least rise of the output reading per 5 dB step, -50 to -30 dBm
+     - 116 uV (slow_hot)
+     - above 0 (stretch)
+
+The taps change the input reflection coefficient by at most 0.0116, in the
+5.8 GHz state, against a budget of 0.015 (make taps at typical on commit
+08722a5, schematic).
 
 6 Budgets
 =========
 
-BUDGET_TEXT
+The table below compares the plan's budgets with the figures of the same CI
+run (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Budget
+     - Figure
+   * - Supply power at typical
+     - 13.7 mW
+     - 13.58 mW
+   * - Gain at typical
+     - 13 to 17 dB in every band
+     - 13.31 to 16.42 dB
+   * - Tank centre at typical
+     - within 2%
+     - -1.66% to -0.63%
+   * - Noise figure at typical
+     - at most 3.8 dB
+     - 1.93 to 3.01 dB
+   * - Least K at fast_cold
+     - at least 1.2
+     - 12.7
+   * - Input detector reading at -40 dBm
+     - at least 0.2 mV
+     - 0.25 mV
+   * - Detector reading error
+     - 1.2 dB before mismatch
+     - 0.16 dB worst
+   * - Tap reflection change
+     - at most 0.015
+     - 0.0116
 
 7 Open Items
 ============

@@ -140,3 +140,19 @@ last point is 15 GHz.
 A pwl() inside a B source stopped ngspice at its parse-tree check. The
 stepped tone is now a chain of sine sources that start at each step, each
 with the phase that keeps it in step with the first.
+
+2.5 Rows on a bench with no supply
+----------------------------------
+
+The first CI run with the resistor noise rows ended in SIGNOFF FAIL, because
+the resistor_noise deck never uses {vdd} while every corner sets it. The lone
+resistors have no supply, so each of those rows now says in its reason that
+vdd does not bear on it.
+
+2.6 Conversion ratio taken on an older bias
+-------------------------------------------
+
+The first conversion ratio (-10.397 dB) was taken before the bias replicas
+got their final even finger counts. The CI run on commit 97e2787 read a gain
+error of -0.0065 dB at typical in the 3.5 GHz band, so the ratio was taken
+again from that run's raw_db and pins_db (-10.4035 dB).
