@@ -162,9 +162,12 @@ The remaining figures of the same run are listed below.
      - all corners
      - 0.95 to 1.05 (own rows)
 
-With Q = 10 at every frequency the stability bench reads a lower K than with
-the fixed loss of the other benches (82.3 against 90.0 at typical in the
-2.3 GHz state, from signoff sim of the stability bench with each setting).
+The stability bench holds every inductor at a Q of 10 over its whole sweep.
+With the fixed loss of the other benches instead, a copy of the bench read
+K_min of 83.3 against 82.5 at typical in the 2.3 GHz state, and a greatest
+abs(delta) of 0.60 against 0.85 in the 5.8 GHz state (signoff sim of the
+stability bench with each setting, circuit of commit 4039816), so the lossier
+inductors flatter delta most.
 The curves below are the sparam bench's sweeps at typical
 (tools/plot_sparam.py, which writes this plot).
 
@@ -202,9 +205,9 @@ The table below gives the detector figures of the same CI run (schematic).
      - 116 uV (slow_hot)
      - above 0 (stretch)
 
-The taps change the input reflection coefficient by at most 0.0116, in the
+The taps change the input reflection coefficient by at most 0.0115, in the
 5.8 GHz state, against a budget of 0.015 (make taps at typical on commit
-08722a5, schematic).
+4039816, schematic).
 
 6 Budgets
 =========
@@ -241,7 +244,7 @@ run (schematic).
      - 0.16 dB worst
    * - Tap reflection change
      - at most 0.015
-     - 0.0116
+     - 0.0115
 
 7 Open Items
 ============

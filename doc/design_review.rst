@@ -24,8 +24,9 @@ selftest_seq exists, and stand in signoff/pending until then.
      - Typical, 5.8 GHz: S21 near 25 dB with Lt at Q 10 and no load resistor,
        above the 20 dB limit, and higher again at fast_cold.
      - Serious
-     - rppd load of about 380 ohm across the tank sets the gain to 13 to 17 dB
-       at typical in every band.
+     - rppd load of about 380 ohm across the tank. S21 is 13.3 to 16.4 dB at
+       typical and at most 16.96 dB at fast_cold (schematic, CI run on
+       commit cad4af5).
      - Rows gain, function and noise_figure at every corner, fast_cold and
        slow_hot included.
    * - DR-2
@@ -66,7 +67,8 @@ selftest_seq exists, and stand in signoff/pending until then.
        -20 dB by 1.2 dB, so a budget in dB misleads.
      - Minor
      - Budget of at most 0.015 change in the input reflection coefficient.
-     - make taps: sparam with and without the taps (see the datasheet).
+     - make taps: sparam with and without the taps. The worst change was
+       0.0115, in the 5.8 GHz state at typical (schematic, commit 4039816).
    * - DR-8
      - After done the sequencer still drives the band enables.
      - Minor
@@ -116,18 +118,20 @@ to run. The table below gives the outcome.
      - Serious
      - Held for the plan. The detector bench now runs with 10 fixed-seed
        mismatch samples. The detectors run from a replica bias with 24
-       kohm gate feeds and a 2.4 um2 device, and the spread of the gain
-       error over 10 samples at typical in the 3.5 GHz band was
-       0.048 dB (sigma, schematic, signoff sim with --samples 10).
+       kohm gate feeds and a 2.4 um2 device. Over 10 samples at typical in
+       the 2.3 and 5.8 GHz bands the gain error stayed within -0.13 to
+       0.15 dB (schematic, CI run on commit cad4af5).
      - Project row detector_gain_mismatch at 2.3 and 5.8 GHz.
    * - R2-2
      - ind_q10 with a fixed loss resistor has a Q of 10 fq/f, so the
        inductors damp the ports far above the band and flatter K.
      - Minor
      - Held for the plan. ind_q10 takes track=1, which makes the loss follow
-       the analysis frequency, and the stability bench uses it. At typical
-       in the 2.3 GHz state K_min fell from 90.0 (fixed loss) to 82.3
-       (tracking loss), both far above 1 (schematic, stability bench).
+       the analysis frequency, and the stability bench uses it. At typical,
+       K_min in the 2.3 GHz state went from 83.3 (fixed loss) to 82.5
+       (tracking loss), and the greatest abs(delta) in the 5.8 GHz state
+       from 0.60 to 0.85, all within limits (schematic, stability bench,
+       circuit of commit 4039816).
      - Rows stability_k and stability_delta.
    * - R2-3
      - An input reading at the 0.2 mV budget gives 6 to 8 codes at -30 dBm,
@@ -135,8 +139,8 @@ to run. The table below gives the outcome.
      - Serious
      - Held for the plan. The rule is in the self-test sequencer rules. The
        reading is now a project row of at least 0.2 mV at every corner. The
-       suggested 0.4 mV is not met in every band (0.245 mV at slow_hot,
-       2.3 GHz, schematic).
+       suggested 0.4 mV is not met in every band (0.25 mV at slow_hot,
+       2.3 GHz, schematic, CI run on commit cad4af5).
      - Project row detector_input_reading; selftest_code_floor in the
        pending list.
    * - R2-4
