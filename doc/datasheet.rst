@@ -168,8 +168,8 @@ K_min of 83.3 against 82.5 at typical in the 2.3 GHz state, and a greatest
 abs(delta) of 0.60 against 0.85 in the 5.8 GHz state (signoff sim of the
 stability bench with each setting, circuit of commit 4039816), so the lossier
 inductors flatter delta most.
-The curves below are the sparam bench's sweeps at typical
-(tools/plot_sparam.py, which writes this plot).
+The curves below are the sparam bench's sweeps at typical on the circuit of
+commit cad4af5 (tools/plot_sparam.py, which writes this plot).
 
 .. image:: sparam_typical.png
 

@@ -16,7 +16,7 @@
 * Input match
 * ------------------------------------------------------------------------------
 * Cb and the shunt Ld form a high-pass section that, with the Lg-Cgs series
-* resonance, keeps S11 below -10 dB from 2.3 to 5.8 GHz.
+* resonance, keeps S11 near -15 dB up to 3.5 GHz and below -7 dB at 5.8 GHz.
 XCB     rfin  inx   cap_cmim  w=23.7u  l=23.7u
 XLD     inx   vb1   ind_q10   l=5n    fq={fq}  track={track}
 XLG     inx   gate  ind_q10   l=5n    fq={fq}  track={track}
