@@ -43,7 +43,7 @@ signoff: $(VENV)/ready
 # ------------------------------------------------------------------------------
 # Records outside CI
 # ------------------------------------------------------------------------------
-# The conversion ratio of the detector bench is raw_db of this run.
+# The conversion ratio of the detector bench is raw_db less pins_db of this run.
 calibrate: $(VENV)/ready
 	$(WITH_PY) signoff sim $(CONFIG) detector --corner typical --at band_ghz=3.5
 
