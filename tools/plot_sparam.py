@@ -6,8 +6,6 @@
 doc/sparam_typical.png from the sweeps that the bench leaves behind."""
 
 import pathlib
-import subprocess
-import sys
 
 import matplotlib
 
@@ -15,17 +13,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy  # noqa: E402
 
+import sparam_runs  # noqa: E402
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-BANDS = ["2.3", "2.5", "3.5", "5.8"]
 
 
 def sweep(band):
-    files = list(ROOT.glob(f"build/signoff/alolna4.sim.sparam/spec/sparam/typical_band_ghz_{band}/sweep.txt"))
-    if len(files) != 1:
-        sys.exit(f"error: no sweep for band {band}")
-    data = numpy.loadtxt(files[0], ndmin=2)
-    if data.shape[1] != 9:
-        sys.exit(f"error: {files[0]} has {data.shape[1]} columns, not 9")
+    data = sparam_runs.table(ROOT, band, "sweep.txt", 9)
     frequency = data[:, 0] / 1e9
     s11 = data[:, 1] + 1j * data[:, 2]
     s21 = data[:, 4] + 1j * data[:, 5]
@@ -33,10 +27,9 @@ def sweep(band):
 
 
 def main():
-    subprocess.run(["signoff", "sim", "signoff/alolna4.toml", "sparam", "--corner", "typical",
-                    "--at", "band_ghz=" + ",".join(BANDS)], cwd=ROOT, check=True)
+    sparam_runs.run(ROOT)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    for band in BANDS:
+    for band in sparam_runs.BANDS:
         frequency, s21, s11 = sweep(band)
         top.plot(frequency, s21, label=f"{band} GHz state")
         bottom.plot(frequency, s11)

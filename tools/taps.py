@@ -8,14 +8,12 @@ project, one without the detector taps, and prints |delta Gamma| at RFIN."""
 import pathlib
 import re
 import shutil
-import subprocess
 import sys
 
-import numpy
+import sparam_runs
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "taps"
-BANDS = ["2.3", "2.5", "3.5", "5.8"]
 TAP_LINES = re.compile(r"^X(TI|TO|TS|DETI|DETO)\s", re.M)
 LIMIT = 0.015
 
@@ -35,14 +33,10 @@ def copy(name, without_taps):
 
 
 def reflection(place):
-    subprocess.run(["signoff", "sim", "signoff/alolna4.toml", "sparam", "--corner", "typical",
-                    "--at", "band_ghz=" + ",".join(BANDS)], cwd=place, check=True)
+    sparam_runs.run(place)
     found = {}
-    for band in BANDS:
-        files = list(place.glob(f"build/signoff/*/spec/sparam/typical_band_ghz_{band}/s11.txt"))
-        if len(files) != 1:
-            sys.exit(f"error: no single s11.txt for band {band} in {place}")
-        row = numpy.loadtxt(files[0], ndmin=2)
+    for band in sparam_runs.BANDS:
+        row = sparam_runs.table(place, band, "s11.txt", 3)
         found[band] = complex(row[0, 1], row[0, 2])
     return found
 
@@ -51,7 +45,7 @@ def main():
     with_taps = reflection(copy("with", False))
     without_taps = reflection(copy("without", True))
     worst = 0.0
-    for band in BANDS:
+    for band in sparam_runs.BANDS:
         change = abs(with_taps[band] - without_taps[band])
         worst = max(worst, change)
         print(f"band {band} GHz: |S11| {abs(with_taps[band]):.4f} with taps, "
