@@ -9,7 +9,7 @@ CONFIG  := signoff/alolna4.toml
 BANDS   := band_ghz=2.3,2.5,3.5,5.8
 WITH_PY := PATH=$(BIN):$$PATH
 
-.PHONY: all check test signoff calibrate taps clean
+.PHONY: all check test signoff calibrate taps crossings clean
 
 # ------------------------------------------------------------------------------
 # Main job: function and S-parameters at typical in all four bands
@@ -50,6 +50,19 @@ calibrate: $(VENV)/ready
 # S-parameters with and without the detector taps, in a copy of the project.
 taps: $(VENV)/ready
 	$(WITH_PY) $(BIN)/python tools/taps.py
+
+# Each block's shortest bench once at the crossings that the corners skip.
+CROSSINGS     := ss_cold_1v32 ff_hot_1v08 ff_hot_1v08_wcs ss_hot_bcs ss_cold_bcs ff_cold_wcs
+CROSS_BENCHES := headroom power tank sparam noise detector
+
+crossings: $(VENV)/ready
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
+	  log=build/crossings/$$corner.$$bench.log; \
+	  $(WITH_PY) signoff sim tools/crossings.toml $$bench --corner $$corner --at $(BANDS) \
+	    --samples 0 > $$log 2>&1 || { status=1; echo "error: $$log"; }; \
+	  grep -E "^($$bench|row) " $$log; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build spec
