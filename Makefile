@@ -3,13 +3,14 @@
 # ==============================================================================
 
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 VENV    := build/venv
 BIN     := $(CURDIR)/$(VENV)/bin
 CONFIG  := signoff/alolna4.toml
 BANDS   := band_ghz=2.3,2.5,3.5,5.8
 WITH_PY := PATH=$(BIN):$$PATH
 
-.PHONY: all check test signoff calibrate taps clean
+.PHONY: all check test signoff layout layout-png calibrate taps clean
 
 # ------------------------------------------------------------------------------
 # Main job: function and S-parameters at typical in all four bands
@@ -27,14 +28,27 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+# $(PYTHON_EXE) is the Python that holds the klayout module.
+layout: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: layout/lna_core.py
+	$(PYTHON_EXE) layout/lna_core.py
+
+# The picture is committed beside its script.
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/gds/lna_core.gds doc/lna_core_layout.png
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-check: test signoff
+check: layout test signoff
 
 test: $(VENV)/ready
 	$(BIN)/python -m pytest -q tests
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready layout
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "signoff run $$config"; \
 	  $(WITH_PY) signoff run $$config || status=1; \
