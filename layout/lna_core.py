@@ -260,9 +260,9 @@ def branch(left, cap_w, cap_l, fingers, enable):
 # ------------------------------------------------------------------------------
 #          cap_w   cap_l   fingers  enable
 BANK = [
-    (20.0,   21.7,   48,      "en0"),   # XC0, XS0
-    (25.0,   26.3,   56,      "en1"),   # XC1, XS1
-    (15.0,   16.2,   20,      "en2"),   # XC2, XS2
+    (23.7,   25.6,   68,      "en0"),   # XC0, XS0
+    (29.1,   30.5,   74,      "en1"),   # XC1, XS1
+    (17.1,   18.6,   24,      "en2"),   # XC2, XS2
 ]
 RAIL_VSS = Y_CAP + max(cap_l for _, cap_l, _, _ in BANK) + 3.0 + 12.2
 RAIL_VDD = RAIL_VSS + 3.0
@@ -272,17 +272,18 @@ for cap_w, cap_l, fingers, enable in BANK:
     left = branch(left, cap_w, cap_l, fingers, enable) + BRANCH_GAP
 
 # fixed capacitor XCF, bottom plate to the ground column
+XCF   = 3.5
 XCF_X = left + 0.6
-X_VSS = XCF_X + 5.8 + 1.2
-place(pcell("cmim", w="5.8u", l="5.8u"), XCF_X, Y_CAP)
-box("TopMetal1", XCF_X + 0.38, Y_BUS[1] - 0.5, XCF_X + 5.42, Y_CAP + 1.0)
-box("Metal5", XCF_X + 5.8, Y_CAP + 1.9, X_VSS + COLUMN, Y_CAP + 3.9)
-via("Metal3", "Metal5", X_VSS + 1.0, Y_CAP + 2.9)
+X_VSS = XCF_X + XCF + 1.2
+place(pcell("cmim", w=f"{XCF}u", l=f"{XCF}u"), XCF_X, Y_CAP)
+box("TopMetal1", XCF_X + 0.38, Y_BUS[1] - 0.5, XCF_X + XCF - 0.38, Y_CAP + 1.0)
+box("Metal5", XCF_X + XCF, Y_CAP + 0.75, X_VSS + COLUMN, Y_CAP + 2.75)
+via("Metal3", "Metal5", X_VSS + 1.0, Y_CAP + 1.75)
 
 # ------------------------------------------------------------------------------
 # Tank bus
 # ------------------------------------------------------------------------------
-box("TopMetal1", X_RL, Y_BUS[0], XCF_X + 5.42, Y_BUS[1])
+box("TopMetal1", X_RL, Y_BUS[0], XCF_X + XCF - 0.38, Y_BUS[1])
 port("tank", "TopMetal1", X_CASC + 20.0, Y_BUS[0] + 0.4, X_CASC + 24.0, Y_BUS[1] - 0.4)
 
 # ------------------------------------------------------------------------------

@@ -28,21 +28,22 @@ XRL     tank  vdd   vss   rppd  w=4u l=5.4u
 * ------------------------------------------------------------------------------
 * Band capacitors
 * ------------------------------------------------------------------------------
-* Fixed part tops up the device and wire parasitics to 376 fF with Lt = 2 nH.
-XCF     tank  vss   cap_cmim  w=5.8u  l=5.8u
+* Fixed part tops the extracted device and wire parasitics up to 502 fF, which
+* Lt = 1.5 nH needs at 5.8 GHz. Trimmed on the extracted core.
+XCF     tank  vss   cap_cmim  w=3.5u  l=3.5u
 
 * Bottom plate (MINUS) faces the switch so its parasitic stays in the branch.
-XC0     tank  sw0   cap_cmim  w=20u   l=21.7u
-XC1     tank  sw1   cap_cmim  w=25u   l=26.3u
-XC2     tank  sw2   cap_cmim  w=15u   l=16.2u
+XC0     tank  sw0   cap_cmim  w=23.7u l=25.6u
+XC1     tank  sw1   cap_cmim  w=29.1u l=30.5u
+XC2     tank  sw2   cap_cmim  w=17.1u l=18.6u
 
 * Switch widths give a branch Q of 10 or more in the band each one sets.
-XS0     sw0   g0    vss   vss  sg13_lv_nmos  w=96u  l=0.13u ng=48
-+       as=18.84p  ad=18.24p  ps=118.8u  pd=114.2u
-XS1     sw1   g1    vss   vss  sg13_lv_nmos  w=112u l=0.13u ng=56
-+       as=21.88p  ad=21.28p  ps=137.9u  pd=133.3u
-XS2     sw2   g2    vss   vss  sg13_lv_nmos  w=40u  l=0.13u ng=20
-+       as=8.2p    ad=7.6p    ps=52.2u   pd=47.6u
+XS0     sw0   g0    vss   vss  sg13_lv_nmos  w=136u l=0.13u ng=68
++       as=26.44p  ad=25.84p  ps=166.44u pd=161.84u
+XS1     sw1   g1    vss   vss  sg13_lv_nmos  w=148u l=0.13u ng=74
++       as=28.72p  ad=28.12p  ps=180.72u pd=176.12u
+XS2     sw2   g2    vss   vss  sg13_lv_nmos  w=48u  l=0.13u ng=24
++       as=9.72p   ad=9.12p   ps=61.72u  pd=57.12u
 
 * Gate feeds of 20 kohm float the gates at RF, so an on switch is not
 * loaded by its driver, and settle within 5 ns at slow_cold.

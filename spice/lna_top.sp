@@ -28,7 +28,9 @@ XCV     vb1   vss   cap_cmim  w=81u    l=81u
 * ------------------------------------------------------------------------------
 * Gain stage, tank and buffer
 * ------------------------------------------------------------------------------
-XLT     tank  vdd   ind_q10   l=2n    fq={fq}  track={track}
+* The drawn core carries about 100 fF more on the tank than the schematic, so
+* Lt is 1.5 nH and the bank was scaled up to match.
+XLT     tank  vdd   ind_q10   l=1.5n  fq={fq}  track={track}
 XCORE   gate  deg   tank  vcas  en0  en1  en2  vdd  vss  lna_core
 XBUF    tank  rfout vbn   vdd   vss  out_buffer
 XBIAS   ibias test  vb1   vcas  vbn  vbd  vdd  vss  lna_bias
@@ -50,8 +52,10 @@ XDETO   dout  vbd   det_out  vdd  vss  rf_detector
 XCD     vdd   vss   cap_cmim  w=115u   l=115u
 XWI     rfin  vss   cparasitic  c=20f
 XWX     inx   vss   cparasitic  c=10f
-XWG     gate  vss   cparasitic  c=10f
-XWT     tank  vss   cparasitic  c=15f
+* The core's own wiring is extracted. Gate and tank keep only the leads from
+* Lg and Lt to the core's pins.
+XWG     gate  vss   cparasitic  c=5f
+XWT     tank  vss   cparasitic  c=5f
 XWO     rfout vss   cparasitic  c=20f
 
 .ends lna_top
