@@ -31,7 +31,12 @@ LAYERS = {
 # Rule values (um)
 # ------------------------------------------------------------------------------
 LU_B_DISTANCE = 20.0
-DISK_VERTICES = 512
+
+# A 512-gon disk stays within 1 nm of the circle at 20 um. Beyond twice the
+# limit a 128-gon is used and the distance is given to 0.05 %.
+FINE_VERTICES = 512
+COARSE_VERTICES = 128
+COARSE_ERROR = 5e-4
 
 # A pair is looked for out to this many times the required space, so the
 # margin is known for neighbours that pass the rule.
@@ -126,21 +131,35 @@ def regions(layout, top):
 # The ties are grown by a 512-gon disk and taken from the N+ area, and the
 # greatest distance is found by bisection on the radius. Plain sizing would
 # grow a rectangle's corners too far, so a tie on a diagonal would pass.
-def disk(radius):
+def disk(radius, vertices):
     points = []
-    for k in range(DISK_VERTICES):
-        angle = 2 * math.pi * k / DISK_VERTICES
+    for k in range(vertices):
+        angle = 2 * math.pi * k / vertices
         points.append(db.Point(round(radius * math.cos(angle)),
                                round(radius * math.sin(angle))))
     return db.Polygon(points)
 
 
-def uncovered(n_plus, ties, radius):
-    reach = ties.minkowski_sum(disk(radius))
-    return n_plus - reach
+def reach(ties, radius, vertices):
+    # Built from its pieces, because Region.minkowski_sum is some 30 times
+    # slower on ring-shaped ties.
+    circle = disk(radius, vertices)
+    grown = ties + ties.edges().extended(0, 0, radius, radius, False)
+    for polygon in ties.each():
+        for point in polygon.each_point_hull():
+            grown.insert(circle.moved(point.x, point.y))
+        for hole in range(polygon.holes()):
+            for point in polygon.each_point_hole(hole):
+                grown.insert(circle.moved(point.x, point.y))
+    return grown.merged()
+
+
+def uncovered(n_plus, ties, radius, vertices=FINE_VERTICES):
+    return n_plus - reach(ties, radius, vertices)
 
 
 def check_latchup(shapes, dbu):
+    # A tie must hold a contact, which the kit's own LU.b check does not ask.
     outside_pwell = shapes["NWell"] + shapes["PWell.block"]
     n_plus = shapes["Activ"] - (shapes["pSD"] + shapes["nSD.block"]) - outside_pwell
     ties = ((shapes["Activ"] & shapes["pSD"]) - outside_pwell).interacting(shapes["Cont"])
@@ -152,26 +171,29 @@ def check_latchup(shapes, dbu):
     if n_plus.is_empty():
         note("LU.b has no N+ Activ outside NWell, so no margin is given")
         report("lu_b_violations", 0)
-        return None, 0
+        return
     if ties.is_empty():
         note("LU.b has no contacted substrate tie, so no margin is given")
         report("lu_b_violations", n_plus.count())
-        return None, n_plus.count()
+        return
 
     # Violations at the rule distance
     limit = round(LU_B_DISTANCE / dbu)
-    violations = n_plus.interacting(uncovered(n_plus, ties, limit)).count()
+    failing = n_plus.interacting(uncovered(n_plus, ties, limit))
+    violations = failing.count()
 
     # Greatest distance by bisection, in database units
+    pending, vertices, tolerance = n_plus, FINE_VERTICES, 0
+    low, high = -1, limit
     if violations:
-        low = limit
-        box = (n_plus + ties).bbox()
-        high = math.ceil(math.hypot(box.width(), box.height())) + 1
-    else:
-        low, high = -1, limit
-    while high - low > 1:
+        pending, low, high = failing, limit, 2 * limit
+        if not uncovered(pending, ties, high).is_empty():
+            vertices, tolerance = COARSE_VERTICES, COARSE_ERROR
+            while not uncovered(pending, ties, high, vertices).is_empty():
+                low, high = high, 2 * high
+    while high - low > max(1, high * tolerance):
         middle = (low + high) // 2
-        if uncovered(n_plus, ties, middle).is_empty():
+        if uncovered(pending, ties, middle, vertices).is_empty():
             high = middle
         else:
             low = middle
@@ -181,7 +203,6 @@ def check_latchup(shapes, dbu):
     report("lu_b_violations", violations)
     report("lu_b_max_distance_um", distance)
     report("lu_b_margin_um", margin)
-    return margin, violations
 
 
 # ------------------------------------------------------------------------------
@@ -256,7 +277,6 @@ def check_wide_space(shapes, dbu):
              "so no margin is given")
     else:
         report("wide_space_margin_um", least)
-    return least, total
 
 
 # ------------------------------------------------------------------------------

@@ -138,6 +138,35 @@ def test_latchup_worst_in_either_order(tmp_path, reverse):
     assert figures["lu_b_margin_um"] == pytest.approx(-1.0, abs=0.002)
 
 
+@pytest.mark.parametrize("tie_x, tie_y, distance", [(19.9, 0, 19.9), (20.1, 0, 20.1),
+                                                     (14.071, 14.071, 19.899),
+                                                     (14.213, 14.213, 20.100)])
+def test_latchup_kit_pcells(tmp_path, tie_x, tie_y, distance):
+    path = tmp_path / "kit.gds"
+    drawing = subprocess.run([sys.executable, str(ROOT / "tests" / "cases" / "kit_pcells.py"),
+                              str(path), str(tie_x), str(tie_y)],
+                             cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert drawing.returncode == 0, drawing.stdout + drawing.stderr
+    result, figures = run(path)
+    assert result.returncode == 0, result.stderr
+    assert figures["lu_b_n_plus_regions"] == 1
+    assert figures["lu_b_ties"] == 1
+    assert figures["lu_b_violations"] == (1 if distance > 20 else 0)
+    assert figures["lu_b_margin_um"] == pytest.approx(20 - distance, abs=0.002)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_latchup_far_ties_in_either_order(tmp_path, reverse):
+    regions = [[("Activ", 0, 0, 1, 1)], [("Activ", 0, 100, 1, 101)]]
+    if reverse:
+        regions.reverse()
+    boxes = regions[0] + regions[1] + tie(45, 0) + tie(60, 100) + NARROW_METAL
+    figures = measure(tmp_path, boxes)
+    assert figures["lu_b_violations"] == 2
+    assert figures["lu_b_max_distance_um"] == pytest.approx(60, abs=0.04)
+    assert figures["lu_b_margin_um"] == pytest.approx(-40, abs=0.04)
+
+
 def test_latchup_without_n_plus(tmp_path):
     result, figures = run(draw(tmp_path / "case.gds", tie(0, 0) + NARROW_METAL))
     assert result.returncode == 0
@@ -327,7 +356,7 @@ def test_without_activ(tmp_path):
 
 
 def test_without_metal(tmp_path):
-    path = draw(tmp_path / "case.gds", N_PLUS + [box for box in tie(5, 0)])
+    path = draw(tmp_path / "case.gds", N_PLUS + tie(5, 0))
     assert_fails(path, "no shapes on Metal1")
 
 
