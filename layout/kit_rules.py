@@ -280,15 +280,66 @@ def check_wide_space(shapes, dbu):
 
 
 # ------------------------------------------------------------------------------
+# Netlist of the same cell
+# ------------------------------------------------------------------------------
+# The GDS must be the layout of the netlist being signed off: its top cell is
+# a subcircuit there, and the port labels of the top cell are its ports.
+def subcircuit_ports(path, name):
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise RuleError(f"cannot read netlist {path}: {error}")
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return {word for word in words[2:] if "=" not in word}
+    raise RuleError(f"netlist {path} has no subcircuit {name}")
+
+
+def port_labels(top):
+    labels = set()
+    for index in top.layout().layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels.add(shape.text_string)
+    return labels
+
+
+def check_netlist(path, top):
+    ports = subcircuit_ports(path, top.name)
+    labels = port_labels(top)
+    if ports != labels:
+        missing = ", ".join(sorted(ports - labels)) or "none"
+        extra = ", ".join(sorted(labels - ports)) or "none"
+        raise RuleError(f"labels of {top.name} differ from its netlist ports "
+                        f"(unlabelled: {missing}; not ports: {extra})")
+    note(f"the {len(ports)} port labels of {top.name} are the ports of its netlist")
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 def main(argv):
-    if len(argv) != 2:
-        print("usage: kit_rules.py FILE.gds", file=sys.stderr)
+    arguments = argv[1:]
+    netlist = None
+    if len(arguments) == 3 and arguments[1] == "--netlist":
+        netlist = arguments[2]
+        arguments = arguments[:1]
+    if len(arguments) != 1:
+        print("usage: kit_rules.py FILE.gds [--netlist FILE.spice]", file=sys.stderr)
         return 2
     try:
-        layout, top = load(argv[1])
+        layout, top = load(arguments[0])
         note(f"top cell {top.name}, database unit {layout.dbu} um")
+        if netlist is not None:
+            check_netlist(netlist, top)
         shapes = regions(layout, top)
         require_layers(shapes)
         check_latchup(shapes, layout.dbu)

@@ -364,3 +364,52 @@ def test_usage():
     result = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
+
+
+# ------------------------------------------------------------------------------
+# Netlist of the same cell
+# ------------------------------------------------------------------------------
+def labelled(path, names):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("lna_core")
+    for name, x1, y1, x2, y2 in N_PLUS + tie(5, 0) + NARROW_METAL:
+        cell.shapes(layout.layer(*LAYERS[name])).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
+    text = layout.layer(8, 25)
+    for step, name in enumerate(names):
+        cell.shapes(text).insert(db.Text(name, db.Trans(nm(step), nm(-15))))
+    layout.write(str(path))
+    return path
+
+
+def run_with_netlist(tmp_path, labels, netlist_text):
+    gds = labelled(tmp_path / "case.gds", labels)
+    netlist = tmp_path / "cells.spice"
+    if netlist_text is not None:
+        netlist.write_text(netlist_text)
+    return subprocess.run([sys.executable, str(SCRIPT), str(gds), "--netlist", str(netlist)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+def test_netlist_ports_match_labels(tmp_path):
+    text = "* cells\n.subckt lna_core a b\n+ vss\nX0 a b vss vss sg13_lv_nmos w=2u l=0.13u\n.ends\n"
+    result = run_with_netlist(tmp_path, ["a", "b", "vss"], text)
+    assert result.returncode == 0, result.stderr
+    assert "the 3 port labels of lna_core are the ports of its netlist" in result.stdout
+    assert "lu_b_violations = 0" in result.stdout
+
+
+@pytest.mark.parametrize("labels", [["a", "b"], ["a", "b", "vss", "extra"]])
+def test_netlist_ports_differ(tmp_path, labels):
+    text = ".subckt lna_core a b vss\n.ends\n"
+    result = run_with_netlist(tmp_path, labels, text)
+    assert result.returncode == 1
+    assert "differ from its netlist ports" in result.stderr
+    assert "lu_b_violations" not in result.stdout
+
+
+@pytest.mark.parametrize("text", [".subckt other a b vss\n.ends\n", None, "\xff garbled"])
+def test_netlist_without_the_cell_fails(tmp_path, text):
+    result = run_with_netlist(tmp_path, ["a", "b", "vss"], text)
+    assert result.returncode == 1
+    assert "kit_rules: error:" in result.stderr
