@@ -156,3 +156,85 @@ The first conversion ratio (-10.397 dB) was taken before the bias replicas
 got their final even finger counts. The CI run on commit 97e2787 read a gain
 error of -0.0065 dB at typical in the 3.5 GHz band, so the ratio was taken
 again from that run's raw_db and pins_db (-10.4035 dB).
+
+3 Layout
+========
+
+3.1 Pin box outside its strap
+-----------------------------
+
+The first drawing of lna_core failed the kit's KLayout DRC on rule Pin.f_M2
+(`signoff run signoff/lna_core.toml --only drc,lvs`). The gate and vcas pin
+boxes began at the edge of the active area, 0.34 um left of the Metal2 strap
+that they label. The pin boxes now lie inside their straps.
+
+3.2 Wiring capacitance on tank and gate
+---------------------------------------
+
+`signoff extract signoff/lna_core.toml` on the first drawing gave 71.4 fF of
+wiring on tank, 36.5 fF on gate and 293 fF in all. The vcas Metal2 strap ran
+0.55 um from the tank drain strap, the gate strap was wide and close to deg,
+and the TopMetal1 tank bus was a 6 um slab. The vcas strap was dropped (its
+pin sits on the Metal1 gate bar of M2), the gate strap was narrowed to
+0.9 um and moved away from deg, and the bus became a strip with 6 um tabs to
+the capacitors. Tank fell to 66.4 fF, gate to 33.2 fF and the total to
+280 fF in the same extraction.
+
+3.3 Tank centres far low on the extracted core
+----------------------------------------------
+
+With the schematic's bank and Lt of 2 nH, the extracted core put the
+5.8 GHz state 12.6 to 14.0 % below its centre at the four corners (tank row
+of `signoff run signoff/lna_core.toml`), against +0.2 % on the schematic.
+Rerunning the typical 5.8 GHz point three ways gave 5.810 GHz on the
+schematic, 5.622 GHz on the extracted devices without their wiring and
+5.029 GHz on the whole extraction, so about 26 fF came from the devices
+simulated finger by finger and about 100 fF from wiring. Most of the wiring
+is the coupling between the source and drain strips inside the 120-finger
+cascode (33 fF from tank to casc) and the switch drain nets, which sit in
+series with much larger branch capacitors. Taking XCF out could not give
+back more than about 55 fF, and a narrower M2 would cost M1 its headroom
+(note 1.4).
+
+Lt is now 1.5 nH, so the 5.8 GHz state needs 502 fF rather than 376 fF.
+Each branch capacitor and its switch were scaled by the capacitance that
+its band now needs (XC0 23.7 by 25.6 um with a 136 um switch, XC1 29.1 by
+30.5 um with 148 um, XC2 17.1 by 18.6 um with 48 um), XCF fell from 5.8 um
+to 3.5 um square, and the estimated wire loads on gate and tank in lna_top
+fell from 10 and 15 fF to 5 fF each for the leads to Lg and Lt. With the
+extracted core, `signoff sim signoff/alolna4.toml tank --samples 0` put the
+typical centres at -0.24, -0.03, -0.38 and +0.44 % (2.3, 2.5, 3.5 and
+5.8 GHz) and every corner within -4.44 to +4.87 %. The lower Lt takes about
+1.5 dB of gain: S21 is now 10.99 to 14.87 dB over the corners (extracted,
+`signoff sim signoff/alolna4.toml sparam --samples 0`, same circuit).
+
+3.4 Headroom probes lost in extraction
+--------------------------------------
+
+The headroom bench read VDS and VDSAT of M1 and M2 by device name. The
+extracted core has one unnamed device per finger, and the bench stopped
+with 'no such vector'. Each of M1 and M2 is now copied by a probe device of
+the same size whose terminals follow the core's nodes through voltage
+followers, and the probe's VDSAT is read. On the schematic at slow_cold in
+the 5.8 GHz state, the probe and the device itself both gave 138.12 mV of
+margin for M1 (a scratch copy of the bench that printed both).
+
+3.5 Kit-rule figures tied to the netlist
+----------------------------------------
+
+`signoff run signoff/lna_core.toml` first refused the kit-rule bench,
+because its command never read $SIGNOFF_NETLIST, so its figures could not be
+shown to be this circuit's. The script now takes the extracted netlist too
+and fails unless the GDS's top cell is a subcircuit there whose ports are
+exactly the port labels of the top cell.
+
+3.6 Two kit rules that the kit's deck passes
+--------------------------------------------
+
+While the kit-rule script was tested, the kit's run_drc.py (tables metal1
+and latchup) was run on small drawn cases. Two wide Metal1 lines 0.21 um
+apart were not flagged under M1.e, since the deck checks a layer's wide
+part against the layer with shielding, and the same form is used for the
+other metals. Its LU.b grows ties in 0.5 um octagon steps, so an N+ corner
+20.1 um from a tie on the diagonal passed. layout/kit_rules.py measures both
+rules exactly, so its rows stand beside the kit's DRC.
