@@ -6,27 +6,29 @@
 * ------------------------------------------------------------------------------
 * Conditions
 * ------------------------------------------------------------------------------
-* TEST rises at 1 ns. The tone-off reading is taken once the detectors and
-* their bias have settled, the tone starts at 100 ns and is read from 180 ns.
+* Windows follow the loaded DET time constant, tau = 8.9 ns at slow_cold.
+* TEST rises at 1 ns and the tone-off window opens 18 tau later, because the
+* detector drain falls 0.5 V at turn-on. The tone starts at 180 ns and is
+* read from 8 tau (70 ns) after it.
 .param band_ghz   = 3.5
 .param from_ghz   = {band_ghz}
 .param t_switch   = 1n
 .param test_level = 1
 .param t_test     = 1n
-.param t_rf       = 100n
+.param t_rf       = 180n
 
 * Conversion ratio in dB: raw_db less pins_db of this bench at typical in the
-* 3.5 GHz band, on the schematic. Taken from the CI run of signoff run
-* signoff/alolna4.toml on commit 97e2787 (raw_db 4.265513, pins_db 14.669036).
-* make calibrate repeats that run alone.
-.param conv_db    = -10.4035
+* 3.5 GHz band, on the schematic. Taken from make calibrate with the 54 fF
+* input tap, the pin followers and 1 pF pin loads (raw_db 1.700875, pins_db
+* 12.732216).
+.param conv_db    = -11.0313
 
 .csparam band_ghz  = {band_ghz}
 .csparam conv_db   = {conv_db}
-.csparam off_start = 80n
-.csparam off_stop  = 100n
-.csparam on_start  = 180n
-.csparam on_stop   = 200n
+.csparam off_start = 160n
+.csparam off_stop  = {t_rf}
+.csparam on_start  = {t_rf + 70n}
+.csparam on_stop   = {t_rf + 90n}
 .include benches/stimulus.inc
 
 * -40 dBm available, switched on at t_rf
@@ -36,12 +38,18 @@ RLOAD   rfout 0     50
 
 XDUT    rfin rfout en0 en1 en2 test ibias det_in det_out vdd 0 lna_top fq={band_ghz*1e9}
 
-* Each reading is a change of a few hundred uV on a DC level near 0.5 V.
+* DET pin loads
+* 1 pF on each pin stands for the pad, its ESD diodes and the sampling input
+* of the auxiliary ADC, which sit outside the IP.
+CDI     det_in   0  1p
+CDO     det_out  0  1p
+
+* Each reading is a change of a few hundred uV on a DC level near 0.9 V.
 .options reltol=1e-5
 
 .control
 save v(det_in) v(det_out) v(rfin) v(rfout) v(vdd)
-tran 2p 200n 0 4p
+tran 2p 270n 0 4p
 wrdata det.txt v(det_in) v(det_out) v(rfin) v(rfout) v(vdd)
 print band_ghz conv_db off_start off_stop on_start on_stop > params.txt
 .endc

@@ -40,6 +40,13 @@ def evaluate(folder):
     (out_amplitude,) = measure.tone_amplitudes(time, rf_out, start, stop, [freq], "v(rfout)")
     pins_db = measure.ratio_db(out_amplitude, in_amplitude, "pin gain")
 
+    # RF left on the pins against the smaller reading
+    ripple_in = measure.window_peak_to_peak(
+        time, vdd - det_in, params["on_start"], params["on_stop"], "v(det_in) ripple")
+    ripple_out = measure.window_peak_to_peak(
+        time, vdd - det_out, params["on_start"], params["on_stop"], "v(det_out) ripple")
+    ripple_ratio = max(ripple_in, ripple_out) / min(d_in, d_out)
+
     return {
         "din_mv":        d_in * 1e3,
         "dout_mv":       d_out * 1e3,
@@ -47,6 +54,9 @@ def evaluate(folder):
         "reading_db":    reading_db,
         "pins_db":       pins_db,
         "gain_error_db": reading_db - pins_db,
+        "ripple_in_uv":  ripple_in * 1e6,
+        "ripple_out_uv": ripple_out * 1e6,
+        "ripple_ratio":  ripple_ratio,
     }
 
 

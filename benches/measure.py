@@ -192,6 +192,14 @@ def window_mean(time, value, start, stop, what):
     return float(np.trapezoid(levels, points) / (stop - start))
 
 
+def window_peak_to_peak(time, value, start, stop, what):
+    check_window(time, start, stop, what)
+    inside = (time > start) & (time < stop)
+    levels = np.concatenate(([np.interp(start, time, value)], value[inside],
+                             [np.interp(stop, time, value)]))
+    return float(levels.max() - levels.min())
+
+
 # ------------------------------------------------------------------------------
 # Tones
 # ------------------------------------------------------------------------------

@@ -16,11 +16,13 @@
 * Input match
 * ------------------------------------------------------------------------------
 * Cb and the shunt Ld form a high-pass section that, with the Lg-Cgs series
-* resonance, keeps S11 near -15 dB up to 3.5 GHz and below -7 dB at 5.8 GHz.
+* resonance, holds S11 below -10 dB in every band. Lg is short and Ls long
+* enough that the 5.8 GHz state keeps about 4 dB below -8 dB with 30 fF more
+* at the gate and 15 fF more at deg.
 XCB     rfin  inx   cap_cmim  w=23.7u  l=23.7u
 XLD     inx   vb1   ind_q10   l=5n    fq={fq}  track={track}
-XLG     inx   gate  ind_q10   l=5n    fq={fq}  track={track}
-XLS     deg   vss   ind_q10   l=0.8n  fq={fq}  track={track}
+XLG     inx   gate  ind_q10   l=4n    fq={fq}  track={track}
+XLS     deg   vss   ind_q10   l=1n    fq={fq}  track={track}
 
 * 10 pF holds the foot of Ld at RF ground (7 ohm at 2.3 GHz).
 XCV     vb1   vss   cap_cmim  w=81u    l=81u
@@ -38,7 +40,7 @@ XBIAS   ibias test  vb1   vcas  vbn  vbd  vdd  vss  lna_bias
 * ------------------------------------------------------------------------------
 * The output tap divides about 10 dB more than the input one, so both
 * detectors see similar drive at the self-test tone.
-XTI     rfin  din   cap_cmim  w=5.1u   l=5.1u
+XTI     rfin  din   cap_cmim  w=6u     l=6u
 XTO     rfout dout  cap_cmim  w=3.4u   l=3.4u
 XTS     dout  vss   cap_cmim  w=5.6u   l=5.6u
 XDETI   din   vbd   det_in   vdd  vss  rf_detector

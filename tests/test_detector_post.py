@@ -19,7 +19,8 @@ BAND_GHZ = 3.5
 WINDOWS  = {"off_start": 5e-9, "off_stop": 15e-9, "on_start": 25e-9, "on_stop": 38e-9}
 
 
-def write_run(folder, d_in=0.5e-3, d_out=5e-3, pins_db=8.2, conv_db=1.5, **overrides):
+def write_run(folder, d_in=0.5e-3, d_out=5e-3, pins_db=8.2, conv_db=1.5,
+              ripple_in=0.2e-3, ripple_out=0.2e-3, **overrides):
     freq = BAND_GHZ * 1e9
     rng = np.random.default_rng(21)
     steps = rng.uniform(0.4, 1.6, 7000) / (40 * freq)
@@ -33,9 +34,9 @@ def write_run(folder, d_in=0.5e-3, d_out=5e-3, pins_db=8.2, conv_db=1.5, **overr
 
     # The supply droops with RF on, so a reading that ignores vdd is wrong
     vdd = 1.2 - 4e-3 * settle
-    ripple = 0.2e-3 * np.sin(4 * np.pi * freq * time) * on
-    det_in = vdd - 0.25 - d_in * settle + ripple
-    det_out = vdd - 0.31 - d_out * settle + ripple
+    second = np.sin(4 * np.pi * freq * time + 0.3) * on
+    det_in = vdd - 0.25 - d_in * settle + ripple_in * second
+    det_out = vdd - 0.31 - d_out * settle + ripple_out * second
     rf_in = 5e-3 * carrier * on
     rf_out = 0.6 + 5e-3 * 10 ** (pins_db / 20) * np.sin(2 * np.pi * freq * time + 2.0) * on
 
@@ -59,6 +60,35 @@ def test_readings(tmp_path):
     assert figures["reading_db"] == pytest.approx(8.5, abs=0.05)
     assert figures["pins_db"] == pytest.approx(8.2, abs=0.05)
     assert figures["gain_error_db"] == pytest.approx(0.3, abs=0.05)
+    assert figures["ripple_in_uv"] == pytest.approx(400, abs=8)
+    assert figures["ripple_out_uv"] == pytest.approx(400, abs=8)
+    assert figures["ripple_ratio"] == pytest.approx(0.8, abs=0.02)
+
+
+# Ripple amplitudes and readings in both orders: the larger ripple over the
+# smaller reading, whichever pin each one sits on
+@pytest.mark.parametrize("d_in, d_out, ripple_in, ripple_out, ratio", [
+    (0.5e-3, 5e-3, 10e-6, 40e-6, 0.16),
+    (0.5e-3, 5e-3, 40e-6, 10e-6, 0.16),
+    (5e-3, 0.5e-3, 10e-6, 40e-6, 0.16),
+    (2e-3, 0.8e-3, 1e-6, 3e-6, 0.0075),
+])
+def test_ripple_ratio(tmp_path, d_in, d_out, ripple_in, ripple_out, ratio):
+    write_run(tmp_path, d_in=d_in, d_out=d_out, ripple_in=ripple_in, ripple_out=ripple_out)
+    figures = detector_post.evaluate(tmp_path)
+    assert figures["ripple_in_uv"] == pytest.approx(2e6 * ripple_in, rel=0.02)
+    assert figures["ripple_out_uv"] == pytest.approx(2e6 * ripple_out, rel=0.02)
+    assert figures["ripple_ratio"] == pytest.approx(ratio, rel=0.03)
+
+
+def test_unsettled_window_counts_as_ripple(tmp_path):
+    # The on window opens while the readings still settle, so the drift
+    # through the window adds to the ripple
+    write_run(tmp_path, ripple_in=0.0, ripple_out=0.0, on_start=20.5e-9, on_stop=38e-9)
+    figures = detector_post.evaluate(tmp_path)
+    drift = 5e-3 * (np.exp(-0.5 / 0.4) - np.exp(-18 / 0.4))
+    assert figures["ripple_out_uv"] == pytest.approx(1e6 * drift, rel=0.02)
+    assert figures["ripple_ratio"] > 1
 
 
 def test_conversion_sign(tmp_path):
@@ -75,7 +105,8 @@ def test_command_line(tmp_path):
         cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert list(figures) == ["din_mv", "dout_mv", "raw_db", "reading_db", "pins_db", "gain_error_db"]
+    assert list(figures) == ["din_mv", "dout_mv", "raw_db", "reading_db", "pins_db", "gain_error_db",
+                             "ripple_in_uv", "ripple_out_uv", "ripple_ratio"]
     assert float(figures["gain_error_db"]) == pytest.approx(0.3, abs=0.05)
 
 

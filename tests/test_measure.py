@@ -150,6 +150,26 @@ def test_window_faults(start, stop, message):
         measure.window_mean(time, time, start, stop, "level")
 
 
+def test_peak_to_peak_inside_window():
+    # A spike outside the window must not count, a ramp's edges must
+    time = jittered_time(10.0, 0.01, 5)
+    value = 0.5 + 0.002 * np.sin(2 * np.pi * time) + np.where(time > 9.0, 1.0, 0.0)
+    assert measure.window_peak_to_peak(time, value, 1.0, 8.0, "ripple") == pytest.approx(0.004, rel=1e-3)
+    ramp = measure.window_peak_to_peak(time, 3 * time, 2.25, 7.75, "ramp")
+    assert ramp == pytest.approx(3 * 5.5, rel=1e-12)
+
+
+@pytest.mark.parametrize("start, stop, message", [
+    (5.0, 11.0, "outside the data"),
+    (6.0, 5.0, "empty"),
+    (5.01, 5.02, "too few"),
+])
+def test_peak_to_peak_faults(start, stop, message):
+    time = np.linspace(0.0, 10.0, 101)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.window_peak_to_peak(time, time, start, stop, "ripple")
+
+
 def test_whole_cycles():
     start, stop = measure.whole_cycles(1e-9, 3.9e-9, 1 / 2.5e9, "gain")
     assert start == 1e-9 and stop == pytest.approx(1e-9 + 7 / 2.5e9)
