@@ -51,7 +51,8 @@ Y_M1       =    0.0   # input device M1
 Y_M2       =    3.5   # cascode device M2, sources share the casc bar with M1
 Y_TIE      =   -3.6   # substrate tie row under the cascode
 X_RL       =    1.0   # load resistor, left of the cascode
-Y_RL       =   -2.0
+RL_L       =    8.2   # its length, tank end on the bus
+Y_RL       =    3.4 - RL_L
 Y_CAP      =    8.0   # bottom edge of every MIM, along the tank bus
 Y_BUS      = (3.2, 5.6)     # TopMetal1 tank bus over M2
 X_BANK     =    2.5   # left edge of the first branch
@@ -165,9 +166,9 @@ for step in range(15):
 # ------------------------------------------------------------------------------
 # Load resistor RL
 # ------------------------------------------------------------------------------
-place(pcell("rppd", w="4u", l="5.4u", b=0), X_RL, Y_RL)
-box("Metal1", X_RL + 0.02, Y_RL + 5.4, X_RL + 3.98, Y_RL + 6.6)          # tank end
-via("Metal1", "TopMetal1", X_RL + 2.0, Y_RL + 6.1, columns=4)
+place(pcell("rppd", w="4u", l=f"{RL_L}u", b=0), X_RL, Y_RL)
+box("Metal1", X_RL + 0.02, Y_RL + RL_L, X_RL + 3.98, Y_RL + RL_L + 1.2)    # tank end
+via("Metal1", "TopMetal1", X_RL + 2.0, Y_RL + RL_L + 0.7, columns=4)
 box("Metal1", X_VDD, Y_RL - 0.9, X_RL + 3.98, Y_RL)                       # vdd end
 via("Metal1", "Metal4", X_VDD + 1.0, Y_RL - 0.45)
 
@@ -260,8 +261,8 @@ def branch(left, cap_w, cap_l, fingers, enable):
 # ------------------------------------------------------------------------------
 #          cap_w   cap_l   fingers  enable
 BANK = [
-    (23.7,   25.6,   68,      "en0"),   # XC0, XS0
-    (29.1,   30.5,   74,      "en1"),   # XC1, XS1
+    (24.0,   25.9,   68,      "en0"),   # XC0, XS0
+    (29.4,   30.9,   74,      "en1"),   # XC1, XS1
     (17.1,   18.6,   24,      "en2"),   # XC2, XS2
 ]
 RAIL_VSS = Y_CAP + max(cap_l for _, cap_l, _, _ in BANK) + 3.0 + 12.2
@@ -272,18 +273,19 @@ for cap_w, cap_l, fingers, enable in BANK:
     left = branch(left, cap_w, cap_l, fingers, enable) + BRANCH_GAP
 
 # fixed capacitor XCF, bottom plate to the ground column
-XCF   = 3.5
+XCF   = 1.8
 XCF_X = left + 0.6
 X_VSS = XCF_X + XCF + 1.2
 place(pcell("cmim", w=f"{XCF}u", l=f"{XCF}u"), XCF_X, Y_CAP)
-box("TopMetal1", XCF_X + 0.38, Y_BUS[1] - 0.5, XCF_X + XCF - 0.38, Y_CAP + 1.0)
+XCF_TAB = max(XCF - 0.76, 1.7)   # TM1.a, 1.64 um least width
+box("TopMetal1", XCF_X + (XCF - XCF_TAB) / 2, Y_BUS[1] - 0.5, XCF_X + (XCF + XCF_TAB) / 2, Y_CAP + max(XCF, 1.0))
 box("Metal5", XCF_X + XCF, Y_CAP + 0.75, X_VSS + COLUMN, Y_CAP + 2.75)
 via("Metal3", "Metal5", X_VSS + 1.0, Y_CAP + 1.75)
 
 # ------------------------------------------------------------------------------
 # Tank bus
 # ------------------------------------------------------------------------------
-box("TopMetal1", X_RL, Y_BUS[0], XCF_X + XCF - 0.38, Y_BUS[1])
+box("TopMetal1", X_RL, Y_BUS[0], XCF_X + (XCF + XCF_TAB) / 2, Y_BUS[1])
 port("tank", "TopMetal1", X_CASC + 20.0, Y_BUS[0] + 0.4, X_CASC + 24.0, Y_BUS[1] - 0.4)
 
 # ------------------------------------------------------------------------------

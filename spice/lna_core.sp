@@ -21,20 +21,21 @@ XM2     tank  vcas  casc  vss  sg13_lv_nmos  w=240u l=0.13u ng=120
 * ------------------------------------------------------------------------------
 * Load
 * ------------------------------------------------------------------------------
-* RL across Lt sets the loaded Q near 3.5, so gain follows RL rather than gm.
-* No DC flows in it: Lt holds the tank at vdd.
-XRL     tank  vdd   vss   rppd  w=4u l=5.4u
+* RL across Lt sets the loaded Q near 3, so gain follows RL rather than gm.
+* No DC flows in it: Lt holds the tank at vdd. About 560 ohm, since the
+* 1.5 nH Lt already loads the tank more than 2 nH did.
+XRL     tank  vdd   vss   rppd  w=4u l=8.2u
 
 * ------------------------------------------------------------------------------
 * Band capacitors
 * ------------------------------------------------------------------------------
 * Fixed part tops the extracted device and wire parasitics up to 502 fF, which
 * Lt = 1.5 nH needs at 5.8 GHz. Trimmed on the extracted core.
-XCF     tank  vss   cap_cmim  w=3.5u  l=3.5u
+XCF     tank  vss   cap_cmim  w=1.8u  l=1.8u
 
 * Bottom plate (MINUS) faces the switch so its parasitic stays in the branch.
-XC0     tank  sw0   cap_cmim  w=23.7u l=25.6u
-XC1     tank  sw1   cap_cmim  w=29.1u l=30.5u
+XC0     tank  sw0   cap_cmim  w=24.0u l=25.9u
+XC1     tank  sw1   cap_cmim  w=29.4u l=30.9u
 XC2     tank  sw2   cap_cmim  w=17.1u l=18.6u
 
 * Switch widths give a branch Q of 10 or more in the band each one sets.
