@@ -10,12 +10,12 @@ CONFIG  := signoff/alolna4.toml
 BANDS   := band_ghz=2.3,2.5,3.5,5.8
 WITH_PY := PATH=$(BIN):$$PATH
 
-.PHONY: all check test signoff layout layout-png calibrate taps crossings clean
+.PHONY: all check test signoff layout extract layout-png calibrate taps crossings clean
 
 # ------------------------------------------------------------------------------
 # Main job: function and S-parameters at typical in all four bands
 # ------------------------------------------------------------------------------
-all: $(VENV)/ready
+all: $(VENV)/ready extract
 	$(WITH_PY) signoff sim $(CONFIG) function --corner typical --at $(BANDS)
 	$(WITH_PY) signoff sim $(CONFIG) sparam --corner typical --at $(BANDS)
 
@@ -36,6 +36,13 @@ layout: build/gds/lna_core.gds
 build/gds/lna_core.gds: layout/lna_core.py
 	$(PYTHON_EXE) layout/lna_core.py
 
+# The amplifier simulates Magic's extraction with its fingers merged.
+extract: build/pex/lna_core.spice
+
+build/pex/lna_core.spice: build/gds/lna_core.gds spice/lna_core.sp layout/merge_fingers.py
+	signoff extract signoff/lna_core.toml
+	python3 layout/merge_fingers.py build/extracted/lna_core.spice $@
+
 # The picture is committed beside its script.
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/gds/lna_core.gds doc/lna_core_layout.png
@@ -43,12 +50,12 @@ layout-png: layout
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-check: layout test signoff
+check: layout extract test signoff
 
 test: $(VENV)/ready
 	$(BIN)/python -m pytest -q tests
 
-signoff: $(VENV)/ready layout
+signoff: $(VENV)/ready layout extract
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "signoff run $$config"; \
 	  $(WITH_PY) signoff run $$config || status=1; \
@@ -58,18 +65,18 @@ signoff: $(VENV)/ready layout
 # Records outside CI
 # ------------------------------------------------------------------------------
 # The conversion ratio of the detector bench is raw_db less pins_db of this run.
-calibrate: $(VENV)/ready
+calibrate: $(VENV)/ready extract
 	$(WITH_PY) signoff sim $(CONFIG) detector --corner typical --at band_ghz=3.5
 
 # S-parameters with and without the detector taps, in a copy of the project.
-taps: $(VENV)/ready
+taps: $(VENV)/ready extract
 	$(WITH_PY) $(BIN)/python tools/taps.py
 
 # Each block's shortest bench once at the crossings that the corners skip.
 CROSSINGS     := ss_cold_1v32 ff_hot_1v08 ff_hot_1v08_wcs ss_hot_bcs ss_cold_bcs ff_cold_wcs
 CROSS_BENCHES := headroom power tank sparam noise detector
 
-crossings: $(VENV)/ready
+crossings: $(VENV)/ready extract
 	@mkdir -p build/crossings
 	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
 	  log=build/crossings/$$corner.$$bench.log; \

@@ -238,3 +238,63 @@ part against the layer with shielding, and the same form is used for the
 other metals. Its LU.b grows ties in 0.5 um octagon steps, so an N+ corner
 20.1 um from a tie on the diagonal passed. layout/kit_rules.py measures both
 rules exactly, so its rows stand beside the kit's DRC.
+
+4 Review Repairs
+================
+
+4.1 Follower pull-up nearly off at slow_cold
+--------------------------------------------
+
+The first DET pin driver was a PMOS follower with a 30 kohm pull-up. At
+slow_cold the follower's VGS was 0.46 V, which left 69 mV across the
+pull-up (2.3 uA), and the pin took about 150 ns to turn on (detector bench,
+slow_cold, 2.3 GHz, on the schematic). The pull-up is now a PMOS mirror fed
+by a copy of the detector device from VBD, the follower is 16 um wide and
+the detector load is 145 kohm. With TEST low VBD is at ground, so the whole
+driver carries no current.
+
+4.2 Tone-off window inside the turn-on
+--------------------------------------
+
+With the buffered pins, the old tone-off window (80 to 100 ns) still held
+the tail of the 0.5 V fall of the detector drain after TEST rose. At
+slow_cold in the 2.3 GHz band the input reading came out at 0.85 mV and the
+gain error at -1.87 dB (schematic). The windows now follow from the loaded
+time constant of the pin, 8.9 ns at slow_cold: the tone-off window opens
+18 time constants after TEST, and the tone-on window 8 time constants after
+the tone starts.
+
+4.3 A larger detector load did not raise the reading
+----------------------------------------------------
+
+Raising the detector load from 125 to 145 kohm moved the input reading at
+slow_hot, 2.3 GHz only from 0.1975 to 0.199 mV, because drain-induced
+barrier lowering keeps the detector's own output resistance far below its
+load. The input tap went from 40 fF to 54 fF (XTI 6 um square) instead,
+which gave 0.227 mV on the schematic, and the conversion ratio was taken
+again with make calibrate (-11.0313 dB, from raw_db 1.700875 and pins_db
+12.732216, typical, 3.5 GHz, schematic). The retuned input match had also
+lowered the drive at the input pin at 2.3 GHz (0.308 to 0.247 mV at
+typical), which the same tap makes up.
+
+4.4 Detector sweep over its time budget
+---------------------------------------
+
+With 70 ns steps the stepped sweep took 91 to 100 s a run. A larger
+maximum time step did not help, because reltol sets the step. Steps of
+60 ns, read 50 ns after each step starts (5.6 time constants at slow_cold),
+take 64 to 72 s, and a scratch run with 70 ns of settling gave the same
+readings within 0.2 %.
+
+4.5 Input match with no room for extraction
+-------------------------------------------
+
+S11 in the 5.8 GHz state was -7.21 dB at slow_hot on the schematic and
+-6.94 dB with 30 fF more at the gate and 15 fF more at deg. Stepping one
+element at a time (scratch decks, 5.8 GHz state, worst corner) showed Lg as
+the strong knob (3.5 to 5.5 nH moved S11 from -14.1 to -5.8 dB), Ls as the
+second (0.6 nH -5.8 dB, 1.0 nH -8.2 dB), while Ld moved it little and a
+smaller Cb lost the 2.3 GHz match. Lg is now 4 nH and Ls 1 nH. On the
+extracted core, `signoff sim signoff/alolna4.toml sparam --samples 0` gave
+-9.84 dB in the 5.8 GHz state at slow_hot, the worst corner, and -9.84 dB
+is also the worst S11 of any band and corner (circuit of commit c8c6cf0).

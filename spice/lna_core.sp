@@ -31,12 +31,12 @@ XRL     tank  vdd   vss   rppd  w=4u l=8.2u
 * ------------------------------------------------------------------------------
 * Fixed part tops the extracted device and wire parasitics up to 502 fF, which
 * Lt = 1.5 nH needs at 5.8 GHz. Trimmed on the extracted core.
-XCF     tank  vss   cap_cmim  w=1.8u  l=1.8u
+XCF     tank  vss   cap_cmim  w=5.6u  l=5.6u
 
 * Bottom plate (MINUS) faces the switch so its parasitic stays in the branch.
-XC0     tank  sw0   cap_cmim  w=24.0u l=25.9u
-XC1     tank  sw1   cap_cmim  w=29.4u l=30.9u
-XC2     tank  sw2   cap_cmim  w=17.1u l=18.6u
+XC0     tank  sw0   cap_cmim  w=23.8u l=25.9u
+XC1     tank  sw1   cap_cmim  w=29.2u l=30.6u
+XC2     tank  sw2   cap_cmim  w=18.0u l=19.5u
 
 * Switch widths give a branch Q of 10 or more in the band each one sets.
 XS0     sw0   g0    vss   vss  sg13_lv_nmos  w=136u l=0.13u ng=68

@@ -30,8 +30,8 @@ XCV     vb1   vss   cap_cmim  w=81u    l=81u
 * ------------------------------------------------------------------------------
 * Gain stage, tank and buffer
 * ------------------------------------------------------------------------------
-* The drawn core carries about 100 fF more on the tank than the schematic, so
-* Lt is 1.5 nH and the bank was scaled up to match.
+* Lt is 1.5 nH, since the extracted core alone puts more on the tank than
+* the 5.8 GHz state could take with 2 nH.
 XLT     tank  vdd   ind_q10   l=1.5n  fq={fq}  track={track}
 XCORE   gate  deg   tank  vcas  en0  en1  en2  vdd  vss  lna_core
 XBUF    tank  rfout vbn   vdd   vss  out_buffer

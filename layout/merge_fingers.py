@@ -1,0 +1,183 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# merge_fingers.py  Extracted netlist with parallel MOS fingers merged
+# ==============================================================================
+# Magic gives one device per finger, which makes a transient of the whole
+# amplifier about nine times slower. Fingers that share model, size, gate,
+# bulk and the same pair of diffusion nets become one device with ng fingers.
+# Junction areas and perimeters are summed at the net they belong to, and
+# every other line (wiring capacitance, resistors, capacitors) is kept.
+
+import re
+import sys
+from pathlib import Path
+
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+JUNCTION   = ("ad", "as", "pd", "ps")
+SCALE      = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+NUMBER     = re.compile(r"^([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)([fpnum]?)$")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def value(text, where):
+    match = NUMBER.match(text)
+    if not match:
+        raise NetlistError(f"{where}: '{text}' is not a number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def si(number, unit):
+    return f"{number / SCALE[unit]:.6g}{unit}"
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+def logical_lines(text):
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"line {number}: continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def mos_finger(number, words):
+    if len(words) < 6 or words[5] not in MOS_MODELS:
+        return None
+    drain, gate, source, bulk, model = words[1:6]
+    params = {}
+    for word in words[6:]:
+        name, sign, text = word.partition("=")
+        if not sign or not name or not text:
+            raise NetlistError(f"line {number}: cannot read parameter '{word}'")
+        params[name.lower()] = text
+    missing = [name for name in ("w", "l") + JUNCTION if name not in params]
+    if missing:
+        raise NetlistError(f"line {number}: {words[0]} has no {', '.join(missing)}")
+    if "ng" in params or "m" in params:
+        raise NetlistError(f"line {number}: {words[0]} already has ng or m")
+    junction = {name: value(params.pop(name), f"line {number}") for name in JUNCTION}
+    value(params["w"], f"line {number}")
+    value(params["l"], f"line {number}")
+    return drain, gate, source, bulk, model, params, junction
+
+
+# ------------------------------------------------------------------------------
+# Merging
+# ------------------------------------------------------------------------------
+class Group:
+    def __init__(self, drain, source):
+        self.count = 0
+        self.drains = {drain: 0, source: 0}
+        self.area = {drain: 0.0, source: 0.0}
+        self.perimeter = {drain: 0.0, source: 0.0}
+
+    def add(self, drain, source, junction):
+        self.count += 1
+        self.drains[drain] += 1
+        self.area[drain] += junction["ad"]
+        self.area[source] += junction["as"]
+        self.perimeter[drain] += junction["pd"]
+        self.perimeter[source] += junction["ps"]
+
+
+def merged_line(name, key, group):
+    model, gate, bulk, nets, params = key
+    params = dict(params)
+    # The net that most fingers call drain stays the drain, by name on a tie
+    nets = sorted(nets, key=lambda net: (-group.drains[net], net))
+    drain, source = nets[0], nets[-1]
+    width = value(params["w"], name) * group.count
+    rest = " ".join(f"{k}={v}" for k, v in params.items() if k not in ("w", "l"))
+    area_d, area_s = group.area[drain], group.area[source]
+    perimeter_d, perimeter_s = group.perimeter[drain], group.perimeter[source]
+    if drain == source:
+        area_d = area_s = area_d / 2
+        perimeter_d = perimeter_s = perimeter_d / 2
+    line = (f"{name} {drain} {gate} {source} {bulk} {model} w={si(width, 'u')} l={params['l']} "
+            f"ng={group.count} ad={si(area_d, 'p')} as={si(area_s, 'p')} "
+            f"pd={si(perimeter_d, 'u')} ps={si(perimeter_s, 'u')}")
+    return f"{line} {rest}".rstrip()
+
+
+def merge(text):
+    output = []
+    groups = {}
+    order = []
+    inside = None
+    fingers = devices = 0
+
+    for number, line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            if inside:
+                raise NetlistError(f"line {number}: .subckt inside {inside}")
+            inside = words[1] if len(words) > 1 else "?"
+            groups, order = {}, []
+            output.append(line)
+            continue
+        if keyword == ".ends":
+            if not inside:
+                raise NetlistError(f"line {number}: .ends with no .subckt")
+            for index, key in enumerate(order):
+                output.append(merged_line(f"XM{index}", key, groups[key]))
+            devices += len(order)
+            inside = None
+            output.append(line)
+            continue
+
+        finger = mos_finger(number, words) if keyword.startswith("x") else None
+        if finger is None:
+            output.append(line)
+            continue
+        if not inside:
+            raise NetlistError(f"line {number}: device outside a subcircuit")
+        drain, gate, source, bulk, model, params, junction = finger
+        key = (model, gate, bulk, frozenset((drain, source)), tuple(sorted(params.items())))
+        if key not in groups:
+            groups[key] = Group(drain, source)
+            order.append(key)
+        groups[key].add(drain, source, junction)
+        fingers += 1
+
+    if inside:
+        raise NetlistError(f"subcircuit {inside} has no .ends")
+    if not fingers:
+        raise NetlistError("no MOS device found")
+    return "\n".join(output) + "\n", fingers, devices
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+def main(argv):
+    if len(argv) != 3:
+        print("usage: merge_fingers.py EXTRACTED.spice MERGED.spice", file=sys.stderr)
+        return 2
+    source, target = Path(argv[1]), Path(argv[2])
+    try:
+        try:
+            text = source.read_text(encoding="utf-8")
+        except (OSError, UnicodeDecodeError) as error:
+            raise NetlistError(f"cannot read {source}: {error}")
+        merged, fingers, devices = merge(text)
+    except NetlistError as error:
+        print(f"merge_fingers: error: {error}", file=sys.stderr)
+        return 1
+    target.parent.mkdir(parents=True, exist_ok=True)
+    header = f"* parallel fingers merged by layout/merge_fingers.py from {source.name}\n"
+    target.write_text(header + merged, encoding="utf-8")
+    print(f"merge_fingers: {fingers} fingers into {devices} devices, {target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,133 @@
+# ==============================================================================
+# test_merge_fingers.py  Parallel fingers of an extracted netlist
+# ==============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+
+import merge_fingers  # noqa: E402
+
+
+def finger(name, drain, gate, source, width="2u", area_d="0.38p", area_s="0.38p",
+           perimeter_d="2.38u", perimeter_s="2.38u"):
+    return (f"{name} {drain} {gate} {source} vss sg13_lv_nmos ad={area_d} pd={perimeter_d} "
+            f"as={area_s} ps={perimeter_s} w={width} l=0.13u pre_layout=0")
+
+
+def devices(text):
+    return [line.split() for line in text.splitlines() if line.startswith("XM")]
+
+
+def params(words):
+    return dict(word.split("=") for word in words[6:])
+
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+def test_fingers_in_both_orientations_merge():
+    text = "\n".join([
+        ".subckt core gate deg casc vss",
+        finger("X0", "casc", "gate", "deg", area_d="0.4p", area_s="0.3p", perimeter_d="3u", perimeter_s="2u"),
+        finger("X1", "deg", "gate", "casc", area_d="0.1p", area_s="0.5p", perimeter_d="1u", perimeter_s="4u"),
+        finger("X2", "casc", "gate", "deg", area_d="0.2p", area_s="0.6p", perimeter_d="5u", perimeter_s="6u"),
+        "Cw0 casc deg 3.2e-14",
+        ".ends core",
+    ])
+    merged, fingers, count = merge_fingers.merge(text)
+    assert (fingers, count) == (3, 1)
+    (device,) = devices(merged)
+    assert device[1:6] == ["casc", "gate", "deg", "vss", "sg13_lv_nmos"]
+    values = params(device)
+    assert values["ng"] == "3"
+    assert values["w"] == "6u"
+    # casc: 0.4 + 0.5 + 0.2, deg: 0.3 + 0.1 + 0.6
+    assert values["ad"] == "1.1p" and values["as"] == "1p"
+    assert values["pd"] == "12u" and values["ps"] == "9u"
+    assert values["pre_layout"] == "0"
+    assert "Cw0 casc deg 3.2e-14" in merged
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_majority_orientation_names_the_drain(reverse):
+    lines = [finger("X0", "a", "g", "b"), finger("X1", "b", "g", "a"), finger("X2", "b", "g", "a")]
+    if reverse:
+        lines.reverse()
+    merged, _, _ = merge_fingers.merge("\n".join([".subckt c a b g vss"] + lines + [".ends"]))
+    (device,) = devices(merged)
+    assert (device[1], device[3]) == ("b", "a")
+
+
+def test_unlike_fingers_stay_apart():
+    text = "\n".join([
+        ".subckt c a b g h vss",
+        finger("X0", "a", "g", "b"),
+        finger("X1", "a", "h", "b"),
+        finger("X2", "a", "g", "b", width="1u"),
+        finger("X3", "a", "g", "vss"),
+        finger("X4", "a", "g", "b"),
+        ".ends",
+    ])
+    merged, fingers, count = merge_fingers.merge(text)
+    assert (fingers, count) == (5, 4)
+    assert sorted(params(device)["ng"] for device in devices(merged)) == ["1", "1", "1", "2"]
+
+
+def test_other_lines_and_continuations_kept():
+    text = "\n".join([
+        "* extracted",
+        ".subckt c a b g vss",
+        "X9 a b vss rhigh w=0.5u",
+        "+ l=7u",
+        finger("X0", "a", "g", "b"),
+        ".ends",
+    ])
+    merged, _, _ = merge_fingers.merge(text)
+    assert "X9 a b vss rhigh w=0.5u l=7u" in merged
+    assert merged.index(".subckt") < merged.index("XM0") < merged.index(".ends")
+
+
+# ------------------------------------------------------------------------------
+# Faulty input
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("text", [
+    "",
+    ".subckt c a\nR1 a 0 1k\n.ends",
+    ".subckt c a b g vss\n" + finger("X0", "a", "g", "b", area_d="0.38q") + "\n.ends",
+    ".subckt c a b g vss\nX0 a g b vss sg13_lv_nmos w=2u l=0.13u\n.ends",
+    ".subckt c a b g vss\n" + finger("X0", "a", "g", "b") + " ng=2\n.ends",
+    ".subckt c a b g vss\n" + finger("X0", "a", "g", "b"),
+    "+ a b\n",
+])
+def test_garbled_netlist_fails(text):
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.merge(text)
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "layout" / "merge_fingers.py"), *arguments],
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_command_writes_the_merged_file(tmp_path):
+    source = tmp_path / "lna_core.spice"
+    source.write_text(".subckt c a b g vss\n" + finger("X0", "a", "g", "b") + "\n"
+                      + finger("X1", "b", "g", "a") + "\n.ends\n")
+    target = tmp_path / "pex" / "lna_core.spice"
+    result = run(str(source), str(target))
+    assert result.returncode == 0, result.stderr
+    assert "2 fingers into 1 devices" in result.stdout
+    assert len(devices(target.read_text())) == 1
+
+
+def test_command_fails_on_a_missing_file(tmp_path):
+    result = run(str(tmp_path / "none.spice"), str(tmp_path / "out.spice"))
+    assert result.returncode == 1
+    assert "merge_fingers: error:" in result.stderr
+    assert not (tmp_path / "out.spice").exists()
