@@ -3,7 +3,7 @@
 # ==============================================================================
 
 PYTHON  ?= python3
-PYTHON_EXE ?= python3
+PYTHON_EXE ?= $(BIN)/python
 VENV    := build/venv
 BIN     := $(CURDIR)/$(VENV)/bin
 CONFIG  := signoff/alolna4.toml
@@ -30,7 +30,7 @@ $(VENV)/ready: requirements.txt
 # ------------------------------------------------------------------------------
 # Drawn core
 # ------------------------------------------------------------------------------
-# $(PYTHON_EXE) is the Python that holds the klayout module.
+# $(PYTHON_EXE) is the Python that holds the klayout module, else the venv's.
 layout: build/gds/lna_core.gds
 
 build/gds/lna_core.gds: layout/lna_core.py
@@ -50,7 +50,7 @@ layout-png: layout
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-check: layout extract test signoff
+check: $(VENV)/ready layout extract test signoff
 
 test: $(VENV)/ready
 	$(BIN)/python -m pytest -q tests

@@ -198,15 +198,11 @@ back more than about 55 fF, and a narrower M2 would cost M1 its headroom
 
 Lt is now 1.5 nH, so the 5.8 GHz state needs 502 fF rather than 376 fF.
 Each branch capacitor and its switch were scaled by the capacitance that
-its band now needs (XC0 23.7 by 25.6 um with a 136 um switch, XC1 29.1 by
-30.5 um with 148 um, XC2 17.1 by 18.6 um with 48 um), XCF fell from 5.8 um
-to 3.5 um square, and the estimated wire loads on gate and tank in lna_top
-fell from 10 and 15 fF to 5 fF each for the leads to Lg and Lt. With the
-extracted core, `signoff sim signoff/alolna4.toml tank --samples 0` put the
-typical centres at -0.24, -0.03, -0.38 and +0.44 % (2.3, 2.5, 3.5 and
-5.8 GHz) and every corner within -4.44 to +4.87 %. The lower Lt takes about
-1.5 dB of gain: S21 is now 10.99 to 14.87 dB over the corners (extracted,
-`signoff sim signoff/alolna4.toml sparam --samples 0`, same circuit).
+its band now needs (switches of 136, 148 and 48 um), and the estimated wire
+loads on gate and tank in lna_top fell from 10 and 15 fF to 5 fF each for
+the leads to Lg and Lt. The lower Lt took about 1.5 dB of gain, so RL went
+from 380 to about 560 ohm (8.2 um of rppd), which brought S21 at typical
+back to 13.6 to 14.0 dB. The final trim is given in note 3.7.
 
 3.4 Headroom probes lost in extraction
 --------------------------------------
@@ -298,3 +294,35 @@ smaller Cb lost the 2.3 GHz match. Lg is now 4 nH and Ls 1 nH. On the
 extracted core, `signoff sim signoff/alolna4.toml sparam --samples 0` gave
 -9.84 dB in the 5.8 GHz state at slow_hot, the worst corner, and -9.84 dB
 is also the worst S11 of any band and corner (circuit of commit c8c6cf0).
+
+3.7 Two extractions of the same core
+------------------------------------
+
+Magic's netlist of the core holds one device for each of its 418 fingers.
+A transient of the whole amplifier on it ran about nine times slower than
+on the schematic: the detector bench at typical in the 3.5 GHz band took
+7 min 57 s against 37.6 s, and a 40 ns cut of the same deck took 64.2 s
+against 7.3 s once the fingers were merged (scratch runs, one thread each).
+A CI run on that netlist would have taken close to an hour on 8 cores.
+
+layout/merge_fingers.py (make extract) therefore merges the fingers that
+share model, size, gate, bulk and their two diffusion nets into one device
+with ng fingers, sums the junction areas and perimeters at their own nets,
+and keeps every wiring capacitance of Magic's netlist. The amplifier's
+configuration simulates this netlist. The merged devices come out with
+exactly the junction areas of the schematic (46.2 and 45.6 um2 of source
+and drain for M1, for example).
+
+The two netlists do not agree on the tank. The kit's MOS parameters divide
+the outer fringe capacitance (cfrw) by ng, so a one-finger device of Magic's
+netlist is likely to carry a whole device's fringe for each finger. That
+cause was read from the kit's parameter file and not separated by a run. In the
+5.8 GHz state at typical the merged netlist put the peak 7.6 % higher than
+Magic's (7.91 against 0.33 %), 2.6 % higher at 3.5 GHz and 1.5 % at
+2.3 GHz. Since neither can be shown to be the silicon, the bank is centred
+between them so that both hold at every corner. XCF went to 5.6 um square,
+XC0 to 23.8 by 25.9 um, XC1 to 29.2 by 30.6 um and XC2 to 18.0 by 19.5 um.
+The core's own row (Magic's netlist, `signoff run signoff/lna_core.toml`)
+then read -5.58 to +4.03 % over the corners and bands, and the amplifier's
+tank row (merged netlist, `signoff sim signoff/alolna4.toml tank
+--samples 0`) -4.20 to +5.48 %, both on commit 0e0c17f.

@@ -16,13 +16,13 @@
 * Input match
 * ------------------------------------------------------------------------------
 * Cb and the shunt Ld form a high-pass section that, with the Lg-Cgs series
-* resonance, holds S11 below -10 dB in every band. Lg is short and Ls long
-* enough that the 5.8 GHz state keeps about 4 dB below -8 dB with 30 fF more
-* at the gate and 15 fF more at deg.
+* resonance, holds S11 near -9 dB or better in every band of the extracted
+* core. Ld above 5 nH lifts the input impedance at 2.3 GHz, which the input
+* detector needs, and costs match at 3.5 GHz, which limits it.
 XCB     rfin  inx   cap_cmim  w=23.7u  l=23.7u
-XLD     inx   vb1   ind_q10   l=5n    fq={fq}  track={track}
-XLG     inx   gate  ind_q10   l=4n    fq={fq}  track={track}
-XLS     deg   vss   ind_q10   l=1n    fq={fq}  track={track}
+XLD     inx   vb1   ind_q10   l=5.5n  fq={fq}  track={track}
+XLG     inx   gate  ind_q10   l=5n    fq={fq}  track={track}
+XLS     deg   vss   ind_q10   l=0.9n  fq={fq}  track={track}
 
 * 10 pF holds the foot of Ld at RF ground (7 ohm at 2.3 GHz).
 XCV     vb1   vss   cap_cmim  w=81u    l=81u

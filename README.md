@@ -72,6 +72,10 @@ The table below is spec/table.md of the CI run of `signoff run signoff/alolna4.t
 | `make check` | Installs the Python packages it needs (in build/venv), runs the tests and runs `signoff run` on each configuration in signoff/ |
 | `make calibrate` | Runs the detector bench at typical in the 3.5 GHz band; raw_db less pins_db is the conversion ratio typed into that bench |
 | `make taps` | S-parameters with and without the detector taps |
+| `make layout` | Draws the core (build/gds/lna_core.gds) with layout/lna_core.py |
+| `make extract` | Extracts the drawn core with `signoff extract` and merges its fingers (build/pex/lna_core.spice) |
+| `make layout-png` | Renders doc/lna_core_layout.png from the built GDS |
+| `make crossings` | Runs the shortest block benches at the crossings in tools/crossings.toml, outside CI |
 
 The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, Python 3
 with venv, and the sign-off command `signoff`. The last line of
@@ -89,4 +93,5 @@ scikit-rf) is served, so none stands in for another.
 | signoff/ | Locked limits, the configuration and the pending list |
 | doc/ | Datasheet, design review table, design notes, self-test rules, plots |
 | tests/ | Tests of the post scripts, their cases and the planted faults |
-| tools/ | Record scripts run outside CI (taps, plots) |
+| layout/ | klayout.db script of the core, the finger merge of its extraction, the kit-rule script |
+| tools/ | Record scripts and configurations run outside CI (taps, plots, crossings) |
