@@ -18,10 +18,10 @@
 .param t_rf       = 180n
 
 * Conversion ratio in dB: raw_db less pins_db of this bench at typical in the
-* 3.5 GHz band, on the schematic. Taken from make calibrate with the 54 fF
-* input tap, the pin followers and 1 pF pin loads (raw_db 1.700875, pins_db
-* 12.732216).
-.param conv_db    = -11.0313
+* 3.5 GHz band, with the extracted core. Taken from make calibrate with the
+* 8 um input tap, the pin followers and 1 pF pin loads (raw_db 1.225003,
+* pins_db 13.043753, circuit of commit cdfc110 with that tap).
+.param conv_db    = -11.81875
 
 .csparam band_ghz  = {band_ghz}
 .csparam conv_db   = {conv_db}

@@ -40,9 +40,9 @@ XBIAS   ibias test  vb1   vcas  vbn  vbd  vdd  vss  lna_bias
 * ------------------------------------------------------------------------------
 * Detector taps
 * ------------------------------------------------------------------------------
-* The output tap divides about 10 dB more than the input one, so both
+* The output tap divides about 12 dB more than the input one, so both
 * detectors see similar drive at the self-test tone.
-XTI     rfin  din   cap_cmim  w=6u     l=6u
+XTI     rfin  din   cap_cmim  w=8u     l=8u
 XTO     rfout dout  cap_cmim  w=3.4u   l=3.4u
 XTS     dout  vss   cap_cmim  w=5.6u   l=5.6u
 XDETI   din   vbd   det_in   vdd  vss  rf_detector
