@@ -15,9 +15,12 @@ outputs in test mode, so that a tester with one CW source and a DC voltmeter
 can read the gain of each band. Inductors are lumped models with a Q of 10
 and stay outside the drawn core.
 
-Every figure in this datasheet comes from the schematic (no block is drawn
-yet), simulated in ngspice with the kit's models, junction areas from the
-finger geometry and estimated wire loads.
+The core (cascode and capacitor bank) is drawn by layout/lna_core.py and
+passes the kit's KLayout DRC and netgen LVS. Unless a figure says otherwise,
+it is simulated in ngspice with the kit's models on the extracted core
+(Magic's capacitance, with the fingers of each device merged, section 7),
+while the bias, buffer and detectors stay schematic with junction areas from
+their finger geometry. The inductors are lumped models with a Q of 10.
 
 2 Pins
 ======
@@ -47,7 +50,11 @@ The pins are listed below in the order of the top-level subcircuit.
      - 50 uA bias current into the pin
    * - DET_IN, DET_OUT
      - out
-     - Detector outputs, read against the part's own VDD pin
+     - Detector outputs, read against the part's own VDD pin. Each pin is
+       driven by a source follower that is on only in test mode, and is
+       specified into 1 pF to ground (pad, ESD diodes and the auxiliary
+       ADC's sampling input), which settles with a time constant of at most
+       8.9 ns (slow_cold)
    * - VDD, VSS
      - supply
      - 1.2 V (1.08 to 1.32 V)

@@ -326,3 +326,91 @@ The core's own row (Magic's netlist, `signoff run signoff/lna_core.toml`)
 then read -5.58 to +4.03 % over the corners and bands, and the amplifier's
 tank row (merged netlist, `signoff sim signoff/alolna4.toml tank
 --samples 0`) -4.20 to +5.48 %, both on commit 0e0c17f.
+
+5 Crossings
+===========
+
+`make crossings` runs the headroom, power, tank, sparam, noise and detector
+benches once in all four band states at the corners of tools/crossings.toml,
+which the sign-off corners skip. The run below was made on commit c7f6ff3,
+with the extracted core (fingers merged) and the other blocks schematic. The
+table below gives the worst figure of each bench at each crossing. S11 is
+the worst of the four bands, which was the 3.5 GHz state everywhere, and the
+5.8 GHz state is given beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Headroom (mV)
+     - Power (mW)
+     - Tank (%)
+     - S21 (dB)
+     - S11, 5.8 GHz S11 (dB)
+     - NF (dB)
+     - Input reading (mV)
+     - Gain error (dB)
+   * - ss, -40 C, 1.32 V, wcs
+     - 334.9
+     - 15.07
+     - -3.95 to 2.63
+     - 16.37 to 17.30
+     - -9.33, -12.60
+     - 2.02
+     - 0.571
+     - 0.043
+   * - ff, 85 C, 1.08 V, bcs
+     - 214.8
+     - 12.22
+     - 3.11 to 5.14
+     - 13.98 to 14.46
+     - -8.68, -12.50
+     - 2.82
+     - 0.219
+     - -0.066
+   * - ff, 85 C, 1.08 V, wcs
+     - 214.8
+     - 12.22
+     - -4.50 to 1.86
+     - 13.66 to 15.31
+     - -9.81, -10.23
+     - 2.85
+     - 0.254
+     - 0.040
+   * - ss, 85 C, 1.08 V, bcs
+     - 115.1
+     - 11.13
+     - 2.97 to 5.29
+     - 13.23 to 14.47
+     - -8.42, -13.38
+     - 2.88
+     - 0.231
+     - -0.033
+   * - ss, -40 C, 1.08 V, bcs
+     - 124.2
+     - 10.98
+     - 3.47 to 5.54
+     - 14.72 to 15.63
+     - -8.63, -14.03
+     - 2.08
+     - 0.416
+     - -0.052
+   * - ff, -40 C, 1.32 V, wcs
+     - 416.4
+     - 16.28
+     - -4.15 to 2.70
+     - 16.50 to 17.04
+     - -9.85, -11.66
+     - 2.01
+     - 0.488
+     - -0.024
+
+Every row held at every crossing in this run. The input reading at fast
+process, 85 C and 1.08 V was the one row that had missed in the first run
+of the same target (0.179 mV at 2.3 GHz, with the 6 um input tap, commit
+cdfc110), because the weak-inversion detectors convert least when hot and
+the input pin swing at 2.3 GHz is lowest there. The input tap went to 8 um
+square, the conversion ratio was taken again, and that crossing is now the
+project's row detector_input_reading_ff_hot. The ripple at the DET pins
+stayed below 0.005 of the least reading at every crossing. The logs are
+written to build/crossings/ and are not kept.
