@@ -290,10 +290,26 @@ S11 in the 5.8 GHz state was -7.21 dB at slow_hot on the schematic and
 element at a time (scratch decks, 5.8 GHz state, worst corner) showed Lg as
 the strong knob (3.5 to 5.5 nH moved S11 from -14.1 to -5.8 dB), Ls as the
 second (0.6 nH -5.8 dB, 1.0 nH -8.2 dB), while Ld moved it little and a
-smaller Cb lost the 2.3 GHz match. Lg is now 4 nH and Ls 1 nH. On the
-extracted core, `signoff sim signoff/alolna4.toml sparam --samples 0` gave
--9.84 dB in the 5.8 GHz state at slow_hot, the worst corner, and -9.84 dB
-is also the worst S11 of any band and corner (circuit of commit c8c6cf0).
+smaller Cb lost the 2.3 GHz match. Lg went to 4 nH and Ls to 1 nH. On
+Magic's per-finger extraction, `signoff sim signoff/alolna4.toml sparam
+--samples 0` then gave -9.84 dB in the 5.8 GHz state at slow_hot, the worst
+of any band and corner (circuit of commit c8c6cf0).
+
+4.6 Match moved by the merged extraction
+----------------------------------------
+
+The merged netlist (note 3.7) carries less gate capacitance on M1, which
+moved the match up in frequency. With Lg 4 nH and Ls 1 nH, the first
+`signoff run signoff/alolna4.toml` on it gave -20 to -22.6 dB in the
+5.8 GHz state but -8.2 dB at 3.5 GHz, and the input detector read only
+0.149 mV at slow_hot, 2.3 GHz, because the input impedance there had fallen
+below 50 ohm and the pin swing with it. Scratch sweeps of the sparam bench
+at the four corners and the detector bench at slow_hot showed that Lg moves
+the 2.3 GHz reading little (0.152 to 0.160 mV for 4.3 to 5 nH) while Ld
+moves it strongly (0.30 mV at 6 nH, but S11 of -7.1 dB at 3.5 GHz). Lg
+5 nH, Ld 5.5 nH and Ls 0.9 nH were taken: worst S11 -8.76 dB (3.5 GHz),
+-10.88 dB in the 5.8 GHz state and 0.242 mV at slow_hot, 2.3 GHz, before the
+larger input tap of section 5.
 
 3.7 Two extractions of the same core
 ------------------------------------

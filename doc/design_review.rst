@@ -163,3 +163,77 @@ to run. The table below gives the outcome.
        constant at the slowest corner, once the DET load is given with the
        ADC.
      - selftest_det_settling in the pending list (not built yet).
+
+3 Review of the First Cut
+=========================
+
+The first cut was read again as a whole, with its waveforms, its figures and
+extra runs at crossings outside the four corners. The table below gives each
+finding with its fix and the run that covers it. Figures marked CI come from
+the clean-clone CI run on commit 0efa87f, with the core simulated from its
+extraction (fingers merged) and the other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - RV-1
+     - fast_cold, 2.3 GHz, test mode: about 1.8 mV peak to peak of RF on the
+       unloaded DET_IN pin against a reading of 0.3 to 0.7 mV, and a
+       loaded pin (1 pF) would have settled with 120 ns through the
+       detector's own output resistance.
+     - Serious
+     - Each pin is specified into 1 pF (pad, ESD and ADC input, datasheet
+       pin table), which both detector benches now carry. A PMOS source
+       follower, biased from the detector bias and off with TEST low, drives
+       each pin behind a 100 kohm, 6 fF filter. The loaded time constant is
+       at most 8.9 ns (slow_cold), and the reading windows start 18 time
+       constants after TEST and 8 after the tone. Worst ripple 0.0037 of the
+       least reading (fast_cold, 2.3 GHz), gain error -0.10 to +0.07 dB,
+       and -0.17 to +0.19 dB over 10 mismatch samples (CI).
+     - Project row detector_ripple at every corner and band; detector_gain,
+       detector_gain_mismatch, detector_input_reading.
+   * - RV-2
+     - 5.8 GHz state: S11 of -7.21 dB at slow_hot on the schematic, with
+       extraction still to add capacitance at the gate.
+     - Serious
+     - Match retuned on the extracted core: Lg 5 nH, Ld 5.5 nH, Ls 0.9 nH,
+       Cb unchanged (design notes, sections 4.5 and 5). S11 in the 5.8 GHz
+       state is at most -10.91 dB at the corners (slow_hot, CI) and
+       -10.23 dB at the crossings (make crossings, commit c7f6ff3), and the
+       worst of every band is -8.77 dB (fast_cold, 3.5 GHz, CI).
+     - Row input_match and the project row input_match_5g8 (at most
+       -8 dB); crossings in the design notes.
+   * - RV-3
+     - typical, 3.5 GHz: the IIP3 bench read at -25 dBm a tone, where the
+       gain had fallen 0.9 dB, so the figure moved with the level.
+     - Minor
+     - Two runs at -35 and -30 dBm a tone. IIP3 is taken at the lower
+       level and the IM3 slope between them is printed: 3.04 to 3.17, with
+       IIP3 -10.26 to -9.14 dBm (CI).
+     - Stretch rows iip3 and iip3_slope.
+   * - RV-4
+     - slow_hot, 2.3 GHz: tank centre at -5.1 % on the schematic, with
+       extraction still to move it.
+     - Minor
+     - The extracted core put the 5.8 GHz state 13 % low, so Lt went to
+       1.5 nH and the bank was rescaled. The bank is centred between
+       Magic's per-finger netlist and the merged one (design notes, sections
+       3.3 and 3.7). Tank -4.31 to +5.56 % (merged, CI), -5.55 to +4.34 %
+       (Magic's netlist, CI), and -4.36 to +5.45 % over 10 mismatch samples
+       at slow_hot and fast_cold at 1.08 V (CI).
+     - Rows tank_centre, core_tank_centre and tank_centre_mismatch.
+   * - RV-5
+     - The cascode current moves from 7.0 to 8.85 mA over the corners,
+       because the two drains of the PMOS reference mirror sit at different
+       levels.
+     - Minor
+     - No fix, since every row holds. Recorded in the design notes
+       (section 1.8).
+     - Rows headroom (124.16 mV, slow_cold), supply_power (13.58 mW), gain
+       and noise_figure at every corner (CI).

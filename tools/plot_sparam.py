@@ -39,7 +39,7 @@ def main():
     bottom.set_ylabel("S11 (dB)")
     bottom.set_xlabel("Frequency (GHz)")
     top.legend(fontsize=8)
-    top.set_title("alolna4 schematic, typical corner (1.2 V, 27 C)", fontsize=9)
+    top.set_title("alolna4 with the extracted core, typical corner (1.2 V, 27 C)", fontsize=9)
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "sparam_typical.png", dpi=90)
 

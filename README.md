@@ -34,42 +34,68 @@ the two detectors, so that a DC-only test reads the gain of each band.
 
 ## Results
 
-The table below is spec/table.md of the CI run of `signoff run signoff/alolna4.toml` on commit cad4af5, which ended SIGNOFF OPEN. Every figure comes from the schematic, over the corners typical, slow_cold, slow_hot and fast_cold and the four band states. Rows marked not measured belong to parts that are not built yet and stand in signoff/pending.
+The table below is spec/table.md of the CI run of `signoff run
+signoff/alolna4.toml` on commit 0efa87f, which ended SIGNOFF OPEN, over the
+corners typical, slow_cold, slow_hot and fast_cold and the four band states.
+The drawn core lna_core is simulated from its extraction (Magic's
+capacitance, fingers merged by `make extract`), and the bias, buffer and
+detectors from their schematics. signoff prints such rows as met "on the
+schematic" because those three blocks are not drawn. Rows not measured
+belong to parts that are not built yet and stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transient power gain, -40 dBm CW at band centre, after a band switch | at least 8, at most 20 | 16.396 | dB | typical band_ghz=2.3 | 13.127 | 16.396 | met on the schematic |
-| Transient power gain at every corner | at least 8, at most 20 | 16.958 | dB | fast_cold band_ghz=2.3 | 12.441 | 16.958 | met on the schematic |
-| Power gain S21 at band centre | at least 8, at most 20 | 16.959 | dB | fast_cold band_ghz=2.3 | 12.653 | 16.959 | met on the schematic |
-| Noise figure at band centre, 50 ohm source | at most 5 | 3.6147 | dB | slow_hot band_ghz=5.8 | 1.5875 | 3.6147 | met on the schematic |
-| Input reflection S11 at band centre | at most -6 | -7.2128 | dB | slow_hot band_ghz=5.8 | -31.811 | -7.2128 | met on the schematic |
-| Tank peak against its band centre | at least -8, at most 8 | -5.0852 | % | slow_hot band_ghz=2.3 | -5.0852 | 4.0408 | met on the schematic |
-| Least Rollett factor K from 0.5 to 15 GHz | at least 1 | 12.668 |  | fast_cold band_ghz=5.8 | 12.668 | 129.64 | met on the schematic |
-| Greatest \|delta\| from 0.5 to 15 GHz | at most 1 | 0.88799 |  | slow_hot band_ghz=5.8 | 0.54111 | 0.88799 | met on the schematic |
-| Detector gain reading less \|V(out)/V(in)\| at the pins, -40 dBm CW, test mode | at least -1.5, at most 1.5 | -0.16274 | dB | slow_cold band_ghz=2.3 | -0.16274 | 0.14369 | met on the schematic |
-| Supply power, test mode off | at most 18 | 13.576 | mW | typical | 13.576 | 13.576 | met on the schematic |
-| Model gain less transistor S21 at band centre, same corner | at least -1, at most 1 |  | dB |  |  |  | not measured |
-| Share of mismatch samples whose model tank centre is within 8% in all four bands | at least 0.95 |  |  |  |  |  | not measured |
-| Failed checks of the self-checking sequencer testbench around the model | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Detailed-route violations of the sequencer | at most 0 |  |  |  |  |  | not measured |
-| Input IP3 at 3.5 GHz from a two-tone run | at least -12 | -11.831 | dBm | slow_cold band_ghz=3.5 | -11.831 | -10.126 | met on the schematic (stretch) |
-| Least rise of the output detector reading per step, -50 to -30 dBm at 3.5 GHz | at least 0 | 116.17 | uV | slow_hot band_ghz=3.5 | 116.17 | 335.65 | met on the schematic (stretch) |
-| Least VDS above saturation of M1, M2 and the follower sink, 5.8 GHz state | at least 100 | 124.16 | mV | slow_cold band_ghz=5.8 | 124.16 | 124.16 | met on the schematic |
-| Supply power, test mode off, in every band state | at most 18 | 13.576 | mW | typical band_ghz=5.8 | 13.576 | 13.576 | met on the schematic |
-| Detector gain reading less \|V(out)/V(in)\| at the pins, 10 fixed-seed mismatch samples | at least -1.5, at most 1.5 | 0.14686 | dB | typical band_ghz=2.3 sample 8 | -0.13002 | 0.14686 | met on the schematic |
-| Input detector reading at -40 dBm, resolvable in a transient at reltol 1e-5 | at least 0.2 | 0.25123 | mV | slow_hot band_ghz=2.3 | 0.25123 | 0.73808 | met on the schematic |
-| Noise power of a lone rppd over 4kTR, so that nf_db counts resistor noise | at least 0.95, at most 1.05 | 0.9999 |  | slow_hot | 0.9999 | 0.99994 | met |
-| Noise power of a lone rhigh over 4kTR, so that nf_db counts resistor noise | at least 0.95, at most 1.05 | 0.99442 |  | slow_cold | 0.99442 | 0.99798 | met |
+| Transient power gain, -40 dBm CW at band centre, after a band switch | at least 8, at most 20 | 15.869 | dB | typical band_ghz=2.5 | 15.56 | 15.869 | met, extracted core |
+| Transient power gain at every corner | at least 8, at most 20 | 16.56 | dB | fast_cold band_ghz=2.5 | 12.858 | 16.56 | met, extracted core |
+| Power gain S21 at band centre | at least 8, at most 20 | 16.581 | dB | slow_cold band_ghz=5.8 | 12.897 | 16.581 | met, extracted core |
+| Noise figure at band centre, 50 ohm source | at most 5 | 2.9037 | dB | slow_hot band_ghz=5.8 | 1.5055 | 2.9037 | met, extracted core |
+| Input reflection S11 at band centre | at most -6 | -8.767 | dB | fast_cold band_ghz=3.5 | -19.867 | -8.767 | met, extracted core |
+| Tank peak against its band centre | at least -8, at most 8 | 5.5646 | % | fast_cold band_ghz=2.5 | -4.3145 | 5.5646 | met, extracted core |
+| Least Rollett factor K from 0.5 to 15 GHz | at least 1 | 8.4619 |  | fast_cold band_ghz=5.8 | 8.4619 | 219.63 | met, extracted core |
+| Greatest \|delta\| from 0.5 to 15 GHz | at most 1 | 0.85887 |  | slow_hot band_ghz=5.8 | 0.54059 | 0.85887 | met, extracted core |
+| Detector gain reading less \|V(out)/V(in)\| at the pins, -40 dBm CW, test mode | at least -1.5, at most 1.5 | -0.10128 | dB | fast_cold band_ghz=2.3 | -0.10128 | 0.068718 | met, extracted core |
+| Supply power, test mode off | at most 18 | 13.576 | mW | typical | 13.576 | 13.576 | met, extracted core |
+| Model gain less transistor S21 at band centre, same corner | at least -1, at most 1 |  | dB |  |  |  | not measured, not built |
+| Share of mismatch samples whose model tank centre is within 8% in all four bands | at least 0.95 |  |  |  |  |  | not measured, not built |
+| Failed checks of the self-checking sequencer testbench around the model | at most 0 |  |  |  |  |  | not measured, not built |
+| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured, not built |
+| Worst setup slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured, not built |
+| Worst hold slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured, not built |
+| Detailed-route violations of the sequencer | at most 0 |  |  |  |  |  | not measured, not built |
+| Input IP3 at 3.5 GHz from a two-tone run | at least -12 | -10.26 | dBm | typical band_ghz=3.5 | -10.26 | -9.1431 | met, extracted core (stretch) |
+| Least rise of the output detector reading per step, -50 to -30 dBm at 3.5 GHz | at least 0 | 102.93 | uV | slow_hot band_ghz=3.5 | 102.93 | 341.63 | met, extracted core (stretch) |
+| Least VDS above saturation of M1, M2 and the follower sink, 5.8 GHz state | at least 100 | 124.16 | mV | slow_cold band_ghz=5.8 | 124.16 | 124.16 | met, extracted core |
+| Supply power, test mode off, in every band state | at most 18 | 13.576 | mW | typical band_ghz=3.5 | 13.576 | 13.576 | met, extracted core |
+| Detector gain reading less \|V(out)/V(in)\| at the pins, 10 fixed-seed mismatch samples | at least -1.5, at most 1.5 | 0.18905 | dB | typical band_ghz=5.8 sample 10 | -0.17234 | 0.18905 | met, extracted core |
+| Input detector reading at -40 dBm, resolvable in a transient at reltol 1e-5 | at least 0.2 | 0.28452 | mV | slow_hot band_ghz=2.3 | 0.28452 | 1.1284 | met, extracted core |
+| Peak-to-peak RF left on either DET pin over the smaller reading, 1 pF pin load | at most 0.1 | 0.003662 |  | fast_cold band_ghz=2.3 | 0.000672 | 0.003662 | met, extracted core |
+| IM3 rise per dB of input between the two-tone runs at -35 and -30 dBm per tone | at least 2.7, at most 3.3 | 3.1711 |  | fast_cold band_ghz=3.5 | 3.0446 | 3.1711 | met, extracted core (stretch) |
+| Noise power of a lone rppd over 4kTR, so that nf_db counts resistor noise | at least 0.95, at most 1.05 | 0.9999 |  | slow_hot | 0.9999 | 0.99994 | met (lone resistor) |
+| Noise power of a lone rhigh over 4kTR, so that nf_db counts resistor noise | at least 0.95, at most 1.05 | 0.99442 |  | slow_cold | 0.99442 | 0.99798 | met (lone resistor) |
+| Tank peak against its band centre, 10 fixed-seed mismatch samples at 1.08 V | at least -8, at most 8 | 5.4474 | % | fast_cold band_ghz=2.5 vdd=1.08 sample 3 | -4.364 | 5.4474 | met, extracted core |
+| S11 in the 5.8 GHz state, 2 dB inside the specification's limit | at most -8 | -10.905 | dB | slow_hot band_ghz=5.8 | -14.399 | -10.905 | met, extracted core |
+| Input detector reading at -40 dBm, fast process at 85 C and 1.08 V | at least 0.2 | 0.21911 | mV | fast_cold band_ghz=2.3 temp=85 vdd=1.08 | 0.21911 | 0.51245 | met, extracted core |
+
+The drawn core has its own configuration, signoff/lna_core.toml, which ended
+SIGNOFF PASS in the same CI run: the kit's KLayout DRC found no error, netgen
+LVS matched, the planted layout fault was caught by LVS, and its rows were
+these. Its tank row simulates Magic's own netlist, one device for each
+finger.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Tank peak of the extracted core against its band centre | at least -8, at most 8 | -5.5458 | % | slow_hot band_ghz=2.3 | -5.5458 | 4.3388 | met, Magic's extraction |
+| N+ areas outside a well with some part farther than 20 um from a substrate tie (LU.b) | at most 0 | 0 |  | typical | 0 | 0 | met, drawn GDS |
+| 20 um less the greatest distance from an N+ area to its nearest substrate tie | at least 0 | 11.9 | um | typical | 11.9 | 11.9 | met, drawn GDS |
+| Pairs spaced below the wide-line space of Metal1 to Metal5 and TopMetal2 | at most 0 | 0 |  | typical | 0 | 0 | met, drawn GDS |
+| Least space beside a wide line less its required space | at least 0 | 0.43 | um | typical | 0.43 | 0.43 | met, drawn GDS |
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make` | Simulates the function and sparam benches at typical in all four bands and prints the results |
-| `make check` | Installs the Python packages it needs (in build/venv), runs the tests and runs `signoff run` on each configuration in signoff/ |
+| `make check` | Installs the Python packages it needs (in build/venv), draws and extracts the core, runs the tests and runs `signoff run` on each configuration in signoff/ |
 | `make calibrate` | Runs the detector bench at typical in the 3.5 GHz band; raw_db less pins_db is the conversion ratio typed into that bench |
 | `make taps` | S-parameters with and without the detector taps |
 | `make layout` | Draws the core (build/gds/lna_core.gds) with layout/lna_core.py |
