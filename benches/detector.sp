@@ -20,7 +20,8 @@
 * Conversion ratio in dB: raw_db less pins_db of this bench at typical in the
 * 3.5 GHz band, with the extracted core. Taken from make calibrate with the
 * 8 um input tap, the pin followers and 1 pF pin loads (raw_db 1.225003,
-* pins_db 13.043753, circuit of commit cdfc110 with that tap).
+* pins_db 13.043753, the circuit of commit c7f6ff3). The CI run on commit
+* 0efa87f read a gain error of -1e-06 dB at that point.
 .param conv_db    = -11.81875
 
 .csparam band_ghz  = {band_ghz}
