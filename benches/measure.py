@@ -181,22 +181,25 @@ def whole_cycles(start, stop, period, what):
     return start, start + cycles * period
 
 
-def window_mean(time, value, start, stop, what):
+def window_levels(time, value, start, stop, what):
     check_window(time, start, stop, what)
 
-    # Exact mean of the linear interpolant, so uneven steps carry their own weight
+    # The window's own edges are interpolated in, so it holds exactly [start, stop]
     inside = (time > start) & (time < stop)
     points = np.concatenate(([start], time[inside], [stop]))
     levels = np.concatenate(([np.interp(start, time, value)], value[inside],
                              [np.interp(stop, time, value)]))
+    return points, levels
+
+
+def window_mean(time, value, start, stop, what):
+    # Exact mean of the linear interpolant, so uneven steps carry their own weight
+    points, levels = window_levels(time, value, start, stop, what)
     return float(np.trapezoid(levels, points) / (stop - start))
 
 
 def window_peak_to_peak(time, value, start, stop, what):
-    check_window(time, start, stop, what)
-    inside = (time > start) & (time < stop)
-    levels = np.concatenate(([np.interp(start, time, value)], value[inside],
-                             [np.interp(stop, time, value)]))
+    _, levels = window_levels(time, value, start, stop, what)
     return float(levels.max() - levels.min())
 
 

@@ -138,16 +138,17 @@ def test_window_mean_interpolates_edges():
     assert mean == pytest.approx(3 * 5.0, rel=1e-12)
 
 
+@pytest.mark.parametrize("reader", [measure.window_mean, measure.window_peak_to_peak])
 @pytest.mark.parametrize("start, stop, message", [
     (-1.0, 5.0, "outside the data"),
     (5.0, 11.0, "outside the data"),
     (6.0, 5.0, "empty"),
     (5.01, 5.02, "too few"),
 ])
-def test_window_faults(start, stop, message):
+def test_window_faults(reader, start, stop, message):
     time = np.linspace(0.0, 10.0, 101)
     with pytest.raises(measure.MeasureError, match=message):
-        measure.window_mean(time, time, start, stop, "level")
+        reader(time, time, start, stop, "level")
 
 
 def test_peak_to_peak_inside_window():
@@ -157,17 +158,6 @@ def test_peak_to_peak_inside_window():
     assert measure.window_peak_to_peak(time, value, 1.0, 8.0, "ripple") == pytest.approx(0.004, rel=1e-3)
     ramp = measure.window_peak_to_peak(time, 3 * time, 2.25, 7.75, "ramp")
     assert ramp == pytest.approx(3 * 5.5, rel=1e-12)
-
-
-@pytest.mark.parametrize("start, stop, message", [
-    (5.0, 11.0, "outside the data"),
-    (6.0, 5.0, "empty"),
-    (5.01, 5.02, "too few"),
-])
-def test_peak_to_peak_faults(start, stop, message):
-    time = np.linspace(0.0, 10.0, 101)
-    with pytest.raises(measure.MeasureError, match=message):
-        measure.window_peak_to_peak(time, time, start, stop, "ripple")
 
 
 def test_whole_cycles():
