@@ -27,7 +27,6 @@ view.load_layout(gds, True)
 view.load_layer_props(LAYER_PROPERTIES)
 view.max_hier()
 
-layout = view.cellview(0).layout()
 for node in view.each_layer():
     source = (node.source_layer, node.source_datatype)
     if source in HIDDEN or source[1] not in (0, 2, 25):
