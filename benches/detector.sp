@@ -16,6 +16,7 @@
 .param test_level = 1
 .param t_test     = 1n
 .param t_rf       = 180n
+.param rf_dbm     = -40
 
 * Conversion ratio in dB: raw_db less pins_db of this bench at typical in the
 * 3.5 GHz band, with the extracted core. Taken from make calibrate with the
@@ -32,8 +33,8 @@
 .csparam on_stop   = {t_rf + 90n}
 .include benches/stimulus.inc
 
-* -40 dBm available, switched on at t_rf
-VRF     emf   0     SIN(0 6.325m {band_ghz*1e9} {t_rf})
+* Available power rf_dbm, switched on at t_rf
+VRF     emf   0     SIN(0 {2*sqrt(100*pow(10, (rf_dbm - 30)/10))} {band_ghz*1e9} {t_rf})
 RSRC    emf   rfin  50
 RLOAD   rfout 0     50
 
