@@ -10,7 +10,7 @@ CONFIG  := signoff/alolna4.toml
 BANDS   := band_ghz=2.3,2.5,3.5,5.8
 WITH_PY := PATH=$(BIN):$$PATH
 
-.PHONY: all check test signoff layout extract layout-png calibrate taps crossings clean
+.PHONY: all check test signoff layout extract layout-png calibrate taps crossings selftest clean
 
 # ------------------------------------------------------------------------------
 # Main job: function and S-parameters at typical in all four bands
@@ -60,6 +60,17 @@ signoff: $(VENV)/ready layout extract
 	  echo "signoff run $$config"; \
 	  $(WITH_PY) signoff run $$config || status=1; \
 	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Self-test sequencer
+# ------------------------------------------------------------------------------
+# Testbench and reset test in Icarus. The target fails unless both report zero.
+selftest:
+	@mkdir -p build/selftest
+	sh tb/run_selftest.sh > build/selftest/summary.txt
+	@cat build/selftest/summary.txt
+	@grep -qx 'failures = 0' build/selftest/summary.txt
+	@grep -qx 'unknown_outputs = 0' build/selftest/summary.txt
 
 # ------------------------------------------------------------------------------
 # Records outside CI

@@ -1,0 +1,639 @@
+// ==============================================================================
+// selftest_tb.sv  Self-checking testbench of selftest_seq
+// ==============================================================================
+
+`timescale 1ns / 1ps
+
+module selftest_tb;
+
+    // ==========================================================================
+    // Constants
+    // ==========================================================================
+    localparam real CLOCK_NS  = 50.0;
+    localparam real TAU_NS    = 8.9;     // loaded DET time constant, slow_cold, 1 pF
+    localparam real START_NS  = 160.0;   // detector start after TEST rises
+    localparam real SETTLE_NS = 400.0;   // least wait before a code, from the two above
+    localparam real DETUNE    = 0.05;    // output change with EN set for another band
+    localparam real CASE_NS   = 30.0e6;  // bound on one sequence, above 4 x 2 x RF_WAIT
+
+    // ==========================================================================
+    // Sequencer
+    // ==========================================================================
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        start = 1'b0;
+    logic [2:0]  reg_en = 3'b000;
+    logic        reg_test = 1'b0;
+    logic [11:0] adc_data = 'x;
+    logic        adc_valid = 1'b0;
+    logic        rf_ack = 1'b0;
+    logic [2:0]  en;
+    logic        test;
+    logic        adc_sel;
+    logic        adc_req;
+    logic        rf_req;
+    logic [1:0]  band;
+    logic        busy;
+    logic        done;
+    logic        pass;
+    logic [3:0]  band_fail;
+    logic        timeout;
+
+    // Default parameters throughout
+    selftest_seq dut (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .start     (start),
+        .reg_en    (reg_en),
+        .reg_test  (reg_test),
+        .adc_data  (adc_data),
+        .adc_valid (adc_valid),
+        .rf_ack    (rf_ack),
+        .en        (en),
+        .test      (test),
+        .adc_sel   (adc_sel),
+        .adc_req   (adc_req),
+        .rf_req    (rf_req),
+        .band      (band),
+        .busy      (busy),
+        .done      (done),
+        .pass      (pass),
+        .band_fail (band_fail),
+        .timeout   (timeout)
+    );
+
+    always #(CLOCK_NS / 2.0) clk = ~clk;
+
+    function automatic logic [2:0] band_code(input int index);
+        case (index)
+            0:       return 3'b111;
+            1:       return 3'b011;
+            2:       return 3'b001;
+            default: return 3'b000;
+        endcase
+    endfunction
+
+    // ==========================================================================
+    // Case settings
+    // ==========================================================================
+    real vdd;
+    real off_level [0:1];          // DET level with the tone off, input and output pin
+    real fall      [0:1][0:3];     // DET fall with the tone on, per pin and band
+    bit  ibias_open;
+    bit  test_dead;
+    bit  tone_missing;
+    int  adc_delay;                // cycles from adc_req to adc_valid
+    int  adc_hold;                 // cycles adc_valid stays high after adc_req falls
+    int  adc_stuck_from;           // conversion from which adc_valid never falls
+    int  adc_missing;              // conversion left unanswered
+    real ack_delay [0:3];          // rf_ack rise after rf_req, ns, negative for never
+    real release_ns;               // rf_ack fall after rf_req falls
+    int  ack_stuck_band;           // band whose rf_ack never falls
+    int  model_epoch = 0;
+    bit  watch = 1'b0;             // monitors on, and held handshakes kept
+    bit  clean = 1'b0;             // no timeout expected
+
+    // Readings of the detector bench, extracted core, -25 dBm, 2.3 GHz
+    task automatic set_part(input real supply, input real level, input real din_mv, input real dout_mv);
+        vdd          = supply;
+        off_level[0] = level;
+        off_level[1] = level;
+        for (int index = 0; index < 4; index++) begin
+            fall[0][index] = din_mv * 1.0e-3;
+            fall[1][index] = dout_mv * 1.0e-3;
+        end
+        model_epoch++;
+    endtask
+
+    // Levels in the middle of a code, so each change is a whole number of codes
+    int din  [0:3];
+    int dout [0:3];
+
+    task automatic set_codes(input int level_code);
+        real lsb;
+        vdd          = 1.2;
+        lsb          = vdd / 4096.0;
+        off_level[0] = (level_code + 0.5) * lsb;
+        off_level[1] = (level_code + 0.5) * lsb;
+        for (int index = 0; index < 4; index++) begin
+            fall[0][index] = din[index] * lsb;
+            fall[1][index] = dout[index] * lsb;
+        end
+        model_epoch++;
+    endtask
+
+    task automatic set_defaults;
+        set_part(1.08, 0.7872, 8.94, 12.75);
+        ibias_open     = 1'b0;
+        test_dead      = 1'b0;
+        tone_missing   = 1'b0;
+        adc_delay      = 6;
+        adc_hold       = 0;
+        adc_stuck_from = -1;
+        adc_missing    = -1;
+        ack_delay[0]   = 2513.7;
+        ack_delay[1]   = 1731.2;
+        ack_delay[2]   = 3107.9;
+        ack_delay[3]   = 922.4;
+        release_ns     = 701.3;
+        ack_stuck_band = -1;
+        model_epoch++;
+    endtask
+
+    // ==========================================================================
+    // Amplifier and detectors
+    // ==========================================================================
+    // Without bias or TEST the DET pin is not driven, and its 1 pF load holds
+    // the last level whatever the tone does.
+    bit  tone_on = 1'b0;
+    int  tone_band = 0;
+    real segment_time   [0:1] = '{0.0, 0.0};
+    real segment_level  [0:1] = '{0.0, 0.0};
+    real segment_target [0:1] = '{0.0, 0.0};
+    bit  segment_driven [0:1] = '{1'b0, 1'b0};
+
+    wire biased = (test === 1'b1) && !test_dead && !ibias_open;
+    wire detecting;
+    assign #(START_NS, 0.0) detecting = biased;
+
+    function automatic real det_voltage(input int pin);
+        if (!segment_driven[pin]) begin
+            return segment_level[pin];
+        end
+        return segment_target[pin]
+             + (segment_level[pin] - segment_target[pin]) * $exp(-($realtime - segment_time[pin]) / TAU_NS);
+    endfunction
+
+    always @(detecting or tone_on or tone_band or en or model_epoch) begin
+        real now_level;
+        real output_fall;
+        output_fall = fall[1][tone_band];
+        if (en !== band_code(tone_band)) begin
+            output_fall = output_fall * DETUNE;
+        end
+        for (int pin = 0; pin < 2; pin++) begin
+            now_level           = det_voltage(pin);
+            segment_time[pin]   = $realtime;
+            segment_level[pin]  = now_level;
+            segment_driven[pin] = detecting;
+            segment_target[pin] = off_level[pin];
+            if (tone_on) begin
+                segment_target[pin] = off_level[pin] - ((pin == 0) ? fall[0][tone_band] : output_fall);
+            end
+        end
+    end
+
+    // ==========================================================================
+    // ADC
+    // ==========================================================================
+    // 12 bits over 0 to VDD. The DET level is sampled as adc_req rises.
+    int conversions = 0;
+
+    function automatic int adc_code(input real level);
+        real codes;
+        codes = level / vdd * 4096.0;
+        if (codes <= 0.0) begin
+            return 0;
+        end
+        if (codes >= 4095.0) begin
+            return 4095;
+        end
+        return $rtoi(codes);
+    endfunction
+
+    always begin : adc_model
+        int  index;
+        int  code;
+        int  cycle;
+        wait (adc_req === 1'b1);
+        index = conversions;
+        conversions++;
+        code = adc_code(det_voltage((adc_sel === 1'b1) ? 1 : 0));
+        if (index == adc_missing) begin
+            wait (adc_req !== 1'b1);
+        end else begin
+            cycle = 0;
+            while (cycle < adc_delay && adc_req === 1'b1) begin
+                @(posedge clk);
+                cycle++;
+            end
+            if (adc_req === 1'b1) begin
+                #1;
+                adc_data  = code[11:0];
+                adc_valid = 1'b1;
+                wait (adc_req !== 1'b1);
+                if (adc_stuck_from >= 0 && index >= adc_stuck_from) begin
+                    wait (watch == 1'b0);
+                end
+                repeat (adc_hold) @(posedge clk);
+                @(posedge clk);
+                #1;
+                adc_valid = 1'b0;
+                adc_data  = 'x;
+            end
+        end
+    end
+
+    // ==========================================================================
+    // Tester
+    // ==========================================================================
+    // The tester reads band as rf_req rises, switches its source and then
+    // raises rf_ack. It gives up a request that falls before it answers.
+    int tester_band;
+
+    always begin : tester_model
+        wait (rf_req === 1'b1);
+        tester_band = band;
+        if (ack_delay[tester_band] < 0.0) begin
+            wait (rf_req !== 1'b1);
+        end else begin
+            fork
+                #(ack_delay[tester_band]);
+                wait (rf_req !== 1'b1);
+            join_any
+            disable fork;
+            if (rf_req === 1'b1) begin
+                tone_band = tester_band;
+                tone_on   = !tone_missing;
+                rf_ack    = 1'b1;
+                wait (rf_req !== 1'b1);
+                if (tester_band == ack_stuck_band) begin
+                    wait (watch == 1'b0);
+                end
+                #(release_ns);
+                tone_on = 1'b0;
+                rf_ack  = 1'b0;
+            end
+        end
+    end
+
+    task automatic reset_models;
+        disable adc_model;
+        disable tester_model;
+        #1;
+        adc_valid = 1'b0;
+        adc_data  = 'x;
+        tone_on   = 1'b0;
+        rf_ack    = 1'b0;
+    endtask
+
+    // ==========================================================================
+    // Checks
+    // ==========================================================================
+    // Each case ends with these checks, each counted once:
+    //   finished     done within CASE_NS of start, busy low, rf_req and adc_req low
+    //   cleared      done, pass, band_fail and timeout cleared by start
+    //   result       band_fail, pass and timeout as the case expects
+    //   held         done and pass held for 20 cycles after done
+    //   done_once    one rise of done in the sequence
+    //   requests     rf_req rises and unanswered adc_req as the case expects
+    //   band_order   band 0, 1, 2, 3 at the successive rises of rf_req
+    //   band_early   band set at least one edge before rf_req rises
+    //   band_held    band steady while rf_req or rf_ack is high
+    //   ack_low      rf_ack low whenever rf_req rises
+    //   ownership    EN and TEST set for the band while busy, else reg_en and
+    //                reg_test of the previous edge
+    //   adc_phase    adc_req rises only with adc_valid low
+    //   adc_select   adc_sel steady while adc_req or adc_valid is high
+    //   settling     SETTLE_NS from the last change of EN, TEST or the tone to
+    //                each adc_req rise
+    //   read_order   input then output code, tone off then tone on (cases
+    //                with no timeout)
+    string failed [$];
+    int    failures = 0;
+    int    checks = 0;
+    string case_name = "reset";
+
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            failed.push_back($sformatf("%s: %s", case_name, what));
+            $display("FAIL %s: %s at %0.1f ns", case_name, what, $realtime);
+        end
+    endtask
+
+    // ==========================================================================
+    // Monitors
+    // ==========================================================================
+    int      rf_requests;
+    int      adc_requests;
+    int      adc_aborts;
+    int      done_rises;
+    bit      bad_order;
+    bit      bad_early;
+    bit      bad_held;
+    bit      bad_ack;
+    bit      bad_owner;
+    bit      bad_phase;
+    bit      bad_select;
+    bit      bad_settle;
+    bit      bad_reads;
+    realtime band_change = 0.0;
+    realtime analog_change = 0.0;
+    logic [2:0] sampled_en;
+    logic       sampled_test;
+    logic       sampled_reset;
+
+    task automatic clear_monitors;
+        conversions  = 0;
+        rf_requests  = 0;
+        adc_requests = 0;
+        adc_aborts   = 0;
+        done_rises   = 0;
+        bad_order    = 1'b0;
+        bad_early    = 1'b0;
+        bad_held     = 1'b0;
+        bad_ack      = 1'b0;
+        bad_owner    = 1'b0;
+        bad_phase    = 1'b0;
+        bad_select   = 1'b0;
+        bad_settle   = 1'b0;
+        bad_reads    = 1'b0;
+    endtask
+
+    always @(band) begin
+        band_change = $realtime;
+        if (watch && (rf_req === 1'b1 || rf_ack === 1'b1)) begin
+            bad_held = 1'b1;
+        end
+    end
+
+    always @(en or test or tone_on) begin
+        analog_change = $realtime;
+    end
+
+    always @(posedge rf_req) begin
+        if (watch) begin
+            if (band !== 2'(rf_requests)) bad_order = 1'b1;
+            if (band_change >= $realtime) bad_early = 1'b1;
+            if (rf_ack !== 1'b0) bad_ack = 1'b1;
+            rf_requests++;
+        end
+    end
+
+    always @(posedge adc_req) begin
+        if (watch) begin
+            if (adc_valid !== 1'b0) bad_phase = 1'b1;
+            if ($realtime - analog_change < SETTLE_NS) bad_settle = 1'b1;
+            if (clean && (adc_sel !== adc_requests[0] || rf_ack !== adc_requests[1])) bad_reads = 1'b1;
+            adc_requests++;
+        end
+    end
+
+    always @(negedge adc_req) begin
+        if (watch && adc_valid !== 1'b1) adc_aborts++;
+    end
+
+    always @(adc_sel) begin
+        if (watch && (adc_req === 1'b1 || adc_valid === 1'b1)) bad_select = 1'b1;
+    end
+
+    always @(posedge done) begin
+        if (watch) done_rises++;
+    end
+
+    always @(posedge clk) begin
+        sampled_en    = reg_en;
+        sampled_test  = reg_test;
+        sampled_reset = !rst_n;
+    end
+
+    always @(negedge clk) begin
+        if (watch && rst_n === 1'b1 && !sampled_reset) begin
+            if (busy === 1'b1) begin
+                if (en !== band_code(band) || test !== 1'b1) bad_owner = 1'b1;
+            end else if (en !== sampled_en || test !== sampled_test) begin
+                bad_owner = 1'b1;
+            end
+        end
+    end
+
+    // ==========================================================================
+    // Sequence runner
+    // ==========================================================================
+    task automatic pulse_start;
+        @(negedge clk);
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+    endtask
+
+    realtime case_start;
+
+    task automatic begin_case(input string name);
+        case_name  = name;
+        case_start = $realtime;
+        clear_monitors();
+        watch = 1'b1;
+        pulse_start();
+        check(busy === 1'b1 && done === 1'b0 && pass === 1'b0 && band_fail === 4'b0000 && timeout === 1'b0,
+              "cleared: done, pass, band_fail and timeout cleared by start");
+    endtask
+
+    task automatic end_case(input logic [3:0] expect_fail, input logic expect_timeout,
+                            input int expect_rf, input int expect_aborts);
+        realtime begun;
+        real     sequence_us;
+        logic    held_done;
+        logic    held_pass;
+        begun = $realtime;
+        while (done !== 1'b1 && $realtime - begun < CASE_NS) begin
+            @(negedge clk);
+        end
+        sequence_us = ($realtime - case_start) / 1000.0;
+        check(done === 1'b1 && busy === 1'b0 && rf_req === 1'b0 && adc_req === 1'b0,
+              "finished: done within the bound, busy, rf_req and adc_req low");
+        check(band_fail === expect_fail && pass === (expect_fail == 4'b0000) && timeout === expect_timeout,
+              $sformatf("result: band_fail %b pass %b timeout %b, expected %b %b %b",
+                        band_fail, pass, timeout, expect_fail, expect_fail == 4'b0000, expect_timeout));
+        held_done = done;
+        held_pass = pass;
+        repeat (20) @(negedge clk);
+        check(done === held_done && pass === held_pass, "held: done and pass held after done");
+        check(done_rises == 1, $sformatf("done_once: done rose %0d times", done_rises));
+        check(rf_requests == expect_rf && adc_aborts == expect_aborts,
+              $sformatf("requests: %0d rf_req and %0d unanswered adc_req, expected %0d and %0d",
+                        rf_requests, adc_aborts, expect_rf, expect_aborts));
+        check(!bad_order,  "band_order: band follows the rises of rf_req");
+        check(!bad_early,  "band_early: band valid before rf_req rises");
+        check(!bad_held,   "band_held: band steady until rf_ack has fallen");
+        check(!bad_ack,    "ack_low: rf_ack low as rf_req rises");
+        check(!bad_owner,  "ownership: EN and TEST owned only while busy");
+        check(!bad_phase,  "adc_phase: adc_req rises only with adc_valid low");
+        check(!bad_select, "adc_select: adc_sel steady through a conversion");
+        check(!bad_settle, "settling: settling time before every code");
+        check(!bad_reads,  "read_order: input and output, tone off then on");
+        $display("case %-24s band_fail %b pass %b timeout %b rf_req %0d adc_req %0d  %0.1f us",
+                 case_name, band_fail, pass, timeout, rf_requests, adc_requests, sequence_us);
+        watch = 1'b0;
+        reset_models();
+        set_defaults();
+        repeat (4) @(negedge clk);
+    endtask
+
+    task automatic run_case(input string name, input logic [3:0] expect_fail, input logic expect_timeout,
+                            input int expect_rf, input int expect_aborts);
+        clean = !expect_timeout;
+        begin_case(name);
+        end_case(expect_fail, expect_timeout, expect_rf, expect_aborts);
+    endtask
+
+    // ==========================================================================
+    // Cases
+    // ==========================================================================
+    // The window is an 8 to 20 dB reading, 10 log10(dout/din) + 11.81875 dB.
+    // The edge cases take din = 100 codes and dout = 41, 42, 657 and 658
+    // codes, which read 7.947, 8.051, 19.994 and 20.001 dB.
+
+    task automatic case_passthrough;
+        case_name = "passthrough";
+        clear_monitors();
+        watch = 1'b1;
+        @(negedge clk);
+        reg_en   = 3'b101;
+        reg_test = 1'b1;
+        repeat (2) @(negedge clk);
+        check(en === 3'b101 && test === 1'b1, "passthrough: reg_en 101 and reg_test 1 before start");
+        reg_en   = 3'b010;
+        reg_test = 1'b0;
+        repeat (2) @(negedge clk);
+        check(en === 3'b010 && test === 1'b0, "passthrough: reg_en 010 and reg_test 0 before start");
+        reg_en   = 3'b110;
+        clean    = 1'b1;
+        begin_case("passthrough");
+        reg_test = 1'b1;
+        repeat (3) @(negedge clk);
+        reg_test = 1'b0;
+        end_case(4'b0000, 1'b0, 4, 0);
+        check(en === 3'b110 && test === 1'b0, "passthrough: reg_en 110 and reg_test 0 after done");
+        reg_en = 3'b000;
+        repeat (2) @(negedge clk);
+        check(en === 3'b000 && test === 1'b0, "passthrough: reg_en 000 after done");
+    endtask
+
+    task automatic case_start_while_busy;
+        fork
+            begin
+                wait (rf_requests == 2);
+                repeat (3) begin
+                    pulse_start();
+                    repeat (5) @(negedge clk);
+                end
+            end
+        join_none
+        run_case("start_while_busy", 4'b0000, 1'b0, 4, 0);
+    endtask
+
+    task automatic case_reset_mid_sequence;
+        case_name = "reset_mid_sequence";
+        clear_monitors();
+        watch = 1'b0;
+        pulse_start();
+        wait (band === 2'd2 && rf_req === 1'b1);
+        @(posedge rf_ack);
+        repeat (3) @(posedge clk);
+        #13;
+        rst_n = 1'b0;
+        #1;
+        check(busy === 1'b0 && done === 1'b0 && pass === 1'b0 && band_fail === 4'b0000 && timeout === 1'b0
+              && rf_req === 1'b0 && adc_req === 1'b0 && en === 3'b000 && test === 1'b0 && band === 2'b00,
+              "reset: outputs idle at once when rst_n falls");
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        reset_models();
+        repeat (4) @(negedge clk);
+        check(busy === 1'b0 && rf_req === 1'b0 && adc_req === 1'b0, "reset: idle after release");
+        run_case("after_reset", 4'b0000, 1'b0, 4, 0);
+    endtask
+
+    initial begin
+        set_defaults();
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (3) @(negedge clk);
+
+        // Good parts at the corners' readings
+        case_passthrough();
+        set_part(1.08, 0.7872, 8.94, 12.75);
+        run_case("good_slow_hot", 4'b0000, 1'b0, 4, 0);
+        set_part(1.32, 0.8931, 13.61, 46.14);
+        run_case("good_fast_cold", 4'b0000, 1'b0, 4, 0);
+        set_part(1.08, 0.6301, 6.87, 13.53);
+        run_case("good_fast_hot_low_vdd", 4'b0000, 1'b0, 4, 0);
+
+        // Dead parts
+        ibias_open = 1'b1;
+        model_epoch++;
+        run_case("ibias_open", 4'b1111, 1'b0, 4, 0);
+        test_dead = 1'b1;
+        model_epoch++;
+        run_case("test_dead", 4'b1111, 1'b0, 4, 0);
+        tone_missing = 1'b1;
+        run_case("no_tone", 4'b1111, 1'b0, 4, 0);
+        fall[1][2] = 12.75e-3 * 0.01;
+        model_epoch++;
+        run_case("dead_branch_3g5", 4'b0100, 1'b0, 4, 0);
+
+        // Window edges, in both orders
+        din  = '{100, 100, 100, 100};
+        dout = '{42, 41, 657, 658};
+        set_codes(3000);
+        run_case("window_edges", 4'b1010, 1'b0, 4, 0);
+        dout = '{658, 657, 41, 42};
+        set_codes(3000);
+        run_case("window_edges_reversed", 4'b0101, 1'b0, 4, 0);
+
+        // Code floor
+        din  = '{8, 7, 7, 8};
+        dout = '{16, 14, 14, 16};
+        set_codes(3000);
+        run_case("code_floor", 4'b0110, 1'b0, 4, 0);
+
+        // Products at full width
+        din  = '{1500, 1500, 2000, 600};
+        dout = '{3000, 3400, 3900, 3950};
+        set_codes(4000);
+        run_case("full_width", 4'b1000, 1'b0, 4, 0);
+
+        // Output rises with the tone
+        din  = '{50, 50, 50, 50};
+        dout = '{150, -20, 150, 150};
+        set_codes(2000);
+        run_case("output_rises", 4'b0010, 1'b0, 4, 0);
+
+        // ADC handshake
+        adc_hold = 20;
+        run_case("adc_valid_held_short", 4'b0000, 1'b0, 4, 0);
+        adc_hold = 20;
+        fall[1][1] = 12.75e-3 * 0.01;
+        model_epoch++;
+        run_case("adc_valid_held_dead_2g5", 4'b0010, 1'b0, 4, 0);
+        adc_stuck_from = 5;
+        run_case("adc_valid_stuck", 4'b1110, 1'b1, 2, 0);
+        adc_delay = 50;
+        run_case("adc_valid_late", 4'b0000, 1'b0, 4, 0);
+        adc_missing = 14;
+        run_case("adc_valid_missing", 4'b1000, 1'b1, 4, 1);
+
+        // Tester handshake
+        ack_delay[1] = 2.5e6;
+        run_case("rf_ack_late", 4'b0000, 1'b0, 4, 0);
+        ack_delay[2] = -1.0;
+        run_case("rf_ack_missing", 4'b0100, 1'b1, 4, 0);
+        ack_stuck_band = 3;
+        run_case("rf_ack_stuck", 4'b1000, 1'b1, 4, 0);
+
+        // Control
+        case_start_while_busy();
+        case_reset_mid_sequence();
+
+        $display("checks: %0d", checks);
+        foreach (failed[index]) begin
+            $display("failed %s", failed[index]);
+        end
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
