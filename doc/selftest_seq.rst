@@ -361,8 +361,8 @@ unknown, releases it, leaves the ADC and tester inputs unknown while idle and
 then runs a sequence with no answers. It counts the outputs that were ever
 unknown at a falling clock edge after the first rising one.
 
-``make selftest`` (tb/run_selftest.sh, Icarus 13) printed failures = 0 over
-351 checks and unknown_outputs = 0. The same script is the selftest bench of
-signoff/alolna4.toml. Synthesis with ``yosys -p "read_slang
-rtl/selftest_seq.sv; synth -top selftest_seq; stat"`` (Yosys 0.69) gave 1062
-generic cells, 96 of them flops, and no latch.
+On the RTL of commit 6960129, ``make selftest`` (tb/run_selftest.sh, Icarus
+13) printed failures = 0 over 351 checks and unknown_outputs = 0 in about 2 s.
+The same script is the selftest bench of signoff/alolna4.toml. Synthesis with
+``yosys -p "read_slang rtl/selftest_seq.sv; synth -top selftest_seq; stat"``
+(Yosys 0.69) gave 1062 generic cells, 96 of them flops, and no latch.
