@@ -10,7 +10,7 @@ CONFIG  := signoff/alolna4.toml
 BANDS   := band_ghz=2.3,2.5,3.5,5.8
 WITH_PY := PATH=$(BIN):$$PATH
 
-.PHONY: all check test signoff layout extract layout-png calibrate taps crossings clean
+.PHONY: all check test signoff layout extract layout-png calibrate taps crossings touchstone plots clean
 
 # ------------------------------------------------------------------------------
 # Main job: function and S-parameters at typical in all four bands
@@ -84,6 +84,21 @@ crossings: $(VENV)/ready extract
 	    --samples 0 > $$log 2>&1 || { status=1; echo "error: $$log"; }; \
 	  grep -E "^($$bench|row) " $$log; \
 	done; done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Datasheet records at typical, extracted core
+# ------------------------------------------------------------------------------
+# build/touchstone/alolna4_<band>.s2p, one file for each band state
+touchstone: $(VENV)/ready extract
+	$(WITH_PY) $(BIN)/python tools/touchstone.py
+
+# The PNGs in doc/ are generated here and committed. The last step prints
+# the S21 derived from the detector reading beside the simulated S21.
+plots: $(VENV)/ready extract
+	$(WITH_PY) $(BIN)/python tools/plot_sparam.py
+	$(WITH_PY) $(BIN)/python tools/plot_tank.py
+	$(WITH_PY) $(BIN)/python tools/plot_detector.py
+	$(WITH_PY) $(BIN)/python tools/derived_s21.py
 
 clean:
 	rm -rf build spec

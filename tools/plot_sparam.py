@@ -1,48 +1,61 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# plot_sparam.py  Datasheet plot of S21 and S11 in every band
+# plot_sparam.py  Generates doc/sparam_typical.png (make plots)
 # ==============================================================================
-"""Runs the sparam bench at typical in the four bands and writes
-doc/sparam_typical.png from the sweeps that the bench leaves behind."""
 
-import pathlib
+import sys
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy  # noqa: E402
+import numpy as np  # noqa: E402
 
-import sparam_runs  # noqa: E402
+import runs  # noqa: E402
+from runs import measure  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+OUT    = "build/signoff/plots_sparam"
+OUTPUT = runs.ROOT / "doc" / "sparam_typical.png"
 
 
-def sweep(band):
-    data = sparam_runs.table(ROOT, band, "sweep.txt", 9)
-    frequency = data[:, 0] / 1e9
-    s11 = data[:, 1] + 1j * data[:, 2]
-    s21 = data[:, 4] + 1j * data[:, 5]
-    return frequency, 20 * numpy.log10(abs(s21)), 20 * numpy.log10(abs(s11))
+def curves(folder):
+    freq, (s11, s21, s22) = measure.read_sweep(folder / "sweep.txt", 3)
+    return freq / 1e9, [20 * np.log10(np.abs(value)) for value in (s21, s11, s22)]
+
+
+def draw(sweeps, caption):
+    figure, panels = plt.subplots(3, 1, figsize=(6, 7), sharex=True)
+    for band, (freq, traces) in sweeps.items():
+        for panel, trace in zip(panels, traces):
+            panel.plot(freq, trace, linewidth=1.2,
+                       label=f"{band} GHz (EN {runs.STATES[band]})")
+
+    # Specification limits at the band centres
+    panels[0].axhspan(8, 20, color="0.92")
+    panels[1].axhline(-6, color="0.5", linestyle="--", linewidth=0.8)
+    for panel, name in zip(panels, ["S21", "S11", "S22"]):
+        panel.set_ylabel(f"{name} (dB)")
+        panel.grid(True, linewidth=0.3)
+    panels[0].legend(fontsize=7, ncol=2)
+    panels[2].set_xlabel("Frequency (GHz)")
+    panels[0].set_title("alolna4 S-parameters, extracted core, typical (1.2 V, 27 C)", fontsize=9)
+    figure.text(0.01, 0.005, caption, fontsize=5.5, color="0.3")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    figure.savefig(OUTPUT, dpi=90)
 
 
 def main():
-    sparam_runs.run(ROOT)
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    for band in sparam_runs.BANDS:
-        frequency, s21, s11 = sweep(band)
-        top.plot(frequency, s21, label=f"{band} GHz state")
-        bottom.plot(frequency, s11)
-    top.axhspan(8, 20, color="0.9")
-    bottom.axhline(-6, color="0.5", linestyle="--")
-    top.set_ylabel("S21 (dB)")
-    bottom.set_ylabel("S11 (dB)")
-    bottom.set_xlabel("Frequency (GHz)")
-    top.legend(fontsize=8)
-    top.set_title("alolna4 with the extracted core, typical corner (1.2 V, 27 C)", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "sparam_typical.png", dpi=90)
+    try:
+        revision = runs.revision()
+        command = runs.simulate("sparam", OUT, band_ghz=runs.BANDS)
+        sweeps = {band: curves(runs.run_folder(OUT, "sparam", band_ghz=band)) for band in runs.BANDS}
+    except measure.MeasureError as error:
+        print(f"error: {error}")
+        return 1
+    draw(sweeps, f"{command} (circuit of {revision})")
+    print(f"wrote {OUTPUT.relative_to(runs.ROOT)}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

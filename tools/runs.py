@@ -1,0 +1,95 @@
+# ==============================================================================
+# runs.py  Datasheet runs at typical and their folders
+# ==============================================================================
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
+CONFIG = "tools/plots.toml"
+CORNER = "typical"
+CORES  = "2"
+
+# Band centre against its enable code EN2 EN1 EN0 and file label
+BANDS  = ["2.3", "2.5", "3.5", "5.8"]
+STATES = {"2.3": "111", "2.5": "011", "3.5": "001", "5.8": "000"}
+LABELS = {"2.3": "2g3", "2.5": "2g5", "3.5": "3g5", "5.8": "5g8"}
+
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+def simulate(bench, out, **sweeps):
+    """signoff sim of one bench at typical, one --at option for each parameter.
+
+    Returns the command without its folder and core count, to name the run.
+    """
+    points = []
+    for name, values in sweeps.items():
+        points += ["--at", f"{name}={','.join(str(value) for value in values)}"]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, *points]
+    full = command + ["--samples", "0", "-j", CORES, "--out", out]
+    print(" ".join(full), flush=True)
+    result = subprocess.run(full, cwd=ROOT)
+    if result.returncode != 0:
+        raise measure.MeasureError(f"signoff sim of {bench} ended with status {result.returncode}")
+    return " ".join(command)
+
+
+def folder_params(name, keys):
+    """Values of keys in a run folder name such as typical_band_ghz_3.5_rf_dbm_-40.0."""
+    rest = name
+    values = {}
+    for key in keys:
+        match = re.search(rf"_{re.escape(key)}_(-?[0-9][0-9.]*(?:e[+-]?[0-9]+)?)(?=_|$)", rest)
+        if not match:
+            return None
+        values[key] = float(match.group(1))
+        rest = rest[:match.start()] + rest[match.end():]
+    return values if rest == CORNER else None
+
+
+def run_folder(out, bench, **params):
+    """The one run folder of a bench whose parameters equal params."""
+    place = ROOT / out / "spec" / bench
+    if not place.is_dir():
+        raise measure.MeasureError(f"{place} is missing")
+
+    found = []
+    for child in sorted(place.iterdir()):
+        given = folder_params(child.name, params) if child.is_dir() else None
+        if given is None:
+            continue
+        if all(math.isclose(given[key], float(value), rel_tol=1e-9) for key, value in params.items()):
+            found.append(child)
+
+    wanted = ", ".join(f"{key}={value}" for key, value in params.items())
+    if len(found) != 1:
+        raise measure.MeasureError(f"{len(found)} run folders of {bench} at {wanted} in {place}")
+    return found[0]
+
+
+# ------------------------------------------------------------------------------
+# Provenance
+# ------------------------------------------------------------------------------
+
+def revision():
+    """Short commit of the worktree, marked when files differ from it."""
+    def git(*arguments):
+        result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+        if result.returncode != 0:
+            raise measure.MeasureError(f"git {' '.join(arguments)} failed: {result.stderr.strip()}")
+        return result.stdout.strip()
+
+    commit = git("rev-parse", "--short=7", "HEAD")
+    changed = git("status", "--porcelain", "--untracked-files=no", "--", "spice", "benches",
+                  "layout", "signoff", "tools")
+    return f"commit {commit}" + (" with uncommitted changes" if changed else "")
