@@ -10,7 +10,7 @@ CONFIG  := signoff/alolna4.toml
 BANDS   := band_ghz=2.3,2.5,3.5,5.8
 WITH_PY := PATH=$(BIN):$$PATH
 
-.PHONY: all check test signoff layout extract layout-png calibrate taps crossings selftest touchstone plots cosim yield clean
+.PHONY: all check test signoff layout extract layout-png calibrate taps crossings selftest flow touchstone plots cosim yield clean
 
 # ------------------------------------------------------------------------------
 # Main job: function and S-parameters at typical in all four bands
@@ -75,6 +75,19 @@ selftest:
 # ------------------------------------------------------------------------------
 # Records outside CI
 # ------------------------------------------------------------------------------
+# The sequencer in Icarus drives the amplifier in ngspice through d_cosim,
+# at typical with the extracted core, through all four bands.
+cosim: $(VENV)/ready extract
+	@mkdir -p build/cosim
+	iverilog -g2012 -Wno-timescale -o build/cosim/cosim_top.vvp rtl/selftest_seq.sv tb/cosim_top.sv
+	$(WITH_PY) signoff sim tools/cosim.toml cosim --corner typical --samples 0 > build/cosim/summary.txt 2>&1 \
+	  || { tail -20 build/cosim/summary.txt; exit 1; }
+	@grep -h -E "^(cosim|row) |band [0-9] test|done pass" build/cosim/summary.txt build/signoff/cosim.sim.cosim/spec/cosim/*/run.log
+
+# Stock OpenROAD flow of the sequencer alone, with its slack and violations
+flow:
+	sh flow/run.sh
+
 # The conversion ratio of the detector bench is raw_db less pins_db of this run.
 calibrate: $(VENV)/ready extract
 	$(WITH_PY) signoff sim $(CONFIG) detector --corner typical --at band_ghz=3.5

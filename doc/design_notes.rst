@@ -235,6 +235,38 @@ other metals. Its LU.b grows ties in 0.5 um octagon steps, so an N+ corner
 20.1 um from a tie on the diagonal passed. layout/kit_rules.py measures both
 rules exactly, so its rows stand beside the kit's DRC.
 
+3.7 Two extractions of the same core
+------------------------------------
+
+Magic's netlist of the core holds one device for each of its 418 fingers.
+A transient of the whole amplifier on it ran about nine times slower than
+on the schematic: the detector bench at typical in the 3.5 GHz band took
+7 min 57 s against 37.6 s, and a 40 ns cut of the same deck took 64.2 s
+against 7.3 s once the fingers were merged (scratch runs, one thread each).
+A CI run on that netlist would have taken close to an hour on 8 cores.
+
+layout/merge_fingers.py (make extract) therefore merges the fingers that
+share model, size, gate, bulk and their two diffusion nets into one device
+with ng fingers, sums the junction areas and perimeters at their own nets,
+and keeps every wiring capacitance of Magic's netlist. The amplifier's
+configuration simulates this netlist. The merged devices come out with
+exactly the junction areas of the schematic (46.2 and 45.6 um2 of source
+and drain for M1, for example).
+
+The two netlists do not agree on the tank. The kit's MOS parameters divide
+the outer fringe capacitance (cfrw) by ng, so a one-finger device of Magic's
+netlist is likely to carry a whole device's fringe for each finger. That
+cause was read from the kit's parameter file and not separated by a run. In the
+5.8 GHz state at typical the merged netlist put the peak 7.6 % higher than
+Magic's (7.91 against 0.33 %), 2.6 % higher at 3.5 GHz and 1.5 % at
+2.3 GHz. Since neither can be shown to be the silicon, the bank is centred
+between them so that both hold at every corner. XCF went to 5.6 um square,
+XC0 to 23.8 by 25.9 um, XC1 to 29.2 by 30.6 um and XC2 to 18.0 by 19.5 um.
+The core's own row (Magic's netlist, `signoff run signoff/lna_core.toml`)
+then read -5.58 to +4.03 % over the corners and bands, and the amplifier's
+tank row (merged netlist, `signoff sim signoff/alolna4.toml tank
+--samples 0`) -4.20 to +5.48 %, both on commit 0e0c17f.
+
 4 Review Repairs
 ================
 
@@ -310,38 +342,6 @@ moves it strongly (0.30 mV at 6 nH, but S11 of -7.1 dB at 3.5 GHz). Lg
 5 nH, Ld 5.5 nH and Ls 0.9 nH were taken: worst S11 -8.76 dB (3.5 GHz),
 -10.88 dB in the 5.8 GHz state and 0.242 mV at slow_hot, 2.3 GHz, before the
 larger input tap of section 5.
-
-3.7 Two extractions of the same core
-------------------------------------
-
-Magic's netlist of the core holds one device for each of its 418 fingers.
-A transient of the whole amplifier on it ran about nine times slower than
-on the schematic: the detector bench at typical in the 3.5 GHz band took
-7 min 57 s against 37.6 s, and a 40 ns cut of the same deck took 64.2 s
-against 7.3 s once the fingers were merged (scratch runs, one thread each).
-A CI run on that netlist would have taken close to an hour on 8 cores.
-
-layout/merge_fingers.py (make extract) therefore merges the fingers that
-share model, size, gate, bulk and their two diffusion nets into one device
-with ng fingers, sums the junction areas and perimeters at their own nets,
-and keeps every wiring capacitance of Magic's netlist. The amplifier's
-configuration simulates this netlist. The merged devices come out with
-exactly the junction areas of the schematic (46.2 and 45.6 um2 of source
-and drain for M1, for example).
-
-The two netlists do not agree on the tank. The kit's MOS parameters divide
-the outer fringe capacitance (cfrw) by ng, so a one-finger device of Magic's
-netlist is likely to carry a whole device's fringe for each finger. That
-cause was read from the kit's parameter file and not separated by a run. In the
-5.8 GHz state at typical the merged netlist put the peak 7.6 % higher than
-Magic's (7.91 against 0.33 %), 2.6 % higher at 3.5 GHz and 1.5 % at
-2.3 GHz. Since neither can be shown to be the silicon, the bank is centred
-between them so that both hold at every corner. XCF went to 5.6 um square,
-XC0 to 23.8 by 25.9 um, XC1 to 29.2 by 30.6 um and XC2 to 18.0 by 19.5 um.
-The core's own row (Magic's netlist, `signoff run signoff/lna_core.toml`)
-then read -5.58 to +4.03 % over the corners and bands, and the amplifier's
-tank row (merged netlist, `signoff sim signoff/alolna4.toml tank
---samples 0`) -4.20 to +5.48 %, both on commit 0e0c17f.
 
 5 Crossings
 ===========
@@ -430,3 +430,61 @@ square, the conversion ratio was taken again, and that crossing is now the
 project's row detector_input_reading_ff_hot. The ripple at the DET pins
 stayed below 0.005 of the least reading at every crossing. The logs are
 written to build/crossings/ and are not kept.
+
+6 Self-Test Logic
+=================
+
+6.1 Self-test tone too weak for the code floor
+----------------------------------------------
+
+The plan's -30 dBm tone gives a least input change near 2.8 mV over the
+corners, 8.8 codes at the 1.32 V code size, which is not twice the 8-code
+floor. The detectors stay square law to within 1 % up to -25 dBm, so the
+tone went to -25 dBm. The detector bench at that tone read 8.94 mV at least
+over the four corners and 6.87 mV at fast process, 85 C and 1.08 V
+(extracted core, circuit of commit c0c65c2), and the rows
+selftest_input_change and selftest_input_change_ff_hot now hold it.
+
+6.2 Upper window multiple rounded outward
+-----------------------------------------
+
+UPPER = 1685 read 20.002 dB with the bench's conversion ratio of
+-11.81875 dB, so a part just above the specification's gain passed. The
+testbench's window-edge cases failed with it. UPPER is now 1684
+(19.9998 dB), rounded inward from the exact ratio.
+
+6.3 ADC select moved during a handshake
+---------------------------------------
+
+adc_sel changed on the same edge on which adc_req fell, while adc_valid was
+still high, so the ADC could have sampled the other pin. Every case of the
+first testbench run failed its adc_select check. adc_sel now moves one edge
+before adc_req rises, and only once adc_valid has been seen low.
+
+6.4 Enum ternary in Icarus
+--------------------------
+
+Icarus Verilog 13 rejected a conditional expression between two enum
+states without an explicit cast. The next state is now chosen by if and
+else, which Icarus and Yosys both read.
+
+6.5 Yosys's own reader and the stock flow
+-----------------------------------------
+
+The stock flow reads Verilog with Yosys's own front end by default, which
+stopped at the sequencer's function with a return statement. The flow now
+sets SYNTH_HDL_FRONTEND to slang, the reader with which the sequencer was
+first synthesised. The first routed run took 11 min 25 s on two
+cores, most of it in detailed routing on the platform's tracks, which miss
+the cells' pin grid. The flow now gives its own tracks (0.48 um by
+0.42 um) and a global-routing adjustment of 0.3.
+
+6.6 Benches that only write files
+---------------------------------
+
+`signoff sim` adds every row's own points to the bench that it runs, so a
+detector sweep at typical also started runs at 85 C and 1.08 V. The
+datasheet's detector curve therefore runs the detector deck under another
+bench name in tools/plots.toml, which no row uses. A deck that prints no
+figure draws a note from `signoff sim`, so the Touchstone deck prints its
+number of frequency points.

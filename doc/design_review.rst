@@ -137,32 +137,41 @@ to run. The table below gives the outcome.
      - An input reading at the 0.2 mV budget gives 6 to 8 codes at -30 dBm,
        below the self-test's 8-code floor.
      - Serious
-     - Held for the plan. The rule is in the self-test sequencer rules. The
-       reading is now a project row of at least 0.2 mV at every corner. The
-       suggested 0.4 mV is not met in every band (0.25 mV at slow_hot,
-       2.3 GHz, schematic, CI run on commit cad4af5).
-     - Project row detector_input_reading; selftest_code_floor in the
-       pending list.
+     - Held for the plan. The reading is a project row of at least 0.2 mV
+       at -40 dBm. The self-test tone went to -25 dBm, where the least
+       input change over the corners was 8.94 mV and 6.87 mV at fast
+       process, 85 C and 1.08 V, 21 codes at the 1.32 V code size
+       (extracted core, circuit of commit c0c65c2).
+     - Project rows detector_input_reading, selftest_input_change and
+       selftest_input_change_ff_hot; the code_floor case of the sequencer
+       testbench.
    * - R2-4
      - The tester can't tell which band's tone the sequencer asks for.
      - Serious
-     - Held for the plan. Band order, a band output and the band_fail bit
-       order are in the self-test sequencer rules.
-     - selftest_band_order in the pending list (not built yet).
+     - Held for the plan. selftest_seq steps the bands in a fixed order,
+       shows the band on band[1:0] before rf_req rises and holds it until
+       rf_ack has fallen, and sets band_fail bit n for the n-th band.
+     - Row selftest_bench (band order, band output and bit order in every
+       good-part case); the planted fault reversed_band_fail.
    * - R2-5
      - A held adc_valid stores the input code as the output code, and a dead
        amplifier passes.
      - Serious
-     - Held for the plan. A four-phase handshake is in the self-test
-       sequencer rules.
-     - selftest_adc_handshake in the pending list (not built yet).
+     - Held for the plan. selftest_seq uses a four-phase handshake. A
+       scratch copy whose request did not wait for adc_valid to fall let a
+       dead 2.5 GHz branch pass under a held adc_valid, and the testbench
+       caught it.
+     - Row selftest_bench (cases adc_valid held, late, stuck and
+       missing).
    * - R2-6
      - The settling count ignores the load on the DET pins.
      - Serious
-     - Held for the plan. The settling count must come from the loaded time
-       constant at the slowest corner, once the DET load is given with the
-       ADC.
-     - selftest_det_settling in the pending list (not built yet).
+     - Held for the plan. The DET load is 1 pF, and the loaded time
+       constant is 8.9 ns at slow_cold. SETTLE is 8 clocks (400 ns), which
+       covers 9 time constants and the 160 ns that the detector bench
+       allows for start-up after TEST rises.
+     - Row selftest_bench (settling check before every code); the
+       co-simulation of make cosim.
 
 3 Review of the First Cut
 =========================

@@ -274,12 +274,17 @@ band_ghz=2.3 --at rf_dbm=-25``) gave the readings below.
      - 6.87 mV
      - 13.53 mV
 
-At -40 dBm the least input reading over the four corners is 0.285 mV, and the
-detectors follow square law within 1 % up to -25 dBm, so the least over the
-corners at the tone is near 9.0 mV. The least of all, 6.87 mV at fast
-process, 85 C and 1.08 V, is 21 codes even when counted at the largest code,
-0.322 mV at 1.32 V. That is at least twice FLOOR. At the plan's -30 dBm the
-least over the corners would be 8.8 codes, below twice the floor.
+Over the four corners and the four bands the input change at the tone lay
+between 8.94 mV (slow_hot, 2.3 GHz) and 34.2 mV, and between 6.87 mV and
+15.9 mV at fast process, 85 C and 1.08 V (``signoff sim
+signoff/alolna4.toml detector --at band_ghz=2.3,2.5,3.5,5.8 --at
+rf_dbm=-25``, extracted core, circuit of commit c0c65c2). The least of all,
+6.87 mV, is 21 codes even when counted at the largest code, 0.322 mV at
+1.32 V, which is at least twice FLOOR. The rows selftest_input_change and
+selftest_input_change_ff_hot hold the input change at the tone to at least
+5.16 mV, twice FLOOR at 1.32 V, in every CI run. At the plan's -30 dBm the
+least over the corners would be near 2.8 mV, or 8.8 codes, below twice the
+floor.
 
 7 Verification
 ==============
