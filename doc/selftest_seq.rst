@@ -371,3 +371,87 @@ On the RTL of commit 6960129, ``make selftest`` (tb/run_selftest.sh, Icarus
 The same script is the selftest bench of signoff/alolna4.toml. Synthesis with
 ``yosys -p "read_slang rtl/selftest_seq.sv; synth -top selftest_seq; stat"``
 (Yosys 0.69) gave 1062 generic cells, 96 of them flops, and no latch.
+
+8 Implementation
+================
+
+flow/run.sh takes the sequencer through the stock OpenROAD flow for
+ihp-sg13g2 with the settings of flow/config.mk and the constraints of
+flow/selftest_seq.sdc: a 20 MHz clock with 0.25 ns of uncertainty, port
+budgets of 20 % of the period, and a derate of 5 % (0.95 early, 1.05 late).
+The flow repairs at both library corners (slow: 1.08 V, 125 C; fast: 1.32 V,
+-40 C) with a hold margin of 0.1 ns. The script then loads the routed design
+with its extracted parasitics, one corner at a time, and prints the worst
+setup and hold slack over both corners and the detailed router's violation
+count (flow/figures.py).
+
+The run below is the selftest_flow bench of signoff/alolna4.toml on commit
+5995247 (``signoff sim signoff/alolna4.toml selftest_flow --corner typical``,
+5 min 12 s on four cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Limit
+   * - Worst setup slack, slow and fast
+     - 36.92 ns
+     - at least 0
+   * - Worst hold slack, slow and fast
+     - 0.093 ns
+     - at least 0
+   * - Detailed-route violations
+     - 0
+     - 0
+   * - Cell area, 33 % of the core
+     - 22912 um2
+     -
+
+9 Co-Simulation
+===============
+
+``make cosim`` compiles selftest_seq with tb/cosim_top.sv in Icarus and runs
+it inside ngspice through d_cosim (benches/cosim.sp, tools/cosim.toml). The
+sequencer drives EN and TEST of the transistor-level amplifier through 1 kohm
+with 100 ps edges, with the core from its extraction and the other blocks
+from their schematics, at typical. tb/cosim_top.sv also holds the tester's
+handshake, which switches the CW source of the band shown on band[1:0] at
+-25 dBm 50 ns after rf_req, and the ADC's handshake, which takes the code two
+clocks after adc_req. ngspice quantizes the selected DET pin, loaded with
+1 pF, to 12 bits of VDD/4096. The inductors keep a Q of 10 at 3.5 GHz for
+the whole run, so the 2.3 GHz state sees more gain and the 5.8 GHz state
+less than in the sign-off benches.
+
+The run on commit 5995247 (22 min 20 s on one core) ended with done and pass
+high, band_fail 0000 and timeout low at 10.78 us. The codes it took are
+listed below, with the gain reading that follows from them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - Input, off and on
+     - Output, off and on
+     - din, dout (codes)
+     - Gain reading
+   * - 2.3 GHz
+     - 2831, 2796
+     - 2831, 2680
+     - 35, 151
+     - 18.2 dB
+   * - 2.5 GHz
+     - 2831, 2777
+     - 2831, 2689
+     - 54, 142
+     - 16.0 dB
+   * - 3.5 GHz
+     - 2831, 2753
+     - 2831, 2733
+     - 78, 98
+     - 12.8 dB
+   * - 5.8 GHz
+     - 2831, 2776
+     - 2831, 2770
+     - 55, 61
+     - 12.3 dB
