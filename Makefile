@@ -10,7 +10,7 @@ CONFIG  := signoff/alolna4.toml
 BANDS   := band_ghz=2.3,2.5,3.5,5.8
 WITH_PY := PATH=$(BIN):$$PATH
 
-.PHONY: all check test signoff layout extract layout-png calibrate taps crossings clean
+.PHONY: all check test signoff layout extract layout-png calibrate taps crossings yield clean
 
 # ------------------------------------------------------------------------------
 # Main job: function and S-parameters at typical in all four bands
@@ -84,6 +84,19 @@ crossings: $(VENV)/ready extract
 	    --samples 0 > $$log 2>&1 || { status=1; echo "error: $$log"; }; \
 	  grep -E "^($$bench|row) " $$log; \
 	done; done; exit $$status
+
+# Model tank yield over many mismatch samples at the slow and fast ends, 1.08 V.
+# The row line gives the share in window, the mismatch lines the error range.
+YIELD_SAMPLES := 200
+YIELD_JOBS    ?= 2
+
+yield: $(VENV)/ready extract
+	@mkdir -p build/yield
+	@$(WITH_PY) signoff sim $(CONFIG) yield --corner slow_hot,fast_cold --at vdd=1.08 \
+	  --samples $(YIELD_SAMPLES) -j $(YIELD_JOBS) --out build/yield/signoff \
+	  > build/yield/yield.log 2>&1; status=$$?; \
+	  grep -E "^(yield|row) " build/yield/yield.log; \
+	  echo "log: build/yield/yield.log"; exit $$status
 
 clean:
 	rm -rf build spec

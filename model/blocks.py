@@ -169,6 +169,8 @@ def find_core(netlist_text):
         node = next((n for n in (device.nodes[0], device.nodes[2]) if n != "vss"), None)
         if node is None or not any(node in c.nodes[:2] for c in branch_caps):
             raise MeasureError(f"the switch fed from {enable} has no branch capacitor on the tank")
+        if switch in switches:
+            raise MeasureError(f"{switch} is one switch on two enables")
         switches.append(switch)
         branch_nodes.append(node)
 

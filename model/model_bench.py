@@ -54,14 +54,21 @@ def evaluate(folder):
     s21_db = 20 * math.log10(measure.positive(
         abs(blocks.run_amplifier(folder, header, netlist, band_ghz)), "|S21|"))
 
+    return figures(gain, s21_db, centre, band_hz,
+                   lna_model.noise_figure_db(band_hz, amplifier, code),
+                   lna_model.loaded_resistance(tank, code, centre), tank, stage)
+
+
+def figures(gain, s21_db, centre, band_hz, nf_db, loaded_ohm, tank, stage):
+    """Printed figures. The error is the model's gain less the transistors' S21."""
     return {
         "gain_error_db":     gain - s21_db,
         "gain_db":           gain,
         "s21_db":            s21_db,
         "centre_ghz":        centre / 1e9,
         "centre_error_pct":  lna_model.centre_error_pct(centre, band_hz),
-        "nf_db":             lna_model.noise_figure_db(band_hz, amplifier, code),
-        "loaded_ohm":        lna_model.loaded_resistance(tank, code, centre),
+        "nf_db":             nf_db,
+        "loaded_ohm":        loaded_ohm,
         "fixed_ff":          tank.fixed_capacitance * 1e15,
         "m1_gm_ms":          stage.m1.gm * 1e3,
         "m1_cgs_ff":         stage.m1.cgs * 1e15,
