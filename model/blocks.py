@@ -266,10 +266,6 @@ def read_rows(path, vectors, frequencies):
     return values
 
 
-def read_values(path, names):
-    return measure.read_params(path, names)
-
-
 # ------------------------------------------------------------------------------
 # Core deck
 # ------------------------------------------------------------------------------
@@ -279,8 +275,6 @@ def device_lines(core):
     for label, device in (("m1", core.m1), ("m2", core.m2)):
         for value in DEVICE_VALUES:
             lines.append(f"let {label}_{value} = @n.xcore.{device}.nsg13_lv_nmos[{value}]")
-    for index, switch in enumerate(core.switches):
-        lines.append(f"let s{index}_gds = @n.xcore.{switch}.nsg13_lv_nmos[gds]")
     names = [line.split()[1] for line in lines]
     lines.append("print " + " ".join(names) + " > op.txt")
     return "\n".join(lines), names
@@ -300,7 +294,7 @@ def run_core(folder, header, netlist, core, code, frequencies, vdd):
 
     tank = read_rows(place / "tank.txt", 4, frequencies)
     branch = [read_rows(place / f"branch{k}.txt", 1, frequencies)[0] for k in range(3)]
-    return {"op": read_values(place / "op.txt", names),
+    return {"op": measure.read_params(place / "op.txt", names),
             "port": -tank[0], "ratio": tank[1:], "node": branch}
 
 
@@ -344,7 +338,7 @@ def run_amplifier(folder, header, netlist, band_ghz):
     values = {"header": header, "netlist": netlist, "inductor": INDUCTOR, "top": top,
               "stimulus": STIMULUS, "band_ghz": f"{band_ghz:.6g}"}
     place = run_deck(folder, "amplifier", fill("amplifier.sp", values), ["s21.txt"])
-    (s21,) = read_rows(place / "s21.txt", 1, [band_ghz * 1e9])[0:1]
+    (s21,) = read_rows(place / "s21.txt", 1, [band_ghz * 1e9])
     return complex(s21[0])
 
 
