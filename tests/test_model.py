@@ -4,7 +4,6 @@
 
 import math
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -295,17 +294,12 @@ def test_fill_leaves_no_marker():
         blocks.fill("buffer.sp", {"header": "h", "netlist": "n"})
 
 
-ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-
-
-@ngspice
 def test_run_deck(tmp_path):
     deck = "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nprint v(b) > out.txt\n.endc\n.end\n"
     place = blocks.run_deck(tmp_path, "divider", deck, ["out.txt"])
     assert float((place / "out.txt").read_text().split("=")[1]) == pytest.approx(0.75)
 
 
-@ngspice
 @pytest.mark.parametrize("deck, message", [
     ("* broken\nX1 a 0 nosuchcell\nR1 a 0 1k\n.control\nop\nprint v(a) > out.txt\n.endc\n.end\n",
      "ngspice failed"),
