@@ -124,5 +124,20 @@ plots: $(VENV)/ready extract
 	$(WITH_PY) $(BIN)/python tools/plot_detector.py
 	$(WITH_PY) $(BIN)/python tools/derived_s21.py
 
+# Model tank yield over many mismatch samples at the slow and fast ends, 1.08 V.
+# The row line gives the share in window, the mismatch lines the error range,
+# and doc/yield.png is generated from the runs.
+YIELD_SAMPLES := 200
+YIELD_JOBS    ?= 2
+
+yield: $(VENV)/ready extract
+	@mkdir -p build/yield
+	@$(WITH_PY) signoff sim $(CONFIG) yield --corner slow_hot,fast_cold --at vdd=1.08 \
+	  --samples $(YIELD_SAMPLES) -j $(YIELD_JOBS) --out build/yield/signoff \
+	  > build/yield/yield.log 2>&1; status=$$?; \
+	  grep -E "^(yield|row) " build/yield/yield.log; \
+	  echo "log: build/yield/yield.log"; exit $$status
+	$(WITH_PY) $(BIN)/python tools/plot_yield.py
+
 clean:
 	rm -rf build spec
