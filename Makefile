@@ -10,7 +10,7 @@ CONFIG  := signoff/alolna4.toml
 BANDS   := band_ghz=2.3,2.5,3.5,5.8
 WITH_PY := PATH=$(BIN):$$PATH
 
-.PHONY: all check test signoff layout extract layout-png calibrate taps crossings selftest flow touchstone plots cosim yield clean
+.PHONY: all check test signoff layout extract layout-png calibrate taps crossings selftest flow touchstone plots datasheet-tables cosim yield clean
 
 # ------------------------------------------------------------------------------
 # Main job: function and S-parameters at typical in all four bands
@@ -123,6 +123,17 @@ plots: $(VENV)/ready extract
 	$(WITH_PY) $(BIN)/python tools/plot_tank.py
 	$(WITH_PY) $(BIN)/python tools/plot_detector.py
 	$(WITH_PY) $(BIN)/python tools/derived_s21.py
+
+# doc/characteristics*.rst are generated from the last full sign-off run in
+# build/signoff, and RUN names that run in their first sentence.
+RUN ?= last sign-off run
+
+datasheet-tables: $(VENV)/ready
+	$(BIN)/python tools/datasheet_table.py signoff/alolna4.toml build/signoff/alolna4/spec/values.csv \
+	  doc/characteristics.rst --run "$(RUN)" \
+	  --bands gain,noise_figure,input_match,tank_centre,stability_k,stability_delta,detector_gain
+	$(BIN)/python tools/datasheet_table.py signoff/lna_core.toml build/signoff/lna_core/spec/values.csv \
+	  doc/characteristics_core.rst --run "$(RUN)"
 
 # Model tank yield over many mismatch samples at the slow and fast ends, 1.08 V.
 # The row line gives the share in window, the mismatch lines the error range,

@@ -15,10 +15,31 @@ outputs in test mode, so that a tester with one CW source and a DC voltmeter
 can read the gain of each band. Inductors are lumped models with a Q of 10
 and stay outside the drawn core.
 
+The diagram below shows the signal path and the detector taps.
+
+::
+
+            Cb        Lg                      tank --+-- Lt --+-- VDD
+   RFIN o---||---+---^^^^---+ M1 gate (M2 above)     |   RL ----+
+         |       |          |                        +-- C0 -- SW0 (EN0)
+        tap      Ld         Ls                       +-- C1 -- SW1 (EN1)
+         |       |          |                        +-- C2 -- SW2 (EN2)
+    rf_detector VB1        VSS                       +-- out_buffer --||--+-- o RFOUT
+         |    (lna_bias)                                                   |
+       DET_IN                                                             tap
+                                                                           |
+                                                                      rf_detector
+                                                                           |
+                                                                        DET_OUT
+
+An optional self-test sequencer, selftest_seq, steps the four bands for a
+production test through the receiver's auxiliary ADC (section 8).
+
 The core (cascode and capacitor bank) is drawn by layout/lna_core.py and
 passes the kit's KLayout DRC and netgen LVS. Unless a figure says otherwise,
 it is simulated in ngspice with the kit's models on the extracted core
-(Magic's capacitance, with the fingers of each device merged, as the design notes give in section 3.7),
+(Magic's capacitance, with the fingers of each device merged, as the
+design notes give in section 3.7),
 while the bias, buffer and detectors stay schematic with junction areas from
 their finger geometry. The inductors are lumped models with a Q of 10.
 
@@ -87,96 +108,46 @@ the tank.
 4 Electrical Characteristics
 ============================
 
-The figures below come from the CI run of signoff run signoff/alolna4.toml
-on commit 0efa87f (spec/values.csv), with the core simulated from its
-extraction and the other blocks from their schematics. Each cell gives the
-typical value and, in parentheses, the range over the four corners.
+Every figure of this section is simulated in ngspice with the kit's models.
+The core is simulated from its extraction and the bias, buffer and detectors
+from their schematics, unless the source column says otherwise. A row holds
+at the four corners of the table below, in every band state, unless its own
+entry in signoff/alolna4.toml gives fewer corners or a band, with the
+reason.
 
 .. list-table::
    :header-rows: 1
 
-   * - Quantity
-     - 2.3 GHz
-     - 2.5 GHz
-     - 3.5 GHz
-     - 5.8 GHz
-     - Limit
-   * - S21 (dB)
-     - 15.75 (12.90 to 16.39)
-     - 15.89 (13.21 to 16.55)
-     - 15.60 (13.42 to 16.24)
-     - 15.85 (15.37 to 16.58)
-     - 8 to 20
-   * - Transient gain after a band switch (dB)
-     - 15.73 (12.86 to 16.40)
-     - 15.87 (13.15 to 16.56)
-     - 15.56 (13.35 to 16.25)
-     - 15.80 (15.27 to 16.52)
-     - 8 to 20
-   * - Noise figure (dB)
-     - 2.20 (1.80 to 2.56)
-     - 2.00 (1.67 to 2.38)
-     - 1.86 (1.51 to 2.30)
-     - 2.44 (1.98 to 2.90)
-     - at most 5
-   * - S11 (dB)
-     - -17.67 (-17.67 to -14.20)
-     - -15.34 (-19.87 to -12.23)
-     - -9.33 (-9.42 to -8.77)
-     - -12.43 (-14.40 to -10.90)
-     - at most -6
-   * - Tank peak error (%)
-     - -0.04 (-4.31 to 4.83)
-     - 0.68 (-3.62 to 5.56)
-     - 0.82 (-2.88 to 4.94)
-     - 2.87 (1.70 to 3.97)
-     - within 8
-   * - Least K, 0.5 to 15 GHz
-     - 125.9 (83.9 to 219.6)
-     - 96.7 (66.3 to 164.4)
-     - 39.8 (29.3 to 62.2)
-     - 9.0 (8.5 to 9.8)
-     - above 1
-   * - Greatest abs(delta)
-     - 0.59 (0.54 to 0.65)
-     - 0.59 (0.54 to 0.65)
-     - 0.59 (0.54 to 0.65)
-     - 0.59 (0.58 to 0.86)
-     - below 1
-
-The remaining figures of the same run are listed below.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Quantity
-     - Figure
-     - Where
-     - Limit
-   * - Supply power, test mode off
-     - 13.58 mW in every band state
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Passives
+   * - typical
+     - tt
+     - 1.20 V
+     - 27 C
      - typical
-     - at most 18 mW
-   * - Least VDS above saturation (M1, M2, sink)
-     - 124 mV (the sink)
-     - slow_cold, 5.8 GHz state
-     - at least 100 mV (own row)
-   * - IIP3 at 3.5 GHz, from tones at -35 dBm
-     - -10.26 dBm (typical) to -9.14 dBm
-     - all corners
-     - at least -12 dBm (stretch)
-   * - IM3 slope between -35 and -30 dBm a tone
-     - 3.04 to 3.17 dB/dB
-     - all corners
-     - 2.7 to 3.3 (own stretch row)
-   * - Tank peak error, 10 mismatch samples at 1.08 V
-     - -4.36 to 5.45 %
-     - slow_hot, fast_cold
-     - within 8 % (own row)
-   * - Thermal noise of a lone rppd and rhigh over 4kTR
-     - 0.994 to 1.000
-     - all corners
-     - 0.95 to 1.05 (own rows)
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - slow_hot
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - fast_cold
+     - ff
+     - 1.32 V
+     - -40 C
+     - bcs
+
+The margin is the distance of the worst figure inside its limit. Rows marked
+stretch are printed but gate nothing.
+
+.. include:: characteristics.rst
 
 The stability bench holds every inductor at a Q of 10 over its whole sweep.
 With the fixed loss of the other benches instead, a copy of the bench read
@@ -185,13 +156,143 @@ abs(delta) of 0.60 against 0.85 in the 5.8 GHz state (signoff sim of the
 stability bench with each setting, schematic circuit of commit 4039816), so
 the lossier inductors flatter delta most.
 
-The curves below are the sparam bench's sweeps at typical with the extracted
-core, on the circuit of commit 0efa87f (tools/plot_sparam.py, which writes
-this plot).
+The figure below gives S21, S11 and S22 from 1 to 8 GHz in each band state,
+from the sparam bench's 50 MHz sweeps at typical (extracted core). It is
+generated by make plots from ``signoff sim tools/plots.toml sparam --corner
+typical --at band_ghz=2.3,2.5,3.5,5.8`` on the circuit of commit f80a394. At
+the band centres S22 reads -11.2, -11.3, -11.9 and -11.3 dB in the 2.3,
+2.5, 3.5 and 5.8 GHz states.
 
 .. image:: sparam_typical.png
 
-5 Detector Self-Test
+The same conditions from 0.1 to 15 GHz are written as Touchstone files, one
+for each band state, by make touchstone (build/touchstone/alolna4_2g3.s2p to
+alolna4_5g8.s2p). In these files the loss of each inductor is set for a Q of
+10 at the band centre.
+
+The tank impedance below is read with a 1 A AC current into the tank node,
+loaded by M2 and the follower, from 0.5 to 1.5 times each band centre. At
+typical the peaks lie at 2.299, 2.517, 3.529 and 5.967 GHz with 96, 101, 131
+and 197 ohm (extracted core, make plots from ``signoff sim tools/plots.toml
+tank --corner typical --at band_ghz=2.3,2.5,3.5,5.8``, circuit of commit
+f80a394).
+
+.. image:: tank_typical.png
+
+5 Model
+=======
+
+The Python model (model/lna_model.py, numpy and scipy) predicts the tank
+centre, gain and noise figure of each band state from short block
+simulations at the same corner, on the extracted core. The core deck gives
+gm, gmb, gds, Cgs and Cgd with overlap, the junction capacitances and the
+channel noise of M1 and M2 at their bias, the admittance at the tank port,
+and each branch capacitor with its switch on and off from two probes of its
+branch node. The follower deck gives the gain into 50 ohm and the input
+admittance, and every inductor and capacitor of the top level is simulated
+at the band with its Q of 10.
+
+The tank centre is the impedance peak of Lt, the fixed tank capacitance and
+conductance, and the three branches. The gain is the nodal solution of the
+match, M1, the cascode and the extracted wiring, into the tank and through
+the follower, with the stage's own loading of the tank through the cascode.
+The noise figure adds the match losses, the channel and induced gate noise
+of M1 (taken as uncorrelated, with delta equal to 2 gamma), the channel
+noise of M2 and the thermal noise of the tank losses. The detector taps, the
+follower's noise and the bias noise are left out.
+
+The model bench also simulates the transistor S21 at the same corner and
+band. The table below gives the model gain less that S21 in dB, with the
+model's tank centre error at typical in parentheses (model bench, extracted
+core, ``signoff sim signoff/alolna4.toml model --corner
+typical,slow_cold,slow_hot,fast_cold --at band_ghz=2.3,2.5,3.5,5.8`` on
+commit f7d75e5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2.3 GHz
+     - 2.5 GHz
+     - 3.5 GHz
+     - 5.8 GHz
+   * - typical
+     - +0.156 (+0.33 %)
+     - +0.195 (+0.97 %)
+     - +0.202 (+1.02 %)
+     - +0.394 (+3.21 %)
+   * - slow_cold
+     - +0.179
+     - +0.199
+     - +0.186
+     - +0.284
+   * - slow_hot
+     - +0.147
+     - +0.165
+     - +0.153
+     - +0.205
+   * - fast_cold
+     - +0.083
+     - +0.164
+     - +0.247
+     - +0.604
+
+The model reads its tank centres 0.2 to 0.5 percentage points above the tank
+bench, most likely because the detector taps are not modelled, and its noise
+figure 0.25 to 0.45 dB below the noise bench (1.47 against 1.86 dB at
+typical, 3.5 GHz), since the follower and the bias are silent in it. At
+typical it takes 68.8 mS of gm, 131 fF of Cgs and 71 fF of Cgd for M1, and
+292 fF of fixed tank capacitance.
+
+6 Tank Yield
+============
+
+The yield bench simulates one mismatch sample a run. The kit's mismatch
+libraries and the sample's seed reach every block deck, and the bench prints
+in_window, which is 1 when the model's four tank centres lie within 8 % of
+their bands, and the signed worst error. The table below gives the results,
+all from the model on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Samples
+     - Share in window
+     - Worst error
+   * - Row tank_yield, slow_hot, 1.08 V
+     - 10
+     - 1.0
+     - -4.07 % (2.3 GHz)
+   * - Row tank_yield, fast_cold, 1.08 V
+     - 10
+     - 1.0
+     - +5.78 % (2.5 GHz)
+   * - make yield, slow_hot, 1.08 V
+     - 200
+     - 1.0
+     - -4.09 % (2.3 GHz)
+   * - make yield, fast_cold, 1.08 V
+     - 200
+     - 1.0
+     - +5.80 % (2.5 GHz)
+
+The rows are from the CI run on commit 058d4f2. make yield ran ``signoff sim
+signoff/alolna4.toml yield --corner slow_hot,fast_cold --at vdd=1.08
+--samples 200`` on commit f7d75e5 in 16 min 15 s on two cores, with no
+failed run. The spread within a corner is small (sigma 0.02 to 0.12
+percentage points), so the yield is set by the corners, which leave at
+least 2.2 points of margin.
+
+.. image:: yield.png
+
+Against the transistor row tank_centre_mismatch at the same corners and
+seeds, the model's centres lie 0.17 to 0.50 percentage points higher on
+average, and 0.77 points at most (slow_hot, 5.8 GHz). Each block deck draws
+its own mismatch from the seed, so a model sample and a transistor sample
+with the same seed are not the same part.
+
+7 Detector Self-Test
 ====================
 
 Each detector reading is the change of its DC output, against VDD, between
@@ -200,44 +301,152 @@ the output and input readings less one conversion ratio, -11.81875 dB, taken
 by the calibration run at typical in the 3.5 GHz band with the extracted
 core (make calibrate: raw_db 1.225003, pins_db 13.043753). The output tap
 divides about 12 dB more than the input tap, and the ratio absorbs that
-difference. The datasheet S21 of a part follows from this reading and the
-characterized S11.
+difference.
 
-The table below gives the detector figures of the same CI run (extracted
-core, schematic detectors).
+The detector rows are in the table of section 4. Each DET pin settles into
+its 1 pF load with a time constant of at most 8.9 ns (slow_cold, schematic
+detector, from a fit of the reading's settling in the detector bench). The
+bench reads the tone-off level 18 time constants after TEST rises and the
+tone-on level 8 time constants after the tone starts.
+
+The figure below gives both readings in the 3.5 GHz state against available
+tone power from -50 to -25 dBm at typical. Both follow the square law,
+referred to -40 dBm, within 0.08 dB from -50 to -35 dBm, and fall 0.12 dB
+(input) and 0.37 dB (output) below it at -25 dBm. The gain reading stays
+between 12.97 and 13.04 dB from -50 to -30 dBm and falls to 12.80 dB at
+-25 dBm (extracted core, make plots from ``signoff sim tools/plots.toml
+detector_power --corner typical --at band_ghz=3.5 --at
+rf_dbm=-50,-45,-40,-35,-30,-25``, circuit of commit f80a394).
+
+.. image:: detector_typical.png
+
+7.1 S21 from the Detector Reading
+---------------------------------
+
+With a 50 ohm source and load, V(in) is V_source (1 + S11)/2 and S21 is
+2 V(out)/V_source, so the S21 of a part is its gain reading plus
+20 log10 abs(1 + S11), with S11 characterized by the sparam bench. The
+table below gives this S21 beside the simulated one at typical with a
+-40 dBm tone (extracted core, tools/derived_s21.py from the runs ``signoff
+sim tools/plots.toml sparam`` and ``detector_power --at rf_dbm=-40`` at
+typical in the four band states, circuit of commit f80a394).
 
 .. list-table::
    :header-rows: 1
 
-   * - Quantity
-     - Figure
-     - Limit
-   * - Gain reading less abs(V(out)/V(in)) at the pins
-     - -0.10 to 0.07 dB over corners and bands
-     - within 1.5 dB
-   * - Same, 10 mismatch samples at typical, 2.3 and 5.8 GHz
-     - -0.17 to 0.19 dB
-     - within 1.5 dB (own row)
-   * - Input reading at -40 dBm
-     - 0.28 mV (slow_hot, 2.3 GHz) to 1.13 mV
-     - at least 0.2 mV (own row)
-   * - Input reading at fast process, 85 C, 1.08 V
-     - 0.22 mV (2.3 GHz) to 0.51 mV
-     - at least 0.2 mV (own row)
-   * - RF ripple on either pin over the smaller reading, 1 pF load
-     - 0.0037 at most (fast_cold, 2.3 GHz)
-     - at most 0.1 (own row)
-   * - Least rise of the output reading per 5 dB step, -50 to -30 dBm
-     - 103 uV (slow_hot)
-     - above 0 (stretch)
+   * - Band
+     - Gain reading
+     - S11
+     - S21 from the reading
+     - Simulated S21
+     - Difference
+   * - 2.3 GHz
+     - 16.733 dB
+     - -17.67 dB
+     - 15.699 dB
+     - 15.747 dB
+     - -0.048 dB
+   * - 2.5 GHz
+     - 15.117 dB
+     - -15.34 dB
+     - 15.857 dB
+     - 15.894 dB
+     - -0.037 dB
+   * - 3.5 GHz
+     - 13.044 dB
+     - -9.33 dB
+     - 15.582 dB
+     - 15.597 dB
+     - -0.015 dB
+   * - 5.8 GHz
+     - 15.133 dB
+     - -12.43 dB
+     - 15.774 dB
+     - 15.854 dB
+     - -0.080 dB
 
-Each DET pin settles into its 1 pF load with a time constant of at most
-8.9 ns (slow_cold, schematic detector, from a fit of the reading's settling
-in the detector bench). The bench reads the tone-off level 18 time constants
-after TEST rises and the tone-on level 8 time constants after the tone
-starts.
+The detector's own gain error explains only -0.007 to +0.021 dB of these
+differences. The rest comes from the transient pin gain in test mode sitting
+below the small-signal S21 corrected by S11. Test mode on against off and
+large signal against small signal were not run apart, so the cause is not
+separated further.
 
-6 Layout
+7.2 Tester's Procedure with a DC Voltmeter
+------------------------------------------
+
+A part is checked band by band with one CW source at the band centre and a
+DC voltmeter on DET_IN, DET_OUT and VDD.
+
+1. Apply VDD and the 50 uA IBIAS, set EN[2:0] for the band and raise TEST.
+2. With the source off, wait 1 us and read VDD less each DET pin.
+3. Turn the source on at -40 dBm available at RFIN, wait 1 us and read again.
+4. Each reading is the change between steps 2 and 3. The gain reading is
+   10 log10 of the output change over the input change, plus 11.82 dB.
+5. S21 is the gain reading plus 20 log10 abs(1 + S11), with the part's
+   characterized S11 in that band.
+
+At -40 dBm the least input change over the corners is 0.285 mV, so the
+voltmeter must resolve about 10 uV. The self-test sequencer of section 8
+uses -25 dBm, where the changes are about 30 times larger.
+
+8 Self-Test Sequencer
+=====================
+
+selftest_seq steps the four bands in the order 2.3, 2.5, 3.5 and 5.8 GHz at
+a tester tone of -25 dBm and checks the detector codes from the receiver's
+12-bit auxiliary ADC (one code is VDD/4096). Its ports, sequence, waits and
+window are given in the alolna4 Self-Test Sequencer description, sections 2
+to 6. In each band it sets EN and raises TEST, waits 8 clocks (400 ns at
+20 MHz), takes the input and output codes with the tone off, asks the tester
+for the tone of band[1:0] with rf_req, waits again, takes both codes with
+the tone on, and drops rf_req. A band fails when its input change is below
+8 codes, or when the output change lies outside 107/256 to 1684/256 times the
+input change, a gain reading of 8.03 to 20.00 dB. band_fail bit n belongs
+to the n-th band of the order above, and every wait is bounded.
+
+The tester answers rf_req by setting its CW source to the centre of the band
+shown on band[1:0] at -25 dBm available at RFIN, and raises rf_ack once the
+tone is on. It turns the tone off when rf_req falls and then drops rf_ack.
+At the end it reads done, pass and band_fail.
+
+The table below lists the sequencer's own checks and their results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Run
+   * - Self-checking testbench, 351 checks over 20 cases
+     - 0 failures
+     - ``make selftest``, RTL of commit 6960129
+   * - Reset test in Icarus
+     - 0 unknown outputs
+     - ``make selftest``, RTL of commit 6960129
+   * - Worst setup and hold slack, slow and fast corners, 5 % derate
+     - 36.92 ns and 0.093 ns
+     - selftest_flow bench, commit 5995247
+   * - Detailed-route violations
+     - 0
+     - selftest_flow bench, commit 5995247
+   * - Least input change at the tone, four corners
+     - 8.94 mV (27.7 codes at 1.32 V)
+     - detector bench at -25 dBm, commit c0c65c2
+   * - Least input change at fast process, 85 C, 1.08 V
+     - 6.87 mV (21.3 codes at 1.32 V)
+     - detector bench at -25 dBm, commit c0c65c2
+   * - Co-simulation with the transistor amplifier at typical
+     - pass, band_fail 0000, done at 10.78 us
+     - ``make cosim``, commit 5995247
+
+In the co-simulation the sequencer in Icarus drove the amplifier in ngspice
+through d_cosim. It read input changes of 35, 54, 78 and 55 codes and output
+changes of 151, 142, 98 and 61 codes in the four bands, gain readings of
+18.2, 16.0, 12.8 and 12.3 dB. The inductors kept a Q of 10 at 3.5 GHz for
+the whole sequence, which raises the 2.3 GHz reading and lowers the 5.8 GHz
+one against the sign-off benches.
+
+9 Layout
 ========
 
 The core (M1, M2, RL, the fixed capacitor, the three switched branches and
@@ -246,7 +455,7 @@ with every placement and wire typed in the script. It measures 130.8 by
 64.5 um (8436 um2 of cell area). The kit's KLayout DRC finds no error,
 netgen LVS matches the schematic, and the project's own kit-rule script finds
 no N+ area farther than 8.1 um from a substrate tie (LU.b, 20 um) and a least
-margin of 0.43 um beside a wide line (CI run on commit 0efa87f, signoff run
+margin of 0.43 um beside a wide line (CI run on commit 058d4f2, signoff run
 signoff/lna_core.toml). The picture below is written by make layout-png.
 
 .. image:: lna_core_layout.png
@@ -256,11 +465,17 @@ three branches stand over the bus in one orientation, each capacitor with
 its bottom plate toward its switch, and the supplies run on Metal3 and
 Metal4 around the cell.
 
-7 Budgets
-=========
+The core's own rows, in the same run, are listed below.
 
-The table below compares the plan's budgets with the figures of the same CI
-run (extracted core).
+.. include:: characteristics_core.rst
+
+10 Budgets
+==========
+
+The plan's budgets are compared below with the figures of the
+CI run on commit 058d4f2 (extracted core).
+
+The comparison is given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -275,14 +490,14 @@ run (extracted core).
      - 13 to 17 dB in every band
      - 15.60 to 15.89 dB
    * - Tank centre at typical
-     - within 2%
-     - -0.04% to 2.87%
+     - within 2 %
+     - -0.04 to +2.87 %
    * - Noise figure at typical
      - at most 3.8 dB
      - 1.86 to 2.44 dB
    * - Least K at fast_cold
      - at least 1.2
-     - 8.5
+     - 8.46
    * - Input detector reading at -40 dBm
      - at least 0.2 mV
      - 0.28 mV
@@ -293,16 +508,71 @@ run (extracted core).
      - at most 5 ns
      - 8.9 ns with the 1 pF pin load (slow_cold)
 
-The tank centre at typical sits 2.87 % high in the 5.8 GHz state on purpose:
-the bank is centred between two extractions of the core that disagree by
-7.6 % in that state (design notes, section 3.7). The detector time constant
-exceeds the plan's budget because the plan did not load the pin. The reading
-windows follow the loaded figure.
+The tank centre at typical sits near 2.9 % high in the 5.8 GHz state on
+purpose, because the bank is centred between two extractions of the core
+that disagree by 7.6 % in that state (design notes, section 3.7). The
+detector time constant exceeds the plan's budget because the plan did not
+load the pin. The reading windows follow the loaded figure.
 
-8 Open Items
-============
+11 Comparison with the Reference Design
+=======================================
 
-The Python model, the tank yield sweep, the self-test sequencer and their
-planted faults are not built yet. They stand in signoff/pending with their
-reasons, and their rules are kept in the self-test sequencer rules and the
-design review table.
+The table below sets the typical figures of alolna4 beside the simulated
+results of the band-switchable WiMAX LNA in Design of Band Switchable Low
+Noise Amplifiers (Y.-T. Hung, 2009), Table 4.1, which used a 0.18 um CMOS
+process at 1.5 V. The alolna4 figures are from the CI run on commit 058d4f2 at typical
+(extracted core), S22 from the sweep of section 4, and IIP3 from the two-tone
+bench, which runs in the 3.5 GHz state only.
+
+The figures are listed below, alolna4 first and the reference in
+parentheses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - 2.3 GHz
+     - 2.5 GHz
+     - 3.5 GHz
+     - 5.8 GHz
+   * - Supply
+     - 1.2 V (1.5 V)
+     - 1.2 V (1.5 V)
+     - 1.2 V (1.5 V)
+     - 1.2 V (1.5 V)
+   * - S11 (dB)
+     - -17.7 (-9.2)
+     - -15.3 (-12.7)
+     - -9.3 (-9)
+     - -12.4 (-10.2)
+   * - S22 (dB)
+     - -11.2 (-9)
+     - -11.3 (-9)
+     - -11.9 (-10)
+     - -11.3 (-15.2)
+   * - Power gain (dB)
+     - 15.75 (10.1)
+     - 15.89 (11.1)
+     - 15.60 (13.5)
+     - 15.85 (15.3)
+   * - Noise figure (dB)
+     - 2.20 (4)
+     - 2.00 (3.5)
+     - 1.86 (2.8)
+     - 2.44 (3.4)
+   * - IIP3 (dBm)
+     - not run (-7)
+     - not run (-8)
+     - -10.26 (-8)
+     - not run (-10)
+   * - Power (mW)
+     - 13.58 (11.5)
+     - 13.58 (11.5)
+     - 13.58 (11.5)
+     - 13.58 (11.5)
+
+alolna4 gives 0.5 to 5.7 dB more gain and 0.9 to 1.8 dB less noise figure
+in every band from a lower supply, at about 2 mW more power, and its gain
+stays within 0.3 dB across the bands where the reference's spans 5.2 dB. Its
+IIP3 at 3.5 GHz is 2.3 dB below the reference's. The reference also gives
+P1dB, which alolna4 does not simulate.

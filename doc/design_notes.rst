@@ -488,3 +488,52 @@ datasheet's detector curve therefore runs the detector deck under another
 bench name in tools/plots.toml, which no row uses. A deck that prints no
 figure draws a note from `signoff sim`, so the Touchstone deck prints its
 number of frequency points.
+
+7 Model
+=======
+
+7.1 Stage loading missed at the tank port
+-----------------------------------------
+
+The first model read its gain 1.4 to 1.6 dB high at 5.8 GHz and its tank
+centres about 1 % high. The core deck holds gate and deg at AC ground, so
+its tank port missed the load that comes back through Cgd and the cascode
+wiring from the match, 44 fF at 2.3 GHz in the whole amplifier, as a copy of
+the tank deck with gate and deg grounded showed. The model now forms the
+stage's output admittance with and without the match and adds the
+difference, and the gain error fell to +0.08 to +0.60 dB over the corners
+and bands (model bench, extracted core, commit f7d75e5).
+
+7.2 A bank slip that the extraction refused
+-------------------------------------------
+
+The planted model fault first changed one branch capacitor in the drawn bank
+alone. `signoff extract` stops when LVS fails (XC0 of 616.42 um2 in the
+schematic against 378.42 um2 in the layout), so the fault's rebuild failed
+before any row ran. The patch now carries the same slip in the schematic
+and in the layout's bank table, as a wrong size typed into the design would.
+
+7.3 Inductor probes in a voltage loop
+-------------------------------------
+
+The passives deck first drove each ind_q10 from an ideal AC voltage source,
+which is a voltage loop at DC and stopped the run with a singular matrix.
+Each part now takes 1 A of AC from a current source, with 1 Gohm beside it
+for DC, whose conductance is subtracted afterwards.
+
+7.4 A gmin-stepping note taken as a failure
+-------------------------------------------
+
+At slow_cold and fast_cold ngspice reports a singular matrix at an inner
+node of the rhigh xrbn in lna_bias, which gmin stepping then solves. The
+model's log check first failed such runs. Warnings that gmin stepping
+solves are now accepted, while lines with error, aborted, timestep too
+small or iteration limit, a non-zero exit or a missing output still fail
+the run.
+
+7.5 Schematic core loaded behind the extraction
+-----------------------------------------------
+
+lna_top.sp includes its four cells itself, so a block deck that included it
+after the extracted netlist picked up the schematic lna_core again. The
+model's decks use a copy of lna_top without those includes.

@@ -8,8 +8,7 @@ alolna4 Design Review Table
 The plan was broken by hand calculation before any circuit was drawn, and
 again by a second reading of the plan and the specification. Each finding
 below names its failing case, its severity, the fix taken and the test or run
-that covers it. Findings on the self-test sequencer are covered only once
-selftest_seq exists, and stand in signoff/pending until then.
+that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -34,21 +33,25 @@ selftest_seq exists, and stand in signoff/pending until then.
        -40 dBm.
      - Serious
      - Self-test tone at -30 dBm, output tap 10 dB lower, 12-bit ADC over
-       0 to VDD, 8-code floor on the input change.
-     - detector_gain row with the unequal taps; the rest with selftest_seq.
+       0 to VDD, 8-code floor on the input change. The tone later went to
+       -25 dBm (finding R2-3).
+     - detector_gain row with the unequal taps; rows selftest_input_change
+       and selftest_bench.
    * - DR-3
      - IBIAS open, TEST dead or no tone gives zero changes, and a
        window test on zero passes every band.
      - Serious
      - Changes held at zero when negative, 8-code floor, full-width products.
-     - selftest_seq bench cases (not built yet).
+     - Row selftest_bench, cases IBIAS open, TEST dead, no tone and the
+       code floor.
    * - DR-4
      - Tone-off codes taken with the tone on, or before the detector settles,
        and unbounded waits.
      - Serious
      - Seven-step sequence, settling count of at least 9 detector time
        constants, bounded waits with timeout.
-     - selftest_seq bench cases and its co-simulation (not built yet).
+     - Row selftest_bench (settling and code order checks, waits late,
+       stuck and missing) and make cosim, which passed at typical.
    * - DR-5
      - Series loss resistor of the inductor model drops 58 mV of DC on Lt
        and moves M1 away from its replica.
@@ -73,7 +76,8 @@ selftest_seq exists, and stand in signoff/pending until then.
      - After done the sequencer still drives the band enables.
      - Minor
      - The sequencer owns EN and TEST only while busy.
-     - selftest_seq bench case after done (not built yet).
+     - Row selftest_bench, EN and TEST passed through before start and
+       after done.
    * - DR-9
      - The power deck has no band and fails to parse.
      - Minor

@@ -114,3 +114,9 @@ def test_band_table_typical_and_range():
 def test_band_table_without_typical_fails():
     with pytest.raises(datasheet_table.TableError):
         datasheet_table.band_table([GAIN], {"gain": [("slow_hot band_ghz=2.3", 12.5)]}, ["gain"])
+
+
+def test_bars_escaped_for_rst():
+    row = dict(NOISE, about="Greatest |delta|")
+    lines = datasheet_table.table([row], {"nf": [("typical", 0.5)]})
+    assert lines[0] == "   * - Greatest \\|delta\\|"

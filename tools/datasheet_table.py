@@ -98,6 +98,11 @@ def limit_text(row):
     return f"at most {row['max']:g}{unit}"
 
 
+def words(text):
+    """Row text for rst, where a bar would open a substitution."""
+    return text.replace("|", "\\|")
+
+
 def source(row):
     bench = row["figure"].split(".")[0]
     return SOURCES.get(bench, "extracted core")
@@ -113,7 +118,7 @@ def table(rows, values):
         least, greatest = min(figures), max(figures)
         kind = " (stretch)" if row.get("stretch") else ""
         lines += [
-            f"   * - {row['about']}{kind}",
+            f"   * - {words(row['about'])}{kind}",
             f"     - {limit_text(row)}",
             f"     - {least:.4g}",
             f"     - {greatest:.4g}",
@@ -133,20 +138,20 @@ def band_table(rows, values, names):
         if name not in by_name:
             raise TableError(f"no row {name} in the configuration")
         for where, value in values.get(name, []):
-            words = where.split()
+            parts = where.split()
             match = BAND.search(where)
             if not match:
                 raise TableError(f"row {name} has no band at {where!r}")
             band = float(match.group(1))
             if band not in bands:
                 bands.append(band)
-            cells.setdefault((name, band), []).append((words[0], value))
+            cells.setdefault((name, band), []).append((parts[0], value))
     bands.sort()
 
     lines = ["   * - Row"] + [f"     - {band:g} GHz" for band in bands]
     for name in names:
         unit = by_name[name].get("unit", "")
-        lines.append(f"   * - {by_name[name]['about']}" + (f" ({unit})" if unit else ""))
+        lines.append(f"   * - {words(by_name[name]['about'])}" + (f" ({unit})" if unit else ""))
         for band in bands:
             points = cells.get((name, band))
             if not points:

@@ -35,13 +35,15 @@ the two detectors, so that a DC-only test reads the gain of each band.
 ## Results
 
 The table below is spec/table.md of the CI run of `signoff run
-signoff/alolna4.toml` on commit 0efa87f, which ended SIGNOFF OPEN, over the
+signoff/alolna4.toml` on commit 058d4f2, which ended SIGNOFF PASS, over the
 corners typical, slow_cold, slow_hot and fast_cold and the four band states.
 The drawn core lna_core is simulated from its extraction (Magic's
 capacitance, fingers merged by `make extract`), and the bias, buffer and
 detectors from their schematics. signoff prints such rows as met "on the
-schematic" because those three blocks are not drawn. Rows not measured
-belong to parts that are not built yet and stand in signoff/pending.
+schematic" because those three blocks are not drawn. The model rows come
+from the Python model on the extracted core, the sequencer rows from Icarus
+and from the stock OpenROAD flow. doc/datasheet.rst gives the least,
+greatest and margin of every row from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -53,28 +55,30 @@ belong to parts that are not built yet and stand in signoff/pending.
 | Tank peak against its band centre | at least -8, at most 8 | 5.5646 | % | fast_cold band_ghz=2.5 | -4.3145 | 5.5646 | met, extracted core |
 | Least Rollett factor K from 0.5 to 15 GHz | at least 1 | 8.4619 |  | fast_cold band_ghz=5.8 | 8.4619 | 219.63 | met, extracted core |
 | Greatest \|delta\| from 0.5 to 15 GHz | at most 1 | 0.85887 |  | slow_hot band_ghz=5.8 | 0.54059 | 0.85887 | met, extracted core |
-| Detector gain reading less \|V(out)/V(in)\| at the pins, -40 dBm CW, test mode | at least -1.5, at most 1.5 | -0.10128 | dB | fast_cold band_ghz=2.3 | -0.10128 | 0.068718 | met, extracted core |
+| Detector gain reading less \|V(out)/V(in)\| at the pins, -40 dBm CW, test mode | at least -1.5, at most 1.5 | -0.10133 | dB | fast_cold band_ghz=2.3 | -0.10133 | 0.068695 | met, extracted core |
 | Supply power, test mode off | at most 18 | 13.576 | mW | typical | 13.576 | 13.576 | met, extracted core |
-| Model gain less transistor S21 at band centre, same corner | at least -1, at most 1 |  | dB |  |  |  | not measured, not built |
-| Share of mismatch samples whose model tank centre is within 8% in all four bands | at least 0.95 |  |  |  |  |  | not measured, not built |
-| Failed checks of the self-checking sequencer testbench around the model | at most 0 |  |  |  |  |  | not measured, not built |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured, not built |
-| Worst setup slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured, not built |
-| Worst hold slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured, not built |
-| Detailed-route violations of the sequencer | at most 0 |  |  |  |  |  | not measured, not built |
+| Model gain less transistor S21 at band centre, same corner | at least -1, at most 1 | 0.6043 | dB | fast_cold band_ghz=5.8 | 0.082575 | 0.6043 | met, model |
+| Share of mismatch samples whose model tank centre is within 8% in all four bands | at least 0.95 | 1 |  | slow_hot vdd=1.08, mean of 10 samples | 1 | 1 | met, model |
+| Failed checks of the self-checking sequencer testbench around the model | at most 0 | 0 |  | typical | 0 | 0 | met, logic in Icarus |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met, logic in Icarus |
+| Worst setup slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 | 36.921 | ns | typical | 36.921 | 36.921 | met, routed logic |
+| Worst hold slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 | 0.0934 | ns | typical | 0.0934 | 0.0934 | met, routed logic |
+| Detailed-route violations of the sequencer | at most 0 | 0 |  | typical | 0 | 0 | met, routed logic |
 | Input IP3 at 3.5 GHz from a two-tone run | at least -12 | -10.26 | dBm | typical band_ghz=3.5 | -10.26 | -9.1431 | met, extracted core (stretch) |
 | Least rise of the output detector reading per step, -50 to -30 dBm at 3.5 GHz | at least 0 | 102.93 | uV | slow_hot band_ghz=3.5 | 102.93 | 341.63 | met, extracted core (stretch) |
 | Least VDS above saturation of M1, M2 and the follower sink, 5.8 GHz state | at least 100 | 124.16 | mV | slow_cold band_ghz=5.8 | 124.16 | 124.16 | met, extracted core |
 | Supply power, test mode off, in every band state | at most 18 | 13.576 | mW | typical band_ghz=3.5 | 13.576 | 13.576 | met, extracted core |
-| Detector gain reading less \|V(out)/V(in)\| at the pins, 10 fixed-seed mismatch samples | at least -1.5, at most 1.5 | 0.18905 | dB | typical band_ghz=5.8 sample 10 | -0.17234 | 0.18905 | met, extracted core |
-| Input detector reading at -40 dBm, resolvable in a transient at reltol 1e-5 | at least 0.2 | 0.28452 | mV | slow_hot band_ghz=2.3 | 0.28452 | 1.1284 | met, extracted core |
-| Peak-to-peak RF left on either DET pin over the smaller reading, 1 pF pin load | at most 0.1 | 0.003662 |  | fast_cold band_ghz=2.3 | 0.000672 | 0.003662 | met, extracted core |
+| Detector gain reading less \|V(out)/V(in)\| at the pins, 10 fixed-seed mismatch samples | at least -1.5, at most 1.5 | 0.18847 | dB | typical band_ghz=5.8 sample 10 | -0.17236 | 0.18847 | met, extracted core |
+| Input detector reading at -40 dBm, resolvable in a transient at reltol 1e-5 | at least 0.2 | 0.28448 | mV | slow_hot band_ghz=2.3 | 0.28448 | 1.1282 | met, extracted core |
+| Peak-to-peak RF left on either DET pin over the smaller reading, 1 pF pin load | at most 0.1 | 0.003684 |  | fast_cold band_ghz=2.3 | 0.000673 | 0.003684 | met, extracted core |
 | IM3 rise per dB of input between the two-tone runs at -35 and -30 dBm per tone | at least 2.7, at most 3.3 | 3.1711 |  | fast_cold band_ghz=3.5 | 3.0446 | 3.1711 | met, extracted core (stretch) |
-| Noise power of a lone rppd over 4kTR, so that nf_db counts resistor noise | at least 0.95, at most 1.05 | 0.9999 |  | slow_hot | 0.9999 | 0.99994 | met (lone resistor) |
-| Noise power of a lone rhigh over 4kTR, so that nf_db counts resistor noise | at least 0.95, at most 1.05 | 0.99442 |  | slow_cold | 0.99442 | 0.99798 | met (lone resistor) |
+| Noise power of a lone rppd over 4kTR, so that nf_db counts resistor noise | at least 0.95, at most 1.05 | 0.9999 |  | slow_hot | 0.9999 | 0.99994 | met, lone resistor |
+| Noise power of a lone rhigh over 4kTR, so that nf_db counts resistor noise | at least 0.95, at most 1.05 | 0.99442 |  | slow_cold | 0.99442 | 0.99798 | met, lone resistor |
 | Tank peak against its band centre, 10 fixed-seed mismatch samples at 1.08 V | at least -8, at most 8 | 5.4474 | % | fast_cold band_ghz=2.5 vdd=1.08 sample 3 | -4.364 | 5.4474 | met, extracted core |
 | S11 in the 5.8 GHz state, 2 dB inside the specification's limit | at most -8 | -10.905 | dB | slow_hot band_ghz=5.8 | -14.399 | -10.905 | met, extracted core |
-| Input detector reading at -40 dBm, fast process at 85 C and 1.08 V | at least 0.2 | 0.21911 | mV | fast_cold band_ghz=2.3 temp=85 vdd=1.08 | 0.21911 | 0.51245 | met, extracted core |
+| Input detector reading at -40 dBm, fast process at 85 C and 1.08 V | at least 0.2 | 0.21908 | mV | fast_cold band_ghz=2.3 temp=85 vdd=1.08 | 0.21908 | 0.5124 | met, extracted core |
+| Input detector change at the -25 dBm self-test tone, twice the 8-code floor at 1.32 V | at least 5.16 | 8.9353 | mV | slow_hot band_ghz=2.3 rf_dbm=-25 | 8.9353 | 34.232 | met, extracted core |
+| Input detector change at the self-test tone, fast process at 85 C and 1.08 V | at least 5.16 | 6.8675 | mV | fast_cold band_ghz=2.3 rf_dbm=-25 temp=85 vdd=1.08 | 6.8675 | 15.867 | met, extracted core |
 
 The drawn core has its own configuration, signoff/lna_core.toml, which ended
 SIGNOFF PASS in the same CI run: the kit's KLayout DRC found no error, netgen
@@ -102,9 +106,16 @@ finger.
 | `make extract` | Extracts the drawn core with `signoff extract` and merges its fingers (build/pex/lna_core.spice) |
 | `make layout-png` | Renders doc/lna_core_layout.png from the built GDS |
 | `make crossings` | Runs the shortest block benches at the crossings in tools/crossings.toml, outside CI |
+| `make selftest` | Runs the sequencer's self-checking testbench and its reset test in Icarus |
+| `make flow` | Takes selftest_seq through the stock OpenROAD flow for ihp-sg13g2 and prints its slack and route violations |
+| `make cosim` | Runs selftest_seq in Icarus through d_cosim against the transistor amplifier at typical, all four bands (about 25 min) |
+| `make yield` | Model tank yield over 200 mismatch samples at slow_hot and at fast_cold, 1.08 V, and doc/yield.png |
+| `make touchstone` | Writes one .s2p file for each band state at typical into build/touchstone/ |
+| `make plots` | Renders the datasheet's S-parameter, tank and detector curves and prints the S21 derived from the detector reading |
 
 The project needs ngspice with the IHP SG13G2 kit under $PDK_ROOT, Python 3
-with venv, and the sign-off command `signoff`. The last line of
+with venv, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts under
+$FLOW_HOME with its ihp-sg13g2 platform, and the sign-off command `signoff`. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. Rows
 not met yet and parts not built yet are listed in signoff/pending, which CI
 prints. Every package that the specification names (numpy, scipy and
@@ -116,8 +127,11 @@ scikit-rf) is served, so none stands in for another.
 |---|---|
 | spice/ | One subcircuit a file: lna_core, lna_bias, out_buffer, rf_detector, lna_top, ind_q10 |
 | benches/ | ngspice decks and their post scripts |
-| signoff/ | Locked limits, the configuration and the pending list |
+| model/ | Python model of tank, gain and noise figure, its block decks, and the model and yield benches |
+| rtl/, tb/ | The self-test sequencer selftest_seq, its testbench, reset test and co-simulation top |
+| flow/ | OpenROAD flow settings, SDC and the flow script of selftest_seq |
+| signoff/ | Locked limits, the configurations and the pending list |
 | doc/ | Datasheet, design review table, design notes, self-test rules, plots |
 | tests/ | Tests of the post scripts, their cases and the planted faults |
 | layout/ | klayout.db script of the core, the finger merge of its extraction, the kit-rule script |
-| tools/ | Record scripts and configurations run outside CI (taps, plots, crossings) |
+| tools/ | Record scripts and configurations run outside CI (taps, plots, crossings, co-simulation, datasheet table) |
