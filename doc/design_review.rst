@@ -71,7 +71,9 @@ that covers it.
      - Minor
      - Budget of at most 0.015 change in the input reflection coefficient.
      - make taps: sparam with and without the taps. The worst change was
-       0.0115, in the 5.8 GHz state at typical (schematic, commit 4039816).
+       0.0115, in the 5.8 GHz state at typical (schematic, commit 4039816),
+       and 0.0109 in the 3.5 and 5.8 GHz states with the extracted core and
+       the 8 um input tap (circuit of commit 4029618).
    * - DR-8
      - After done the sequencer still drives the band enables.
      - Minor

@@ -27,18 +27,19 @@ LABELS = {"2.3": "2g3", "2.5": "2g5", "3.5": "3g5", "5.8": "5g8"}
 # Simulation
 # ------------------------------------------------------------------------------
 
-def simulate(bench, out, **sweeps):
-    """signoff sim of one bench at typical, one --at option for each parameter.
+def simulate(bench, out, config=CONFIG, root=ROOT, **sweeps):
+    """signoff sim of one bench at typical, one --at option for each parameter,
+    in the project at root.
 
     Returns the command without its folder and core count, to name the run.
     """
     points = []
     for name, values in sweeps.items():
         points += ["--at", f"{name}={','.join(str(value) for value in values)}"]
-    command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, *points]
+    command = ["signoff", "sim", config, bench, "--corner", CORNER, *points]
     full = command + ["--samples", "0", "-j", CORES, "--out", out]
     print(" ".join(full), flush=True)
-    result = subprocess.run(full, cwd=ROOT)
+    result = subprocess.run(full, cwd=root)
     if result.returncode != 0:
         raise measure.MeasureError(f"signoff sim of {bench} ended with status {result.returncode}")
     return " ".join(command)
@@ -57,9 +58,9 @@ def folder_params(name, keys):
     return values if rest == CORNER else None
 
 
-def run_folder(out, bench, **params):
+def run_folder(out, bench, root=ROOT, **params):
     """The one run folder of a bench whose parameters equal params."""
-    place = ROOT / out / "spec" / bench
+    place = Path(root) / out / "spec" / bench
     if not place.is_dir():
         raise measure.MeasureError(f"{place} is missing")
 

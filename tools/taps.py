@@ -5,53 +5,78 @@
 """Runs the sparam bench at typical in every band on two copies of the
 project, one without the detector taps, and prints |delta Gamma| at RFIN."""
 
-import pathlib
-import re
 import shutil
+import subprocess
 import sys
 
-import sparam_runs
+import derived_s21
+import runs
+from runs import measure
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-WORK = ROOT / "build" / "taps"
-TAP_LINES = re.compile(r"^X(TI|TO|TS|DETI|DETO)\s", re.M)
-LIMIT = 0.015
+WORK   = runs.ROOT / "build" / "taps"
+OUT    = "build/signoff/taps"
+CONFIG = "signoff/alolna4.toml"
+LIMIT  = 0.015
+
+# The extracted core is simulated, so each copy takes the built layout too.
+BUILT = ["build/gds/lna_core.gds", "build/pex/lna_core.spice"]
+TAPS  = ("XTI", "XTO", "XTS", "XDETI", "XDETO")
 
 
 def copy(name, without_taps):
     place = WORK / name
     shutil.rmtree(place, ignore_errors=True)
-    for folder in ("spice", "benches", "signoff"):
-        shutil.copytree(ROOT / folder, place / folder)
+    tracked = subprocess.run(["git", "ls-files"], cwd=runs.ROOT, capture_output=True, text=True,
+                             check=True).stdout.split()
+    for path in tracked + BUILT:
+        source = runs.ROOT / path
+        if not source.is_file():
+            raise measure.MeasureError(f"{source} is missing (make extract builds the core)")
+        (place / path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(source, place / path)
+
     if without_taps:
         top = place / "spice" / "lna_top.sp"
-        text, count = TAP_LINES.subn("* ", top.read_text())
-        if count != 5:
-            sys.exit(f"error: expected 5 tap lines in lna_top, found {count}")
-        top.write_text(text)
+        top.write_text(drop_taps(top.read_text()))
     return place
 
 
+def drop_taps(text):
+    """lna_top without its tap capacitors and detectors, one line each."""
+    lines = text.splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith(TAPS)]
+    if len(lines) - len(kept) != len(TAPS):
+        raise measure.MeasureError(f"expected {len(TAPS)} tap lines in lna_top, "
+                                   f"found {len(lines) - len(kept)}")
+    return "".join(kept)
+
+
 def reflection(place):
-    sparam_runs.run(place)
+    runs.simulate("sparam", OUT, config=CONFIG, root=place, band_ghz=runs.BANDS)
     found = {}
-    for band in sparam_runs.BANDS:
-        row = sparam_runs.table(place, band, "s11.txt", 3)
-        found[band] = complex(row[0, 1], row[0, 2])
+    for band in runs.BANDS:
+        folder = runs.run_folder(OUT, "sparam", root=place, band_ghz=band)
+        found[band], _ = derived_s21.characterized(folder, float(band))
     return found
 
 
 def main():
-    with_taps = reflection(copy("with", False))
-    without_taps = reflection(copy("without", True))
+    try:
+        with_taps = reflection(copy("with", False))
+        without_taps = reflection(copy("without", True))
+    except (measure.MeasureError, subprocess.CalledProcessError) as error:
+        print(f"error: {error}")
+        return 1
+
     worst = 0.0
-    for band in sparam_runs.BANDS:
+    for band in runs.BANDS:
         change = abs(with_taps[band] - without_taps[band])
         worst = max(worst, change)
         print(f"band {band} GHz: |S11| {abs(with_taps[band]):.4f} with taps, "
               f"{abs(without_taps[band]):.4f} without, |delta Gamma| = {change:.4f}")
     print(f"taps_delta_gamma = {worst:.4f}  (budget {LIMIT})")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
