@@ -245,6 +245,14 @@ def run_deck(folder, name, text, outputs):
     return place
 
 
+def setting(name):
+    """A number that signoff passes as SIGNOFF_<name>."""
+    value = os.environ.get(f"SIGNOFF_{name}", "")
+    if not value:
+        raise MeasureError(f"SIGNOFF_{name} is not set")
+    return measure.parse_number(value, f"SIGNOFF_{name}")
+
+
 def simulation_files():
     header = os.environ.get("SIGNOFF_HEADER", "")
     netlist = os.environ.get("SIGNOFF_NETLIST", "")

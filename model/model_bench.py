@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -16,18 +15,11 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 
-def setting(name):
-    value = os.environ.get(f"SIGNOFF_{name}", "")
-    if not value:
-        raise MeasureError(f"SIGNOFF_{name} is not set")
-    return measure.parse_number(value, f"SIGNOFF_{name}")
-
-
 def evaluate(folder):
-    band_ghz = setting("BAND_GHZ")
+    band_ghz = blocks.setting("BAND_GHZ")
     if band_ghz not in blocks.BAND_CODES:
         raise MeasureError(f"band_ghz {band_ghz} is none of {list(blocks.BAND_CODES)}")
-    vdd, temp = setting("VDD"), setting("TEMP")
+    vdd, temp = blocks.setting("VDD"), blocks.setting("TEMP")
     header, netlist = blocks.simulation_files()
     band_hz = band_ghz * 1e9
     omega = 2 * math.pi * band_hz

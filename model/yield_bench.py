@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -16,13 +15,6 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 WINDOW_PCT = 8.0
-
-
-def setting(name):
-    value = os.environ.get(f"SIGNOFF_{name}", "")
-    if not value:
-        raise MeasureError(f"SIGNOFF_{name} is not set")
-    return measure.parse_number(value, f"SIGNOFF_{name}")
 
 
 def worst_error(errors):
@@ -42,7 +34,7 @@ def in_window(errors, window=WINDOW_PCT):
 
 def centres(folder):
     """Model tank centre of every band, all from this sample's block runs."""
-    vdd = setting("VDD")
+    vdd = blocks.setting("VDD")
     header, netlist = blocks.simulation_files()
     bands_hz = [band * 1e9 for band in blocks.BANDS_GHZ]
 
