@@ -28,24 +28,32 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # ------------------------------------------------------------------------------
-# Drawn core
+# Drawn core and output buffer
 # ------------------------------------------------------------------------------
 # $(PYTHON_EXE) is the Python that holds the klayout module, else the venv's.
-layout: build/gds/lna_core.gds
+layout: build/gds/lna_core.gds build/gds/out_buffer.gds
 
 build/gds/lna_core.gds: layout/lna_core.py
 	$(PYTHON_EXE) layout/lna_core.py
 
+build/gds/out_buffer.gds: layout/out_buffer.py
+	$(PYTHON_EXE) layout/out_buffer.py
+
 # The amplifier simulates Magic's extraction with its fingers merged.
-extract: build/pex/lna_core.spice
+extract: build/pex/lna_core.spice build/pex/out_buffer.spice
 
 build/pex/lna_core.spice: build/gds/lna_core.gds spice/lna_core.sp layout/merge_fingers.py
 	signoff extract signoff/lna_core.toml
 	python3 layout/merge_fingers.py build/extracted/lna_core.spice $@
 
-# The picture is committed beside its script.
+build/pex/out_buffer.spice: build/gds/out_buffer.gds spice/out_buffer.sp layout/merge_fingers.py
+	signoff extract signoff/out_buffer.toml
+	python3 layout/merge_fingers.py build/extracted/out_buffer.spice $@
+
+# The pictures are committed beside their scripts.
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/gds/lna_core.gds doc/lna_core_layout.png
+	$(PYTHON_EXE) layout/png.py build/gds/out_buffer.gds doc/out_buffer_layout.png
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

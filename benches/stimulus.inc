@@ -2,15 +2,18 @@
 * stimulus.inc  Supply, bias current, band code and TEST drive
 * ==============================================================================
 * The including deck sets band_ghz, from_ghz (band before t_switch), t_switch,
-* test_level (0 or 1) and t_test. EN and TEST come through 1 kohm with
-* 100 ps edges, as from the receiver's control register.
+* test_level (0 or 1) and t_test, and may set code. EN and TEST come through
+* 1 kohm with 100 ps edges, as from the receiver's control register.
 
 * ------------------------------------------------------------------------------
 * Band code
 * ------------------------------------------------------------------------------
-.param en0_to   = {band_ghz < 5   ? vdd : 0}
-.param en1_to   = {band_ghz < 3   ? vdd : 0}
-.param en2_to   = {band_ghz < 2.4 ? vdd : 0}
+* code (EN2 EN1 EN0 as an integer) sets a state apart from the tone, as a
+* stuck switch does; -1 takes the band's own code.
+.param code     = -1
+.param en0_to   = {code < 0 ? (band_ghz < 5   ? vdd : 0) : vdd*(code - 2*floor(code/2))}
+.param en1_to   = {code < 0 ? (band_ghz < 3   ? vdd : 0) : vdd*(floor(code/2) - 2*floor(code/4))}
+.param en2_to   = {code < 0 ? (band_ghz < 2.4 ? vdd : 0) : vdd*floor(code/4)}
 .param en0_from = {from_ghz < 5   ? vdd : 0}
 .param en1_from = {from_ghz < 3   ? vdd : 0}
 .param en2_from = {from_ghz < 2.4 ? vdd : 0}

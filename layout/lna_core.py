@@ -51,7 +51,7 @@ Y_M1       =    0.0   # input device M1
 Y_M2       =    3.5   # cascode device M2, sources share the casc bar with M1
 Y_TIE      =   -3.6   # substrate tie row under the cascode
 X_RL       =    1.0   # load resistor, left of the cascode
-RL_L       =    8.2   # its length, tank end on the bus
+RL_L       =   14.0   # its length, tank end on the bus
 Y_RL       =    3.4 - RL_L
 Y_CAP      =    8.0   # bottom edge of every MIM, along the tank bus
 Y_BUS      = (3.2, 5.6)     # TopMetal1 tank bus over M2
@@ -261,9 +261,9 @@ def branch(left, cap_w, cap_l, fingers, enable):
 # ------------------------------------------------------------------------------
 #          cap_w   cap_l   fingers  enable
 BANK = [
-    (23.8,   25.9,   68,      "en0"),   # XC0, XS0
-    (29.2,   30.6,   74,      "en1"),   # XC1, XS1
-    (18.0,   19.5,   24,      "en2"),   # XC2, XS2
+    (25.1,   27.35,  68,      "en0"),   # XC0, XS0
+    (31.2,   32.7,   74,      "en1"),   # XC1, XS1
+    (18.3,   19.8,   24,      "en2"),   # XC2, XS2
 ]
 RAIL_VSS = Y_CAP + max(cap_l for _, cap_l, _, _ in BANK) + 3.0 + 12.2
 RAIL_VDD = RAIL_VSS + 3.0
@@ -273,7 +273,7 @@ for cap_w, cap_l, fingers, enable in BANK:
     left = branch(left, cap_w, cap_l, fingers, enable) + BRANCH_GAP
 
 # fixed capacitor XCF, bottom plate to the ground column
-XCF   = 5.6
+XCF   = 5.5
 XCF_X = left + 0.6
 X_VSS = XCF_X + XCF + 1.2
 place(pcell("cmim", w=f"{XCF}u", l=f"{XCF}u"), XCF_X, Y_CAP)

@@ -7,7 +7,13 @@
 # bulk and the same pair of diffusion nets become one device with ng fingers.
 # Junction areas and perimeters are summed at the net they belong to, and
 # every other line (wiring capacitance, resistors, capacitors) is kept.
+#
+# The kit divides the outer fringe cfrw by ng, so a merged device keeps only
+# 1/ng of the gate fringe that its one-finger devices carried. The rest is put
+# back as a gate-to-drain and a gate-to-source capacitor, read from the kit's
+# cfrw for each model.
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -16,6 +22,15 @@ MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 JUNCTION   = ("ad", "as", "pd", "ps")
 SCALE      = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER     = re.compile(r"^([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)([fpnum]?)$")
+
+# Kit parameter file and model card of each MOS, for cfrw. The thick-oxide
+# cards scale cfrw by pre_layout as well, so they are not read.
+KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+CARDS      = {
+    "sg13_lv_nmos": ("sg13g2_moslv_parm.lib", "sg13g2_lv_nmos_psp"),
+    "sg13_lv_pmos": ("sg13g2_moslv_parm.lib", "sg13g2_lv_pmos_psp"),
+}
+CFRW       = re.compile(r"\bcfrw\s*=\s*'\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*/\s*ng\s*'")
 
 
 class NetlistError(Exception):
@@ -31,6 +46,52 @@ def value(text, where):
 
 def si(number, unit):
     return f"{number / SCALE[unit]:.6g}{unit}"
+
+
+# ------------------------------------------------------------------------------
+# Kit fringe
+# ------------------------------------------------------------------------------
+def card_fringe(text, card, where):
+    """cfrw of one model card at ng = 1, in F for each um of gate width.
+
+    PSP takes each finger's fringe as cfrw times its width in um and adds up
+    the fingers, so a device carries cfrw(ng) * w in all.
+    """
+    start = re.search(rf"^\.model\s+{re.escape(card)}\s", text, re.MULTILINE)
+    if not start:
+        raise NetlistError(f"{where}: no model card {card}")
+    end = re.search(r"^\.model\s", text[start.end():], re.MULTILINE)
+    body = text[start.end():start.end() + end.start()] if end else text[start.end():]
+    found = CFRW.findall(body)
+    if len(found) != 1:
+        raise NetlistError(f"{where}: {card} has no cfrw of the form 'value / ng'")
+    return float(found[0])
+
+
+def kit_fringe(folder=KIT_MODELS):
+    """cfrw at ng = 1 of every MOS model, read from the kit's parameter files."""
+    fringe = {}
+    texts = {}
+    for model, (name, card) in CARDS.items():
+        path = Path(folder) / name
+        if name not in texts:
+            try:
+                texts[name] = path.read_text(encoding="utf-8", errors="replace")
+            except OSError as error:
+                raise NetlistError(f"cannot read the kit's {path}: {error}")
+        fringe[model] = card_fringe(texts[name], card, path)
+    return fringe
+
+
+def restored(name, model, gate, drain, source, width, count, fringe):
+    """Capacitor lines for the fringe that ng = count drops on each side."""
+    if model not in fringe:
+        raise NetlistError(f"{name}: no cfrw known for {model}")
+    farads = fringe[model] * width * 1e6 * (1.0 - 1.0 / count)
+    if count == 1 or farads <= 0:
+        return []
+    return [f"CFD{name[2:]} {gate} {drain} {farads:.6g}",
+            f"CFS{name[2:]} {gate} {source} {farads:.6g}"]
 
 
 # ------------------------------------------------------------------------------
@@ -88,7 +149,7 @@ class Group:
         self.perimeter[source] += junction["ps"]
 
 
-def merged_line(name, key, group):
+def merged_lines(name, key, group, fringe):
     model, gate, bulk, nets, params = key
     params = dict(params)
     # The net that most fingers call drain stays the drain, by name on a tie
@@ -104,10 +165,15 @@ def merged_line(name, key, group):
     line = (f"{name} {drain} {gate} {source} {bulk} {model} w={si(width, 'u')} l={params['l']} "
             f"ng={group.count} ad={si(area_d, 'p')} as={si(area_s, 'p')} "
             f"pd={si(perimeter_d, 'u')} ps={si(perimeter_s, 'u')}")
-    return f"{line} {rest}".rstrip()
+    lines = [f"{line} {rest}".rstrip()]
+    if fringe is not None:
+        lines += restored(name, model, gate, drain, source, width, group.count, fringe)
+    return lines
 
 
-def merge(text):
+def merge(text, fringe=None):
+    """Merged netlist, its finger and device counts. With fringe (from
+    kit_fringe) the outer fringe that merging drops is added back."""
     output = []
     groups = {}
     order = []
@@ -128,7 +194,7 @@ def merge(text):
             if not inside:
                 raise NetlistError(f"line {number}: .ends with no .subckt")
             for index, key in enumerate(order):
-                output.append(merged_line(f"XM{index}", key, groups[key]))
+                output += merged_lines(f"XM{index}", key, groups[key], fringe)
             devices += len(order)
             inside = None
             output.append(line)
@@ -168,12 +234,13 @@ def main(argv):
             text = source.read_text(encoding="utf-8")
         except (OSError, UnicodeDecodeError) as error:
             raise NetlistError(f"cannot read {source}: {error}")
-        merged, fingers, devices = merge(text)
+        merged, fingers, devices = merge(text, kit_fringe())
     except NetlistError as error:
         print(f"merge_fingers: error: {error}", file=sys.stderr)
         return 1
     target.parent.mkdir(parents=True, exist_ok=True)
-    header = f"* parallel fingers merged by layout/merge_fingers.py from {source.name}\n"
+    header = (f"* parallel fingers merged by layout/merge_fingers.py from {source.name},\n"
+              f"* with the outer gate fringe of the kit's cfrw that merging drops added back\n")
     target.write_text(header + merged, encoding="utf-8")
     print(f"merge_fingers: {fingers} fingers into {devices} devices, {target}")
     return 0

@@ -1,7 +1,8 @@
 # ==============================================================================
-# png.py  Picture of the drawn core from its GDS
+# png.py  Picture of a drawn block from its GDS
 # ==============================================================================
-# Run by `make layout-png`, which writes doc/lna_core_layout.png.
+# Run by `make layout-png`, which writes doc/lna_core_layout.png and
+# doc/out_buffer_layout.png.
 
 import os
 import sys
@@ -33,6 +34,12 @@ for node in view.each_layer():
         node.visible = False
 view.zoom_fit()
 
+# the block's own aspect, 560 pixels high and at most 1000 wide
+layout = db.Layout()
+layout.read(gds)
+extent = layout.top_cell().dbbox()
+width = min(1000, round(560 * extent.width() / extent.height()))
+
 os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
-view.save_image(png, 1000, 560)
+view.save_image(png, width, 560)
 print(f"{png}: {os.path.getsize(png) // 1024} kB")

@@ -22,21 +22,21 @@ XM2     tank  vcas  casc  vss  sg13_lv_nmos  w=240u l=0.13u ng=120
 * Load
 * ------------------------------------------------------------------------------
 * RL across Lt sets the loaded Q near 3, so gain follows RL rather than gm.
-* No DC flows in it: Lt holds the tank at vdd. About 560 ohm, since the
-* 1.5 nH Lt already loads the tank more than 2 nH did.
-XRL     tank  vdd   vss   rppd  w=4u l=8.2u
+* No DC flows in it: Lt holds the tank at vdd. About 940 ohm, since the
+* 1.35 nH Lt at a Q of 10 already loads the tank with 195 ohm at 2.3 GHz.
+XRL     tank  vdd   vss   rppd  w=4u l=14u
 
 * ------------------------------------------------------------------------------
 * Band capacitors
 * ------------------------------------------------------------------------------
-* Fixed part tops the extracted device and wire parasitics up to 502 fF, which
-* Lt = 1.5 nH needs at 5.8 GHz. Trimmed on the extracted core.
-XCF     tank  vss   cap_cmim  w=5.6u  l=5.6u
+* Fixed part tops the extracted device, fringe and wire parasitics up to the
+* 558 fF that Lt = 1.35 nH needs at 5.8 GHz. Trimmed on the extracted core.
+XCF     tank  vss   cap_cmim  w=5.5u  l=5.5u
 
 * Bottom plate (MINUS) faces the switch so its parasitic stays in the branch.
-XC0     tank  sw0   cap_cmim  w=23.8u l=25.9u
-XC1     tank  sw1   cap_cmim  w=29.2u l=30.6u
-XC2     tank  sw2   cap_cmim  w=18.0u l=19.5u
+XC0     tank  sw0   cap_cmim  w=25.1u l=27.35u
+XC1     tank  sw1   cap_cmim  w=31.2u l=32.7u
+XC2     tank  sw2   cap_cmim  w=18.3u l=19.8u
 
 * Switch widths give a branch Q of 10 or more in the band each one sets.
 XS0     sw0   g0    vss   vss  sg13_lv_nmos  w=136u l=0.13u ng=68

@@ -21,8 +21,8 @@
 * detector needs, and costs match at 3.5 GHz, which limits it.
 XCB     rfin  inx   cap_cmim  w=23.7u  l=23.7u
 XLD     inx   vb1   ind_q10   l=5.5n  fq={fq}  track={track}
-XLG     inx   gate  ind_q10   l=5n    fq={fq}  track={track}
-XLS     deg   vss   ind_q10   l=0.9n  fq={fq}  track={track}
+XLG     inx   gate  ind_q10   l=4n    fq={fq}  track={track}
+XLS     deg   vss   ind_q10   l=1n    fq={fq}  track={track}
 
 * 10 pF holds the foot of Ld at RF ground (7 ohm at 2.3 GHz).
 XCV     vb1   vss   cap_cmim  w=81u    l=81u
@@ -30,9 +30,9 @@ XCV     vb1   vss   cap_cmim  w=81u    l=81u
 * ------------------------------------------------------------------------------
 * Gain stage, tank and buffer
 * ------------------------------------------------------------------------------
-* Lt is 1.5 nH, since the extracted core alone puts more on the tank than
-* the 5.8 GHz state could take with 2 nH.
-XLT     tank  vdd   ind_q10   l=1.5n  fq={fq}  track={track}
+* Lt is 1.35 nH, since the extracted core and buffer with their whole gate
+* fringe put more on the tank than the 5.8 GHz state could take with more.
+XLT     tank  vdd   ind_q10   l=1.35n fq={fq}  track={track}
 XCORE   gate  deg   tank  vcas  en0  en1  en2  vdd  vss  lna_core
 XBUF    tank  rfout vbn   vdd   vss  out_buffer
 XBIAS   ibias test  vb1   vcas  vbn  vbd  vdd  vss  lna_bias

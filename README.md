@@ -102,9 +102,9 @@ finger.
 | `make check` | Installs the Python packages it needs (in build/venv), draws and extracts the core, runs the tests and runs `signoff run` on each configuration in signoff/ |
 | `make calibrate` | Runs the detector bench at typical in the 3.5 GHz band; raw_db less pins_db is the conversion ratio typed into that bench |
 | `make taps` | S-parameters with and without the detector taps |
-| `make layout` | Draws the core (build/gds/lna_core.gds) with layout/lna_core.py |
-| `make extract` | Extracts the drawn core with `signoff extract` and merges its fingers (build/pex/lna_core.spice) |
-| `make layout-png` | Renders doc/lna_core_layout.png from the built GDS |
+| `make layout` | Draws the core and the output buffer (build/gds/lna_core.gds, build/gds/out_buffer.gds) with layout/lna_core.py and layout/out_buffer.py |
+| `make extract` | Extracts the drawn core and buffer with `signoff extract` and merges their fingers (build/pex/lna_core.spice, build/pex/out_buffer.spice) |
+| `make layout-png` | Renders doc/lna_core_layout.png and doc/out_buffer_layout.png from the built GDS |
 | `make crossings` | Runs the shortest block benches at the crossings in tools/crossings.toml, outside CI |
 | `make selftest` | Runs the sequencer's self-checking testbench and its reset test in Icarus |
 | `make flow` | Takes selftest_seq through the stock OpenROAD flow for ihp-sg13g2 and prints its slack and route violations |
@@ -133,5 +133,5 @@ scikit-rf) is served, so none stands in for another.
 | signoff/ | Locked limits, the configurations and the pending list |
 | doc/ | Datasheet, design review table, design notes, self-test rules, plots |
 | tests/ | Tests of the post scripts, their cases and the planted faults |
-| layout/ | klayout.db script of the core, the finger merge of its extraction, the kit-rule script |
+| layout/ | klayout.db scripts of the core and the output buffer, the finger merge of their extractions, the kit-rule script |
 | tools/ | Record scripts and configurations run outside CI (taps, plots, crossings, co-simulation, datasheet table) |
