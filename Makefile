@@ -10,7 +10,7 @@ CONFIG  := signoff/alolna4.toml
 BANDS   := band_ghz=2.3,2.5,3.5,5.8
 WITH_PY := PATH=$(BIN):$$PATH
 
-.PHONY: all check test signoff layout extract layout-png calibrate taps crossings selftest flow touchstone plots datasheet-tables cosim yield clean
+.PHONY: all check test signoff layout extract layout-png calibrate taps crossings selftest flow touchstone plots datasheet-tables cosim yield clean fringe-compare bracket settling
 
 # ------------------------------------------------------------------------------
 # Main job: function and S-parameters at typical in all four bands
@@ -50,6 +50,11 @@ build/pex/out_buffer.spice: build/gds/out_buffer.gds spice/out_buffer.sp layout/
 	signoff extract signoff/out_buffer.toml
 	python3 layout/merge_fingers.py build/extracted/out_buffer.spice $@
 
+# Both blocks merged with only the gate fringe that the kit's ng scaling
+# leaves, for make bracket
+build/pex/%_kit.spice: build/pex/%.spice
+	python3 layout/merge_fingers.py --kit-fringe build/extracted/$*.spice $@
+
 # The pictures are committed beside their scripts.
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/gds/lna_core.gds doc/lna_core_layout.png
@@ -58,7 +63,7 @@ layout-png: layout
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-check: $(VENV)/ready layout extract test signoff
+check: $(VENV)/ready layout extract test fringe-compare signoff
 
 test: $(VENV)/ready
 	$(BIN)/python -m pytest -q tests
@@ -116,6 +121,22 @@ crossings: $(VENV)/ready extract
 	    --samples 0 > $$log 2>&1 || { status=1; echo "error: $$log"; }; \
 	  grep -E "^($$bench|row) " $$log; \
 	done; done; exit $$status
+
+# The merged netlists against Magic's per-finger ones at typical, every band
+fringe-compare: $(VENV)/ready extract
+	$(WITH_PY) $(BIN)/python tools/fringe_compare.py
+
+# The signed-off figures beside the kit's multi-finger netlist, four corners
+bracket: $(VENV)/ready extract build/pex/lna_core_kit.spice build/pex/out_buffer_kit.spice
+	$(WITH_PY) $(BIN)/python tools/bracket.py
+
+# Band-switch settling to 0.1 dB at the four corners, every band
+settling: $(VENV)/ready extract
+	@mkdir -p build/settling
+	$(WITH_PY) signoff sim tools/plots.toml settling --corner typical,slow_cold,slow_hot,fast_cold \
+	  --at $(BANDS) --samples 0 -j 4 --out build/settling/signoff > build/settling/settling.log 2>&1 \
+	  || { tail -20 build/settling/settling.log; exit 1; }
+	@grep -E "^settling " build/settling/settling.log
 
 # ------------------------------------------------------------------------------
 # Datasheet records at typical, extracted core

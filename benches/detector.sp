@@ -19,11 +19,9 @@
 .param rf_dbm     = -40
 
 * Conversion ratio in dB: raw_db less pins_db of this bench at typical in the
-* 3.5 GHz band, with the extracted core. Taken from make calibrate with the
-* 8 um input tap, the pin followers and 1 pF pin loads (raw_db 1.225003,
-* pins_db 13.043753, the circuit of commit c7f6ff3). The CI run on commit
-* 0efa87f read a gain error of -1e-06 dB at that point.
-.param conv_db    = -11.81875
+* 3.5 GHz band, on the extracted core and buffer with their gate fringe
+* (raw_db -0.198115, pins_db 11.618424, the circuit of commit 6dc4954).
+.param conv_db    = -11.816539
 
 .csparam band_ghz  = {band_ghz}
 .csparam conv_db   = {conv_db}

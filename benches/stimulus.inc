@@ -2,8 +2,9 @@
 * stimulus.inc  Supply, bias current, band code and TEST drive
 * ==============================================================================
 * The including deck sets band_ghz, from_ghz (band before t_switch), t_switch,
-* test_level (0 or 1) and t_test, and may set code. EN and TEST come through
-* 1 kohm with 100 ps edges, as from the receiver's control register.
+* test_level (0 or 1) and t_test, and may set code, en_ohm and en_edge. EN
+* and TEST come through 1 kohm with 100 ps edges, as from the receiver's
+* control register, unless en_ohm and en_edge give EN another driver.
 
 * ------------------------------------------------------------------------------
 * Band code
@@ -18,12 +19,15 @@
 .param en1_from = {from_ghz < 3   ? vdd : 0}
 .param en2_from = {from_ghz < 2.4 ? vdd : 0}
 
-VEN0    en0_drive  0  PWL(0 {en0_from} {t_switch} {en0_from} {t_switch+100p} {en0_to})
-VEN1    en1_drive  0  PWL(0 {en1_from} {t_switch} {en1_from} {t_switch+100p} {en1_to})
-VEN2    en2_drive  0  PWL(0 {en2_from} {t_switch} {en2_from} {t_switch+100p} {en2_to})
-REN0    en0_drive  en0   1k
-REN1    en1_drive  en1   1k
-REN2    en2_drive  en2   1k
+.param en_ohm   = 1k
+.param en_edge  = 100p
+
+VEN0    en0_drive  0  PWL(0 {en0_from} {t_switch} {en0_from} {t_switch+en_edge} {en0_to})
+VEN1    en1_drive  0  PWL(0 {en1_from} {t_switch} {en1_from} {t_switch+en_edge} {en1_to})
+VEN2    en2_drive  0  PWL(0 {en2_from} {t_switch} {en2_from} {t_switch+en_edge} {en2_to})
+REN0    en0_drive  en0   {en_ohm}
+REN1    en1_drive  en1   {en_ohm}
+REN2    en2_drive  en2   {en_ohm}
 
 * ------------------------------------------------------------------------------
 * Test mode

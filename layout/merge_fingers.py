@@ -225,22 +225,26 @@ def merge(text, fringe=None):
 # Main
 # ------------------------------------------------------------------------------
 def main(argv):
-    if len(argv) != 3:
-        print("usage: merge_fingers.py EXTRACTED.spice MERGED.spice", file=sys.stderr)
+    # --kit-fringe keeps only what the kit's ng scaling leaves, for the bracket
+    kit_only = "--kit-fringe" in argv[1:]
+    files = [word for word in argv[1:] if word != "--kit-fringe"]
+    if len(files) != 2:
+        print("usage: merge_fingers.py [--kit-fringe] EXTRACTED.spice MERGED.spice", file=sys.stderr)
         return 2
-    source, target = Path(argv[1]), Path(argv[2])
+    source, target = Path(files[0]), Path(files[1])
     try:
         try:
             text = source.read_text(encoding="utf-8")
         except (OSError, UnicodeDecodeError) as error:
             raise NetlistError(f"cannot read {source}: {error}")
-        merged, fingers, devices = merge(text, kit_fringe())
+        merged, fingers, devices = merge(text, None if kit_only else kit_fringe())
     except NetlistError as error:
         print(f"merge_fingers: error: {error}", file=sys.stderr)
         return 1
     target.parent.mkdir(parents=True, exist_ok=True)
-    header = (f"* parallel fingers merged by layout/merge_fingers.py from {source.name},\n"
-              f"* with the outer gate fringe of the kit's cfrw that merging drops added back\n")
+    header = f"* parallel fingers merged by layout/merge_fingers.py from {source.name},\n"
+    header += ("* with the kit's own ng scaling of the gate fringe\n" if kit_only else
+               "* with the outer gate fringe of the kit's cfrw that merging drops added back\n")
     target.write_text(header + merged, encoding="utf-8")
     print(f"merge_fingers: {fingers} fingers into {devices} devices, {target}")
     return 0

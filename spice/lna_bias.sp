@@ -61,8 +61,8 @@ xp2    pdet   pref   vdd   vdd  sg13_lv_pmos w=4u l=1u ng=2
 xpsw   vbd    testb  pdet  vdd  sg13_lv_pmos w=2u l=0.13u ng=2
 +      ad=0.38p as=0.68p pd=2.76u ps=5.36u
 
-* The detectors run at 0.45 V or more of drain against 0.3 V here, and
-* drain-induced barrier lowering lifts their current to about 6 uA each.
+* The detectors run at 0.40 V or more of drain against 0.31 to 0.42 V here,
+* and drain-induced barrier lowering lifts their current to about 5 uA each.
 xmdr   vbd    vbd    vss   vss  sg13_lv_nmos w=48u l=0.2u ng=24
 +      ad=9.12p as=9.72p pd=57.12u ps=61.72u                     ; 4x the detector device
 xnpd   vbd    testb  vss   vss  sg13_lv_nmos w=2u l=0.13u ng=2

@@ -5,14 +5,14 @@
 .subckt rf_detector rf vbd det vdd vss
 
 * gate bias
-xrg  vbd    rf     vss  rhigh w=0.5u l=8u b=0                  ; 24 kohm, 14x the 40 fF tap reactance at 2.3 GHz
+xrg  vbd    rf     vss  rhigh w=0.5u l=8u b=0                  ; 24 kohm, 33x the 96 fF input tap's reactance at 2.3 GHz
 
 * square-law device
 xmd  drain  rf     vss  vss  sg13_lv_nmos w=12u l=0.2u ng=6
 +    ad=2.28p as=2.88p pd=14.28u ps=18.88u                      ; 2.4 um2 for matching, 14 fF of gate on the tap
 
 * load
-xrl  vdd    drain  vss  rppd w=0.5u l=283u b=0                  ; 145 kohm, 0.87 V drop at 6 uA
+xrl  vdd    drain  vss  rppd w=0.5u l=283u b=0                  ; 145 kohm, drain at 0.40 to 0.53 V over the corners
 
 * Keep the drain cap even though the filter follows. Without it the drain
 * swings at RF and Miller feedback moves the 2.3 GHz reading against 5.8 GHz.

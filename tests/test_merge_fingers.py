@@ -131,3 +131,81 @@ def test_command_fails_on_a_missing_file(tmp_path):
     assert result.returncode == 1
     assert "merge_fingers: error:" in result.stderr
     assert not (tmp_path / "out.spice").exists()
+
+
+# ------------------------------------------------------------------------------
+# Gate fringe
+# ------------------------------------------------------------------------------
+CARDS = """
+.model sg13g2_lv_nmos_psp psp103va             type          =  +1
++ cfrw          =  '2e-16 / ng'
+.model sg13g2_lv_nmos_psp_rf pspnqs103va       type          =  +1
++ swnqs         =  'rfmode * 5.0'              cfrw          =  '((1-rfmode)*2e-16)/ng'
+.model sg13g2_lv_pmos_psp psp103va             type          =  -1
++ cfrw          =  '1e-16 / ng'
+"""
+
+
+def test_fringe_read_from_the_plain_card():
+    assert merge_fingers.card_fringe(CARDS, "sg13g2_lv_nmos_psp", "cards") == 2e-16
+    assert merge_fingers.card_fringe(CARDS, "sg13g2_lv_pmos_psp", "cards") == 1e-16
+
+
+@pytest.mark.parametrize("text", [
+    CARDS.replace("'2e-16 / ng'", "'2e-16 * ng'"),
+    CARDS.replace(".model sg13g2_lv_nmos_psp psp103va", ".model other psp103va"),
+    CARDS.replace("+ cfrw          =  '2e-16 / ng'\n", ""),
+])
+def test_garbled_fringe_card_fails(text):
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.card_fringe(text, "sg13g2_lv_nmos_psp", "cards")
+
+
+def test_kit_fringe_of_the_installed_kit():
+    fringe = merge_fingers.kit_fringe()
+    assert fringe == {"sg13_lv_nmos": 2e-16, "sg13_lv_pmos": 1e-16}
+
+
+def test_kit_fringe_fails_without_its_files(tmp_path):
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.kit_fringe(tmp_path)
+
+
+def capacitors(text):
+    return {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("CF")}
+
+
+def test_dropped_fringe_is_added_back():
+    # three 2 um fingers keep 1/3 of 6 um of fringe, so 2/3 * 6 * 0.2 fF comes back a side
+    text = "\n".join([".subckt c a b g vss"] + [finger(f"X{k}", "a", "g", "b") for k in range(3)]
+                     + [".ends"])
+    merged, _, _ = merge_fingers.merge(text, {"sg13_lv_nmos": 2e-16})
+    found = capacitors(merged)
+    assert found["CFD0"][:2] == ["g", "a"] and found["CFS0"][:2] == ["g", "b"]
+    assert float(found["CFD0"][2]) == pytest.approx(8e-16, rel=1e-6)
+    assert float(found["CFS0"][2]) == pytest.approx(8e-16, rel=1e-6)
+
+
+def test_one_finger_and_no_fringe_add_nothing():
+    text = ".subckt c a b g vss\n" + finger("X0", "a", "g", "b") + "\n.ends"
+    assert capacitors(merge_fingers.merge(text, {"sg13_lv_nmos": 2e-16})[0]) == {}
+    two = ".subckt c a b g vss\n" + finger("X0", "a", "g", "b") + "\n" + finger("X1", "a", "g", "b") + "\n.ends"
+    assert capacitors(merge_fingers.merge(two)[0]) == {}
+
+
+def test_model_without_fringe_fails():
+    text = ".subckt c a b g vss\n" + finger("X0", "a", "g", "b") + "\n" + finger("X1", "a", "g", "b") + "\n.ends"
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.merge(text, {"sg13_lv_pmos": 1e-16})
+
+
+def test_command_kit_fringe_adds_no_capacitor(tmp_path):
+    source = tmp_path / "lna_core.spice"
+    source.write_text(".subckt c a b g vss\n" + finger("X0", "a", "g", "b") + "\n"
+                      + finger("X1", "b", "g", "a") + "\n.ends\n")
+    full, kit = tmp_path / "full.spice", tmp_path / "kit.spice"
+    assert run(str(source), str(full)).returncode == 0
+    assert run("--kit-fringe", str(source), str(kit)).returncode == 0
+    assert len(capacitors(full.read_text())) == 2
+    assert capacitors(kit.read_text()) == {}
+    assert "ng scaling" in kit.read_text()

@@ -27,10 +27,10 @@ LABELS = {"2.3": "2g3", "2.5": "2g5", "3.5": "3g5", "5.8": "5g8"}
 # Simulation
 # ------------------------------------------------------------------------------
 
-def simulate(bench, out, config=CONFIG, root=ROOT, defines=(), **sweeps):
-    """signoff sim of one bench, or a list of them, at typical, one --at
-    option for each parameter, in the project at root. defines are -D
-    options for the configuration's [vars].
+def simulate(bench, out, config=CONFIG, root=ROOT, defines=(), corner=CORNER, **sweeps):
+    """signoff sim of one bench, or a list of them, at typical or the given
+    corners, one --at option for each parameter, in the project at root.
+    defines are -D options for the configuration's [vars].
 
     Returns the command without its folder and core count, to name the run.
     """
@@ -38,7 +38,7 @@ def simulate(bench, out, config=CONFIG, root=ROOT, defines=(), **sweeps):
     for name, values in sweeps.items():
         points += ["--at", f"{name}={','.join(str(value) for value in values)}"]
     benches = [bench] if isinstance(bench, str) else list(bench)
-    command = ["signoff", "sim", config, *benches, *defines, "--corner", CORNER, *points]
+    command = ["signoff", "sim", config, *benches, *defines, "--corner", corner, *points]
     full = command + ["--samples", "0", "-j", CORES, "--out", out]
     print(" ".join(full), flush=True)
     result = subprocess.run(full, cwd=root)
