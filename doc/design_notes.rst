@@ -157,6 +157,24 @@ got their final even finger counts. The CI run on commit 97e2787 read a gain
 error of -0.0065 dB at typical in the 3.5 GHz band, so the ratio was taken
 again from that run's raw_db and pins_db (-10.4035 dB).
 
+2.7 A bracket run that a missed row stopped
+-------------------------------------------
+
+The first `make bracket` stopped after its second run, because
+`signoff sim` exits with status 1 when a row misses, which is what the
+kit-ng netlist was run to show. tools/runs.py now accepts that status where
+the caller asks for it, and bracket.py then fails on any figure that the
+run did not write.
+
+2.8 Two extractions at once
+---------------------------
+
+`make settling` and `make bracket`, started together, both found the
+extraction older than layout/merge_fingers.py and both ran `signoff
+extract`. The second stopped with 'another run is using
+build/signoff/lna_core.extract'. Targets that depend on extract are now
+started one after another once the extraction is fresh.
+
 3 Layout
 ========
 
@@ -248,24 +266,61 @@ A CI run on that netlist would have taken close to an hour on 8 cores.
 layout/merge_fingers.py (make extract) therefore merges the fingers that
 share model, size, gate, bulk and their two diffusion nets into one device
 with ng fingers, sums the junction areas and perimeters at their own nets,
-and keeps every wiring capacitance of Magic's netlist. The amplifier's
-configuration simulates this netlist. The merged devices come out with
-exactly the junction areas of the schematic (46.2 and 45.6 um2 of source
-and drain for M1, for example).
+and keeps every wiring capacitance of Magic's netlist. The merged devices
+come out with exactly the junction areas of the schematic (46.2 and
+45.6 um2 of source and drain for M1, for example).
 
-The two netlists do not agree on the tank. The kit's MOS parameters divide
-the outer fringe capacitance (cfrw) by ng, so a one-finger device of Magic's
-netlist is likely to carry a whole device's fringe for each finger. That
-cause was read from the kit's parameter file and not separated by a run. In the
-5.8 GHz state at typical the merged netlist put the peak 7.6 % higher than
-Magic's (7.91 against 0.33 %), 2.6 % higher at 3.5 GHz and 1.5 % at
-2.3 GHz. Since neither can be shown to be the silicon, the bank is centred
-between them so that both hold at every corner. XCF went to 5.6 um square,
-XC0 to 23.8 by 25.9 um, XC1 to 29.2 by 30.6 um and XC2 to 18.0 by 19.5 um.
-The core's own row (Magic's netlist, `signoff run signoff/lna_core.toml`)
-then read -5.58 to +4.03 % over the corners and bands, and the amplifier's
-tank row (merged netlist, `signoff sim signoff/alolna4.toml tank
---samples 0`) -4.20 to +5.48 %, both on commit 0e0c17f.
+The two netlists do not carry the same gate capacitance. The kit's sg13_lv
+model cards set the outer fringe cfrw to 2e-16/ng (NMOS) and 1e-16/ng
+(PMOS), and PSP takes each finger's fringe as cfrw times its width in um and
+adds the fingers up. A device of ng fingers therefore carries 1/ng of the
+gate-to-source and gate-to-drain fringe that its fingers carry as
+one-finger devices, which is what Magic's netlist holds. One device shows
+it: M2's size (240 um, l = 0.13 um) at typical, gate at 0.9 V, source at
+0.3 V and drain at 1.2 V, had 134.7 fF of drain capacitance at 5.8 GHz as
+one ng=120 device and 182.9 fF as 120 one-finger devices (scratch AC run,
+ngspice 45). The first merged netlist thus carried about 48 fF less on each
+side of M1 and M2 than Magic's, and the bank had been centred between the
+two (commit 0e0c17f), which left the per-finger netlist with S11 of
+-6.6 to -7.4 dB in the 5.8 GHz state.
+
+The merge now adds back what the kit's ng scaling drops, as one
+gate-to-drain and one gate-to-source capacitor for each merged device of
+cfrw(1) w (1 - 1/ng), with cfrw read from the kit's parameter file. The same
+M2 then had 182.3 fF in the scratch run above. make fringe-compare (a step
+of make check) simulates the tank and sparam benches at typical in every
+band state on both netlists and fails beyond 0.5 % of tank centre or 0.3 dB
+of S11 or S21. On the retuned core and drawn buffer (commit 6dc4954) the
+merged netlist lay within 0.011 % of centre, 0.14 dB of S11 (2.3 GHz state)
+and 0.017 dB of S21 of Magic's. The schematic blocks (bias and detectors)
+are still simulated with the kit's own ng scaling.
+
+3.8 Output buffer drawn
+-----------------------
+
+layout/out_buffer.py draws the follower and its sink side by side under
+the 6 pF XCO, with one 2 um src strap on Metal1 to Metal4 along both that
+climbs to a TopMetal1 sheet into the top plate, and one substrate tie row
+under both gate bars. The first drawing passed the kit's DRC, LVS and the
+kit-rule rows (`signoff run signoff/out_buffer.toml`). Magic gave 13.9 fF of
+wiring on in, 71.9 fF on src and 46.4 fF on out, which now comes from the
+extraction. The estimated loads of lna_top stay, since they stand for the
+leads from Lt to the tank pin and from the buffer to the RFOUT pad.
+
+The buffer's own bench first fed the follower through 560 ohm, the load
+resistor, on the idea that the tank looks like RL at its peak. The tank
+bench gives about 90 ohm in the 2.3 GHz state and 185 ohm in the 5.8 GHz
+state, so the bench now feeds it through 150 ohm. The gain row is read from
+the input pin and did not move, but the printed S22 holds only for a source
+near the tank's own.
+
+3.9 Headroom probe lost with the drawn buffer
+---------------------------------------------
+
+With out_buffer simulated from its merged extraction, the headroom bench
+stopped with 'no such vector', because the sink is now an unnamed merged
+device. The sink is copied by a probe whose terminals follow src and vbn,
+as M1 and M2 already were (note 3.4).
 
 4 Review Repairs
 ================
@@ -342,6 +397,42 @@ moves it strongly (0.30 mV at 6 nH, but S11 of -7.1 dB at 3.5 GHz). Lg
 5 nH, Ld 5.5 nH and Ls 0.9 nH were taken: worst S11 -8.76 dB (3.5 GHz),
 -10.88 dB in the 5.8 GHz state and 0.242 mV at slow_hot, 2.3 GHz, before the
 larger input tap of section 5.
+
+4.7 Match and tank on the whole gate fringe
+-------------------------------------------
+
+With the fringe restored (note 3.7) and the follower's own fringe on the
+tank, the design of commit 7705a0e gave S11 of -7.16 dB in the 5.8 GHz
+state at slow_hot and -7.31 dB at slow_cold, which misses the project's
+row input_match_5g8, and tank centres of -7.06 % at slow_hot and -4.99 % at
+fast_cold in that state (scratch copy, follower fringe as two 18.8 fF
+capacitors). M1's gate carries about 48 fF more to its source and to its
+drain, which moves the Lg-Cgs resonance down, and the tank carries about
+60 fF more than the 5.8 GHz state can take with Lt at 1.5 nH.
+
+Stepping Lg and Ls at the four corners (sparam bench) gave a worst 5.8 GHz
+S11 of -8.71 dB for Lg 4.5 nH and -10.83 dB for 4 nH at Ls 0.9 nH, and
+-11.59 dB for Lg 4 nH with Ls 1 nH, while the worst of the other bands
+fell from -10.2 to -10.0 dB (3.5 GHz, fast_cold). Lg 4 nH and Ls 1 nH were
+taken. The input detector still reads 0.40 mV at slow_hot, 2.3 GHz and
+0.36 mV at fast process, 85 C and 1.08 V.
+
+The tank had to lose about 60 fF in the 5.8 GHz state. XCF is only about
+47 fF, and a narrower M2 would cost M1 the headroom of note 1.4 (124 mV at
+slow_cold against the 100 mV row), so Lt moved, from 1.5 to 1.35 nH, which
+lifts every band by about 5.4 %. XCF went to 5.5 um square, and the branch
+capacitors grew to bring the lower bands back (XC0 25.1 by 27.35 um, XC1
+31.2 by 32.7 um, XC2 18.3 by 19.8 um), each scaled by the share of the
+band's capacitance that it sets. The switches were kept, so each branch Q
+fell by the same 5 to 14 %. A lower Lt at a Q of 10 also lowers the tank's
+loss resistance (195 ohm at 2.3 GHz), which took about 1 dB of gain, so RL
+went from 8.2 to 14 um of rppd (about 940 ohm) and gave back 0.3 to
+0.5 dB. On the retuned core and the drawn buffer, `signoff sim
+signoff/alolna4.toml tank sparam noise headroom power stability` over the
+four corners (commit 6dc4954) gave S21 of 10.48 to 15.28 dB, S11 of
+-9.05 dB at worst (fast_cold, 3.5 GHz) and -9.34 dB in the 5.8 GHz state
+(slow_hot), NF of 3.18 dB at most, tank centres of -4.94 to +4.30 %, K of
+6.64 at least, headroom of 124.16 mV and 13.58 mW.
 
 5 Crossings
 ===========
@@ -537,3 +628,131 @@ the run.
 lna_top.sp includes its four cells itself, so a block deck that included it
 after the extracted netlist picked up the schematic lna_core again. The
 model's decks use a copy of lna_top without those includes.
+
+8 Bracket on the Kit's Multi-Finger Netlist
+===========================================
+
+Which extraction is the silicon is not settled: the fringe lies along every
+gate edge, which favours Magic's per-finger figure, while the kit's
+multi-finger model is said to follow measurement. Sign-off judges the
+netlist with the whole fringe (note 3.7). `make bracket` runs the tank,
+sparam and noise benches at the four corners in every band state once on
+that netlist and once on the same merged netlist with only the fringe that
+the kit's ng scaling leaves (layout/merge_fingers.py --kit-fringe). The run
+below was made on commit f15f12a. Each cell gives the signed-off figure and
+then the kit-ng one, and a miss of the latter says by how much.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, band (GHz)
+     - S21 (dB)
+     - S11 (dB)
+     - S11 5.8 GHz (dB)
+     - NF (dB)
+     - Tank (%)
+   * - typical, 2.3
+     - 13.62 / 14.48
+     - -19.98 / -14.13
+     -
+     - 2.27 / 2.23
+     - -0.65 / 0.90
+   * - typical, 2.5
+     - 13.52 / 14.65
+     - -13.63 / -13.51
+     -
+     - 2.13 / 2.04
+     - -0.60 / 1.01
+   * - typical, 3.5
+     - 13.46 / 14.33
+     - -10.90 / -7.13
+     -
+     - 2.04 / 1.90
+     - -0.36 / 3.00
+   * - typical, 5.8
+     - 14.59 / 14.88
+     - -9.97 / -18.94
+     - -9.97 / -18.94
+     - 2.63 / 2.19
+     - -0.38 / 9.76 (misses by 1.76)
+   * - slow_cold, 2.3
+     - 12.30 / 13.32
+     - -21.67 / -12.68
+     -
+     - 1.90 / 1.85
+     - -4.71 / -3.34
+   * - slow_cold, 2.5
+     - 12.22 / 13.45
+     - -14.22 / -11.39
+     -
+     - 1.81 / 1.73
+     - -4.66 / -3.21
+   * - slow_cold, 3.5
+     - 12.60 / 13.87
+     - -11.55 / -7.24
+     -
+     - 1.78 / 1.66
+     - -3.75 / -0.71
+   * - slow_cold, 5.8
+     - 15.28 / 15.58
+     - -9.67 / -20.93
+     - -9.67 / -20.93
+     - 2.26 / 1.87
+     - -1.11 / 8.93 (misses by 0.93)
+   * - slow_hot, 2.3
+     - 10.56 / 11.54
+     - -19.61 / -12.18
+     -
+     - 2.74 / 2.65
+     - -4.94 / -3.51
+   * - slow_hot, 2.5
+     - 10.48 / 11.69
+     - -13.33 / -10.88
+     -
+     - 2.64 / 2.49
+     - -4.87 / -3.38
+   * - slow_hot, 3.5
+     - 10.92 / 12.17
+     - -11.37 / -7.13
+     -
+     - 2.60 / 2.40
+     - -3.95 / -0.88
+   * - slow_hot, 5.8
+     - 13.87 / 14.58
+     - -9.34 / -23.39
+     - -9.34 / -23.39
+     - 3.18 / 2.60
+     - -1.54 / 8.39 (misses by 0.39)
+   * - fast_cold, 2.3
+     - 14.54 / 14.94
+     - -17.39 / -13.48
+     -
+     - 1.98 / 1.96
+     - 4.28 / 5.93
+   * - fast_cold, 2.5
+     - 14.56 / 15.35
+     - -12.49 / -16.97
+     -
+     - 1.79 / 1.73
+     - 4.30 / 6.01
+   * - fast_cold, 3.5
+     - 14.41 / 14.73
+     - -9.05 / -6.81
+     -
+     - 1.63 / 1.53
+     - 3.71 / 7.38
+   * - fast_cold, 5.8
+     - 15.04 / 15.01
+     - -10.96 / -16.11
+     - -10.96 / -16.11
+     - 2.10 / 1.79
+     - 0.74 / 11.08 (misses by 3.08)
+
+Only the 5.8 GHz tank centre misses on the kit-ng netlist, at every corner
+(+8.39 to +11.08 %, by 0.39 to 3.08 points), because that state has the
+least added capacitance and so shifts the most when about 100 fF of fringe
+leaves the tank. S11 stays inside -6 dB (-6.81 dB at worst, fast_cold,
+3.5 GHz) and the 5.8 GHz state reads -16.1 dB or better. S21 changes by
+-0.03 to +1.26 dB (11.54 to 15.58 dB in all) and NF falls by up to
+0.59 dB. This run is recorded and does not gate CI.
+

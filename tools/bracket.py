@@ -56,8 +56,9 @@ def simulate(variant):
             raise measure.MeasureError(f"{path} is missing (make bracket writes it)")
         defines += ["-D", f"{name}={path}"]
     out = f"{OUT}/{variant}"
+    # Rows may miss on the kit-ng netlist; compare() fails on a missing figure
     command = runs.simulate(BENCHES, out, config=CONFIG, defines=defines, corner=CORNERS,
-                            band_ghz=runs.BANDS)
+                            missed_rows=True, band_ghz=runs.BANDS)
     return read_values(runs.ROOT / out / "spec" / "values.csv"), command
 
 
@@ -106,7 +107,7 @@ def table(lines):
         text.append(f"   * - {corner}, {band}")
         for row, *_ in ROWS:
             if row not in rows:
-                text.append("     - ")
+                text.append("     -")
                 continue
             a, b, missed = rows[row]
             mark = f" (misses by {abs(missed):.2f})" if missed else ""

@@ -27,10 +27,13 @@ LABELS = {"2.3": "2g3", "2.5": "2g5", "3.5": "3g5", "5.8": "5g8"}
 # Simulation
 # ------------------------------------------------------------------------------
 
-def simulate(bench, out, config=CONFIG, root=ROOT, defines=(), corner=CORNER, **sweeps):
+def simulate(bench, out, config=CONFIG, root=ROOT, defines=(), corner=CORNER, missed_rows=False,
+             **sweeps):
     """signoff sim of one bench, or a list of them, at typical or the given
     corners, one --at option for each parameter, in the project at root.
-    defines are -D options for the configuration's [vars].
+    defines are -D options for the configuration's [vars]. With missed_rows,
+    exit status 1 (a row missed) is accepted, and the caller must check
+    that every figure it needs was written.
 
     Returns the command without its folder and core count, to name the run.
     """
@@ -42,7 +45,7 @@ def simulate(bench, out, config=CONFIG, root=ROOT, defines=(), corner=CORNER, **
     full = command + ["--samples", "0", "-j", CORES, "--out", out]
     print(" ".join(full), flush=True)
     result = subprocess.run(full, cwd=root)
-    if result.returncode != 0:
+    if result.returncode != 0 and not (missed_rows and result.returncode == 1):
         raise measure.MeasureError(f"signoff sim of {bench} ended with status {result.returncode}")
     return " ".join(command)
 
