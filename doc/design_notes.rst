@@ -439,11 +439,11 @@ four corners (commit 6dc4954) gave S21 of 10.48 to 15.28 dB, S11 of
 
 `make crossings` runs the headroom, power, tank, sparam, noise and detector
 benches once in all four band states at the corners of tools/crossings.toml,
-which the sign-off corners skip. The run below was made on commit c7f6ff3,
-with the extracted core (fingers merged) and the other blocks schematic. The
-table below gives the worst figure of each bench at each crossing. S11 is
-the worst of the four bands, which was the 3.5 GHz state everywhere, and the
-5.8 GHz state is given beside it.
+which the sign-off corners skip. The run below was made on commit 2d71732,
+with the core and buffer from their extractions (fingers merged, gate
+fringe restored) and the bias and detectors schematic. The table gives the
+worst figure of each bench at each crossing. The S11 column gives the
+worst of the four bands and then the 5.8 GHz state.
 
 .. list-table::
    :header-rows: 1
@@ -460,67 +460,68 @@ the worst of the four bands, which was the 3.5 GHz state everywhere, and the
    * - ss, -40 C, 1.32 V, wcs
      - 334.9
      - 15.07
-     - -3.95 to 2.63
-     - 16.37 to 17.30
-     - -9.33, -12.60
-     - 2.02
-     - 0.571
-     - 0.043
+     - -4.56 to -0.74
+     - 14.06 to 16.00
+     - -10.04, -10.04
+     - 2.15
+     - 0.788
+     - 0.032
    * - ff, 85 C, 1.08 V, bcs
      - 214.8
      - 12.22
-     - 3.11 to 5.14
-     - 13.98 to 14.46
-     - -8.68, -12.50
-     - 2.82
-     - 0.219
-     - -0.066
+     - -0.01 to 3.93
+     - 11.89 to 13.26
+     - -8.86, -10.18
+     - 3.05
+     - 0.316
+     - -0.058
    * - ff, 85 C, 1.08 V, wcs
      - 214.8
      - 12.22
-     - -4.50 to 1.86
-     - 13.66 to 15.31
-     - -9.81, -10.23
-     - 2.85
-     - 0.254
-     - 0.040
+     - -5.09 to -1.15
+     - 11.21 to 13.88
+     - -8.90, -8.90
+     - 3.08
+     - 0.346
+     - 0.027
    * - ss, 85 C, 1.08 V, bcs
      - 115.1
      - 11.13
-     - 2.97 to 5.29
-     - 13.23 to 14.47
-     - -8.42, -13.38
-     - 2.88
-     - 0.231
-     - -0.033
+     - -0.41 to 4.03
+     - 11.21 to 13.26
+     - -8.77, -10.69
+     - 3.15
+     - 0.352
+     - -0.024
    * - ss, -40 C, 1.08 V, bcs
      - 124.2
      - 10.98
-     - 3.47 to 5.54
-     - 14.72 to 15.63
-     - -8.63, -14.03
-     - 2.08
-     - 0.416
-     - -0.052
+     - 0.04 to 4.29
+     - 12.77 to 14.60
+     - -8.89, -11.06
+     - 2.23
+     - 0.600
+     - -0.046
    * - ff, -40 C, 1.32 V, wcs
      - 416.4
      - 16.28
-     - -4.15 to 2.70
-     - 16.50 to 17.04
-     - -9.85, -11.66
-     - 2.01
-     - 0.488
-     - -0.024
+     - -4.73 to -0.41
+     - 14.16 to 15.76
+     - -9.53, -9.53
+     - 2.12
+     - 0.658
+     - -0.038
 
-Every row held at every crossing in this run. The input reading at fast
-process, 85 C and 1.08 V was the one row that had missed in the first run
-of the same target (0.179 mV at 2.3 GHz, with the 6 um input tap, commit
-cdfc110), because the weak-inversion detectors convert least when hot and
-the input pin swing at 2.3 GHz is lowest there. The input tap went to 8 um
-square, the conversion ratio was taken again, and that crossing is now the
-project's row detector_input_reading_ff_hot. The ripple at the DET pins
-stayed below 0.005 of the least reading at every crossing. The logs are
-written to build/crossings/ and are not kept.
+Every row held at every crossing in this run. The least S11 margin in the
+5.8 GHz state is at fast process, 85 C and 1.08 V with slow passives
+(-8.90 dB against the project's -8 dB), and the least input reading at fast
+process, 85 C and 1.08 V with fast passives (0.316 mV). The ripple at the
+DET pins stayed below 0.003 of the least reading. An earlier run of the
+same target, before the gate fringe was restored, had missed the input
+reading at fast process, 85 C and 1.08 V (0.179 mV at 2.3 GHz with the 6 um
+input tap, commit cdfc110). The input tap went to 8 um square then, and
+that crossing is still the project's row detector_input_reading_ff_hot.
+The logs are written to build/crossings/ and are not kept.
 
 6 Self-Test Logic
 =================
