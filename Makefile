@@ -10,7 +10,7 @@ CONFIG  := signoff/alolna4.toml
 BANDS   := band_ghz=2.3,2.5,3.5,5.8
 WITH_PY := PATH=$(BIN):$$PATH
 
-.PHONY: all check test signoff layout extract layout-png calibrate taps crossings selftest flow touchstone plots datasheet-tables cosim yield clean fringe-compare bracket settling
+.PHONY: all check test signoff layout extract layout-png calibrate taps crossings selftest selftest-runs selftest-windows flow touchstone plots datasheet-tables cosim yield clean fringe-compare bracket settling
 
 # ------------------------------------------------------------------------------
 # Main job: function and S-parameters at typical in all four bands
@@ -85,6 +85,18 @@ selftest:
 	@grep -qx 'failures = 0' build/selftest/summary.txt
 	@grep -qx 'unknown_outputs = 0' build/selftest/summary.txt
 
+# The transistor runs behind the windows at the four corners, about 10 min on
+# three cores, then everything derived from them. tb/selftest_readings.csv,
+# rtl/selftest_windows.svh, tb/selftest_cases.svh and doc/selftest_windows.rst
+# are generated and committed.
+selftest-runs: $(VENV)/ready extract
+	$(WITH_PY) $(BIN)/python tools/selftest_runs.py
+	$(BIN)/python tools/selftest_windows.py
+
+# Windows, pair guard and testbench cases from the recorded runs alone
+selftest-windows: $(VENV)/ready
+	$(BIN)/python tools/selftest_windows.py
+
 # ------------------------------------------------------------------------------
 # Records outside CI
 # ------------------------------------------------------------------------------
@@ -92,7 +104,7 @@ selftest:
 # at typical with the extracted core, through all four bands.
 cosim: $(VENV)/ready extract
 	@mkdir -p build/cosim
-	iverilog -g2012 -Wno-timescale -o build/cosim/cosim_top.vvp rtl/selftest_seq.sv tb/cosim_top.sv
+	iverilog -g2012 -Wno-timescale -I rtl -o build/cosim/cosim_top.vvp rtl/selftest_seq.sv tb/cosim_top.sv
 	$(WITH_PY) signoff sim tools/cosim.toml cosim --corner typical --samples 0 > build/cosim/summary.txt 2>&1 \
 	  || { tail -20 build/cosim/summary.txt; exit 1; }
 	@grep -h -E "^(cosim|row) |band [0-9] test|done pass" build/cosim/summary.txt build/signoff/cosim.sim.cosim/spec/cosim/*/run.log

@@ -10,14 +10,15 @@
 * Band code
 * ------------------------------------------------------------------------------
 * code (EN2 EN1 EN0 as an integer) sets a state apart from the tone, as a
-* stuck switch does; -1 takes the band's own code.
+* stuck switch does, from the start of the run; -1 takes the band's own
+* code.
 .param code     = -1
 .param en0_to   = {code < 0 ? (band_ghz < 5   ? vdd : 0) : vdd*(code - 2*floor(code/2))}
 .param en1_to   = {code < 0 ? (band_ghz < 3   ? vdd : 0) : vdd*(floor(code/2) - 2*floor(code/4))}
 .param en2_to   = {code < 0 ? (band_ghz < 2.4 ? vdd : 0) : vdd*floor(code/4)}
-.param en0_from = {from_ghz < 5   ? vdd : 0}
-.param en1_from = {from_ghz < 3   ? vdd : 0}
-.param en2_from = {from_ghz < 2.4 ? vdd : 0}
+.param en0_from = {code < 0 ? (from_ghz < 5   ? vdd : 0) : en0_to}
+.param en1_from = {code < 0 ? (from_ghz < 3   ? vdd : 0) : en1_to}
+.param en2_from = {code < 0 ? (from_ghz < 2.4 ? vdd : 0) : en2_to}
 
 .param en_ohm   = 1k
 .param en_edge  = 100p

@@ -5,17 +5,23 @@ alolna4 Self-Test Sequencer
 1 Description
 =============
 
-selftest_seq runs the production self-test of alolna4. It steps the four
-bands in a fixed order, and in each band it reads both detectors through the
-receiver's 12-bit auxiliary ADC with the tester's tone off and then on. A band
-passes when the input detector moves by enough codes and the ratio of the two
-changes lies inside the gain window. The sequencer drives EN and TEST only
-while busy, and passes the control register's values through otherwise.
+selftest_seq runs the production self-test of alolna4. It takes six readings
+in a fixed order. In each it sets a band state on EN, asks the tester for one
+of the four band tones, and reads both detectors through the receiver's
+12-bit auxiliary ADC with the tone off and then on. The first four readings
+take each band in its own state and judge the ratio of the two detector
+changes against that band's window. The last two read the 2.3 GHz state at
+the 2.5 GHz tone and the 2.5 GHz state at the 2.3 GHz tone, and a pair check
+over the four readings of those two states tells a stuck S2 switch from a
+good part. The sequencer drives EN and TEST only while busy, and passes the
+control register's values through otherwise.
 
 The block is one synthesizable SystemVerilog module (rtl/selftest_seq.sv) with
-one 20 MHz clock and an asynchronous active-low reset. Every output is a flop
-that the reset clears, and rf_ack and adc_valid each pass a two-flop
-synchronizer before the state machine sees them.
+one 20 MHz clock and an asynchronous active-low reset. It includes
+rtl/selftest_windows.svh, which tools/selftest_windows.py generates from the
+transistor runs (section 7). Every output is a flop that the reset clears,
+and rf_ack and adc_valid each pass a two-flop synchronizer before the state
+machine sees them.
 
 2 Ports
 =======
@@ -60,8 +66,8 @@ The ports are listed below. Every output is registered.
    * - en[2:0], test
      - out
      - 000, 0
-     - To the amplifier. The band's code and 1 while busy, else reg_en and
-       reg_test one clock later
+     - To the amplifier. The state of the reading and 1 while busy, else
+       reg_en and reg_test one clock later
    * - adc_sel
      - out
      - 0
@@ -77,8 +83,9 @@ The ports are listed below. Every output is registered.
    * - band[1:0]
      - out
      - 00
-     - Band under test, valid before rf_req rises and held until rf_ack has
-       fallen
+     - Tone of the reading, 0 to 3 for 2.3, 2.5, 3.5 and 5.8 GHz. Valid
+       before rf_req rises and held until rf_ack has fallen. It need not
+       match en.
    * - busy
      - out
      - 0
@@ -95,60 +102,84 @@ The ports are listed below. Every output is registered.
    * - timeout
      - out
      - 0
-     - A wait ran out in some band
+     - A wait ran out in some reading
 
-3 Bands
-=======
+3 Readings
+==========
 
-The bands are tested in the order of the table below, which also gives the
-enable code and the band_fail bit of each.
+The readings are taken in the order of the table below, which also gives the
+state on EN, the tone on band[1:0], the check that judges each reading and
+the band_fail bits that a failed check or an expired wait sets.
 
 .. list-table::
    :header-rows: 1
 
-   * - Step
-     - band[1:0]
-     - Band
+   * - Reading
      - EN2 EN1 EN0
-     - band_fail bit
+     - band[1:0]
+     - Tone
+     - Check
+     - band_fail bits
    * - 1
-     - 0
-     - 2.3 GHz
      - 1 1 1
      - 0
+     - 2.3 GHz
+     - Window of the 2.3 GHz band
+     - 0
    * - 2
-     - 1
-     - 2.5 GHz
      - 0 1 1
      - 1
+     - 2.5 GHz
+     - Window of the 2.5 GHz band
+     - 1
    * - 3
-     - 2
-     - 3.5 GHz
      - 0 0 1
      - 2
+     - 3.5 GHz
+     - Window of the 3.5 GHz band
+     - 2
    * - 4
-     - 3
-     - 5.8 GHz
      - 0 0 0
      - 3
+     - 5.8 GHz
+     - Window of the 5.8 GHz band
+     - 3
+   * - 5
+     - 1 1 1
+     - 1
+     - 2.5 GHz
+     - Both changes at least FLOOR
+     - 0 and 1
+   * - 6
+     - 0 1 1
+     - 0
+     - 2.3 GHz
+     - Both changes at least FLOOR
+     - 0 and 1
+
+The four own-band readings come first, in the order of the four-band
+sequence that came before this one, so a tester log lists each band's own
+result in the same place. The two cross readings follow, and the pair check
+over readings 1, 2, 5 and 6 closes the sequence.
 
 4 Sequence and Timing
 =====================
 
 A rising edge of start clears done, pass, band_fail and timeout, raises busy
-and starts the first band. Each band runs the steps below.
+and starts the first reading. Each reading runs the steps below.
 
-1. EN is set for the band and TEST is raised.
+1. EN is set for the reading's state and TEST is raised.
 2. The sequencer waits SETTLE clocks.
 3. The input and then the output code are taken with the tone off.
 4. rf_req is raised, and the sequencer waits for rf_ack.
 5. The sequencer waits SETTLE clocks again.
 6. The input and then the output code are taken with the tone on.
 7. rf_req is dropped, and the sequencer waits for rf_ack to fall.
-8. The band is judged against the window (section 6).
+8. The reading is judged (sections 6 and 7).
 
-After the fourth band busy falls, done rises and pass is set when band_fail
-is 0000. EN and TEST return to reg_en and reg_test on the same edge.
+After the sixth reading the pair check takes 192 clocks (9.6 us), 48 for
+each of its four factors. busy then falls, done rises and pass is set when
+band_fail is 0000. EN and TEST return to reg_en and reg_test on the same edge.
 
 Each code is taken with a four-phase handshake. adc_sel is set first, and
 adc_req rises one clock later, but only once adc_valid has been seen low.
@@ -156,8 +187,8 @@ adc_req then stays high until adc_valid rises, the code is taken on that
 edge, and adc_req falls. A held adc_valid therefore can't be taken as a
 second code. adc_sel never changes while adc_req or adc_valid is high.
 
-Every wait is bounded. A wait that runs out sets the band's band_fail bit and
-timeout, and the sequencer goes on as follows.
+Every wait is bounded. A wait that runs out sets the reading's band_fail
+bits and timeout, and the sequencer goes on as follows.
 
 .. list-table::
    :header-rows: 1
@@ -178,19 +209,19 @@ timeout, and the sequencer goes on as follows.
      - RF_WAIT
      - Step 8
 
-Because the band only moves on after rf_ack has fallen or its own bound has
-run out, the tester can't stay one band behind.
+Because a reading only moves on after rf_ack has fallen or its own bound has
+run out, the tester can't stay one reading behind.
 
 Note that codes are requested at least 9 clocks (450 ns) after EN or TEST
 changes and at least 11 clocks after an edge of rf_ack, because of the
-synchronizer. With
-the testbench's models (6-clock conversions, tester answers of 0.9 to 3.1 us,
-tone released 0.7 us after rf_req falls), a passing sequence takes 25.7 us.
+synchronizer. With the testbench's models (6-clock conversions, tester
+answers of 0.9 to 3.1 us, tone released 0.7 us after rf_req falls), a
+passing sequence takes 48.2 us.
 
-5 Parameters
-============
+5 Parameters and Constants
+==========================
 
-The parameters and their defaults are listed below.
+The module's parameters are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -201,18 +232,6 @@ The parameters and their defaults are listed below.
    * - SETTLE
      - 8 clocks (400 ns)
      - Covers 9 loaded DET time constants and the detector start
-   * - FLOOR
-     - 8 codes
-     - Least input change, at most half the least reading at the tone
-   * - SCALE
-     - 256
-     - Denominator of the window multiples
-   * - LOWER
-     - 107
-     - 8 dB reading, rounded inward
-   * - UPPER
-     - 1684
-     - 20 dB reading, rounded inward
    * - ADC_WAIT
      - 64 clocks (3.2 us)
      - Bound on each phase of the ADC handshake
@@ -225,86 +244,223 @@ The loaded DET time constant is 8.9 ns at slow_cold with the 1 pF pin load
 lets the detector start for 160 ns after TEST rises before it reads the
 tone-off level. SETTLE covers both.
 
-6 Window
-========
-
-Each change is the tone-off code less the tone-on code, held at 0 when
-negative, because a detector level falls with the tone on. With din and dout
-the input and output changes in codes, a band passes when all of the
-following hold. Products are formed at full width (23 bits with the
-defaults).
-
-* din >= FLOOR
-* dout x SCALE >= din x LOWER
-* dout x SCALE <= din x UPPER
-
-The gain reading is 10 log10(dout/din) less the conversion ratio of the
-detector bench, -11.81875 dB, which holds at -25 dBm within 0.17 dB. The
-window is the specification's gain range of 8 to 20 dB. LOWER/SCALE is
-0.418, a reading of 8.03 dB, and UPPER/SCALE is 6.578, a reading of
-19.9998 dB. Note that the reading is abs(V(out)/V(in)) at the pins, which
-differs from S21 by the input match term abs(1 + S11).
-
-The self-test tone is -25 dBm of available power. The detector bench at
--25 dBm, 2.3 GHz, on the extracted core (circuit of commit 2ce5ba4,
-``signoff sim signoff/alolna4.toml detector --corner slow_hot,fast_cold --at
-band_ghz=2.3 --at rf_dbm=-25``) gave the readings below.
+The constants of rtl/selftest_windows.svh are listed below. They are
+generated, and their values stand in section 7.
 
 .. list-table::
    :header-rows: 1
 
-   * - Conditions
-     - VDD
-     - DET level, tone off
-     - din
-     - dout
-   * - slow_hot
-     - 1.08 V
-     - 0.7872 V
-     - 8.94 mV
-     - 12.75 mV
-   * - fast_cold
-     - 1.32 V
-     - 0.8931 V
-     - 13.61 mV
-     - 46.14 mV
-   * - Fast process, 85 C
-     - 1.08 V
-     - 0.6301 V
-     - 6.87 mV
-     - 13.53 mV
+   * - Constant
+     - Meaning
+   * - FLOOR
+     - Least input change of a reading, 8 codes. The generator stops when a
+       run gives less than twice FLOOR at the self-test tone.
+   * - WINDOW_SCALE
+     - Denominator of the window multiples, 1024
+   * - LOWER_2G3 to LOWER_5G8
+     - Lower window multiple of each band, rounded up
+   * - UPPER_2G3 to UPPER_5G8
+     - Upper window multiple of each band, rounded down
+   * - PAIR_SCALE, PAIR_GUARD
+     - Pair guard as PAIR_GUARD/PAIR_SCALE, rounded to the nearest step
 
-Over the four corners and the four bands the input change at the tone lay
-between 8.94 mV (slow_hot, 2.3 GHz) and 34.2 mV, and between 6.87 mV and
-15.9 mV at fast process, 85 C and 1.08 V (``signoff sim
-signoff/alolna4.toml detector --at band_ghz=2.3,2.5,3.5,5.8 --at
-rf_dbm=-25``, extracted core, circuit of commit c0c65c2). The least of all,
-6.87 mV, is 21 codes even when counted at the largest code, 0.322 mV at
-1.32 V, which is at least twice FLOOR. The rows selftest_input_change and
-selftest_input_change_ff_hot hold the input change at the tone to at least
-5.16 mV, twice FLOOR at 1.32 V, in every CI run. At the plan's -30 dBm the
-least over the corners would be near 2.8 mV, or 8.8 codes, below twice the
-floor.
+6 Checks
+========
 
-7 Verification
+Each change is the tone-off code less the tone-on code, held at 0 when
+negative, because a detector level falls with the tone on. With din and dout
+the input and output changes of a reading in codes, band b's own reading
+passes when all of the following hold. Products are formed at full width,
+12 bits plus the width of the largest window multiple.
+
+* din >= FLOOR
+* dout x WINDOW_SCALE >= din x LOWER_b
+* dout x WINDOW_SCALE <= din x UPPER_b
+
+A cross reading passes when both din and dout are at least FLOOR, so that
+the pair check never rests on an empty reading. It has no window, because a
+state read away from its own band has no gain limit.
+
+With a, b, c and d the readings of the 2.3 GHz state at 2.3 and 2.5 GHz and
+of the 2.5 GHz state at 2.3 and 2.5 GHz, the pair separation in dB of
+reading is
+
+D = [G(a) - G(b)] - [G(c) - G(d)], with G = 10 log10(dout/din).
+
+The detector's conversion ratio at each tone cancels in D, and so does the
+input match. The pair check passes when
+
+out_a x out_d x in_b x in_c x PAIR_SCALE >= PAIR_GUARD x in_a x in_d x out_b x out_c,
+
+which is D at least 10 log10(PAIR_GUARD/PAIR_SCALE) without a logarithm.
+Both sides are 60-bit products. Each side starts from the change of slot a
+and multiplies it by the other three changes and its constant in turn, each
+a 12-bit factor, by shift and add over 48 clocks. A 12-bit adder on each
+side thus stands in for a multiplier. A stuck S2 switch
+puts the same state in both pairs, and D is then 0 dB whatever the gain. A
+failed pair check sets band_fail bits 0 and 1 together, because it can't
+tell which of the two states moved.
+
+7 Windows, Pair Guard and Fault Coverage
+========================================
+
+7.1 Derivation
+--------------
+
+The reading is abs(V(out)/V(in)) at the pins, not S21. With a 50 ohm source
+and load, S21 is the pins ratio plus 20 log10 abs(1 + S11). The reading also
+compresses at the -25 dBm self-test tone, and the detector pair reads the
+pins ratio with a residual error. For each band and corner the offset of the
+raw reading 10 log10(dout/din) from S21 is therefore
+
+offset = raw_db at -25 dBm - S21
+
+= - 20 log10 abs(1 + S11) + residual at -40 dBm + compression from -40 to
+-25 dBm + conversion ratio.
+
+tools/selftest_windows.py takes S21 and the match term from the states bench
+(section 8) and raw_db from the detector bench at -25 dBm, both at the four
+corners. The conversion ratio typed into the detector bench cancels, since
+the window is set on the raw ratio. Each change is read to within one code,
+so the raw ratio may read high or low by the quantization at the band's
+input change and at the ratio of the limit. A band's lower raw limit is the
+least value that, at every corner, lies at least 8 dB plus the offset plus
+the upward quantization. Its upper raw limit is the greatest value that, at
+every corner, lies at most 20 dB plus the offset less the downward
+quantization. A part with S21 outside 8 to 20 dB therefore fails at every
+corner. Both limits are then rounded inward to multiples of 1/1024.
+
+The S21 range that is sure to pass at every corner is narrower than 8 to 20
+dB by the spread of the offset over the corners, the quantization at the
+limits and the rounding. This is the guard band left in each band.
+
+The pair guard lies halfway between the least separation of a good part and
+the greatest separation of a stuck S2, each taken from the testbench codes
+(section 9) with one code of error on each of the eight changes.
+
+Two terms are not in these runs. The mismatch between the two detectors
+needs mismatch samples, which these runs don't take. The row
+detector_gain_mismatch of signoff/alolna4.toml holds it at -40 dBm, and it
+comes off the guard band. The compression is taken at each corner's own
+gain, so a part with more gain drives the output detector harder and reads
+lower than this model says. The upper limit holds for such a part only while
+that extra compression stays within the upper guard band.
+
+7.2 Figures
+-----------
+
+The tables of this section are generated by ``make selftest-runs``, which
+runs the states and detector benches at the four corners through
+tools/selftest_runs.py into tb/selftest_readings.csv, and then
+tools/selftest_windows.py. ``make selftest-windows`` runs the second step
+alone on the recorded table.
+
+.. include:: selftest_windows.rst
+
+8 States Bench
+==============
+
+benches/states.sp reads each of the eight EN codes at each of the four
+tones with the ``sp`` analysis, with every inductor at a Q of 10 at the
+analysis frequency (track=1). It prints s21_db, match_db (20 log10 abs(1 +
+S11)) and pins_db (s21_db less match_db) as s21_db_c7_t2g3 for code 111 at
+2.3 GHz and so on, the supply as supply_v, and pair_separation_db, which is
+D of section 6 on the small-signal pins ratios. tools/selftest.toml holds it
+as the bench states, and the detector deck as selftest_detector, under a name
+that no row uses.
+
+A stuck switch replaces its bit of the commanded code. The table below gives
+the state that each stuck switch leaves in each reading. A reading whose
+state differs from the commanded one is read in a wrong state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Reading 1 (111)
+     - Reading 2 (011)
+     - Reading 3 (001)
+     - Reading 4 (000)
+     - Reading 5 (111)
+     - Reading 6 (011)
+   * - S0 stuck off
+     - 110
+     - 010
+     - 000
+     - 000
+     - 110
+     - 010
+   * - S0 stuck on
+     - 111
+     - 011
+     - 001
+     - 001
+     - 111
+     - 011
+   * - S1 stuck off
+     - 101
+     - 001
+     - 001
+     - 000
+     - 101
+     - 001
+   * - S1 stuck on
+     - 111
+     - 011
+     - 011
+     - 010
+     - 111
+     - 011
+   * - S2 stuck off
+     - 011
+     - 011
+     - 001
+     - 000
+     - 011
+     - 011
+   * - S2 stuck on
+     - 111
+     - 111
+     - 101
+     - 100
+     - 111
+     - 111
+
+9 Verification
 ==============
 
 tb/selftest_tb.sv tests the sequencer with its default parameters around
 behavioural models of the amplifier and detectors, the ADC and the tester.
-Each DET pin takes the tone-off level and the fall with the tone on from the
-readings of section 6, settles with a time constant of 8.9 ns, and starts
+The ADC codes of each reading come from tb/selftest_cases.svh, which
+tools/selftest_windows.py generates from the recorded runs. For each corner
+it holds the good part and each of the six stuck switches. A state read at a
+tone takes its small-signal pins ratio from the states bench, shifted by the
+good band's detector offset (raw_db less pins_db at -25 dBm) at that tone and
+corner, with the good band's input change there. Both tone-off levels are
+the mean of the four band runs. The file also holds band-edge cases one code
+inside and outside each band's lower and upper limit, in both orders, and
+pair cases one code on each side of the guard, with changes of up to 3900
+codes. Each case carries the band_fail of the generator's own judgement of
+its codes.
+
+Each DET pin settles to its level with a time constant of 8.9 ns and starts
 160 ns after TEST rises. With TEST low or IBIAS open the pin is not driven and
-holds its level whatever the tone does. The output change drops to 5 % when
-EN does not match the tone's band. The ADC converts with one code of VDD/4096
-and answers with a four-phase adc_valid. The tester reads band as rf_req
-rises and answers after a delay.
+holds its level whatever the tone does. A state and tone that a case lists no
+reading for leaves the pins at their tone-off levels. The ADC converts with
+one code of VDD/4096 and answers with a four-phase adc_valid. The tester
+reads band as rf_req rises and answers after a delay.
 
 Every case checks the result (band_fail, pass and timeout), that done and
-pass hold, the number of rf_req and unanswered adc_req, the band order, that
-band is valid before rf_req rises and steady until rf_ack falls, the
-ownership of EN and TEST, the ADC handshake and select, at least 400 ns of
-settling before every code, and the order of the four codes. The cases and
-their expected results are listed below.
+pass hold, the number of rf_req and unanswered adc_req, the state and tone of
+each reading in order, that band is valid before rf_req rises and steady
+until rf_ack falls, the ownership of EN and TEST, the ADC handshake and
+select, at least 400 ns of settling before every code, the order of the four
+codes of a reading, and that the tone is only on for a listed state and
+tone. A good part at a corner must pass. A stuck switch must fail the part,
+and the 3.5 and 5.8 GHz bands must pass where their own state is right. A
+stuck switch that leaves a band read in a wrong state unflagged is counted
+and listed as a miss, since the sequencer then does as its checks say. The
+other cases and their expected results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -312,52 +468,47 @@ their expected results are listed below.
    * - Case
      - band_fail
      - timeout
-   * - Good part at slow_hot, fast_cold and fast process at 85 C
-     - 0000
-     - 0
    * - IBIAS open, TEST dead, no tone
      - 1111
      - 0
    * - Dead 3.5 GHz branch
      - 0100
      - 0
-   * - Window edges at 7.947, 8.051, 19.994 and 20.001 dB, both orders
-     - 1010, 0101
-     - 0
-   * - Input change of 8, 7, 7 and 8 codes
+   * - Input change of 8, 7, 7 and 8 codes in the own readings
      - 0110
      - 0
-   * - Changes of up to 3950 codes, one outside the window
-     - 1000
+   * - Cross reading with 7 codes in, or 7 codes out
+     - 0011
      - 0
-   * - Output level rising with the tone in the 2.5 GHz band
-     - 0010
+   * - Output level rising with the tone in the 2.5 GHz band, which also
+       fails the pair check
+     - 0011
      - 0
    * - adc_valid held 20 clocks, alone and with a dead 2.5 GHz branch
-     - 0000, 0010
+     - 0000, 0011
      - 0
    * - adc_valid stuck high from the sixth conversion
-     - 1110
+     - 1111
      - 1
    * - adc_valid late (50 clocks)
      - 0000
      - 0
-   * - adc_valid missing in the 5.8 GHz band
+   * - adc_valid missing in the 5.8 GHz reading
      - 1000
      - 1
-   * - rf_ack late (2.5 ms in the 2.5 GHz band)
+   * - rf_ack late (2.5 ms at the 2.5 GHz tone)
      - 0000
      - 0
-   * - rf_ack missing in the 3.5 GHz band
+   * - rf_ack missing at the 3.5 GHz tone
      - 0100
      - 1
-   * - rf_ack stuck high in the 5.8 GHz band
-     - 1000
+   * - rf_ack stuck high after the last request
+     - 0011
      - 1
    * - start while busy, EN and TEST passed through before and after
      - 0000
      - 0
-   * - Reset in the 3.5 GHz band, then a new sequence
+   * - Reset in the 3.5 GHz reading, then a new sequence
      - 0000
      - 0
 
@@ -366,14 +517,21 @@ unknown, releases it, leaves the ADC and tester inputs unknown while idle and
 then runs a sequence with no answers. It counts the outputs that were ever
 unknown at a falling clock edge after the first rising one.
 
-On the RTL of commit 6960129, ``make selftest`` (tb/run_selftest.sh, Icarus
-13) printed failures = 0 over 351 checks and unknown_outputs = 0 in about 2 s.
-The same script is the selftest bench of signoff/alolna4.toml. Synthesis with
-``yosys -p "read_slang rtl/selftest_seq.sv; synth -top selftest_seq; stat"``
-(Yosys 0.69) gave 1062 generic cells, 96 of them flops, and no latch.
+On the cases generated from the runs on commit fb5ec32, ``make selftest``
+(tb/run_selftest.sh, Icarus 13) printed failures = 0 over 1435 checks and
+unknown_outputs = 0 in about 4 s. Its misses line counted 1, the stuck-switch
+case that the catch table of section 7.2 lists with a band left unflagged.
+The same script is the selftest bench of signoff/alolna4.toml. Synthesis
+with ``yosys -p "read_slang rtl/selftest_seq.sv; synth -top selftest_seq;
+stat"`` (Yosys 0.69) gave 2913 generic cells, 325 of them flops, and no
+latch.
 
-8 Implementation
-================
+tests/faults/reversed_band_fail.patch is a planted fault that reverses the
+band_fail bits of the own readings. Applied to a copy of the project, it
+makes the testbench print failures above 0.
+
+10 Implementation
+=================
 
 flow/run.sh takes the sequencer through the stock OpenROAD flow for
 ihp-sg13g2 with the settings of flow/config.mk and the constraints of
@@ -385,9 +543,8 @@ with its extracted parasitics, one corner at a time, and prints the worst
 setup and hold slack over both corners and the detailed router's violation
 count (flow/figures.py).
 
-The run below is the selftest_flow bench of signoff/alolna4.toml on commit
-5995247 (``signoff sim signoff/alolna4.toml selftest_flow --corner typical``,
-5 min 12 s on four cores).
+The run below is ``sh flow/run.sh`` with FLOW_CORES=3 on the RTL and
+generated constants of this document, on commit fb5ec32 (7 min 44 s).
 
 .. list-table::
    :header-rows: 1
@@ -396,62 +553,39 @@ The run below is the selftest_flow bench of signoff/alolna4.toml on commit
      - Result
      - Limit
    * - Worst setup slack, slow and fast
-     - 36.92 ns
+     - 36.33 ns
      - at least 0
    * - Worst hold slack, slow and fast
-     - 0.093 ns
+     - 0.088 ns
      - at least 0
    * - Detailed-route violations
      - 0
      - 0
-   * - Cell area, 33 % of the core
-     - 22912 um2
+   * - Cell area, 35 % of the core
+     - 61505 um2
      -
 
-9 Co-Simulation
-===============
+The cell area is 2.7 times that of the four-reading sequencer (22912 um2).
+Mapped by Yosys to the typical library, the pair check takes 46 % of the
+logic area (18597 of 40454 um2), with 96 flops for its four readings and two
+60-bit product registers.
+
+11 Co-Simulation
+================
 
 ``make cosim`` compiles selftest_seq with tb/cosim_top.sv in Icarus and runs
 it inside ngspice through d_cosim (benches/cosim.sp, tools/cosim.toml). The
 sequencer drives EN and TEST of the transistor-level amplifier through 1 kohm
-with 100 ps edges, with the core from its extraction and the other blocks
-from their schematics, at typical. tb/cosim_top.sv also holds the tester's
-handshake, which switches the CW source of the band shown on band[1:0] at
+with 100 ps edges, at typical. tb/cosim_top.sv also holds the tester's
+handshake, which switches the CW source of the tone shown on band[1:0] at
 -25 dBm 50 ns after rf_req, and the ADC's handshake, which takes the code two
 clocks after adc_req. ngspice quantizes the selected DET pin, loaded with
 1 pF, to 12 bits of VDD/4096. The inductors keep a Q of 10 at 3.5 GHz for
 the whole run, so the 2.3 GHz state sees more gain and the 5.8 GHz state
 less than in the sign-off benches.
 
-The run on commit 5995247 (22 min 20 s on one core) ended with done and pass
-high, band_fail 0000 and timeout low at 10.78 us. The codes it took are
-listed below, with the gain reading that follows from them.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Band
-     - Input, off and on
-     - Output, off and on
-     - din, dout (codes)
-     - Gain reading
-   * - 2.3 GHz
-     - 2831, 2796
-     - 2831, 2680
-     - 35, 151
-     - 18.2 dB
-   * - 2.5 GHz
-     - 2831, 2777
-     - 2831, 2689
-     - 54, 142
-     - 16.0 dB
-   * - 3.5 GHz
-     - 2831, 2753
-     - 2831, 2733
-     - 78, 98
-     - 12.8 dB
-   * - 5.8 GHz
-     - 2831, 2776
-     - 2831, 2770
-     - 55, 61
-     - 12.3 dB
+The last co-simulation ran the four-reading sequence that came before this
+one, on commit 5995247, and ended with done and pass high. The six-reading
+sequence has not been co-simulated. With the co-simulation's fast tester it
+needs about 26 us of transient, more than the 14 us that benches/cosim.sp
+runs.

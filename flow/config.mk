@@ -7,6 +7,9 @@ export PLATFORM      = ihp-sg13g2
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/selftest_seq.sv
 export SDC_FILE      = $(PROJECT_ROOT)/flow/selftest_seq.sdc
 
+# The windows come from rtl/selftest_windows.svh, which the sequencer includes.
+export VERILOG_INCLUDE_DIRS = $(PROJECT_ROOT)/rtl
+
 # The sequencer is SystemVerilog, which Yosys's own reader takes only in part.
 export SYNTH_HDL_FRONTEND = slang
 

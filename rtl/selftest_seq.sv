@@ -4,10 +4,6 @@
 
 module selftest_seq #(
     parameter int SETTLE   = 8,     // 400 ns, past the detector start and 9 loaded DET time constants
-    parameter int FLOOR    = 8,     // least input change in codes, under half the least reading
-    parameter int SCALE    = 256,   // window multiples are LOWER/SCALE and UPPER/SCALE
-    parameter int LOWER    = 107,   // 8.03 dB reading, 8 dB rounded inward
-    parameter int UPPER    = 1684,  // 19.9998 dB reading, 20 dB rounded inward
     parameter int ADC_WAIT = 64,    // 3.2 us for each phase of the ADC handshake
     parameter int RF_WAIT  = 65535  // 3.3 ms for the tester's source to switch
 ) (
@@ -32,14 +28,34 @@ module selftest_seq #(
     output logic        timeout
 );
 
+    // Floor, windows and pair guard, generated from the transistor runs
+    `include "selftest_windows.svh"
+
     // ==========================================================================
     // Widths
     // ==========================================================================
-    localparam int WAIT_MAX  = (RF_WAIT > ADC_WAIT) ? ((RF_WAIT > SETTLE) ? RF_WAIT : SETTLE)
-                                                    : ((ADC_WAIT > SETTLE) ? ADC_WAIT : SETTLE);
-    localparam int WAIT_W    = $clog2(WAIT_MAX + 1);
-    localparam int FACTOR    = (UPPER > SCALE) ? UPPER : SCALE;
-    localparam int PRODUCT_W = 12 + $clog2(FACTOR + 1);
+    function automatic int larger(input int first, input int second);
+        return (first > second) ? first : second;
+    endfunction
+
+    localparam int STEPS      = 6;
+    localparam int LAST_STEP  = STEPS - 1;
+    localparam int WAIT_MAX   = larger(larger(RF_WAIT, ADC_WAIT), SETTLE);
+    localparam int WAIT_W     = $clog2(WAIT_MAX + 1);
+    localparam int WINDOW_MAX = larger(larger(larger(UPPER_2G3, UPPER_2G5), larger(UPPER_3G5, UPPER_5G8)),
+                                       WINDOW_SCALE);
+    localparam int PRODUCT_W  = 12 + $clog2(WINDOW_MAX + 1);
+    localparam int FACTORS    = 4;
+    localparam int BASE_W     = 12 * FACTORS;
+    localparam int PAIR_W     = BASE_W + 12;
+
+    // Pair slots: a = 111 at 2.3 GHz, b = 111 at 2.5 GHz, c = 011 at 2.3 GHz,
+    // d = 011 at 2.5 GHz
+    localparam int SLOT_A = 0;
+    localparam int SLOT_B = 1;
+    localparam int SLOT_C = 2;
+    localparam int SLOT_D = 3;
+    localparam logic [3:0] PAIR_BANDS = 4'b0011;
 
     typedef enum logic [3:0] {
         IDLE,
@@ -51,10 +67,13 @@ module selftest_seq #(
         READ_ON_IN,
         READ_ON_OUT,
         TONE_OFF,
-        JUDGE
+        JUDGE,
+        PAIR_PRODUCT,
+        PAIR_JUDGE
     } state_t;
 
     state_t               state;
+    logic [2:0]           step;
     logic [WAIT_W-1:0]    wait_count;
     logic                 start_last;
     logic [1:0]           ack_sync;
@@ -63,6 +82,8 @@ module selftest_seq #(
     logic [11:0]          off_out;
     logic [11:0]          on_in;
     logic [11:0]          on_out;
+    logic [11:0]          pair_in  [0:3];
+    logic [11:0]          pair_out [0:3];
 
     logic                 start_rise;
     logic                 ack_seen;
@@ -71,24 +92,81 @@ module selftest_seq #(
     logic                 adc_expired;
     logic                 rf_expired;
     logic                 select;
+    logic                 own_band;
+    logic                 stored;
 
     logic [11:0]          change_in;
     logic [11:0]          change_out;
     logic [PRODUCT_W-1:0] out_scaled;
     logic [PRODUCT_W-1:0] in_lower;
     logic [PRODUCT_W-1:0] in_upper;
+    logic                 window_fail;
+    logic                 cross_fail;
     logic                 judged_fail;
-    logic [3:0]           band_bit;
+    logic [3:0]           step_bits;
+
+    logic [1:0]           factor;
+    logic [5:0]           factor_bit;
+    logic [11:0]          numerator_factor;
+    logic [11:0]          denominator_factor;
+    logic [PAIR_W-1:0]    numerator;
+    logic [PAIR_W-1:0]    denominator;
+    logic [12:0]          numerator_top;
+    logic [12:0]          denominator_top;
+    logic                 pair_fail;
+    logic [3:0]           final_fail;
 
     // ==========================================================================
-    // Band enables
+    // Steps
     // ==========================================================================
-    function automatic logic [2:0] band_enables(input logic [1:0] index);
+    // The four bands in their own states, then the 2.3 GHz state at the
+    // 2.5 GHz tone and the 2.5 GHz state at the 2.3 GHz tone.
+    function automatic logic [2:0] step_enables(input logic [2:0] index);
         case (index)
-            2'd0:    return 3'b111;
-            2'd1:    return 3'b011;
-            2'd2:    return 3'b001;
-            default: return 3'b000;
+            3'd0:    return 3'b111;
+            3'd1:    return 3'b011;
+            3'd2:    return 3'b001;
+            3'd3:    return 3'b000;
+            3'd4:    return 3'b111;
+            default: return 3'b011;
+        endcase
+    endfunction
+
+    function automatic logic [1:0] step_tone(input logic [2:0] index);
+        case (index)
+            3'd0:    return 2'd0;
+            3'd1:    return 2'd1;
+            3'd2:    return 2'd2;
+            3'd3:    return 2'd3;
+            3'd4:    return 2'd1;
+            default: return 2'd0;
+        endcase
+    endfunction
+
+    function automatic logic [1:0] step_slot(input logic [2:0] index);
+        case (index)
+            3'd0:    return 2'(SLOT_A);
+            3'd1:    return 2'(SLOT_D);
+            3'd4:    return 2'(SLOT_B);
+            default: return 2'(SLOT_C);
+        endcase
+    endfunction
+
+    function automatic logic [PRODUCT_W-1:0] window_lower(input logic [1:0] index);
+        case (index)
+            2'd0:    return PRODUCT_W'(LOWER_2G3);
+            2'd1:    return PRODUCT_W'(LOWER_2G5);
+            2'd2:    return PRODUCT_W'(LOWER_3G5);
+            default: return PRODUCT_W'(LOWER_5G8);
+        endcase
+    endfunction
+
+    function automatic logic [PRODUCT_W-1:0] window_upper(input logic [1:0] index);
+        case (index)
+            2'd0:    return PRODUCT_W'(UPPER_2G3);
+            2'd1:    return PRODUCT_W'(UPPER_2G5);
+            2'd2:    return PRODUCT_W'(UPPER_3G5);
+            default: return PRODUCT_W'(UPPER_5G8);
         endcase
     endfunction
 
@@ -126,13 +204,57 @@ module selftest_seq #(
     // ==========================================================================
     // Window
     // ==========================================================================
+    // A cross reading has no window of its own. Both of its changes must
+    // clear FLOOR, so that the pair check never rests on an empty reading.
+    assign own_band    = (step < 3'd4);
+    assign stored      = (step != 3'd2) && (step != 3'd3);
     assign change_in   = (off_in > on_in) ? off_in - on_in : '0;
     assign change_out  = (off_out > on_out) ? off_out - on_out : '0;
-    assign out_scaled  = PRODUCT_W'(change_out) * PRODUCT_W'(SCALE);
-    assign in_lower    = PRODUCT_W'(change_in) * PRODUCT_W'(LOWER);
-    assign in_upper    = PRODUCT_W'(change_in) * PRODUCT_W'(UPPER);
-    assign judged_fail = (change_in < 12'(FLOOR)) || (out_scaled < in_lower) || (out_scaled > in_upper);
-    assign band_bit    = 4'b0001 << band;
+    assign out_scaled  = PRODUCT_W'(change_out) * PRODUCT_W'(WINDOW_SCALE);
+    assign in_lower    = PRODUCT_W'(change_in) * window_lower(step[1:0]);
+    assign in_upper    = PRODUCT_W'(change_in) * window_upper(step[1:0]);
+    assign window_fail = (change_in < 12'(FLOOR)) || (out_scaled < in_lower) || (out_scaled > in_upper);
+    assign cross_fail  = (change_in < 12'(FLOOR)) || (change_out < 12'(FLOOR));
+    assign judged_fail = own_band ? window_fail : cross_fail;
+    assign step_bits   = own_band ? (4'b0001 << step[1:0]) : PAIR_BANDS;
+
+    // ==========================================================================
+    // Pair check
+    // ==========================================================================
+    // out_a out_d in_b in_c PAIR_SCALE >= in_a in_d out_b out_c PAIR_GUARD,
+    // the separation of the two states over the two tones without a log.
+    // Each side starts from slot a and multiplies by one 12-bit factor at a
+    // time, shifting and adding over 48 clocks with the running product in
+    // the low BASE_W bits, so a 12-bit adder stands in for a multiplier.
+    // Slot a times three factors fits BASE_W, so each factor starts with the
+    // top 12 bits clear.
+    always_comb begin
+        case (factor)
+            2'd0: begin
+                numerator_factor   = pair_out[SLOT_D];
+                denominator_factor = pair_in[SLOT_D];
+            end
+            2'd1: begin
+                numerator_factor   = pair_in[SLOT_B];
+                denominator_factor = pair_out[SLOT_B];
+            end
+            2'd2: begin
+                numerator_factor   = pair_in[SLOT_C];
+                denominator_factor = pair_out[SLOT_C];
+            end
+            default: begin
+                numerator_factor   = 12'(PAIR_SCALE);
+                denominator_factor = 12'(PAIR_GUARD);
+            end
+        endcase
+    end
+
+    assign numerator_top   = {1'b0, numerator[PAIR_W-1:BASE_W]}
+                           + (numerator[0] ? {1'b0, numerator_factor} : 13'd0);
+    assign denominator_top = {1'b0, denominator[PAIR_W-1:BASE_W]}
+                           + (denominator[0] ? {1'b0, denominator_factor} : 13'd0);
+    assign pair_fail       = (numerator < denominator);
+    assign final_fail      = band_fail | (pair_fail ? PAIR_BANDS : 4'b0000);
 
     // ==========================================================================
     // Sequence
@@ -140,6 +262,7 @@ module selftest_seq #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state      <= IDLE;
+            step       <= '0;
             wait_count <= '0;
             en         <= '0;
             test       <= 1'b0;
@@ -156,6 +279,14 @@ module selftest_seq #(
             off_out    <= '0;
             on_in      <= '0;
             on_out     <= '0;
+            for (int slot = 0; slot < 4; slot++) begin
+                pair_in[slot]  <= '0;
+                pair_out[slot] <= '0;
+            end
+            factor      <= '0;
+            factor_bit  <= '0;
+            numerator   <= '0;
+            denominator <= '0;
         end else begin
             case (state)
 
@@ -164,15 +295,20 @@ module selftest_seq #(
                     test <= reg_test;
                     if (start_rise) begin
                         state      <= SETTLE_OFF;
+                        step       <= '0;
                         wait_count <= '0;
-                        band       <= '0;
-                        en         <= band_enables(2'd0);
+                        band       <= step_tone(3'd0);
+                        en         <= step_enables(3'd0);
                         test       <= 1'b1;
                         busy       <= 1'b1;
                         done       <= 1'b0;
                         pass       <= 1'b0;
                         band_fail  <= '0;
                         timeout    <= 1'b0;
+                        for (int slot = 0; slot < 4; slot++) begin
+                            pair_in[slot]  <= '0;
+                            pair_out[slot] <= '0;
+                        end
                     end
                 end
 
@@ -226,7 +362,7 @@ module selftest_seq #(
                         adc_req    <= 1'b0;
                         rf_req     <= 1'b0;
                         wait_count <= '0;
-                        band_fail  <= band_fail | band_bit;
+                        band_fail  <= band_fail | step_bits;
                         timeout    <= 1'b1;
                         state      <= TONE_OFF;
                     end else begin
@@ -241,7 +377,7 @@ module selftest_seq #(
                     end else if (rf_expired) begin
                         rf_req     <= 1'b0;
                         wait_count <= '0;
-                        band_fail  <= band_fail | band_bit;
+                        band_fail  <= band_fail | step_bits;
                         timeout    <= 1'b1;
                         state      <= TONE_OFF;
                     end else begin
@@ -256,7 +392,7 @@ module selftest_seq #(
                         wait_count <= '0;
                     end else if (rf_expired) begin
                         wait_count <= '0;
-                        band_fail  <= band_fail | band_bit;
+                        band_fail  <= band_fail | step_bits;
                         timeout    <= 1'b1;
                         state      <= JUDGE;
                     end else begin
@@ -267,20 +403,50 @@ module selftest_seq #(
                 JUDGE: begin
                     wait_count <= '0;
                     if (judged_fail) begin
-                        band_fail <= band_fail | band_bit;
+                        band_fail <= band_fail | step_bits;
                     end
-                    if (band == 2'd3) begin
-                        state <= IDLE;
-                        en    <= reg_en;
-                        test  <= reg_test;
-                        busy  <= 1'b0;
-                        done  <= 1'b1;
-                        pass  <= ~|(band_fail | (judged_fail ? band_bit : 4'b0000));
+                    if (stored) begin
+                        pair_in[step_slot(step)]  <= change_in;
+                        pair_out[step_slot(step)] <= change_out;
+                    end
+                    if (step == 3'(LAST_STEP)) begin
+                        state       <= PAIR_PRODUCT;
+                        factor      <= '0;
+                        factor_bit  <= '0;
+                        numerator   <= PAIR_W'(pair_out[SLOT_A]);
+                        denominator <= PAIR_W'(pair_in[SLOT_A]);
                     end else begin
                         state <= SETTLE_OFF;
-                        band  <= band + 1'b1;
-                        en    <= band_enables(band + 1'b1);
+                        step  <= step + 1'b1;
+                        band  <= step_tone(step + 1'b1);
+                        en    <= step_enables(step + 1'b1);
                     end
+                end
+
+                PAIR_PRODUCT: begin
+                    numerator   <= {numerator_top, numerator[BASE_W-1:1]};
+                    denominator <= {denominator_top, denominator[BASE_W-1:1]};
+                    if (factor_bit == 6'(BASE_W - 1)) begin
+                        factor_bit <= '0;
+                        factor     <= factor + 1'b1;
+                        if (factor == 2'(FACTORS - 1)) begin
+                            state <= PAIR_JUDGE;
+                        end
+                    end else begin
+                        factor_bit <= factor_bit + 1'b1;
+                    end
+                end
+
+                // The pair check can't tell which of the 2.3 and 2.5 GHz
+                // states moved, so it fails both bands.
+                PAIR_JUDGE: begin
+                    state     <= IDLE;
+                    en        <= reg_en;
+                    test      <= reg_test;
+                    busy      <= 1'b0;
+                    done      <= 1'b1;
+                    band_fail <= final_fail;
+                    pass      <= ~|final_fail;
                 end
 
                 default: begin

@@ -16,7 +16,7 @@ run_bench() {
     figure=$2
     log=$out/$bench.log
 
-    if ! iverilog -g2012 -Wall -Wno-timescale -o "$out/$bench.vvp" \
+    if ! iverilog -g2012 -Wall -Wno-timescale -I "$root/rtl" -I "$root/tb" -o "$out/$bench.vvp" \
             "$root/rtl/selftest_seq.sv" "$root/tb/$bench.sv" > "$out/$bench.compile.log" 2>&1; then
         cat "$out/$bench.compile.log" >&2
         echo "error: $bench does not compile" >&2

@@ -13,8 +13,14 @@ module selftest_tb;
     localparam real TAU_NS    = 8.9;     // loaded DET time constant, slow_cold, 1 pF
     localparam real START_NS  = 160.0;   // detector start after TEST rises
     localparam real SETTLE_NS = 400.0;   // least wait before a code, from the two above
-    localparam real DETUNE    = 0.05;    // output change with EN set for another band
-    localparam real CASE_NS   = 30.0e6;  // bound on one sequence, above 4 x 2 x RF_WAIT
+    localparam real CASE_NS   = 45.0e6;  // bound on one sequence, above 6 x 2 x RF_WAIT
+    localparam int  STEPS     = 6;
+    localparam int  GOOD      = 0;       // case kinds of selftest_cases.svh
+    localparam int  FAULT     = 1;
+    localparam int  EDGE      = 2;
+
+    // Floor, windows and pair guard of the sequencer
+    `include "selftest_windows.svh"
 
     // ==========================================================================
     // Sequencer
@@ -64,79 +70,125 @@ module selftest_tb;
 
     always #(CLOCK_NS / 2.0) clk = ~clk;
 
-    function automatic logic [2:0] band_code(input int index);
-        case (index)
-            0:       return 3'b111;
-            1:       return 3'b011;
-            2:       return 3'b001;
-            default: return 3'b000;
-        endcase
+    // The four bands in their own states, then the 2.3 GHz state at the
+    // 2.5 GHz tone and the 2.5 GHz state at the 2.3 GHz tone
+    logic [2:0] step_state [0:STEPS-1] = '{3'b111, 3'b011, 3'b001, 3'b000, 3'b111, 3'b011};
+    int         step_tone  [0:STEPS-1] = '{0, 1, 2, 3, 1, 0};
+
+    function automatic int step_of(input logic [2:0] state, input int tone);
+        for (int step = 0; step < STEPS; step++) begin
+            if (step_state[step] === state && step_tone[step] == tone) begin
+                return step;
+            end
+        end
+        return -1;
     endfunction
 
     // ==========================================================================
     // Case settings
     // ==========================================================================
-    real vdd;
-    real off_level [0:1];          // DET level with the tone off, input and output pin
-    real fall      [0:1][0:3];     // DET fall with the tone on, per pin and band
-    bit  ibias_open;
-    bit  test_dead;
-    bit  tone_missing;
-    int  adc_delay;                // cycles from adc_req to adc_valid
-    int  adc_hold;                 // cycles adc_valid stays high after adc_req falls
-    int  adc_stuck_from;           // conversion from which adc_valid never falls
-    int  adc_missing;              // conversion left unanswered
-    real ack_delay [0:3];          // rf_ack rise after rf_req, ns, negative for never
-    real release_ns;               // rf_ack fall after rf_req falls
-    int  ack_stuck_band;           // band whose rf_ack never falls
-    int  model_epoch = 0;
-    bit  watch = 1'b0;             // monitors on, and held handshakes kept
-    bit  clean = 1'b0;             // no timeout expected
+    real        vdd;
+    real        off_level [0:1];            // DET level with the tone off, input and output pin
+    real        on_level  [0:STEPS-1][0:1]; // DET level with the tone on, per step and pin
+    string      run_name;
+    int         run_kind;
+    logic [3:0] run_expect;                 // band_fail of the reference judgement
+    logic [3:0] run_wrong;                  // bands read in a state other than their own
+    bit         ibias_open;
+    bit         test_dead;
+    bit         tone_missing;
+    int         adc_delay;                  // cycles from adc_req to adc_valid
+    int         adc_hold;                   // cycles adc_valid stays high after adc_req falls
+    int         adc_stuck_from;             // conversion from which adc_valid never falls
+    int         adc_missing;                // conversion left unanswered
+    real        ack_delay [0:3];            // rf_ack rise after rf_req per tone, ns, negative for never
+    real        release_ns;                 // rf_ack fall after rf_req falls
+    int         ack_stuck_request;          // rf_req whose rf_ack never falls
+    int         model_epoch = 0;
+    bit         watch = 1'b0;               // monitors on, and held handshakes kept
+    bit         clean = 1'b0;               // no timeout expected
 
-    // Readings of the detector bench, extracted core, -25 dBm, 2.3 GHz
-    task automatic set_part(input real supply, input real level, input real din_mv, input real dout_mv);
+    // Levels in the middle of a code, so each change is a whole number of codes
+    function automatic real code_level(input int code);
+        return (code + 0.5) * vdd / 4096.0;
+    endfunction
+
+    task automatic set_case(input string name, input int kind, input real supply, input logic [3:0] expect_fail,
+                            input logic [3:0] wrong, input int off_in, input int off_out);
+        run_name     = name;
+        run_kind     = kind;
         vdd          = supply;
-        off_level[0] = level;
-        off_level[1] = level;
-        for (int index = 0; index < 4; index++) begin
-            fall[0][index] = din_mv * 1.0e-3;
-            fall[1][index] = dout_mv * 1.0e-3;
+        run_expect   = expect_fail;
+        run_wrong    = wrong;
+        off_level[0] = code_level(off_in);
+        off_level[1] = code_level(off_out);
+        model_epoch++;
+    endtask
+
+    task automatic set_reading(input int step, input logic [2:0] state, input int tone,
+                               input int on_in, input int on_out);
+        check(state === step_state[step] && tone == step_tone[step],
+              $sformatf("cases: reading %0d of %s in state %b at tone %0d", step, run_name, state, tone));
+        on_level[step][0] = code_level(on_in);
+        on_level[step][1] = code_level(on_out);
+        model_epoch++;
+    endtask
+
+    // ADC codes of the transistor runs and of the window edges
+    `include "selftest_cases.svh"
+
+    // Changes in codes from 3000 at 1.2 V, for the cases built by hand
+    int din  [0:STEPS-1];
+    int dout [0:STEPS-1];
+
+    task automatic set_codes;
+        set_case("codes", EDGE, 1.2, 4'b0000, 4'b0000, 3000, 3000);
+        for (int step = 0; step < STEPS; step++) begin
+            on_level[step][0] = code_level(3000 - din[step]);
+            on_level[step][1] = code_level(3000 - dout[step]);
         end
         model_epoch++;
     endtask
 
-    // Levels in the middle of a code, so each change is a whole number of codes
-    int din  [0:3];
-    int dout [0:3];
+    // Output change at the geometric middle of a band's window
+    function automatic int middle_change(input int tone, input int change_in);
+        real lower;
+        real upper;
+        case (tone)
+            0:       begin lower = LOWER_2G3; upper = UPPER_2G3; end
+            1:       begin lower = LOWER_2G5; upper = UPPER_2G5; end
+            2:       begin lower = LOWER_3G5; upper = UPPER_3G5; end
+            default: begin lower = LOWER_5G8; upper = UPPER_5G8; end
+        endcase
+        return $rtoi(change_in * $sqrt(lower * upper) / WINDOW_SCALE + 0.5);
+    endfunction
 
-    task automatic set_codes(input int level_code);
-        real lsb;
-        vdd          = 1.2;
-        lsb          = vdd / 4096.0;
-        off_level[0] = (level_code + 0.5) * lsb;
-        off_level[1] = (level_code + 0.5) * lsb;
-        for (int index = 0; index < 4; index++) begin
-            fall[0][index] = din[index] * lsb;
-            fall[1][index] = dout[index] * lsb;
+    // Own bands at the middle of their windows, and cross readings a quarter
+    // of the own ratio at 200 codes in, which keeps the pair 12 dB apart
+    task automatic set_middle(input int in_2g3, input int in_2g5, input int in_3g5, input int in_5g8);
+        din = '{in_2g3, in_2g5, in_3g5, in_5g8, 200, 200};
+        for (int step = 0; step < 4; step++) begin
+            dout[step] = middle_change(step, din[step]);
         end
-        model_epoch++;
+        dout[4] = $rtoi(200.0 * dout[0] / din[0] / 4.0 + 0.5);
+        dout[5] = $rtoi(200.0 * dout[1] / din[1] / 4.0 + 0.5);
     endtask
 
     task automatic set_defaults;
-        set_part(1.08, 0.7872, 8.94, 12.75);
-        ibias_open     = 1'b0;
-        test_dead      = 1'b0;
-        tone_missing   = 1'b0;
-        adc_delay      = 6;
-        adc_hold       = 0;
-        adc_stuck_from = -1;
-        adc_missing    = -1;
-        ack_delay[0]   = 2513.7;
-        ack_delay[1]   = 1731.2;
-        ack_delay[2]   = 3107.9;
-        ack_delay[3]   = 922.4;
-        release_ns     = 701.3;
-        ack_stuck_band = -1;
+        load_case(0);
+        ibias_open        = 1'b0;
+        test_dead         = 1'b0;
+        tone_missing      = 1'b0;
+        adc_delay         = 6;
+        adc_hold          = 0;
+        adc_stuck_from    = -1;
+        adc_missing       = -1;
+        ack_delay[0]      = 2513.7;
+        ack_delay[1]      = 1731.2;
+        ack_delay[2]      = 3107.9;
+        ack_delay[3]      = 922.4;
+        release_ns        = 701.3;
+        ack_stuck_request = -1;
         model_epoch++;
     endtask
 
@@ -144,9 +196,11 @@ module selftest_tb;
     // Amplifier and detectors
     // ==========================================================================
     // Without bias or TEST the DET pin is not driven, and its 1 pF load holds
-    // the last level whatever the tone does.
+    // the last level whatever the tone does. A state and tone that the case
+    // lists no reading for leaves the pins at their tone-off levels.
     bit  tone_on = 1'b0;
     int  tone_band = 0;
+    bit  unlisted = 1'b0;
     real segment_time   [0:1] = '{0.0, 0.0};
     real segment_level  [0:1] = '{0.0, 0.0};
     real segment_target [0:1] = '{0.0, 0.0};
@@ -166,10 +220,10 @@ module selftest_tb;
 
     always @(detecting or tone_on or tone_band or en or model_epoch) begin
         real now_level;
-        real output_fall;
-        output_fall = fall[1][tone_band];
-        if (en !== band_code(tone_band)) begin
-            output_fall = output_fall * DETUNE;
+        int  step;
+        step = step_of(en, tone_band);
+        if (tone_on && step < 0 && watch) begin
+            unlisted = 1'b1;
         end
         for (int pin = 0; pin < 2; pin++) begin
             now_level           = det_voltage(pin);
@@ -177,8 +231,8 @@ module selftest_tb;
             segment_level[pin]  = now_level;
             segment_driven[pin] = detecting;
             segment_target[pin] = off_level[pin];
-            if (tone_on) begin
-                segment_target[pin] = off_level[pin] - ((pin == 0) ? fall[0][tone_band] : output_fall);
+            if (tone_on && step >= 0) begin
+                segment_target[pin] = on_level[step][pin];
             end
         end
     end
@@ -240,10 +294,14 @@ module selftest_tb;
     // The tester reads band as rf_req rises, switches its source and then
     // raises rf_ack. It gives up a request that falls before it answers.
     int tester_band;
+    int tester_request;
+    int requests_seen;
 
     always begin : tester_model
         wait (rf_req === 1'b1);
-        tester_band = band;
+        tester_band    = band;
+        tester_request = requests_seen;
+        requests_seen++;
         if (ack_delay[tester_band] < 0.0) begin
             wait (rf_req !== 1'b1);
         end else begin
@@ -257,7 +315,7 @@ module selftest_tb;
                 tone_on   = !tone_missing;
                 rf_ack    = 1'b1;
                 wait (rf_req !== 1'b1);
-                if (tester_band == ack_stuck_band) begin
+                if (tester_request == ack_stuck_request) begin
                     wait (watch == 1'b0);
                 end
                 #(release_ns);
@@ -287,18 +345,21 @@ module selftest_tb;
     //   held         done and pass held for 20 cycles after done
     //   done_once    one rise of done in the sequence
     //   requests     rf_req rises and unanswered adc_req as the case expects
-    //   band_order   band 0, 1, 2, 3 at the successive rises of rf_req
+    //   band_order   tone on band and state on EN of each step at the
+    //                successive rises of rf_req
     //   band_early   band set at least one edge before rf_req rises
     //   band_held    band steady while rf_req or rf_ack is high
     //   ack_low      rf_ack low whenever rf_req rises
-    //   ownership    EN and TEST set for the band while busy, else reg_en and
-    //                reg_test of the previous edge
+    //   ownership    EN and TEST set for a step's state and tone while busy,
+    //                else reg_en and reg_test of the previous edge
     //   adc_phase    adc_req rises only with adc_valid low
     //   adc_select   adc_sel steady while adc_req or adc_valid is high
     //   settling     SETTLE_NS from the last change of EN, TEST or the tone to
     //                each adc_req rise
     //   read_order   input then output code, tone off then tone on (cases
     //                with no timeout)
+    //   readings     the tone only on a state and tone the case lists
+    //                (cases with no timeout)
     string failed [$];
     int    failures = 0;
     int    checks = 0;
@@ -338,6 +399,7 @@ module selftest_tb;
     task automatic clear_monitors;
         conversions  = 0;
         rf_requests  = 0;
+        requests_seen = 0;
         adc_requests = 0;
         adc_aborts   = 0;
         done_rises   = 0;
@@ -350,6 +412,7 @@ module selftest_tb;
         bad_select   = 1'b0;
         bad_settle   = 1'b0;
         bad_reads    = 1'b0;
+        unlisted     = 1'b0;
     endtask
 
     always @(band) begin
@@ -365,7 +428,8 @@ module selftest_tb;
 
     always @(posedge rf_req) begin
         if (watch) begin
-            if (band !== 2'(rf_requests)) bad_order = 1'b1;
+            if (rf_requests >= STEPS || band !== 2'(step_tone[rf_requests])
+                || en !== step_state[rf_requests]) bad_order = 1'b1;
             if (band_change >= $realtime) bad_early = 1'b1;
             if (rf_ack !== 1'b0) bad_ack = 1'b1;
             rf_requests++;
@@ -402,7 +466,7 @@ module selftest_tb;
     always @(negedge clk) begin
         if (watch && rst_n === 1'b1 && !sampled_reset) begin
             if (busy === 1'b1) begin
-                if (en !== band_code(band) || test !== 1'b1) bad_owner = 1'b1;
+                if (step_of(en, band) < 0 || test !== 1'b1) bad_owner = 1'b1;
             end else if (en !== sampled_en || test !== sampled_test) begin
                 bad_owner = 1'b1;
             end
@@ -464,6 +528,7 @@ module selftest_tb;
         check(!bad_select, "adc_select: adc_sel steady through a conversion");
         check(!bad_settle, "settling: settling time before every code");
         check(!bad_reads,  "read_order: input and output, tone off then on");
+        check(!clean || !unlisted, "readings: tone on a listed state and tone only");
         $display("case %-24s band_fail %b pass %b timeout %b rf_req %0d adc_req %0d  %0.1f us",
                  case_name, band_fail, pass, timeout, rf_requests, adc_requests, sequence_us);
         watch = 1'b0;
@@ -482,9 +547,37 @@ module selftest_tb;
     // ==========================================================================
     // Cases
     // ==========================================================================
-    // The window is an 8 to 20 dB reading, 10 log10(dout/din) + 11.81875 dB.
-    // The edge cases take din = 100 codes and dout = 41, 42, 657 and 658
-    // codes, which read 7.947, 8.051, 19.994 and 20.001 dB.
+    // Run cases come from selftest_cases.svh: each corner's good part, its six
+    // stuck switches, and the window and pair edges. A stuck switch must fail
+    // the part. A band read in a wrong state that still passes is counted as
+    // a miss of the method and listed, since the sequencer did as judged.
+    int    misses = 0;
+    string missed [$];
+
+    task automatic case_run(input int index);
+        string      name;
+        int         kind;
+        logic [3:0] wrong;
+        load_case(index);
+        name  = run_name;
+        kind  = run_kind;
+        wrong = run_wrong;
+        run_case(name, run_expect, 1'b0, STEPS, 0);
+        case_name = name;
+        if (kind == GOOD) begin
+            check(pass === 1'b1, "good: a good part passes at its corner");
+        end
+        if (kind == FAULT) begin
+            check(pass === 1'b0, "caught: a stuck switch fails the part");
+            check((band_fail & ~wrong & 4'b1100) == 4'b0000,
+                  "good_bands: 3.5 and 5.8 GHz bands in their own state pass");
+            if ((band_fail & wrong) != wrong) begin
+                misses++;
+                missed.push_back($sformatf("%s: band_fail %b leaves %b read in a wrong state",
+                                           name, band_fail, wrong & ~band_fail));
+            end
+        end
+    endtask
 
     task automatic case_passthrough;
         case_name = "passthrough";
@@ -505,7 +598,7 @@ module selftest_tb;
         reg_test = 1'b1;
         repeat (3) @(negedge clk);
         reg_test = 1'b0;
-        end_case(4'b0000, 1'b0, 4, 0);
+        end_case(4'b0000, 1'b0, STEPS, 0);
         check(en === 3'b110 && test === 1'b0, "passthrough: reg_en 110 and reg_test 0 after done");
         reg_en = 3'b000;
         repeat (2) @(negedge clk);
@@ -522,7 +615,7 @@ module selftest_tb;
                 end
             end
         join_none
-        run_case("start_while_busy", 4'b0000, 1'b0, 4, 0);
+        run_case("start_while_busy", 4'b0000, 1'b0, STEPS, 0);
     endtask
 
     task automatic case_reset_mid_sequence;
@@ -544,85 +637,79 @@ module selftest_tb;
         reset_models();
         repeat (4) @(negedge clk);
         check(busy === 1'b0 && rf_req === 1'b0 && adc_req === 1'b0, "reset: idle after release");
-        run_case("after_reset", 4'b0000, 1'b0, 4, 0);
+        run_case("after_reset", 4'b0000, 1'b0, STEPS, 0);
+    endtask
+
+    // Output change of one step cut to 1 %
+    task automatic kill_output(input int step);
+        on_level[step][1] = off_level[1] - 0.01 * (off_level[1] - on_level[step][1]);
+        model_epoch++;
     endtask
 
     initial begin
         set_defaults();
+        check(run_name == "typical_good", $sformatf("cases: case 0 is %s, not typical_good", run_name));
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         repeat (3) @(negedge clk);
 
-        // Good parts at the corners' readings
+        // Good parts and stuck switches at the corners, window and pair edges
         case_passthrough();
-        set_part(1.08, 0.7872, 8.94, 12.75);
-        run_case("good_slow_hot", 4'b0000, 1'b0, 4, 0);
-        set_part(1.32, 0.8931, 13.61, 46.14);
-        run_case("good_fast_cold", 4'b0000, 1'b0, 4, 0);
-        set_part(1.08, 0.6301, 6.87, 13.53);
-        run_case("good_fast_hot_low_vdd", 4'b0000, 1'b0, 4, 0);
+        for (int index = 0; index < RUN_CASES; index++) begin
+            case_run(index);
+        end
 
         // Dead parts
         ibias_open = 1'b1;
         model_epoch++;
-        run_case("ibias_open", 4'b1111, 1'b0, 4, 0);
+        run_case("ibias_open", 4'b1111, 1'b0, STEPS, 0);
         test_dead = 1'b1;
         model_epoch++;
-        run_case("test_dead", 4'b1111, 1'b0, 4, 0);
+        run_case("test_dead", 4'b1111, 1'b0, STEPS, 0);
         tone_missing = 1'b1;
-        run_case("no_tone", 4'b1111, 1'b0, 4, 0);
-        fall[1][2] = 12.75e-3 * 0.01;
-        model_epoch++;
-        run_case("dead_branch_3g5", 4'b0100, 1'b0, 4, 0);
+        run_case("no_tone", 4'b1111, 1'b0, STEPS, 0);
+        kill_output(2);
+        run_case("dead_branch_3g5", 4'b0100, 1'b0, STEPS, 0);
 
-        // Window edges, in both orders
-        din  = '{100, 100, 100, 100};
-        dout = '{42, 41, 657, 658};
-        set_codes(3000);
-        run_case("window_edges", 4'b1010, 1'b0, 4, 0);
-        dout = '{658, 657, 41, 42};
-        set_codes(3000);
-        run_case("window_edges_reversed", 4'b0101, 1'b0, 4, 0);
+        // Code floor, own and cross readings
+        set_middle(8, 7, 7, 8);
+        set_codes();
+        run_case("code_floor", 4'b0110, 1'b0, STEPS, 0);
+        set_middle(60, 60, 60, 60);
+        din[4] = 7;
+        set_codes();
+        run_case("cross_input_floor", 4'b0011, 1'b0, STEPS, 0);
+        set_middle(60, 60, 60, 60);
+        dout[5] = 7;
+        set_codes();
+        run_case("cross_output_floor", 4'b0011, 1'b0, STEPS, 0);
 
-        // Code floor
-        din  = '{8, 7, 7, 8};
-        dout = '{16, 14, 14, 16};
-        set_codes(3000);
-        run_case("code_floor", 4'b0110, 1'b0, 4, 0);
-
-        // Products at full width
-        din  = '{1500, 1500, 2000, 600};
-        dout = '{3000, 3400, 3900, 3950};
-        set_codes(4000);
-        run_case("full_width", 4'b1000, 1'b0, 4, 0);
-
-        // Output rises with the tone
-        din  = '{50, 50, 50, 50};
-        dout = '{150, -20, 150, 150};
-        set_codes(2000);
-        run_case("output_rises", 4'b0010, 1'b0, 4, 0);
+        // Output rises with the tone; the pair check then fails as well
+        set_middle(50, 50, 50, 50);
+        dout[1] = -20;
+        set_codes();
+        run_case("output_rises", 4'b0011, 1'b0, STEPS, 0);
 
         // ADC handshake
         adc_hold = 20;
-        run_case("adc_valid_held_short", 4'b0000, 1'b0, 4, 0);
+        run_case("adc_valid_held_short", 4'b0000, 1'b0, STEPS, 0);
         adc_hold = 20;
-        fall[1][1] = 12.75e-3 * 0.01;
-        model_epoch++;
-        run_case("adc_valid_held_dead_2g5", 4'b0010, 1'b0, 4, 0);
+        kill_output(1);
+        run_case("adc_valid_held_dead_2g5", 4'b0011, 1'b0, STEPS, 0);
         adc_stuck_from = 5;
-        run_case("adc_valid_stuck", 4'b1110, 1'b1, 2, 0);
+        run_case("adc_valid_stuck", 4'b1111, 1'b1, 2, 0);
         adc_delay = 50;
-        run_case("adc_valid_late", 4'b0000, 1'b0, 4, 0);
+        run_case("adc_valid_late", 4'b0000, 1'b0, STEPS, 0);
         adc_missing = 14;
-        run_case("adc_valid_missing", 4'b1000, 1'b1, 4, 1);
+        run_case("adc_valid_missing", 4'b1000, 1'b1, STEPS, 1);
 
         // Tester handshake
         ack_delay[1] = 2.5e6;
-        run_case("rf_ack_late", 4'b0000, 1'b0, 4, 0);
+        run_case("rf_ack_late", 4'b0000, 1'b0, STEPS, 0);
         ack_delay[2] = -1.0;
-        run_case("rf_ack_missing", 4'b0100, 1'b1, 4, 0);
-        ack_stuck_band = 3;
-        run_case("rf_ack_stuck", 4'b1000, 1'b1, 4, 0);
+        run_case("rf_ack_missing", 4'b0100, 1'b1, STEPS, 0);
+        ack_stuck_request = STEPS - 1;
+        run_case("rf_ack_stuck", 4'b0011, 1'b1, STEPS, 0);
 
         // Control
         case_start_while_busy();
@@ -632,6 +719,10 @@ module selftest_tb;
         foreach (failed[index]) begin
             $display("failed %s", failed[index]);
         end
+        foreach (missed[index]) begin
+            $display("miss %s", missed[index]);
+        end
+        $display("misses = %0d", misses);
         $display("failures = %0d", failures);
         $finish;
     end

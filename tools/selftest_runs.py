@@ -1,0 +1,219 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# selftest_runs.py  Transistor runs behind the self-test windows
+# ==============================================================================
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import runs
+from runs import measure
+
+CONFIG   = "tools/selftest.toml"
+OUT      = "build/selftest_runs"
+CSV      = "tb/selftest_readings.csv"
+CORES    = "3"
+CORNERS  = ["typical", "slow_cold", "slow_hot", "fast_cold"]
+LEVELS   = [-25, -40]
+CODES    = range(8)
+STATE    = "states"
+DETECTOR = "selftest_detector"
+
+# Own code of each tone, EN2 EN1 EN0 as an integer
+OWN_CODE = {tone: int(runs.STATES[tone], 2) for tone in runs.BANDS}
+
+STATE_FIGURES    = ["s21_db", "match_db", "pins_db"]
+DETECTOR_FIGURES = ["din_mv", "dout_mv", "raw_db", "reading_db", "pins_db"]
+HEADER           = ["corner", "bench", "code", "tone_ghz", "rf_dbm", "figure", "value"]
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+NUMBER      = r"-?[0-9]+(?:\.[0-9]*)?(?:e[+-]?[0-9]+)?"
+POINT       = re.compile(rf"^(?P<corner>[a-z_]+?)_band_ghz_(?P<tone>{NUMBER})_rf_dbm_(?P<level>{NUMBER})$")
+
+
+# ------------------------------------------------------------------------------
+# Figures printed by a run
+# ------------------------------------------------------------------------------
+
+def read_figures(path):
+    """Every "name = number" line of a log. A name given twice must agree."""
+    path = Path(path)
+    figures = {}
+    for number, line in enumerate(measure.read_text(path).splitlines(), 1):
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name = match.group(1)
+        value = measure.parse_number(match.group(2), f"{path} line {number}")
+        if name in figures and figures[name] != value:
+            raise measure.MeasureError(f"{path}: {name} is printed twice with different values")
+        figures[name] = value
+    return figures
+
+
+def require(figures, names, where):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise measure.MeasureError(f"{where}: no figure {', '.join(missing)}")
+    return {name: figures[name] for name in names}
+
+
+def label(tone):
+    return runs.LABELS[tone]
+
+
+def state_figures(folder):
+    """supply_v, pair_separation_db and (code, tone) -> figures of a states run."""
+    figures = read_figures(Path(folder) / "run.log")
+    where = f"{folder}/run.log"
+    whole = require(figures, ["supply_v", "pair_separation_db"], where)
+
+    states = {}
+    for code in CODES:
+        for tone in runs.BANDS:
+            names = [f"{name}_c{code}_t{label(tone)}" for name in STATE_FIGURES]
+            values = require(figures, names, where)
+            s21, match, pins = (values[name] for name in names)
+            if abs(s21 - match - pins) > 1e-6:
+                raise measure.MeasureError(f"{where}: pins_db is not s21_db less match_db at code {code}, {tone} GHz")
+            states[(code, tone)] = dict(zip(STATE_FIGURES, (s21, match, pins)))
+    return whole, states
+
+
+def detector_figures(folder):
+    """Figures of the post script and the tone-off DET levels of a detector run."""
+    folder = Path(folder)
+    post = Path(folder) / "post.log"
+    for line in measure.read_text(post).splitlines():
+        if line.startswith("error:"):
+            raise measure.MeasureError(f"{post}: {line}")
+    figures = read_figures(post)
+    require(figures, DETECTOR_FIGURES, str(post))
+
+    # DET levels with the tone off, from the same window as the post script's
+    params = measure.read_params(folder / "params.txt", ["off_start", "off_stop"])
+    time, (det_in, det_out, _, _, vdd) = measure.read_transient(folder / "det.txt", 5)
+    start, stop = params["off_start"], params["off_stop"]
+    figures["off_in_v"] = measure.window_mean(time, det_in, start, stop, "v(det_in) off")
+    figures["off_out_v"] = measure.window_mean(time, det_out, start, stop, "v(det_out) off")
+    figures["vdd_v"] = measure.window_mean(time, vdd, start, stop, "v(vdd) off")
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Run folders
+# ------------------------------------------------------------------------------
+
+def state_folders(out):
+    place = Path(out) / "spec" / STATE
+    found = {child.name: child for child in sorted(place.iterdir())} if place.is_dir() else {}
+    if sorted(found) != sorted(CORNERS):
+        raise measure.MeasureError(f"{place} holds {sorted(found)}, expected the runs {CORNERS}")
+    return found
+
+
+def detector_folders(out):
+    """(corner, tone, level) -> folder, for a folder holding exactly those runs."""
+    place = Path(out) / "spec" / DETECTOR
+    if not place.is_dir():
+        raise measure.MeasureError(f"{place} is missing")
+
+    folders = {}
+    for child in sorted(place.iterdir()):
+        match = POINT.match(child.name)
+        if not match or match["corner"] not in CORNERS:
+            raise measure.MeasureError(f"{child} is not a run of this script")
+        tones = [tone for tone in runs.BANDS if float(tone) == float(match["tone"])]
+        level = float(match["level"])
+        if len(tones) != 1 or level not in LEVELS:
+            raise measure.MeasureError(f"{child} is not at a band centre and level of this script")
+        key = (match["corner"], tones[0], int(level))
+        if key in folders:
+            raise measure.MeasureError(f"{child} repeats the run {folders[key]}")
+        folders[key] = child
+
+    wanted = [(corner, tone, level) for corner in CORNERS for tone in runs.BANDS for level in LEVELS]
+    missing = [key for key in wanted if key not in folders]
+    if missing:
+        raise measure.MeasureError(f"{place} lacks {len(missing)} runs, first {missing[0]}")
+    return folders
+
+
+# ------------------------------------------------------------------------------
+# Table
+# ------------------------------------------------------------------------------
+
+def rows(state_out, detector_out):
+    table = []
+    for corner, folder in state_folders(state_out).items():
+        whole, states = state_figures(folder)
+        table.append([corner, STATE, "", "", "", "supply_v", whole["supply_v"]])
+        for (code, tone), figures in states.items():
+            for name, value in figures.items():
+                table.append([corner, STATE, code, tone, "", name, value])
+        table.append([corner, STATE, "", "", "", "pair_separation_db", whole["pair_separation_db"]])
+
+    for (corner, tone, level), folder in detector_folders(detector_out).items():
+        figures = detector_figures(folder)
+        for name, value in figures.items():
+            table.append([corner, DETECTOR, OWN_CODE[tone], tone, level, name, value])
+
+    order = {corner: index for index, corner in enumerate(CORNERS)}
+    table.sort(key=lambda row: order[row[0]])
+    return table
+
+
+def write_csv(path, provenance, table):
+    lines = [f"# {line}" for line in provenance]
+    lines.append(",".join(HEADER))
+    for row in table:
+        *fields, value = row
+        lines.append(",".join(str(field) for field in fields) + f",{value:.10g}")
+    Path(path).write_text("\n".join(lines) + "\n", encoding="utf-8")
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def simulate(bench, out, sweeps):
+    """signoff sim of one bench at the four corners. Returns the command and
+    signoff's closing line, which names the blocks taken from schematics."""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS)]
+    for name, values in sweeps.items():
+        command += ["--at", f"{name}={','.join(str(value) for value in values)}"]
+    command += ["--samples", "0", "-j", CORES, "--out", out]
+    print(" ".join(command), flush=True)
+    result = subprocess.run(command, cwd=runs.ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    print(result.stdout, end="", flush=True)
+    if result.returncode != 0:
+        raise measure.MeasureError(f"signoff sim of {bench} ended with status {result.returncode}")
+    closing = [line for line in result.stdout.splitlines() if line.startswith("Not a sign-off.")]
+    if len(closing) != 1:
+        raise measure.MeasureError(f"signoff sim of {bench} printed no closing line")
+    return [" ".join(command), f"signoff: {closing[0]}"]
+
+
+def main():
+    state_out = f"{OUT}/{STATE}"
+    detector_out = f"{OUT}/detector"
+    try:
+        revision = runs.revision()
+        commands = [*simulate(STATE, state_out, {}),
+                    *simulate(DETECTOR, detector_out, {"band_ghz": runs.BANDS, "rf_dbm": LEVELS})]
+        table = rows(runs.ROOT / state_out, runs.ROOT / detector_out)
+    except measure.MeasureError as error:
+        print(f"error: {error}")
+        return 1
+
+    provenance = ["generated by tools/selftest_runs.py (make selftest-runs); do not edit",
+                  revision, *commands]
+    write_csv(runs.ROOT / CSV, provenance, table)
+    print(f"{CSV}: {len(table)} figures from {len(CORNERS)} corners")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -107,6 +107,8 @@ finger.
 | `make layout-png` | Renders doc/lna_core_layout.png and doc/out_buffer_layout.png from the built GDS |
 | `make crossings` | Runs the shortest block benches at the crossings in tools/crossings.toml, outside CI |
 | `make selftest` | Runs the sequencer's self-checking testbench and its reset test in Icarus |
+| `make selftest-runs` | Runs the states and detector benches at the four corners (about 10 min) and derives the self-test windows, pair guard and testbench cases from them |
+| `make selftest-windows` | Derives the self-test windows, pair guard and testbench cases again from the recorded runs in tb/selftest_readings.csv |
 | `make flow` | Takes selftest_seq through the stock OpenROAD flow for ihp-sg13g2 and prints its slack and route violations |
 | `make cosim` | Runs selftest_seq in Icarus through d_cosim against the transistor amplifier at typical, all four bands (about 25 min) |
 | `make yield` | Model tank yield over 200 mismatch samples at slow_hot and at fast_cold, 1.08 V, and doc/yield.png |
