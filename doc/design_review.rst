@@ -252,3 +252,90 @@ extraction (fingers merged) and the other blocks from their schematics.
        (section 1.8).
      - Rows headroom (124.16 mV, slow_cold), supply_power (13.58 mW), gain
        and noise_figure at every corner (CI).
+
+4 Review of the Signed-Off Design
+=================================
+
+The signed-off design (CI run on commit 7705a0e) was read again with its
+netlists, benches, sequencer and testbench, and scratch runs changed one
+thing at a time. The table below gives each finding with its fix and the
+run that covers it. "Merged" is the netlist of make extract and
+"per-finger" is Magic's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - RV-6
+     - 5.8 GHz state on the per-finger netlist: S11 of -6.61 dB at
+       slow_hot, so the project's row input_match_5g8 (-8 dB) failed at
+       every corner, because the merged netlist carried 1/ng of the outer
+       gate fringe (M2 at 5.8 GHz, typical: 138.6 fF of drain capacitance
+       as one ng=120 device, 186.4 fF as 120 one-finger devices).
+     - Serious
+     - The merge adds back the fringe that the kit's ng scaling drops, from
+       the kit's cfrw, as one gate-to-drain and one gate-to-source capacitor
+       for each merged device (design notes, section 3.7), and the buffer is
+       drawn and extracted the same way. Match retuned (Lg 4 nH, Ls 1 nH),
+       Lt moved from 1.5 to 1.35 nH, bank re-centred and RL raised to
+       about 940 ohm (design notes, section 4.7). The merged netlist lies
+       within 0.011 % of tank centre, 0.14 dB of S11 and 0.017 dB of S21
+       of the per-finger one at typical in every band (make
+       fringe-compare, circuit of commit 6dc4954). On the kit's own
+       multi-finger netlist only the 5.8 GHz tank centre misses (+8.4 to
+       +11.1 %), recorded by make bracket (design notes, section 8).
+     - Every amplifier row on the netlist with the whole fringe; the
+       fringe-compare step of make check; make bracket and make crossings
+       in the design notes.
+   * - RV-7
+     - 3.5 GHz band: the reading, abs(V(out)/V(in)), lay 2.54 dB below
+       S21 at typical, so the one window of 8.03 to 20 dB passed parts up
+       to about 22.5 dB of S21 and failed good parts below about 10.5 dB.
+     - Serious
+     - One window per band on the ratio of the raw changes, derived by
+       tools/selftest_windows.py from the recorded runs of make
+       selftest-runs (20 log10 abs(1 + S11) over the corners, the
+       compression at the -25 dBm tone and the detector's residual error,
+       with one code of error on each change), and written to
+       rtl/selftest_windows.svh. The guard band left in each band is in
+       the datasheet, section 8.
+     - Row selftest_bench (the transistor readings of every band at every
+       corner, and band-edge cases inside and outside each limit).
+   * - RV-8
+     - S2 stuck off: the 2.3 GHz band read the 2.5 GHz state, 13.2 to
+       14.7 dB, inside the window. Three of the six stuck-at faults passed
+       at some corner.
+     - Serious
+     - Two more readings, the 2.3 GHz state at the 2.5 GHz tone and the
+       2.5 GHz state at the 2.3 GHz tone, and a pair check on the four
+       output changes of the two states at the two tones, against a guard
+       derived from the runs. The other stuck faults fail an own-band
+       window. The tester's procedure takes the same two readings.
+     - Row selftest_bench (one case per stuck fault and corner, readings
+       from the states bench with the band code set apart from the tone);
+       project row pair_separation on the states bench.
+   * - RV-9
+     - slow_cold, EN through 10 kohm with 2 ns edges: the function gain
+       25 ns after the switch was 0.10 dB below its final value, and the
+       gate-feed comment claimed 5 ns.
+     - Minor
+     - The settling bench (make settling) follows the gain in 2 ns windows
+       after a switch from that driver. It settles to 0.1 dB within 35 ns
+       at slow_cold and 25 ns at slow_hot (extracted core and buffer,
+       commit fb5ec32), which the datasheet gives in section 3, and the
+       comment in lna_core now says so.
+     - make settling, recorded in the datasheet.
+   * - RV-10
+     - The rf_detector comments gave a 40 fF tap and a drain level that
+       disagreed with lna_bias, and the sequencer testbench reused the
+       2.3 GHz readings in every band.
+     - Minor
+     - Comments corrected from a scratch operating-point run (detector
+       drain 0.40 to 0.53 V over the corners, input tap 96 fF). The
+       testbench feeds each band the readings of its own transistor runs.
+     - Row selftest_bench.
