@@ -311,18 +311,18 @@ all from the model on the extracted core.
    * - make yield, slow_hot, 1.08 V
      - 200
      - 1.0
-     - -4.09 % (2.3 GHz)
+     - -4.58 % (2.5 GHz)
    * - make yield, fast_cold, 1.08 V
      - 200
      - 1.0
-     - +5.80 % (2.5 GHz)
+     - +4.85 % (2.3 GHz)
 
-The rows are from the CI run on commit 058d4f2. make yield ran ``signoff sim
-signoff/alolna4.toml yield --corner slow_hot,fast_cold --at vdd=1.08
---samples 200`` on commit f7d75e5 in 16 min 15 s on two cores, with no
-failed run. The spread within a corner is small (sigma 0.02 to 0.12
+make yield ran ``signoff sim signoff/alolna4.toml yield --corner
+slow_hot,fast_cold --at vdd=1.08 --samples 200`` on commit a5fe642 (core
+and buffer extracted with the whole gate fringe) on four cores, with no
+failed run. The spread within a corner is small (sigma 0.02 to 0.10
 percentage points), so the yield is set by the corners, which leave at
-least 2.2 points of margin.
+least 3.1 points of margin.
 
 .. image:: yield.png
 

@@ -99,18 +99,21 @@ finger.
 | Command | What it does |
 |---|---|
 | `make` | Simulates the function and sparam benches at typical in all four bands and prints the results |
-| `make check` | Installs the Python packages it needs (in build/venv), draws and extracts the core, runs the tests and runs `signoff run` on each configuration in signoff/ |
+| `make check` | Installs the Python packages it needs (in build/venv), draws and extracts the core and buffer, runs the tests, compares the merged extraction with Magic's per-finger netlist (`make fringe-compare`) and runs `signoff run` on each configuration in signoff/ |
 | `make calibrate` | Runs the detector bench at typical in the 3.5 GHz band; raw_db less pins_db is the conversion ratio typed into that bench |
 | `make taps` | S-parameters with and without the detector taps |
 | `make layout` | Draws the core and the output buffer (build/gds/lna_core.gds, build/gds/out_buffer.gds) with layout/lna_core.py and layout/out_buffer.py |
-| `make extract` | Extracts the drawn core and buffer with `signoff extract` and merges their fingers (build/pex/lna_core.spice, build/pex/out_buffer.spice) |
+| `make extract` | Extracts the drawn core and buffer with `signoff extract`, merges their fingers and adds back the gate fringe that merging drops (build/pex/lna_core.spice, build/pex/out_buffer.spice) |
+| `make fringe-compare` | Tank and sparam benches at typical in every band on the merged netlists and on Magic's per-finger ones; fails beyond 0.5 % of tank centre or 0.3 dB of S11 or S21 |
+| `make bracket` | Tank, sparam and noise benches at the four corners on the signed-off netlists and on the kit's multi-finger ones, side by side (recorded, not gated) |
+| `make settling` | Gain settling to 0.1 dB after a band switch from a 10 kohm EN driver, four corners, every band |
 | `make layout-png` | Renders doc/lna_core_layout.png and doc/out_buffer_layout.png from the built GDS |
 | `make crossings` | Runs the shortest block benches at the crossings in tools/crossings.toml, outside CI |
 | `make selftest` | Runs the sequencer's self-checking testbench and its reset test in Icarus |
 | `make selftest-runs` | Runs the states and detector benches at the four corners (about 10 min) and derives the self-test windows, pair guard and testbench cases from them |
 | `make selftest-windows` | Derives the self-test windows, pair guard and testbench cases again from the recorded runs in tb/selftest_readings.csv |
 | `make flow` | Takes selftest_seq through the stock OpenROAD flow for ihp-sg13g2 and prints its slack and route violations |
-| `make cosim` | Runs selftest_seq in Icarus through d_cosim against the transistor amplifier at typical, all four bands (about 25 min) |
+| `make cosim` | Runs selftest_seq in Icarus through d_cosim against the transistor amplifier at typical, its six readings (about 45 min) |
 | `make yield` | Model tank yield over 200 mismatch samples at slow_hot and at fast_cold, 1.08 V, and doc/yield.png |
 | `make touchstone` | Writes one .s2p file for each band state at typical into build/touchstone/ |
 | `make plots` | Renders the datasheet's S-parameter, tank and detector curves and prints the S21 derived from the detector reading |
@@ -136,4 +139,4 @@ scikit-rf) is served, so none stands in for another.
 | doc/ | Datasheet, design review table, design notes, self-test rules, plots |
 | tests/ | Tests of the post scripts, their cases and the planted faults |
 | layout/ | klayout.db scripts of the core and the output buffer, the finger merge of their extractions, the kit-rule script |
-| tools/ | Record scripts and configurations run outside CI (taps, plots, crossings, co-simulation, datasheet table) |
+| tools/ | Record scripts and configurations run outside CI (taps, plots, crossings, co-simulation, datasheet table, bracket, self-test runs), and the fringe comparison that make check runs |
