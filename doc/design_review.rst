@@ -73,7 +73,10 @@ that covers it.
      - make taps: sparam with and without the taps. The worst change was
        0.0115, in the 5.8 GHz state at typical (schematic, commit 4039816),
        and 0.0109 in the 3.5 and 5.8 GHz states with the extracted core and
-       the 8 um input tap (circuit of commit 4029618).
+       the 8 um input tap (circuit of commit 4029618). After the retune on
+       the whole gate fringe it is 0.0112, in the 5.8 GHz state (extracted
+       core and buffer, make taps on commit e292527 with tools/taps.py
+       taking the built buffer too).
    * - DR-8
      - After done the sequencer still drives the band enables.
      - Minor

@@ -18,8 +18,10 @@ OUT    = "build/signoff/taps"
 CONFIG = "signoff/alolna4.toml"
 LIMIT  = 0.015
 
-# The extracted core is simulated, so each copy takes the built layout too.
-BUILT = ["build/gds/lna_core.gds", "build/pex/lna_core.spice"]
+# The extracted core and buffer are simulated, so each copy takes the built
+# layouts too.
+BUILT = ["build/gds/lna_core.gds", "build/pex/lna_core.spice",
+         "build/gds/out_buffer.gds", "build/pex/out_buffer.spice"]
 TAPS  = ("XTI", "XTO", "XTS", "XDETI", "XDETO")
 
 
