@@ -20,8 +20,8 @@
 
 * Conversion ratio in dB: raw_db less pins_db of this bench at typical in the
 * 3.5 GHz band, on the extracted core and buffer with their gate fringe
-* (raw_db -0.198115, pins_db 11.618424, the circuit of commit 6dc4954).
-.param conv_db    = -11.816539
+* (raw_db -0.025344, pins_db 11.791785, the circuit of commit 0f1de0a).
+.param conv_db    = -11.817129
 
 .csparam band_ghz  = {band_ghz}
 .csparam conv_db   = {conv_db}

@@ -337,10 +337,10 @@ with the same seed are not the same part.
 
 Each detector reading is the change of its DC output, against VDD, between
 the tone off and the tone on. The gain reading is 10 log10 of the ratio of
-the output and input readings less one conversion ratio, -11.8165 dB, taken
+the output and input readings less one conversion ratio, -11.8171 dB, taken
 by the calibration run at typical in the 3.5 GHz band with the extracted
-core and buffer (make calibrate: raw_db -0.198115, pins_db 11.618424,
-circuit of commit 6dc4954). The output tap
+core and buffer (make calibrate: raw_db -0.025344, pins_db 11.791785,
+circuit of commit 0f1de0a). The output tap
 divides about 12 dB more than the input tap, and the ratio absorbs that
 difference.
 
