@@ -434,6 +434,24 @@ four corners (commit 6dc4954) gave S21 of 10.48 to 15.28 dB, S11 of
 (slow_hot), NF of 3.18 dB at most, tank centres of -4.94 to +4.30 %, K of
 6.64 at least, headroom of 124.16 mV and 13.58 mW.
 
+4.8 Cascode gate that followed the tank
+---------------------------------------
+
+After the retune of note 4.7, the model bench read its gain 0.93 dB above
+the transistor S21 at typical and 1.29 dB at fast_cold in the 5.8 GHz
+state, beyond the model_gain row's 1 dB (``signoff sim signoff/alolna4.toml
+model``, commit fb5ec32). With the restored fringe taken out of the core
+again the error fell to 0.02 dB, and taking out M1's gate-to-drain or M2's
+gate-to-tank fringe alone halved it. A scratch copy with vcas held by 1 F
+read 2.0 dB more S21 in that state, so the amplifier itself was losing
+gain. M2's gate sat on 2 pF (14 ohm at 5.8 GHz) and followed the tank
+through about 100 fF of gate-drain capacitance, so M2 degenerated its own
+tank, while the model holds vcas at AC ground. The cascode-gate capacitor
+xccas went to 72 um square (8 pF). S21 in the 5.8 GHz state rose by 1.4 dB
+at typical, and the model gain error became -0.21 to +0.17 dB over the
+corners and bands (``signoff sim signoff/alolna4.toml tank sparam noise
+headroom power stability model``, commit 0f1de0a).
+
 5 Crossings
 ===========
 
