@@ -27,7 +27,8 @@ XDUT    rfin rfout en0 en1 en2 test ibias det_in det_out vdd 0 lna_top fq={band_
 * ------------------------------------------------------------------------------
 * match_db is 20 log10|1 + S11|, and pins_db = s21_db - match_db is
 * 20 log10|V(rfout)/V(rfin)| with 50 ohm at both ports. pair_separation_db
-* is [pins(111, 2.3) - pins(111, 2.5)] - [pins(011, 2.3) - pins(011, 2.5)].
+* is [s21(111, 2.3) - s21(111, 2.5)] - [s21(011, 2.3) - s21(011, 2.5)],
+* which the pair check reads from the four output changes alone.
 .control
 set numdgt = 9
 op
@@ -65,10 +66,11 @@ foreach code 0 1 2 3 4 5 6 7
   print s21_db_c{$code}_t5g8 match_db_c{$code}_t5g8 pins_db_c{$code}_t5g8
 end
 
-* Each pins_db vector stays in its own plot, so the separation keeps full precision.
-let pair_111 = {$plot_c7_t2g3}.pins_db_c7_t2g3 - {$plot_c7_t2g5}.pins_db_c7_t2g5
-let pair_011 = {$plot_c3_t2g3}.pins_db_c3_t2g3 - {$plot_c3_t2g5}.pins_db_c3_t2g5
+* Each s21_db vector stays in its own plot, so the separation keeps full precision.
+let pair_111 = {$plot_c7_t2g3}.s21_db_c7_t2g3 - {$plot_c7_t2g5}.s21_db_c7_t2g5
+let pair_011 = {$plot_c3_t2g3}.s21_db_c3_t2g3 - {$plot_c3_t2g5}.s21_db_c3_t2g5
 let pair_separation_db = pair_111 - pair_011
 print pair_separation_db
+print pair_separation_db > pair.txt
 .endc
 .end

@@ -321,7 +321,7 @@ run that covers it. "Merged" is the netlist of make extract and
        window. The tester's procedure takes the same two readings.
      - Row selftest_bench (one case per stuck fault and corner, readings
        from the states bench with the band code set apart from the tone);
-       project row pair_separation on the states bench.
+       project row pair_margin on the states bench.
    * - RV-9
      - slow_cold, EN through 10 kohm with 2 ns edges: the function gain
        25 ns after the switch was 0.10 dB below its final value, and the

@@ -12,8 +12,8 @@ of the four band tones, and reads both detectors through the receiver's
 take each band in its own state and judge the ratio of the two detector
 changes against that band's window. The last two read the 2.3 GHz state at
 the 2.5 GHz tone and the 2.5 GHz state at the 2.3 GHz tone, and a pair check
-over the four readings of those two states tells a stuck S2 switch from a
-good part. The sequencer drives EN and TEST only while busy, and passes the
+on the four output changes of those two states tells a stuck S2 switch from
+a good part. The sequencer drives EN and TEST only while busy, and passes the
 control register's values through otherwise.
 
 The block is one synthesizable SystemVerilog module (rtl/selftest_seq.sv) with
@@ -160,7 +160,7 @@ the band_fail bits that a failed check or an expired wait sets.
 The four own-band readings come first, in the order of the four-band
 sequence that came before this one, so a tester log lists each band's own
 result in the same place. The two cross readings follow, and the pair check
-over readings 1, 2, 5 and 6 closes the sequence.
+on the output changes of readings 1, 2, 5 and 6 closes the sequence.
 
 4 Sequence and Timing
 =====================
@@ -177,9 +177,9 @@ and starts the first reading. Each reading runs the steps below.
 7. rf_req is dropped, and the sequencer waits for rf_ack to fall.
 8. The reading is judged (sections 6 and 7).
 
-After the sixth reading the pair check takes 192 clocks (9.6 us), 48 for
-each of its four factors. busy then falls, done rises and pass is set when
-band_fail is 0000. EN and TEST return to reg_en and reg_test on the same edge.
+The pair check is judged one clock after the sixth reading. busy then
+falls, done rises and pass is set when band_fail is 0000. EN and TEST return
+to reg_en and reg_test on the same edge.
 
 Each code is taken with a four-phase handshake. adc_sel is set first, and
 adc_req rises one clock later, but only once adc_valid has been seen low.
@@ -216,7 +216,7 @@ Note that codes are requested at least 9 clocks (450 ns) after EN or TEST
 changes and at least 11 clocks after an edge of rf_ack, because of the
 synchronizer. With the testbench's models (6-clock conversions, tester
 answers of 0.9 to 3.1 us, tone released 0.7 us after rf_req falls), a
-passing sequence takes 48.2 us.
+passing sequence takes 38.6 us.
 
 5 Parameters and Constants
 ==========================
@@ -277,29 +277,36 @@ passes when all of the following hold. Products are formed at full width,
 * dout x WINDOW_SCALE >= din x LOWER_b
 * dout x WINDOW_SCALE <= din x UPPER_b
 
-A cross reading passes when both din and dout are at least FLOOR, so that
-the pair check never rests on an empty reading. It has no window, because a
-state read away from its own band has no gain limit.
+A cross reading passes when both din and dout are at least FLOOR. The pair
+check thus never rests on an empty output change, and a dead input detector
+fails the part although the pair check does not read it. A cross reading
+has no window, because a state read away from its own band has no gain
+limit.
 
-With a, b, c and d the readings of the 2.3 GHz state at 2.3 and 2.5 GHz and
-of the 2.5 GHz state at 2.3 and 2.5 GHz, the pair separation in dB of
-reading is
+With out_a, out_b, out_c and out_d the output changes of the 2.3 GHz state
+at 2.3 and 2.5 GHz and of the 2.5 GHz state at 2.3 and 2.5 GHz, the pair
+separation in dB of reading is
 
-D = [G(a) - G(b)] - [G(c) - G(d)], with G = 10 log10(dout/din).
+D = 10 log10[(out_a x out_d) / (out_b x out_c)].
 
-The detector's conversion ratio at each tone cancels in D, and so does the
-input match. The pair check passes when
+out_a and out_c are read at one tone, and out_d and out_b at the other, so
+the tester's source power and the output detector's conversion ratio at each
+tone cancel in D. In small signal an output change is proportional to
+abs(S21)^2 times the source power, so D is the separation in S21,
+[S21(111, 2.3) - S21(111, 2.5)] - [S21(011, 2.3) - S21(011, 2.5)]. The input
+changes are left out, because the input match moves with the tank state
+through the cascode. A separation in gain readings, dout/din, would carry
+that shift, which took 0.90 dB off it at fast_cold in the runs of section
+7.2. The pair check passes when
 
-out_a x out_d x in_b x in_c x PAIR_SCALE >= PAIR_GUARD x in_a x in_d x out_b x out_c,
+out_a x out_d x PAIR_SCALE >= PAIR_GUARD x out_b x out_c,
 
 which is D at least 10 log10(PAIR_GUARD/PAIR_SCALE) without a logarithm.
-Both sides are 60-bit products. Each side starts from the change of slot a
-and multiplies it by the other three changes and its constant in turn, each
-a 12-bit factor, by shift and add over 48 clocks. A 12-bit adder on each
-side thus stands in for a multiplier. A stuck S2 switch
-puts the same state in both pairs, and D is then 0 dB whatever the gain. A
-failed pair check sets band_fail bits 0 and 1 together, because it can't
-tell which of the two states moved.
+Each side is a 24-bit product of two changes times its constant, and the two
+are compared at full width in one clock. A stuck S2 switch puts the same
+state in both pairs, and D is then 0 dB whatever the gain. A failed pair
+check sets band_fail bits 0 and 1 together, because it can't tell which of
+the two states moved.
 
 7 Windows, Pair Guard and Fault Coverage
 ========================================
@@ -334,9 +341,10 @@ The S21 range that is sure to pass at every corner is narrower than 8 to 20
 dB by the spread of the offset over the corners, the quantization at the
 limits and the rounding. This is the guard band left in each band.
 
-The pair guard lies halfway between the least separation of a good part and
-the greatest separation of a stuck S2, each taken from the testbench codes
-(section 9) with one code of error on each of the eight changes.
+The pair guard lies halfway in dB between the least separation of a good
+part and the greatest separation of a stuck S2 over the corners, each taken
+from the testbench codes (section 9) with one code of error on each of the
+four output changes.
 
 Two terms are not in these runs. The mismatch between the two detectors
 needs mismatch samples, which these runs don't take. The row
@@ -365,9 +373,42 @@ tones with the ``sp`` analysis, with every inductor at a Q of 10 at the
 analysis frequency (track=1). It prints s21_db, match_db (20 log10 abs(1 +
 S11)) and pins_db (s21_db less match_db) as s21_db_c7_t2g3 for code 111 at
 2.3 GHz and so on, the supply as supply_v, and pair_separation_db, which is
-D of section 6 on the small-signal pins ratios. tools/selftest.toml holds it
-as the bench states, and the detector deck as selftest_detector, under a name
-that no row uses.
+D of section 6 in small-signal S21. It also writes pair_separation_db to
+pair.txt in the run folder. The post script benches/pair_post.py reads
+PAIR_GUARD and PAIR_SCALE from rtl/selftest_windows.svh and prints the guard
+in dB as pair_guard_db, and pair_separation_db less the guard as
+pair_margin_db. It fails when the include, either constant or pair.txt is
+missing or garbled. tools/selftest.toml holds the deck and its post script
+as the bench states, and the detector deck as selftest_detector, under a
+name that no row uses.
+
+The pair margins are listed below. They come from ``signoff sim
+tools/selftest.toml states`` at the four corners, run on the netlists of
+section 7.2 after its guard was generated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pair_separation_db
+     - pair_guard_db
+     - pair_margin_db
+   * - typical
+     - 3.451 dB
+     - 1.315 dB
+     - 2.136 dB
+   * - slow_cold
+     - 2.627 dB
+     - 1.315 dB
+     - 1.312 dB
+   * - slow_hot
+     - 2.318 dB
+     - 1.315 dB
+     - 1.003 dB
+   * - fast_cold
+     - 2.562 dB
+     - 1.315 dB
+     - 1.248 dB
 
 A stuck switch replaces its bit of the commanded code. The table below gives
 the state that each stuck switch leaves in each reading. A reading whose
@@ -430,18 +471,19 @@ state differs from the commanded one is read in a wrong state.
 ==============
 
 tb/selftest_tb.sv tests the sequencer with its default parameters around
-behavioural models of the amplifier and detectors, the ADC and the tester.
-The ADC codes of each reading come from tb/selftest_cases.svh, which
-tools/selftest_windows.py generates from the recorded runs. For each corner
-it holds the good part and each of the six stuck switches. A state read at a
-tone takes its small-signal pins ratio from the states bench, shifted by the
-good band's detector offset (raw_db less pins_db at -25 dBm) at that tone and
-corner, with the good band's input change there. Both tone-off levels are
-the mean of the four band runs. The file also holds band-edge cases one code
-inside and outside each band's lower and upper limit, in both orders, and
-pair cases one code on each side of the guard, with changes of up to 3900
-codes. Each case carries the band_fail of the generator's own judgement of
-its codes.
+behavioural models of the amplifier and detectors, the ADC and the tester. The
+ADC codes of each reading come from tb/selftest_cases.svh, which
+tools/selftest_windows.py generates from the recorded runs. For each corner it
+holds the good part and each of the six stuck switches. A state read at a tone
+takes the good band's two changes at that tone and corner. Its output change
+is moved by its small-signal S21 against that of the good band's state, and
+its input change by its match term, 20 log10 abs(1 + S11), in the same way.
+Its gain reading is then its pins ratio shifted by the good band's detector
+offset (raw_db less pins_db at -25 dBm). Both tone-off levels are the mean of
+the four band runs. The file also holds band-edge cases one code inside and
+outside each band's lower and upper limit, in both orders, and pair cases one
+code on each side of the guard, with changes of up to 3900 codes. Each case
+carries the band_fail of the generator's own judgement of its codes.
 
 Each DET pin settles to its level with a time constant of 8.9 ns and starts
 160 ns after TEST rises. With TEST low or IBIAS open the pin is not driven and
@@ -474,7 +516,8 @@ other cases and their expected results are listed below.
    * - Dead 3.5 GHz branch
      - 0100
      - 0
-   * - Input change of 8, 7, 7 and 8 codes in the own readings
+   * - Input change of 8, 7, 7 and 8 codes in the own readings, with the
+       2.3 and 2.5 GHz outputs one code under the top of their windows
      - 0110
      - 0
    * - Cross reading with 7 codes in, or 7 codes out
@@ -517,13 +560,13 @@ unknown, releases it, leaves the ADC and tester inputs unknown while idle and
 then runs a sequence with no answers. It counts the outputs that were ever
 unknown at a falling clock edge after the first rising one.
 
-On the cases generated from the runs on commit fb5ec32, ``make selftest``
+On the cases generated from the runs of section 7.2, ``make selftest``
 (tb/run_selftest.sh, Icarus 13) printed failures = 0 over 1435 checks and
-unknown_outputs = 0 in about 4 s. Its misses line counted 1, the stuck-switch
+unknown_outputs = 0 in about 3 s. Its misses line counted 1, the stuck-switch
 case that the catch table of section 7.2 lists with a band left unflagged.
 The same script is the selftest bench of signoff/alolna4.toml. Synthesis
 with ``yosys -p "read_slang rtl/selftest_seq.sv; synth -top selftest_seq;
-stat"`` (Yosys 0.69) gave 2913 generic cells, 325 of them flops, and no
+stat"`` (Yosys 0.69) gave 4436 generic cells, 148 of them flops, and no
 latch.
 
 tests/faults/reversed_band_fail.patch is a planted fault that reverses the
@@ -544,7 +587,7 @@ setup and hold slack over both corners and the detailed router's violation
 count (flow/figures.py).
 
 The run below is ``sh flow/run.sh`` with FLOW_CORES=3 on the RTL and
-generated constants of this document, on commit fb5ec32 (7 min 44 s).
+generated constants of this document (9 min 5 s).
 
 .. list-table::
    :header-rows: 1
@@ -553,22 +596,24 @@ generated constants of this document, on commit fb5ec32 (7 min 44 s).
      - Result
      - Limit
    * - Worst setup slack, slow and fast
-     - 36.33 ns
+     - 34.71 ns
      - at least 0
    * - Worst hold slack, slow and fast
-     - 0.088 ns
+     - 0.084 ns
      - at least 0
    * - Detailed-route violations
      - 0
      - 0
-   * - Cell area, 35 % of the core
-     - 61505 um2
+   * - Cell area, 31 % of the core
+     - 69795 um2
      -
 
-The cell area is 2.7 times that of the four-reading sequencer (22912 um2).
-Mapped by Yosys to the typical library, the pair check takes 46 % of the
-logic area (18597 of 40454 um2), with 96 flops for its four readings and two
-60-bit product registers.
+The cell area is 3.0 times that of the four-reading sequencer (22912 um2).
+Mapped by Yosys to the typical library, the pair check takes 56 % of the
+logic area (26824 of 48007 um2, the area that goes when pair_fail is tied
+low), with 48 flops for its four output changes, two 12 by 12 multipliers
+and the product with PAIR_GUARD. The shift-and-add pair check that came
+before it took 18597 um2.
 
 11 Co-Simulation
 ================
@@ -587,5 +632,5 @@ less than in the sign-off benches.
 The last co-simulation ran the four-reading sequence that came before this
 one, on commit 5995247, and ended with done and pass high. The six-reading
 sequence has not been co-simulated. With the co-simulation's fast tester it
-needs about 26 us of transient, more than the 14 us that benches/cosim.sp
+needs about 16.5 us of transient, more than the 14 us that benches/cosim.sp
 runs.

@@ -45,9 +45,7 @@ module selftest_seq #(
     localparam int WINDOW_MAX = larger(larger(larger(UPPER_2G3, UPPER_2G5), larger(UPPER_3G5, UPPER_5G8)),
                                        WINDOW_SCALE);
     localparam int PRODUCT_W  = 12 + $clog2(WINDOW_MAX + 1);
-    localparam int FACTORS    = 4;
-    localparam int BASE_W     = 12 * FACTORS;
-    localparam int PAIR_W     = BASE_W + 12;
+    localparam int PAIR_W     = 24 + $clog2(larger(PAIR_SCALE, PAIR_GUARD) + 1);
 
     // Pair slots: a = 111 at 2.3 GHz, b = 111 at 2.5 GHz, c = 011 at 2.3 GHz,
     // d = 011 at 2.5 GHz
@@ -68,7 +66,6 @@ module selftest_seq #(
         READ_ON_OUT,
         TONE_OFF,
         JUDGE,
-        PAIR_PRODUCT,
         PAIR_JUDGE
     } state_t;
 
@@ -82,7 +79,6 @@ module selftest_seq #(
     logic [11:0]          off_out;
     logic [11:0]          on_in;
     logic [11:0]          on_out;
-    logic [11:0]          pair_in  [0:3];
     logic [11:0]          pair_out [0:3];
 
     logic                 start_rise;
@@ -105,14 +101,10 @@ module selftest_seq #(
     logic                 judged_fail;
     logic [3:0]           step_bits;
 
-    logic [1:0]           factor;
-    logic [5:0]           factor_bit;
-    logic [11:0]          numerator_factor;
-    logic [11:0]          denominator_factor;
+    logic [23:0]          product_ad;
+    logic [23:0]          product_bc;
     logic [PAIR_W-1:0]    numerator;
     logic [PAIR_W-1:0]    denominator;
-    logic [12:0]          numerator_top;
-    logic [12:0]          denominator_top;
     logic                 pair_fail;
     logic [3:0]           final_fail;
 
@@ -205,7 +197,8 @@ module selftest_seq #(
     // Window
     // ==========================================================================
     // A cross reading has no window of its own. Both of its changes must
-    // clear FLOOR, so that the pair check never rests on an empty reading.
+    // clear FLOOR, so that the pair check never rests on an empty output and
+    // a dead input detector fails even though the pair check leaves it out.
     assign own_band    = (step < 3'd4);
     assign stored      = (step != 3'd2) && (step != 3'd3);
     assign change_in   = (off_in > on_in) ? off_in - on_in : '0;
@@ -221,40 +214,15 @@ module selftest_seq #(
     // ==========================================================================
     // Pair check
     // ==========================================================================
-    // out_a out_d in_b in_c PAIR_SCALE >= in_a in_d out_b out_c PAIR_GUARD,
-    // the separation of the two states over the two tones without a log.
-    // Each side starts from slot a and multiplies by one 12-bit factor at a
-    // time, shifting and adding over 48 clocks with the running product in
-    // the low BASE_W bits, so a 12-bit adder stands in for a multiplier.
-    // Slot a times three factors fits BASE_W, so each factor starts with the
-    // top 12 bits clear.
-    always_comb begin
-        case (factor)
-            2'd0: begin
-                numerator_factor   = pair_out[SLOT_D];
-                denominator_factor = pair_in[SLOT_D];
-            end
-            2'd1: begin
-                numerator_factor   = pair_in[SLOT_B];
-                denominator_factor = pair_out[SLOT_B];
-            end
-            2'd2: begin
-                numerator_factor   = pair_in[SLOT_C];
-                denominator_factor = pair_out[SLOT_C];
-            end
-            default: begin
-                numerator_factor   = 12'(PAIR_SCALE);
-                denominator_factor = 12'(PAIR_GUARD);
-            end
-        endcase
-    end
-
-    assign numerator_top   = {1'b0, numerator[PAIR_W-1:BASE_W]}
-                           + (numerator[0] ? {1'b0, numerator_factor} : 13'd0);
-    assign denominator_top = {1'b0, denominator[PAIR_W-1:BASE_W]}
-                           + (denominator[0] ? {1'b0, denominator_factor} : 13'd0);
-    assign pair_fail       = (numerator < denominator);
-    assign final_fail      = band_fail | (pair_fail ? PAIR_BANDS : 4'b0000);
+    // out_a out_d PAIR_SCALE >= out_b out_c PAIR_GUARD. Slots a and c, and
+    // d and b, compare the two states at one tone, so the tester's source
+    // power cancels without the input changes.
+    assign product_ad  = 24'(pair_out[SLOT_A]) * 24'(pair_out[SLOT_D]);
+    assign product_bc  = 24'(pair_out[SLOT_B]) * 24'(pair_out[SLOT_C]);
+    assign numerator   = PAIR_W'(product_ad) * PAIR_W'(PAIR_SCALE);
+    assign denominator = PAIR_W'(product_bc) * PAIR_W'(PAIR_GUARD);
+    assign pair_fail   = (numerator < denominator);
+    assign final_fail  = band_fail | (pair_fail ? PAIR_BANDS : 4'b0000);
 
     // ==========================================================================
     // Sequence
@@ -280,13 +248,8 @@ module selftest_seq #(
             on_in      <= '0;
             on_out     <= '0;
             for (int slot = 0; slot < 4; slot++) begin
-                pair_in[slot]  <= '0;
                 pair_out[slot] <= '0;
             end
-            factor      <= '0;
-            factor_bit  <= '0;
-            numerator   <= '0;
-            denominator <= '0;
         end else begin
             case (state)
 
@@ -306,7 +269,6 @@ module selftest_seq #(
                         band_fail  <= '0;
                         timeout    <= 1'b0;
                         for (int slot = 0; slot < 4; slot++) begin
-                            pair_in[slot]  <= '0;
                             pair_out[slot] <= '0;
                         end
                     end
@@ -406,34 +368,15 @@ module selftest_seq #(
                         band_fail <= band_fail | step_bits;
                     end
                     if (stored) begin
-                        pair_in[step_slot(step)]  <= change_in;
                         pair_out[step_slot(step)] <= change_out;
                     end
                     if (step == 3'(LAST_STEP)) begin
-                        state       <= PAIR_PRODUCT;
-                        factor      <= '0;
-                        factor_bit  <= '0;
-                        numerator   <= PAIR_W'(pair_out[SLOT_A]);
-                        denominator <= PAIR_W'(pair_in[SLOT_A]);
+                        state <= PAIR_JUDGE;
                     end else begin
                         state <= SETTLE_OFF;
                         step  <= step + 1'b1;
                         band  <= step_tone(step + 1'b1);
                         en    <= step_enables(step + 1'b1);
-                    end
-                end
-
-                PAIR_PRODUCT: begin
-                    numerator   <= {numerator_top, numerator[BASE_W-1:1]};
-                    denominator <= {denominator_top, denominator[BASE_W-1:1]};
-                    if (factor_bit == 6'(BASE_W - 1)) begin
-                        factor_bit <= '0;
-                        factor     <= factor + 1'b1;
-                        if (factor == 2'(FACTORS - 1)) begin
-                            state <= PAIR_JUDGE;
-                        end
-                    end else begin
-                        factor_bit <= factor_bit + 1'b1;
                     end
                 end
 

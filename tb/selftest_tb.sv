@@ -150,7 +150,8 @@ module selftest_tb;
         model_epoch++;
     endtask
 
-    // Output change at the geometric middle of a band's window
+    // Output change at the geometric middle of a band's window, and one code
+    // under its upper edge
     function automatic int middle_change(input int tone, input int change_in);
         real lower;
         real upper;
@@ -163,15 +164,27 @@ module selftest_tb;
         return $rtoi(change_in * $sqrt(lower * upper) / WINDOW_SCALE + 0.5);
     endfunction
 
-    // Own bands at the middle of their windows, and cross readings a quarter
-    // of the own ratio at 200 codes in, which keeps the pair 12 dB apart
+    function automatic int top_change(input int tone, input int change_in);
+        int upper;
+        case (tone)
+            0:       upper = UPPER_2G3;
+            1:       upper = UPPER_2G5;
+            2:       upper = UPPER_3G5;
+            default: upper = UPPER_5G8;
+        endcase
+        return change_in * upper / WINDOW_SCALE - 1;
+    endfunction
+
+    // Own bands at the middle of their windows, and cross readings of 200
+    // codes in and FLOOR out. The pair check then reads dout[0] dout[1] over
+    // FLOOR squared, about 19 dB with 60 codes in each own reading.
     task automatic set_middle(input int in_2g3, input int in_2g5, input int in_3g5, input int in_5g8);
         din = '{in_2g3, in_2g5, in_3g5, in_5g8, 200, 200};
         for (int step = 0; step < 4; step++) begin
             dout[step] = middle_change(step, din[step]);
         end
-        dout[4] = $rtoi(200.0 * dout[0] / din[0] / 4.0 + 0.5);
-        dout[5] = $rtoi(200.0 * dout[1] / din[1] / 4.0 + 0.5);
+        dout[4] = FLOOR;
+        dout[5] = FLOOR;
     endtask
 
     task automatic set_defaults;
@@ -671,8 +684,12 @@ module selftest_tb;
         kill_output(2);
         run_case("dead_branch_3g5", 4'b0100, 1'b0, STEPS, 0);
 
-        // Code floor, own and cross readings
+        // Code floor, own and cross readings. The two pair states read one
+        // code under the top of their windows, since own outputs of 8 to 11
+        // codes would fail the pair check as well.
         set_middle(8, 7, 7, 8);
+        dout[0] = top_change(0, 8);
+        dout[1] = top_change(1, 7);
         set_codes();
         run_case("code_floor", 4'b0110, 1'b0, STEPS, 0);
         set_middle(60, 60, 60, 60);

@@ -24,7 +24,16 @@ KNOWN = ROOT / "tests" / "cases" / "selftest_known.csv"
 # 1819, where 1820 would leave the fall out and 1822 reverse it.
 LOWER = 146
 UPPER = 1819
-GUARD = 1533
+
+# The own states read 1026 output codes. At fast_cold, where the S21 pair
+# separation is least (2.5 dB), the good part reads 726 and 815 codes across,
+# 2.502 dB, or 2.482 dB with one code against it on each output change. A
+# stuck S2 reads 0 dB, at most 0.0235 dB at slow_hot (1026 and 577 codes
+# twice). The guard halfway, 1.253 dB, is 1366 over 1024. Leaving the code
+# errors out gives the same guard, so both bounds are checked as well.
+GUARD          = 1366
+GOOD_LEAST     = 10 * math.log10(1025 * 1025 / (727 * 816))
+STUCK_GREATEST = 10 * math.log10(1027 * 578 / (576 * 1025))
 
 
 def known_text():
@@ -40,28 +49,35 @@ def write(folder, text):
 
 def own_rows(text, corner, match):
     """The table with the match term of the four own states at one corner
-    set to match, and S21 moved with it."""
+    set to match, and S21 and the printed pair separation moved with it."""
     own = {"2.3": "7", "2.5": "3", "3.5": "1", "5.8": "0"}
-    lines = []
-    for line in text.splitlines():
-        fields = line.split(",")
+    rows = [line.split(",") for line in text.splitlines()]
+    for fields in rows:
         if len(fields) == 7 and fields[0] == corner and fields[1] == "states" and own.get(fields[3]) == fields[2]:
             if fields[5] == "match_db":
                 fields[6] = f"{match:.10g}"
             elif fields[5] == "s21_db":
                 fields[6] = f"{13.0 + match:.10g}"
-        lines.append(",".join(fields))
-    return "\n".join(lines) + "\n"
+
+    s21 = {(fields[2], fields[3]): float(fields[6]) for fields in rows
+           if fields[:2] == [corner, "states"] and fields[5] == "s21_db"}
+    separation = (s21[("7", "2.3")] - s21[("7", "2.5")]) - (s21[("3", "2.3")] - s21[("3", "2.5")])
+    for fields in rows:
+        if fields[:2] == [corner, "states"] and fields[5] == "pair_separation_db":
+            fields[6] = f"{separation:.10g}"
+    return "\n".join(",".join(fields) for fields in rows) + "\n"
 
 
-def set_pins(text, corner, code, tone, pins, separation=None):
-    """The table with one state's pins ratio at one tone set to pins (match
-    1.0 dB) and, when given, the corner's printed pair separation."""
+def set_s21(text, corner, code, tone, s21, separation=None):
+    """The table with one state's S21 at one tone set to s21, its pins ratio
+    moved with it, and, when given, the corner's printed pair separation."""
+    rows = [line.split(",") for line in text.splitlines()]
+    match = next(float(fields[6]) for fields in rows
+                 if fields[:4] == [corner, "states", code, tone] and fields[5] == "match_db")
     lines = []
-    for line in text.splitlines():
-        fields = line.split(",")
+    for fields in rows:
         if len(fields) == 7 and fields[:4] == [corner, "states", code, tone] and fields[5] in ("pins_db", "s21_db"):
-            fields[6] = f"{pins if fields[5] == 'pins_db' else pins + 1.0:.10g}"
+            fields[6] = f"{s21 if fields[5] == 's21_db' else s21 - match:.10g}"
         if separation is not None and fields[:2] == [corner, "states"] and fields[5] == "pair_separation_db":
             fields[6] = f"{separation:.10g}"
         lines.append(",".join(fields))
@@ -88,11 +104,28 @@ def test_known_windows():
 def test_known_pair_guard():
     _, _, _, pair, cases = windows.derive(KNOWN)
     assert pair["guard"] == GUARD
-    assert pair["least"] == pytest.approx(3.5)
-    assert set(pair["separations"].values()) == {3.5}
-    _, good_margin, stuck_margin = windows.pair_margins(pair)
-    assert good_margin == pytest.approx(stuck_margin, abs=0.01)
-    assert good_margin > 1.6
+    assert pair["least"] == pytest.approx(2.5)
+    assert pair["corner"] == "fast_cold"
+    assert pair["separations"] == pytest.approx({"typical": 3.5, "slow_cold": 3.5, "slow_hot": 4.5, "fast_cold": 2.5})
+    assert pair["good_least"] == pytest.approx(GOOD_LEAST, abs=1e-9)
+    assert pair["stuck_greatest"] == pytest.approx(STUCK_GREATEST, abs=1e-9)
+    guard_db, good_margin, stuck_margin = windows.pair_margins(pair)
+    assert guard_db == pytest.approx(10 * math.log10(GUARD / 1024), abs=1e-12)
+    assert good_margin == pytest.approx(GOOD_LEAST - guard_db, abs=1e-9)
+    assert stuck_margin == pytest.approx(guard_db - STUCK_GREATEST, abs=1e-9)
+
+
+def test_pair_bounds():
+    # Output changes of 1000, 500, 1000 and 1000 codes in slots a, b, c and d:
+    # 10 log10(2), where 20 log10 would give 6.02 dB and a swapped sign -3.01
+    steps = [(3000, 3000)] * 6
+    for slot, dout in zip((windows.PAIR_A, windows.PAIR_B, windows.PAIR_C, windows.PAIR_D), (1000, 500, 1000, 1000)):
+        steps[slot] = (3000, 4000 - dout)
+    case = {"name": "bounds", "off_in": 4000, "off_out": 4000, "steps": steps}
+    separation, least, greatest = windows.pair_bounds(case)
+    assert separation == pytest.approx(3.0103, abs=1e-4)
+    assert least == pytest.approx(10 * math.log10(999 * 999 / (501 * 1001)), abs=1e-12)
+    assert greatest == pytest.approx(10 * math.log10(1001 * 1001 / (499 * 999)), abs=1e-12)
 
 
 def test_quantization():
@@ -117,6 +150,16 @@ def test_known_cases():
     assert by_name["pair_edge_outside"]["expect"] == 0b0011
 
 
+def test_known_codes():
+    # At slow_hot the two cross readings have 0.5 dB less match term than the
+    # own states, 1825 input codes for 2048, and S21 of 12 and 12.5 dB against
+    # 14.5 dB, 577 and 647 output codes for 1026.
+    _, _, _, _, cases = windows.derive(KNOWN)
+    good = next(case for case in cases if case["name"] == "slow_hot_good")
+    changes = [(good["off_in"] - on_in, good["off_out"] - on_out) for on_in, on_out in good["steps"]]
+    assert changes == [(2048, 1026)] * 4 + [(1825, 577), (1825, 647)]
+
+
 # ------------------------------------------------------------------------------
 # Reference judgement at its edges
 # ------------------------------------------------------------------------------
@@ -128,11 +171,11 @@ def coded(changes):
     return [(4000 - din, 4000 - dout) for din, dout in changes]
 
 
-# Cross readings of 10 codes out for 1000 in keep the pair check well clear
+# Cross readings of 8 to 10 output codes keep the pair check well clear
 @pytest.mark.parametrize("changes, expect", [
     ([(1024, 146), (1024, 145), (1024, 1819), (1024, 1820), (1000, 10), (1000, 10)], 0b1010),
     ([(1024, 145), (1024, 146), (1024, 1820), (1024, 1819), (1000, 10), (1000, 10)], 0b0101),
-    ([(7, 5), (8, 5), (8, 5), (8, 5), (1000, 10), (1000, 10)], 0b0001),
+    ([(7, 100), (8, 12), (8, 5), (8, 5), (1000, 8), (1000, 8)], 0b0001),
     ([(1024, 500), (1024, 500), (1024, 500), (1024, 500), (7, 10), (1000, 10)], 0b0011),
     ([(1024, 500), (1024, 500), (1024, 500), (1024, 500), (1000, 10), (1000, 7)], 0b0011),
 ])
@@ -142,13 +185,23 @@ def test_judge_windows(changes, expect):
 
 
 def test_judge_pair_edge():
-    # out_a out_d SCALE >= GUARD out_b out_c with every input 1000
+    # out_a out_d SCALE >= GUARD out_b out_c, whatever the input changes
     out_a, out_d, out_c = 1500, 1400, 700
     out_b = out_a * out_d * 1024 // (GUARD * out_c)
     inside = [(1000, out_a), (1000, out_d), (1000, 500), (1000, 500), (1000, out_b), (1000, out_c)]
     outside = inside[:4] + [(1000, out_b + 1), (1000, out_c)]
     assert windows.judge(4000, 4000, coded(inside), LIMITS, GUARD)[0] == 0
     assert windows.judge(4000, 4000, coded(outside), LIMITS, GUARD)[0] == 0b0011
+    moved = inside[:4] + [(600, out_b), (1900, out_c)]
+    assert windows.judge(4000, 4000, coded(moved), LIMITS, GUARD)[0] == 0
+
+
+def test_judge_pair_both_orders():
+    # The two states exchanged turn the separation's sign, and fail
+    good = [(1000, 1200), (1000, 1100), (1000, 500), (1000, 500), (1000, 300), (1000, 400)]
+    exchanged = [(1000, 400), (1000, 300), (1000, 500), (1000, 500), (1000, 1100), (1000, 1200)]
+    assert windows.judge(4000, 4000, coded(good), LIMITS, GUARD) == (0, [])
+    assert windows.judge(4000, 4000, coded(exchanged), LIMITS, GUARD)[1] == [("pair", 0b0011)]
 
 
 # ------------------------------------------------------------------------------
@@ -167,14 +220,14 @@ def test_worst_corner_either_order(tmp_path, high, low):
     assert limits["5.8"]["upper"] == UPPER
 
 
-@pytest.mark.parametrize("corner", ["slow_cold", "fast_cold"])
-def test_least_separation_either_corner(tmp_path, corner):
-    # 111 at 2.5 GHz 1 dB higher at one corner leaves 2.5 dB there
-    text = set_pins(known_text(), corner, "7", "2.5", 12.0, separation=2.5)
+@pytest.mark.parametrize("corner, s21", [("slow_cold", 13.5), ("fast_cold", 12.5)])
+def test_least_separation_either_corner(tmp_path, corner, s21):
+    # 111 at 2.5 GHz raised at one corner leaves 2.0 dB there, least of all
+    text = set_s21(known_text(), corner, "7", "2.5", s21, separation=2.0)
     _, _, _, pair, _ = windows.derive(write(tmp_path, text))
     assert pair["corner"] == corner
-    assert pair["separations"][corner] == pytest.approx(2.5)
-    assert 10 * math.log10(pair["guard"] / 1024) == pytest.approx(1.25, abs=0.02)
+    assert pair["separations"][corner] == pytest.approx(2.0)
+    assert 10 * math.log10(pair["guard"] / 1024) == pytest.approx(1.0, abs=0.02)
 
 
 # ------------------------------------------------------------------------------
@@ -208,7 +261,9 @@ def replace_line(text, start, new):
                             "slow_cold,selftest_detector,3,2.5,-25,raw_db,-2"), "10 log10"),
     (lambda t: replace_line(t, "typical,selftest_detector,1,3.5,-25,reading_db",
                             "typical,selftest_detector,1,3.5,-25,reading_db,8.9"), "conversion ratio"),
-    (lambda t: set_pins(t, "fast_cold", "7", "2.5", 12.0), "pair_separation_db"),
+    (lambda t: set_s21(t, "fast_cold", "7", "2.5", 13.0), "pair_separation_db"),
+    (lambda t: replace_line(t, "slow_hot,states,,,,pair_separation_db", "slow_hot,states,,,,pair_separation_db,3.5"),
+     "S21 figures"),
 ])
 def test_faulty_tables_fail(tmp_path, edit, message):
     path = write(tmp_path, edit(known_text()))
@@ -231,8 +286,8 @@ def test_small_input_change_fails(tmp_path):
 
 
 def test_overlapping_pair_is_reported(tmp_path):
-    # No separation at fast_cold: its good part reads as a stuck S2
-    text = set_pins(known_text(), "fast_cold", "7", "2.5", 14.5, separation=0.0)
+    # 0.03 dB of separation at fast_cold, under the code errors of a stuck S2
+    text = set_s21(known_text(), "fast_cold", "7", "2.5", 14.47, separation=0.03)
     _, _, _, pair, _ = windows.derive(write(tmp_path, text))
     _, good_margin, stuck_margin = windows.pair_margins(pair)
     assert good_margin < 0 and stuck_margin < 0

@@ -262,15 +262,15 @@ def window(tone, terms):
 
 
 def separations(data):
-    """Printed pair separation of each corner, checked against its pins figures."""
+    """Printed pair separation of each corner, checked against its S21 figures."""
     printed_values = {}
     for corner in CORNERS:
         value = get(data, corner, STATES, None, None, None, "pair_separation_db")
-        pins = {(code, tone): state_figure(data, corner, code, tone, "pins_db")
-                for code in (7, 3) for tone in ("2.3", "2.5")}
-        expected = (pins[(7, "2.3")] - pins[(7, "2.5")]) - (pins[(3, "2.3")] - pins[(3, "2.5")])
+        s21 = {(code, tone): state_figure(data, corner, code, tone, "s21_db")
+               for code in (7, 3) for tone in ("2.3", "2.5")}
+        expected = (s21[(7, "2.3")] - s21[(7, "2.5")]) - (s21[(3, "2.3")] - s21[(3, "2.5")])
         if abs(value - expected) > 1e-5:
-            raise WindowError(f"pair_separation_db at {corner} is {value:.6g}, its pins figures give {expected:.6g}")
+            raise WindowError(f"pair_separation_db at {corner} is {value:.6g}, its S21 figures give {expected:.6g}")
         printed_values[corner] = value
     return printed_values
 
@@ -278,8 +278,8 @@ def separations(data):
 def pair_guard(cases):
     """Guard multiple halfway in dB between the least pair separation of a
     good part and the greatest of a stuck S2, each with one code of error on
-    every change, over the corners. Returns the guard and those two bounds,
-    which overlap when no guard separates every such error."""
+    every output change of the pair, over the corners. Returns the guard and
+    those two bounds, which overlap when no guard separates every such error."""
     good = [pair_bounds(case)[1] for case in cases if case["kind"] == GOOD]
     stuck_s2 = [pair_bounds(case)[2] for case in cases if case["fault"] and case["fault"][1] == 2]
     if not (good and stuck_s2):
@@ -304,9 +304,10 @@ def stuck(code, fault):
 def sequence_codes(data, terms, corner, fault):
     """Off codes of both pins and the on codes of each step at one corner.
 
-    A state read at a tone takes its small-signal pins ratio there, shifted
-    by the good band's detector offset at that tone, with the good band's
-    input change.
+    A state read at a tone takes the good band's two changes at that tone,
+    the output change moved by the state's S21 and the input change by its
+    match term, each against the good band's state. The ratio of the two is
+    then the state's pins ratio shifted by the good band's detector offset.
     """
     vdd = terms[(TONES[0], corner)]["vdd"]
     lsb = vdd / CODES
@@ -316,10 +317,11 @@ def sequence_codes(data, terms, corner, fault):
     steps = []
     for code, tone in STEPS:
         good = terms[(tone, corner)]
-        detector_offset = good["raw"] - good["pins"]
-        raw = state_figure(data, corner, stuck(code, fault), tone, "pins_db") + detector_offset
-        din = good["din_codes"] * lsb
-        dout = din * 10 ** (raw / 10)
+        state = stuck(code, fault)
+        s21_shift = state_figure(data, corner, state, tone, "s21_db") - good["s21"]
+        match_shift = state_figure(data, corner, state, tone, "match_db") - good["match"]
+        din = good["din_codes"] * lsb * 10 ** (match_shift / 10)
+        dout = good["dout_codes"] * lsb * 10 ** (s21_shift / 10)
         on_in = math.floor((off_in - din) / lsb)
         on_out = math.floor((off_out - dout) / lsb)
         if on_in < 0 or on_out < 0:
@@ -362,11 +364,8 @@ def judge(off_in, off_out, steps, windows, guard):
         if din < FLOOR or dout < FLOOR:
             caught.append(("cross", PAIR_BANDS))
 
-    in_a, out_a = changes[PAIR_A]
-    in_b, out_b = changes[PAIR_B]
-    in_c, out_c = changes[PAIR_C]
-    in_d, out_d = changes[PAIR_D]
-    if out_a * out_d * in_b * in_c * SCALE < guard * in_a * in_d * out_b * out_c:
+    out_a, out_b, out_c, out_d = (changes[slot][1] for slot in (PAIR_A, PAIR_B, PAIR_C, PAIR_D))
+    if out_a * out_d * SCALE < guard * out_b * out_c:
         caught.append(("pair", PAIR_BANDS))
 
     for _, bands in caught:
@@ -409,12 +408,12 @@ def mid_ratio(tone, windows):
 
 
 def edge_steps(changes):
-    """Cross readings that keep the pair check well clear, after the four
-    own-band changes."""
+    """Cross readings a quarter of the own output change at each tone, which
+    keeps the pair check 12 dB clear, after the four own-band changes."""
     din_a, dout_a = changes[PAIR_A]
     din_d, dout_d = changes[PAIR_D]
-    cross_b = (din_a, dout_a // 4)
-    cross_c = (din_d, dout_d // 4)
+    cross_b = (din_d, dout_d // 4)
+    cross_c = (din_a, dout_a // 4)
     return [*changes, cross_b, cross_c]
 
 
@@ -442,7 +441,7 @@ def pair_edge_case(name, inside, windows, guard):
         out_a = round(din * mid_ratio("2.3", windows))
         out_d = round(din * mid_ratio("2.5", windows))
         out_c = out_d // 2
-        # Largest out_b with out_a out_d din^2 SCALE >= guard din^2 out_b out_c
+        # Largest out_b with out_a out_d SCALE >= guard out_b out_c
         out_b = (out_a * out_d * SCALE) // (guard * out_c) + (0 if inside else 1)
         changes = [(din, out_a), (din, out_d),
                    (din, round(din * mid_ratio("3.5", windows))),
@@ -483,17 +482,19 @@ def edge_cases(windows, guard):
 
 
 def pair_bounds(case):
-    """Pair separation in dB from a case's codes, and its least and greatest
-    value with one code of error on each change."""
-    ratios = []
-    for on_in, on_out in case["steps"]:
-        din, dout = case["off_in"] - on_in, case["off_out"] - on_out
-        rise, fall = quantization(din, dout / din)
-        ratios.append((10 * math.log10(dout / din), rise, fall))
-    (a, rise_a, fall_a), (b, rise_b, fall_b) = ratios[PAIR_A], ratios[PAIR_B]
-    (c, rise_c, fall_c), (d, rise_d, fall_d) = ratios[PAIR_C], ratios[PAIR_D]
-    separation = a + d - b - c
-    return separation, separation + fall_a + fall_d - rise_b - rise_c, separation + rise_a + rise_d - fall_b - fall_c
+    """Pair separation in dB from the four output changes of a case's codes,
+    and its least and greatest value with one code of error on each."""
+    outs = []
+    for slot in (PAIR_A, PAIR_B, PAIR_C, PAIR_D):
+        dout = case["off_out"] - case["steps"][slot][1]
+        if dout <= 1:
+            raise WindowError(f"case {case['name']}: output change of {dout} codes in reading {slot + 1}")
+        outs.append(dout)
+    out_a, out_b, out_c, out_d = outs
+    separation = 10 * math.log10(out_a * out_d / (out_b * out_c))
+    least = 10 * math.log10((out_a - 1) * (out_d - 1) / ((out_b + 1) * (out_c + 1)))
+    greatest = 10 * math.log10((out_a + 1) * (out_d + 1) / ((out_b - 1) * (out_c - 1)))
+    return separation, least, greatest
 
 
 def pair_rows(cases, separations):
@@ -581,7 +582,7 @@ def windows_text(provenance, windows, guard, terms):
                                   f"{raw:+.3f} dB raw, {raw - conversion:.3f} dB reading"))
     guard_db = 10 * math.log10(guard / SCALE)
     lines += ["",
-              "// Guard on [G(111, 2.3) - G(111, 2.5)] - [G(011, 2.3) - G(011, 2.5)]",
+              "// Guard on out(111, 2.3) out(011, 2.5) / (out(111, 2.5) out(011, 2.3))",
               constant("PAIR_SCALE", SCALE, "denominator of the pair guard"),
               constant("PAIR_GUARD", guard, f"{guard_db:.3f} dB, between a good part and a stuck S2")]
     return "\n".join(lines) + "\n"
@@ -591,10 +592,10 @@ def cases_text(provenance, cases):
     lines = banner("selftest_cases.svh", "ADC codes of the self-test cases, generated")
     lines += provenance_lines(provenance, "// ")
     lines += [
-        "// A state read at a tone takes its small-signal pins ratio from the",
-        "// states bench, shifted by the good band's detector offset (raw_db less",
-        "// pins_db at -25 dBm) at that tone and corner, and the good band's input",
-        "// change there. Both tone-off levels are the mean of the four band runs.",
+        "// A state read at a tone takes the good band's changes at that tone and",
+        "// corner, the output change moved by the state's small-signal S21 and the",
+        "// input change by its match term, each against the good band's state.",
+        "// Both tone-off levels are the mean of the four band runs.",
         "// Edge cases are built in codes at 1.2 V around the windows.",
         "// Do not edit.",
         "",
@@ -697,11 +698,11 @@ def doc_text(provenance, windows, pair, terms, cases):
           f"{row['guard'][0]:.2f} and {row['guard'][1]:.2f} dB"] for row in guard_table])
     lines += rst_table(
         "The pair separation at each corner is listed below against the guard of "
-        f"{pair['guard']} over 1024, or {guard_db:.3f} dB. The least small-signal separation of a good part "
+        f"{pair['guard']} over 1024, or {guard_db:.3f} dB. The least separation of a good part in S21 "
         f"is {pair['least']:.3f} dB at {pair['corner']}. The guard lies halfway between the least good "
         "separation and the greatest separation of a stuck S2, each with one code of error against the "
-        "check on each of the eight changes of the testbench codes.",
-        ["Corner", "Good part, small signal", "Good part, from its codes", "Least with code errors",
+        "check on each of the four output changes of the testbench codes.",
+        ["Corner", "Good part, S21", "Good part, from its codes", "Least with code errors",
          "S2 stuck, greatest with code errors"],
         [[corner, f"{small:.3f} dB", f"{coded:.3f} dB", f"{low:.3f} dB", f"{high:.3f} dB"]
          for corner, small, coded, low, high in pair_rows(cases, pair["separations"])])
@@ -736,10 +737,10 @@ def printed(windows, pair, terms, cases):
     out.append("")
     out.append(f"Least good pair separation {pair['least']:.3f} dB at {pair['corner']}, "
                f"guard {pair['guard']}/{SCALE} = {guard_db:.3f} dB")
-    out.append("Corner     small signal  from codes  least with errors  S2 stuck greatest")
+    out.append("Corner     S21          from codes  least with errors  S2 stuck greatest")
     for corner, small, coded, low, high in pair_rows(cases, pair["separations"]):
         out.append(f"{corner:<10} {small:9.3f} dB {coded:8.3f} dB {low:12.3f} dB {high:14.3f} dB")
-    out.append(f"Margins with one code of error on every change: good {good_margin:.3f} dB, "
+    out.append(f"Margins with one code of error on each output change: good {good_margin:.3f} dB, "
                f"stuck S2 {stuck_margin:.3f} dB" + ("  MISS: negative" if min(good_margin, stuck_margin) < 0 else ""))
     out.append("")
     out.append("Fault    Corner     band_fail  Failed checks")
