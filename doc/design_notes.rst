@@ -290,9 +290,9 @@ cfrw(1) w (1 - 1/ng), with cfrw read from the kit's parameter file. The same
 M2 then had 182.3 fF in the scratch run above. make fringe-compare (a step
 of make check) simulates the tank and sparam benches at typical in every
 band state on both netlists and fails beyond 0.5 % of tank centre or 0.3 dB
-of S11 or S21. On the retuned core and drawn buffer (commit 6dc4954) the
-merged netlist lay within 0.011 % of centre, 0.14 dB of S11 (2.3 GHz state)
-and 0.017 dB of S21 of Magic's. The schematic blocks (bias and detectors)
+of S11 or S21. On the retuned core and drawn buffer (commit 09e13f5) the
+merged netlist lay within 0.009 % of centre, 0.19 dB of S11 (2.3 GHz state,
+at -24 dB) and 0.024 dB of S21 of Magic's. The schematic blocks (bias and detectors)
 are still simulated with the kit's own ng scaling.
 
 3.8 Output buffer drawn
@@ -658,7 +658,7 @@ netlist with the whole fringe (note 3.7). `make bracket` runs the tank,
 sparam and noise benches at the four corners in every band state once on
 that netlist and once on the same merged netlist with only the fringe that
 the kit's ng scaling leaves (layout/merge_fingers.py --kit-fringe). The run
-below was made on commit f15f12a. Each cell gives the signed-off figure and
+below was made on commit 09e13f5. Each cell gives the signed-off figure and
 then the kit-ng one, and a miss of the latter says by how much.
 
 .. list-table::
@@ -671,107 +671,107 @@ then the kit-ng one, and a miss of the latter says by how much.
      - NF (dB)
      - Tank (%)
    * - typical, 2.3
-     - 13.62 / 14.48
-     - -19.98 / -14.13
+     - 14.03 / 14.61
+     - -24.29 / -13.10
      -
-     - 2.27 / 2.23
-     - -0.65 / 0.90
+     - 2.25 / 2.23
+     - -0.21 / 1.13
    * - typical, 2.5
-     - 13.52 / 14.65
-     - -13.63 / -13.51
+     - 13.98 / 14.82
+     - -14.07 / -12.80
      -
-     - 2.13 / 2.04
-     - -0.60 / 1.01
+     - 2.10 / 2.03
+     - -0.30 / 1.20
    * - typical, 3.5
-     - 13.46 / 14.33
-     - -10.90 / -7.13
+     - 14.02 / 14.53
+     - -9.76 / -6.71
      -
-     - 2.04 / 1.90
-     - -0.36 / 3.00
+     - 2.01 / 1.89
+     - -0.17 / 3.17
    * - typical, 5.8
-     - 14.59 / 14.88
-     - -9.97 / -18.94
-     - -9.97 / -18.94
-     - 2.63 / 2.19
-     - -0.38 / 9.76 (misses by 1.76)
+     - 16.04 / 15.22
+     - -12.36 / -15.46
+     - -12.36 / -15.46
+     - 2.57 / 2.17
+     - -0.45 / 10.15 (misses by 2.15)
    * - slow_cold, 2.3
-     - 12.30 / 13.32
-     - -21.67 / -12.68
+     - 12.66 / 13.46
+     - -20.37 / -11.96
      -
-     - 1.90 / 1.85
-     - -4.71 / -3.34
+     - 1.88 / 1.84
+     - -4.32 / -3.15
    * - slow_cold, 2.5
-     - 12.22 / 13.45
-     - -14.22 / -11.39
+     - 12.60 / 13.62
+     - -13.47 / -10.81
      -
-     - 1.81 / 1.73
-     - -4.66 / -3.21
+     - 1.79 / 1.72
+     - -4.37 / -3.04
    * - slow_cold, 3.5
-     - 12.60 / 13.87
-     - -11.55 / -7.24
+     - 13.09 / 14.07
+     - -10.12 / -6.76
      -
-     - 1.78 / 1.66
-     - -3.75 / -0.71
+     - 1.75 / 1.65
+     - -3.53 / -0.55
    * - slow_cold, 5.8
-     - 15.28 / 15.58
-     - -9.67 / -20.93
-     - -9.67 / -20.93
-     - 2.26 / 1.87
-     - -1.11 / 8.93 (misses by 0.93)
+     - 16.71 / 15.92
+     - -11.89 / -16.73
+     - -11.89 / -16.73
+     - 2.22 / 1.85
+     - -1.16 / 9.28 (misses by 1.28)
    * - slow_hot, 2.3
-     - 10.56 / 11.54
-     - -19.61 / -12.18
+     - 10.88 / 11.66
+     - -18.87 / -11.61
      -
-     - 2.74 / 2.65
-     - -4.94 / -3.51
+     - 2.71 / 2.64
+     - -4.56 / -3.33
    * - slow_hot, 2.5
-     - 10.48 / 11.69
-     - -13.33 / -10.88
+     - 10.82 / 11.83
+     - -12.82 / -10.44
      -
-     - 2.64 / 2.49
-     - -4.87 / -3.38
+     - 2.61 / 2.48
+     - -4.58 / -3.22
    * - slow_hot, 3.5
-     - 10.92 / 12.17
-     - -11.37 / -7.13
+     - 11.35 / 12.35
+     - -10.20 / -6.73
      -
-     - 2.60 / 2.40
-     - -3.95 / -0.88
+     - 2.56 / 2.39
+     - -3.75 / -0.73
    * - slow_hot, 5.8
-     - 13.87 / 14.58
-     - -9.34 / -23.39
-     - -9.34 / -23.39
-     - 3.18 / 2.60
-     - -1.54 / 8.39 (misses by 0.39)
+     - 15.14 / 14.91
+     - -11.13 / -18.62
+     - -11.13 / -18.62
+     - 3.12 / 2.57
+     - -1.59 / 8.73 (misses by 0.73)
    * - fast_cold, 2.3
-     - 14.54 / 14.94
-     - -17.39 / -13.48
+     - 14.89 / 15.00
+     - -21.95 / -12.36
      -
-     - 1.98 / 1.96
-     - 4.28 / 5.93
+     - 1.96 / 1.96
+     - 4.79 / 6.24
    * - fast_cold, 2.5
-     - 14.56 / 15.35
-     - -12.49 / -16.97
+     - 15.02 / 15.48
+     - -14.37 / -15.93
      -
-     - 1.79 / 1.73
-     - 4.30 / 6.01
+     - 1.77 / 1.73
+     - 4.60 / 6.24
    * - fast_cold, 3.5
-     - 14.41 / 14.73
-     - -9.05 / -6.81
+     - 15.03 / 14.92
+     - -8.47 / -6.51
      -
-     - 1.63 / 1.53
-     - 3.71 / 7.38
+     - 1.61 / 1.52
+     - 3.87 / 7.56
    * - fast_cold, 5.8
-     - 15.04 / 15.01
-     - -10.96 / -16.11
-     - -10.96 / -16.11
-     - 2.10 / 1.79
-     - 0.74 / 11.08 (misses by 3.08)
+     - 16.66 / 15.37
+     - -14.29 / -13.28
+     - -14.29 / -13.28
+     - 2.05 / 1.77
+     - 0.63 / 11.54 (misses by 3.54)
 
 Only the 5.8 GHz tank centre misses on the kit-ng netlist, at every corner
-(+8.39 to +11.08 %, by 0.39 to 3.08 points), because that state has the
+(+8.73 to +11.54 %, by 0.73 to 3.54 points), because that state has the
 least added capacitance and so shifts the most when about 100 fF of fringe
-leaves the tank. S11 stays inside -6 dB (-6.81 dB at worst, fast_cold,
-3.5 GHz) and the 5.8 GHz state reads -16.1 dB or better. S21 changes by
--0.03 to +1.26 dB (11.54 to 15.58 dB in all) and NF falls by up to
-0.59 dB. This run is recorded and does not gate CI.
+leaves the tank. S11 stays inside -6 dB (-6.51 dB at worst, fast_cold,
+3.5 GHz) and the 5.8 GHz state reads -13.3 dB or better. S21 changes by
+-1.29 to +1.01 dB (11.66 to 15.92 dB in all) and NF falls by up to
+0.55 dB. This run is recorded and does not gate CI.
 

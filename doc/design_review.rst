@@ -74,8 +74,8 @@ that covers it.
        0.0115, in the 5.8 GHz state at typical (schematic, commit 4039816),
        and 0.0109 in the 3.5 and 5.8 GHz states with the extracted core and
        the 8 um input tap (circuit of commit 4029618). After the retune on
-       the whole gate fringe it is 0.0112, in the 5.8 GHz state (extracted
-       core and buffer, make taps on commit e292527 with tools/taps.py
+       the whole gate fringe it is 0.0102, in the 5.8 GHz state (extracted
+       core and buffer, make taps on commit 09e13f5 with tools/taps.py
        taking the built buffer too).
    * - DR-8
      - After done the sequencer still drives the band enables.
@@ -285,13 +285,14 @@ run that covers it. "Merged" is the netlist of make extract and
        the kit's cfrw, as one gate-to-drain and one gate-to-source capacitor
        for each merged device (design notes, section 3.7), and the buffer is
        drawn and extracted the same way. Match retuned (Lg 4 nH, Ls 1 nH),
-       Lt moved from 1.5 to 1.35 nH, bank re-centred and RL raised to
-       about 940 ohm (design notes, section 4.7). The merged netlist lies
-       within 0.011 % of tank centre, 0.14 dB of S11 and 0.017 dB of S21
-       of the per-finger one at typical in every band (make
-       fringe-compare, circuit of commit 6dc4954). On the kit's own
-       multi-finger netlist only the 5.8 GHz tank centre misses (+8.4 to
-       +11.1 %), recorded by make bracket (design notes, section 8).
+       Lt moved from 1.5 to 1.35 nH, bank re-centred, RL raised to about
+       940 ohm and the cascode gate decoupled by 8 pF (design notes,
+       sections 4.7 and 4.8). The merged netlist lies within 0.009 % of
+       tank centre, 0.19 dB of S11 and 0.024 dB of S21 of the per-finger
+       one at typical in every band (make fringe-compare, circuit of
+       commit 09e13f5). On the kit's own multi-finger netlist only the
+       5.8 GHz tank centre misses (+8.7 to +11.5 %), recorded by make
+       bracket (design notes, section 8).
      - Every amplifier row on the netlist with the whole fringe; the
        fringe-compare step of make check; make bracket and make crossings
        in the design notes.
@@ -329,8 +330,8 @@ run that covers it. "Merged" is the netlist of make extract and
      - Minor
      - The settling bench (make settling) follows the gain in 2 ns windows
        after a switch from that driver. It settles to 0.1 dB within 35 ns
-       at slow_cold and 25 ns at slow_hot (extracted core and buffer,
-       commit fb5ec32), which the datasheet gives in section 3, and the
+       at slow_cold and 26 ns at slow_hot (extracted core and buffer,
+       commit 09e13f5), which the datasheet gives in section 3, and the
        comment in lna_core now says so.
      - make settling, recorded in the datasheet.
    * - RV-10
