@@ -599,6 +599,30 @@ bench name in tools/plots.toml, which no row uses. A deck that prints no
 figure draws a note from `signoff sim`, so the Touchstone deck prints its
 number of frequency points.
 
+6.7 Pair check on the gain readings
+-----------------------------------
+
+The first pair check compared the gain readings, out over in, of the
+2.3 and 2.5 GHz states at the two tones, which takes eight ADC changes.
+Its separation was only 1.66 dB at fast_cold against 2.56 dB in S21,
+because the input match moves with the tank state through the cascode
+(0.9 dB of the difference at fast_cold), and with one code of error on each
+change no guard separated every good part from every stuck S2 (margins of
+-0.015 and -0.014 dB, make selftest-runs on commit fb5ec32). The check now
+takes the four output changes alone. Each factor compares the two states at
+one tone, so the tester's source power cancels without the input readings,
+and the separation equals the S21 figure. The guard is 1.386 dB, with
+margins of 0.527 dB for a good part and 0.526 dB for a stuck S2 (make
+selftest-runs on commit 57cc0a3).
+
+6.8 Stuck S2 that leaves its band unflagged
+-------------------------------------------
+
+With S2 stuck on at fast_cold, the 3.5 GHz band reads the state 101 at its
+own tone and still lies inside its window, so band_fail is 1011 rather than
+1111. The part fails through the 5.8 GHz window and the pair check at every
+corner. The testbench keeps this case as its one listed miss.
+
 7 Model
 =======
 
