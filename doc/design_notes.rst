@@ -457,11 +457,12 @@ headroom power stability model``, commit 0f1de0a).
 
 `make crossings` runs the headroom, power, tank, sparam, noise and detector
 benches once in all four band states at the corners of tools/crossings.toml,
-which the sign-off corners skip. The run below was made on commit 2d71732,
+which the sign-off corners skip. The run below was made on commit 6e145e5,
 with the core and buffer from their extractions (fingers merged, gate
 fringe restored) and the bias and detectors schematic. The table gives the
 worst figure of each bench at each crossing. The S11 column gives the
-worst of the four bands and then the 5.8 GHz state.
+worst of the four bands, which was the 3.5 GHz state at every crossing, and
+then the 5.8 GHz state.
 
 .. list-table::
    :header-rows: 1
@@ -478,63 +479,63 @@ worst of the four bands and then the 5.8 GHz state.
    * - ss, -40 C, 1.32 V, wcs
      - 334.9
      - 15.07
-     - -4.56 to -0.74
-     - 14.06 to 16.00
-     - -10.04, -10.04
-     - 2.15
-     - 0.788
-     - 0.032
+     - -4.22 to -0.73
+     - 14.49 to 17.46
+     - -10.28, -12.60
+     - 2.12
+     - 0.776
+     - 0.029
    * - ff, 85 C, 1.08 V, bcs
      - 214.8
      - 12.22
-     - -0.01 to 3.93
-     - 11.89 to 13.26
-     - -8.86, -10.18
-     - 3.05
-     - 0.316
-     - -0.058
+     - -0.16 to 4.37
+     - 12.26 to 14.70
+     - -8.46, -12.54
+     - 2.98
+     - 0.289
+     - -0.059
    * - ff, 85 C, 1.08 V, wcs
      - 214.8
      - 12.22
-     - -5.09 to -1.15
-     - 11.21 to 13.88
-     - -8.90, -8.90
-     - 3.08
-     - 0.346
-     - 0.027
+     - -4.69 to -1.29
+     - 11.58 to 15.18
+     - -10.59, -10.64
+     - 3.02
+     - 0.340
+     - 0.024
    * - ss, 85 C, 1.08 V, bcs
      - 115.1
      - 11.13
-     - -0.41 to 4.03
-     - 11.21 to 13.26
-     - -8.77, -10.69
-     - 3.15
-     - 0.352
-     - -0.024
+     - -0.45 to 4.50
+     - 11.51 to 14.66
+     - -8.38, -13.16
+     - 3.08
+     - 0.322
+     - -0.025
    * - ss, -40 C, 1.08 V, bcs
      - 124.2
      - 10.98
-     - 0.04 to 4.29
-     - 12.77 to 14.60
-     - -8.89, -11.06
-     - 2.23
-     - 0.600
-     - -0.046
+     - -0.01 to 4.78
+     - 13.09 to 16.17
+     - -8.40, -14.12
+     - 2.18
+     - 0.540
+     - -0.047
    * - ff, -40 C, 1.32 V, wcs
      - 416.4
      - 16.28
-     - -4.73 to -0.41
-     - 14.16 to 15.76
-     - -9.53, -9.53
-     - 2.12
-     - 0.658
-     - -0.038
+     - -4.33 to -0.53
+     - 14.62 to 17.26
+     - -10.54, -11.94
+     - 2.08
+     - 0.648
+     - -0.034
 
 Every row held at every crossing in this run. The least S11 margin in the
 5.8 GHz state is at fast process, 85 C and 1.08 V with slow passives
-(-8.90 dB against the project's -8 dB), and the least input reading at fast
-process, 85 C and 1.08 V with fast passives (0.316 mV). The ripple at the
-DET pins stayed below 0.003 of the least reading. An earlier run of the
+(-10.64 dB against the project's -8 dB), and the least input reading at
+fast process, 85 C and 1.08 V with fast passives (0.289 mV). The ripple at
+the DET pins stayed below 0.003 of the least reading. An earlier run of the
 same target, before the gate fringe was restored, had missed the input
 reading at fast process, 85 C and 1.08 V (0.179 mV at 2.3 GHz with the 6 um
 input tap, commit cdfc110). The input tap went to 8 um square then, and
