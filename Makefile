@@ -175,6 +175,8 @@ datasheet-tables: $(VENV)/ready
 	  --bands gain,noise_figure,input_match,tank_centre,stability_k,stability_delta,detector_gain
 	$(BIN)/python tools/datasheet_table.py signoff/lna_core.toml build/signoff/lna_core/spec/values.csv \
 	  doc/characteristics_core.rst --run "$(RUN)"
+	$(BIN)/python tools/datasheet_table.py signoff/out_buffer.toml build/signoff/out_buffer/spec/values.csv \
+	  doc/characteristics_buffer.rst --run "$(RUN)"
 
 # Model tank yield over many mismatch samples at the slow and fast ends, 1.08 V.
 # The row line gives the share in window, the mismatch lines the error range,

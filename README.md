@@ -35,64 +35,77 @@ the two detectors, so that a DC-only test reads the gain of each band.
 ## Results
 
 The table below is spec/table.md of the CI run of `signoff run
-signoff/alolna4.toml` on commit 058d4f2, which ended SIGNOFF PASS, over the
+signoff/alolna4.toml` on commit 36e73ac, which ended SIGNOFF PASS, over the
 corners typical, slow_cold, slow_hot and fast_cold and the four band states.
-The drawn core lna_core is simulated from its extraction (Magic's
-capacitance, fingers merged by `make extract`), and the bias, buffer and
-detectors from their schematics. signoff prints such rows as met "on the
-schematic" because those three blocks are not drawn. The model rows come
-from the Python model on the extracted core, the sequencer rows from Icarus
-and from the stock OpenROAD flow. doc/datasheet.rst gives the least,
-greatest and margin of every row from the same run.
+The drawn core lna_core and buffer out_buffer are simulated from their
+extractions: Magic's capacitance, fingers merged by `make extract`, with the
+outer gate fringe that the kit's multi-finger model drops added back, so
+that they carry what Magic's per-finger netlist carries. The bias and
+detectors are simulated from their schematics, so signoff prints such rows
+as met "on the schematic". The model rows come from the Python model on the
+extracted blocks, the sequencer rows from Icarus and from the stock OpenROAD
+flow. doc/datasheet.rst gives the least, greatest and margin of every row
+from the same run, and doc/design_notes.rst (section 8) the same benches on
+the kit's own multi-finger netlist, where only the 5.8 GHz tank centre
+misses.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transient power gain, -40 dBm CW at band centre, after a band switch | at least 8, at most 20 | 15.869 | dB | typical band_ghz=2.5 | 15.56 | 15.869 | met, extracted core |
-| Transient power gain at every corner | at least 8, at most 20 | 16.56 | dB | fast_cold band_ghz=2.5 | 12.858 | 16.56 | met, extracted core |
-| Power gain S21 at band centre | at least 8, at most 20 | 16.581 | dB | slow_cold band_ghz=5.8 | 12.897 | 16.581 | met, extracted core |
-| Noise figure at band centre, 50 ohm source | at most 5 | 2.9037 | dB | slow_hot band_ghz=5.8 | 1.5055 | 2.9037 | met, extracted core |
-| Input reflection S11 at band centre | at most -6 | -8.767 | dB | fast_cold band_ghz=3.5 | -19.867 | -8.767 | met, extracted core |
-| Tank peak against its band centre | at least -8, at most 8 | 5.5646 | % | fast_cold band_ghz=2.5 | -4.3145 | 5.5646 | met, extracted core |
-| Least Rollett factor K from 0.5 to 15 GHz | at least 1 | 8.4619 |  | fast_cold band_ghz=5.8 | 8.4619 | 219.63 | met, extracted core |
-| Greatest \|delta\| from 0.5 to 15 GHz | at most 1 | 0.85887 |  | slow_hot band_ghz=5.8 | 0.54059 | 0.85887 | met, extracted core |
-| Detector gain reading less \|V(out)/V(in)\| at the pins, -40 dBm CW, test mode | at least -1.5, at most 1.5 | -0.10133 | dB | fast_cold band_ghz=2.3 | -0.10133 | 0.068695 | met, extracted core |
-| Supply power, test mode off | at most 18 | 13.576 | mW | typical | 13.576 | 13.576 | met, extracted core |
-| Model gain less transistor S21 at band centre, same corner | at least -1, at most 1 | 0.6043 | dB | fast_cold band_ghz=5.8 | 0.082575 | 0.6043 | met, model |
+| Transient power gain, -40 dBm CW at band centre, after a band switch | at least 8, at most 20 | 15.802 | dB | typical band_ghz=5.8 | 13.924 | 15.802 | met, extracted core and buffer, whole fringe |
+| Transient power gain at every corner | at least 8, at most 20 | 10.721 | dB | slow_hot band_ghz=2.5 | 10.721 | 16.517 | met, extracted core and buffer, whole fringe |
+| Power gain S21 at band centre | at least 8, at most 20 | 10.818 | dB | slow_hot band_ghz=2.5 | 10.818 | 16.712 | met, extracted core and buffer, whole fringe |
+| Noise figure at band centre, 50 ohm source | at most 5 | 3.1211 | dB | slow_hot band_ghz=5.8 | 1.6063 | 3.1211 | met, extracted core and buffer, whole fringe |
+| Input reflection S11 at band centre | at most -6 | -8.4741 | dB | fast_cold band_ghz=3.5 | -24.286 | -8.4741 | met, extracted core and buffer, whole fringe |
+| Tank peak against its band centre | at least -8, at most 8 | 4.79 | % | fast_cold band_ghz=2.3 | -4.5829 | 4.79 | met, extracted core and buffer, whole fringe |
+| Least Rollett factor K from 0.5 to 15 GHz | at least 1 | 8.0289 |  | fast_cold band_ghz=5.8 | 8.0289 | 275.95 | met, extracted core and buffer, whole fringe |
+| Greatest \|delta\| from 0.5 to 15 GHz | at most 1 | 0.86537 |  | fast_cold band_ghz=3.5 | 0.54412 | 0.86537 | met, extracted core and buffer, whole fringe |
+| Detector gain reading less \|V(out)/V(in)\| at the pins, -40 dBm CW, test mode | at least -1.5, at most 1.5 | -0.091524 | dB | fast_cold band_ghz=2.3 | -0.091524 | 0.052583 | met, extracted core and buffer, whole fringe |
+| Supply power, test mode off | at most 18 | 13.576 | mW | typical | 13.576 | 13.576 | met, extracted core and buffer, whole fringe |
+| Model gain less transistor S21 at band centre, same corner | at least -1, at most 1 | -0.21074 | dB | slow_cold band_ghz=5.8 | -0.21074 | 0.17151 | met, model |
 | Share of mismatch samples whose model tank centre is within 8% in all four bands | at least 0.95 | 1 |  | slow_hot vdd=1.08, mean of 10 samples | 1 | 1 | met, model |
 | Failed checks of the self-checking sequencer testbench around the model | at most 0 | 0 |  | typical | 0 | 0 | met, logic in Icarus |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met, logic in Icarus |
-| Worst setup slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 | 36.921 | ns | typical | 36.921 | 36.921 | met, routed logic |
-| Worst hold slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 | 0.0934 | ns | typical | 0.0934 | 0.0934 | met, routed logic |
+| Worst setup slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 | 36.495 | ns | typical | 36.495 | 36.495 | met, routed logic |
+| Worst hold slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 | 0.0885 | ns | typical | 0.0885 | 0.0885 | met, routed logic |
 | Detailed-route violations of the sequencer | at most 0 | 0 |  | typical | 0 | 0 | met, routed logic |
-| Input IP3 at 3.5 GHz from a two-tone run | at least -12 | -10.26 | dBm | typical band_ghz=3.5 | -10.26 | -9.1431 | met, extracted core (stretch) |
-| Least rise of the output detector reading per step, -50 to -30 dBm at 3.5 GHz | at least 0 | 102.93 | uV | slow_hot band_ghz=3.5 | 102.93 | 341.63 | met, extracted core (stretch) |
-| Least VDS above saturation of M1, M2 and the follower sink, 5.8 GHz state | at least 100 | 124.16 | mV | slow_cold band_ghz=5.8 | 124.16 | 124.16 | met, extracted core |
-| Supply power, test mode off, in every band state | at most 18 | 13.576 | mW | typical band_ghz=3.5 | 13.576 | 13.576 | met, extracted core |
-| Detector gain reading less \|V(out)/V(in)\| at the pins, 10 fixed-seed mismatch samples | at least -1.5, at most 1.5 | 0.18847 | dB | typical band_ghz=5.8 sample 10 | -0.17236 | 0.18847 | met, extracted core |
-| Input detector reading at -40 dBm, resolvable in a transient at reltol 1e-5 | at least 0.2 | 0.28448 | mV | slow_hot band_ghz=2.3 | 0.28448 | 1.1282 | met, extracted core |
-| Peak-to-peak RF left on either DET pin over the smaller reading, 1 pF pin load | at most 0.1 | 0.003684 |  | fast_cold band_ghz=2.3 | 0.000673 | 0.003684 | met, extracted core |
-| IM3 rise per dB of input between the two-tone runs at -35 and -30 dBm per tone | at least 2.7, at most 3.3 | 3.1711 |  | fast_cold band_ghz=3.5 | 3.0446 | 3.1711 | met, extracted core (stretch) |
+| Input IP3 at 3.5 GHz from a two-tone run | at least -12 | -9.2211 | dBm | fast_cold band_ghz=3.5 | -9.2211 | -7.3632 | met, extracted core and buffer, whole fringe (stretch) |
+| Least rise of the output detector reading per step, -50 to -30 dBm at 3.5 GHz | at least 0 | 63.886 | uV | slow_hot band_ghz=3.5 | 63.886 | 258.84 | met, extracted core and buffer, whole fringe (stretch) |
+| Least VDS above saturation of M1, M2 and the follower sink, 5.8 GHz state | at least 100 | 124.16 | mV | slow_cold band_ghz=5.8 | 124.16 | 124.16 | met, extracted core and buffer, whole fringe |
+| Supply power, test mode off, in every band state | at most 18 | 13.576 | mW | typical band_ghz=3.5 | 13.576 | 13.576 | met, extracted core and buffer, whole fringe |
+| Detector gain reading less \|V(out)/V(in)\| at the pins, 10 fixed-seed mismatch samples | at least -1.5, at most 1.5 | 0.17494 | dB | typical band_ghz=5.8 sample 10 | -0.16817 | 0.17494 | met, extracted core and buffer, whole fringe |
+| Input detector reading at -40 dBm, resolvable in a transient at reltol 1e-5 | at least 0.2 | 0.39223 | mV | slow_hot band_ghz=2.3 | 0.39223 | 1.0489 | met, extracted core and buffer, whole fringe |
+| Peak-to-peak RF left on either DET pin over the smaller reading, 1 pF pin load | at most 0.1 | 0.00256 |  | slow_cold band_ghz=2.5 | 0.000709 | 0.00256 | met, extracted core and buffer, whole fringe |
+| IM3 rise per dB of input between the two-tone runs at -35 and -30 dBm per tone | at least 2.7, at most 3.3 | 3.1321 |  | fast_cold band_ghz=3.5 | 3.0267 | 3.1321 | met, extracted core and buffer, whole fringe (stretch) |
 | Noise power of a lone rppd over 4kTR, so that nf_db counts resistor noise | at least 0.95, at most 1.05 | 0.9999 |  | slow_hot | 0.9999 | 0.99994 | met, lone resistor |
 | Noise power of a lone rhigh over 4kTR, so that nf_db counts resistor noise | at least 0.95, at most 1.05 | 0.99442 |  | slow_cold | 0.99442 | 0.99798 | met, lone resistor |
-| Tank peak against its band centre, 10 fixed-seed mismatch samples at 1.08 V | at least -8, at most 8 | 5.4474 | % | fast_cold band_ghz=2.5 vdd=1.08 sample 3 | -4.364 | 5.4474 | met, extracted core |
-| S11 in the 5.8 GHz state, 2 dB inside the specification's limit | at most -8 | -10.905 | dB | slow_hot band_ghz=5.8 | -14.399 | -10.905 | met, extracted core |
-| Input detector reading at -40 dBm, fast process at 85 C and 1.08 V | at least 0.2 | 0.21908 | mV | fast_cold band_ghz=2.3 temp=85 vdd=1.08 | 0.21908 | 0.5124 | met, extracted core |
-| Input detector change at the -25 dBm self-test tone, twice the 8-code floor at 1.32 V | at least 5.16 | 8.9353 | mV | slow_hot band_ghz=2.3 rf_dbm=-25 | 8.9353 | 34.232 | met, extracted core |
-| Input detector change at the self-test tone, fast process at 85 C and 1.08 V | at least 5.16 | 6.8675 | mV | fast_cold band_ghz=2.3 rf_dbm=-25 temp=85 vdd=1.08 | 6.8675 | 15.867 | met, extracted core |
+| Tank peak against its band centre, 10 fixed-seed mismatch samples at 1.08 V | at least -8, at most 8 | 4.7113 | % | fast_cold band_ghz=2.3 vdd=1.08 sample 9 | -4.6096 | 4.7113 | met, extracted core and buffer, whole fringe |
+| S11 in the 5.8 GHz state, 2 dB inside the specification's limit | at most -8 | -11.125 | dB | slow_hot band_ghz=5.8 | -14.294 | -11.125 | met, extracted core and buffer, whole fringe |
+| Input detector reading at -40 dBm, fast process at 85 C and 1.08 V | at least 0.2 | 0.28916 | mV | fast_cold band_ghz=5.8 temp=85 vdd=1.08 | 0.28916 | 0.48186 | met, extracted core and buffer, whole fringe |
+| Input detector change at the -25 dBm self-test tone, twice the 8-code floor at 1.32 V | at least 5.16 | 12.244 | mV | slow_hot band_ghz=2.3 rf_dbm=-25 | 12.244 | 31.909 | met, extracted core and buffer, whole fringe |
+| Input detector change at the self-test tone, fast process at 85 C and 1.08 V | at least 5.16 | 9.0665 | mV | fast_cold band_ghz=5.8 rf_dbm=-25 temp=85 vdd=1.08 | 9.0665 | 14.921 | met, extracted core and buffer, whole fringe |
+| S21 pair separation of the 2.3 and 2.5 GHz states across their two tones, less the self-test pair guard | at least 0 | 1.0938 | dB | slow_hot | 1.0938 | 2.3436 | met, extracted core and buffer, whole fringe |
 
-The drawn core has its own configuration, signoff/lna_core.toml, which ended
-SIGNOFF PASS in the same CI run: the kit's KLayout DRC found no error, netgen
-LVS matched, the planted layout fault was caught by LVS, and its rows were
-these. Its tank row simulates Magic's own netlist, one device for each
-finger.
+The drawn blocks have their own configurations, signoff/lna_core.toml and
+signoff/out_buffer.toml, which ended SIGNOFF PASS in the same CI run: the
+kit's KLayout DRC found no error, netgen LVS matched, the planted layout
+fault of the core was caught by LVS, and their rows were these. Their
+simulated rows use Magic's own netlist, one device for each finger.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Tank peak of the extracted core against its band centre | at least -8, at most 8 | -5.5458 | % | slow_hot band_ghz=2.3 | -5.5458 | 4.3388 | met, Magic's extraction |
+| Tank peak of the extracted core against its band centre | at least -8, at most 8 | 5.0246 | % | fast_cold band_ghz=2.3 | -4.3559 | 5.0246 | met, Magic's per-finger netlist |
 | N+ areas outside a well with some part farther than 20 um from a substrate tie (LU.b) | at most 0 | 0 |  | typical | 0 | 0 | met, drawn GDS |
 | 20 um less the greatest distance from an N+ area to its nearest substrate tie | at least 0 | 11.9 | um | typical | 11.9 | 11.9 | met, drawn GDS |
 | Pairs spaced below the wide-line space of Metal1 to Metal5 and TopMetal2 | at most 0 | 0 |  | typical | 0 | 0 | met, drawn GDS |
 | Least space beside a wide line less its required space | at least 0 | 0.43 | um | typical | 0.43 | 0.43 | met, drawn GDS |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Voltage gain of the extracted follower from its input pin into 50 ohm | at least -7 | -6.585 | dB | slow_hot band_ghz=5.8 | -6.585 | -5.7507 | met, Magic's per-finger netlist |
+| N+ areas outside a well with some part farther than 20 um from a substrate tie (LU.b) | at most 0 | 0 |  | typical | 0 | 0 | met, drawn GDS |
+| 20 um less the greatest distance from an N+ area to its nearest substrate tie | at least 0 | 16 | um | typical | 16 | 16 | met, drawn GDS |
+| Pairs spaced below the wide-line space of Metal1 to Metal5 and TopMetal2 | at most 0 | 0 |  | typical | 0 | 0 | met, drawn GDS |
+| Least space beside a wide line less its required space | at least 0 | 0.31 | um | typical | 0.31 | 0.31 | met, drawn GDS |
 
 ## Use
 
