@@ -629,8 +629,10 @@ clocks after adc_req. ngspice quantizes the selected DET pin, loaded with
 the whole run, so the 2.3 GHz state sees more gain and the 5.8 GHz state
 less than in the sign-off benches.
 
-The last co-simulation ran the four-reading sequence that came before this
-one, on commit 5995247, and ended with done and pass high. The six-reading
-sequence has not been co-simulated. With the co-simulation's fast tester it
-needs about 16.5 us of transient, more than the 14 us that benches/cosim.sp
-runs.
+The run of ``make cosim`` on commit 36e73ac (24 us of transient, extracted
+core and buffer) ended with done and pass high, band_fail 0000 and no
+timeout at 16.1 us. The sequencer read input changes of 50, 64, 73 and 48
+codes and output changes of 106, 95, 69 and 54 codes in the four own
+readings, gain readings of 15.1, 13.5, 11.6 and 12.3 dB, and 58 and 51
+codes (111 at 2.5 GHz) and 52 and 72 codes (011 at 2.3 GHz) in the two
+cross readings, a pair separation of 4.4 dB against the 1.386 dB guard.

@@ -126,7 +126,7 @@ simulated rows use Magic's own netlist, one device for each finger.
 | `make selftest-runs` | Runs the states and detector benches at the four corners (about 10 min) and derives the self-test windows, pair guard and testbench cases from them |
 | `make selftest-windows` | Derives the self-test windows, pair guard and testbench cases again from the recorded runs in tb/selftest_readings.csv |
 | `make flow` | Takes selftest_seq through the stock OpenROAD flow for ihp-sg13g2 and prints its slack and route violations |
-| `make cosim` | Runs selftest_seq in Icarus through d_cosim against the transistor amplifier at typical, its six readings (about 45 min) |
+| `make cosim` | Runs selftest_seq in Icarus through d_cosim against the transistor amplifier at typical, its six readings (67 min in the last run, beside other runs) |
 | `make yield` | Model tank yield over 200 mismatch samples at slow_hot and at fast_cold, 1.08 V, and doc/yield.png |
 | `make touchstone` | Writes one .s2p file for each band state at typical into build/touchstone/ |
 | `make plots` | Renders the datasheet's S-parameter, tank and detector curves and prints the S21 derived from the detector reading |
