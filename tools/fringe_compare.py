@@ -7,7 +7,6 @@ the merged netlists that sign-off simulates and once on Magic's own
 netlists with one device a finger, and fails when they part by more than
 0.5 % of tank centre or 0.3 dB of S11 or S21."""
 
-import re
 import sys
 
 import runs
@@ -21,7 +20,6 @@ NETLIST = {
                    "buffer": "build/extracted/out_buffer.spice"},
 }
 LIMITS  = {"centre_pct": 0.5, "s11_db": 0.3, "s21_db": 0.3}
-FIGURE  = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
 # ------------------------------------------------------------------------------
@@ -29,19 +27,8 @@ FIGURE  = re.compile(r"^\s*([a-z0-9_]+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 # ------------------------------------------------------------------------------
 
 def figures(path, names):
-    """Each of names printed exactly once as 'name = number' in path."""
-    found = {}
-    for line in measure.read_text(path).splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1).lower() in names:
-            name = match.group(1).lower()
-            if name in found:
-                raise measure.MeasureError(f"{path}: {name} is printed twice")
-            found[name] = measure.parse_number(match.group(2), f"{path} {name}")
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise measure.MeasureError(f"{path}: no {', '.join(missing)}")
-    return found
+    """The figures names among the "name = number" lines of path."""
+    return runs.require(runs.read_figures(path), names, str(path))
 
 
 def simulate(variant):

@@ -1,5 +1,5 @@
 # ==============================================================================
-# runs.py  Datasheet runs at typical and their folders
+# runs.py  Record runs, their folders and their figures
 # ==============================================================================
 
 import math
@@ -81,6 +81,36 @@ def run_folder(out, bench, root=ROOT, **params):
     if len(found) != 1:
         raise measure.MeasureError(f"{len(found)} run folders of {bench} at {wanted} in {place}")
     return found[0]
+
+
+# ------------------------------------------------------------------------------
+# Figures printed by a run
+# ------------------------------------------------------------------------------
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def read_figures(path):
+    """Every "name = number" line of a log. A name given twice must agree."""
+    path = Path(path)
+    figures = {}
+    for number, line in enumerate(measure.read_text(path).splitlines(), 1):
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        name = match.group(1)
+        value = measure.parse_number(match.group(2), f"{path} line {number}")
+        if name in figures and figures[name] != value:
+            raise measure.MeasureError(f"{path}: {name} is printed twice with different values")
+        figures[name] = value
+    return figures
+
+
+def require(figures, names, where):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise measure.MeasureError(f"{where}: no figure {', '.join(missing)}")
+    return {name: figures[name] for name in names}
 
 
 # ------------------------------------------------------------------------------

@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 import runs
-from runs import measure
+from runs import measure, read_figures, require
 
 CONFIG   = "tools/selftest.toml"
 OUT      = "build/selftest_runs"
@@ -28,36 +28,8 @@ STATE_FIGURES    = ["s21_db", "match_db", "pins_db"]
 DETECTOR_FIGURES = ["din_mv", "dout_mv", "raw_db", "reading_db", "pins_db"]
 HEADER           = ["corner", "bench", "code", "tone_ghz", "rf_dbm", "figure", "value"]
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 NUMBER      = r"-?[0-9]+(?:\.[0-9]*)?(?:e[+-]?[0-9]+)?"
 POINT       = re.compile(rf"^(?P<corner>[a-z_]+?)_band_ghz_(?P<tone>{NUMBER})_rf_dbm_(?P<level>{NUMBER})$")
-
-
-# ------------------------------------------------------------------------------
-# Figures printed by a run
-# ------------------------------------------------------------------------------
-
-def read_figures(path):
-    """Every "name = number" line of a log. A name given twice must agree."""
-    path = Path(path)
-    figures = {}
-    for number, line in enumerate(measure.read_text(path).splitlines(), 1):
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
-        name = match.group(1)
-        value = measure.parse_number(match.group(2), f"{path} line {number}")
-        if name in figures and figures[name] != value:
-            raise measure.MeasureError(f"{path}: {name} is printed twice with different values")
-        figures[name] = value
-    return figures
-
-
-def require(figures, names, where):
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise measure.MeasureError(f"{where}: no figure {', '.join(missing)}")
-    return {name: figures[name] for name in names}
 
 
 def label(tone):

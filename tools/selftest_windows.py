@@ -9,6 +9,10 @@ import sys
 from pathlib import Path
 
 ROOT     = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
 READINGS = "tb/selftest_readings.csv"
 WINDOWS  = "rtl/selftest_windows.svh"
 CASES    = "tb/selftest_cases.svh"
@@ -63,12 +67,9 @@ class WindowError(Exception):
 
 def number(text, where):
     try:
-        value = float(text)
-    except ValueError:
-        raise WindowError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise WindowError(f"{where}: value is {text}")
-    return value
+        return measure.parse_number(text, where)
+    except measure.MeasureError as error:
+        raise WindowError(str(error)) from None
 
 
 def read_readings(path):
