@@ -39,8 +39,11 @@ build/gds/lna_core.gds: layout/lna_core.py
 build/gds/out_buffer.gds: layout/out_buffer.py
 	$(PYTHON_EXE) layout/out_buffer.py
 
-# The amplifier simulates Magic's extraction with its fingers merged.
-extract: build/pex/lna_core.spice build/pex/out_buffer.spice
+# The amplifier is signed off on two merges of Magic's extraction: with the
+# gate fringe restored, and with only the fringe that the kit's ng scaling
+# leaves (the _kit netlists). The two bound what silicon may carry.
+extract: build/pex/lna_core.spice build/pex/out_buffer.spice \
+         build/pex/lna_core_kit.spice build/pex/out_buffer_kit.spice
 
 build/pex/lna_core.spice: build/gds/lna_core.gds spice/lna_core.sp layout/merge_fingers.py
 	signoff extract signoff/lna_core.toml
@@ -50,8 +53,6 @@ build/pex/out_buffer.spice: build/gds/out_buffer.gds spice/out_buffer.sp layout/
 	signoff extract signoff/out_buffer.toml
 	python3 layout/merge_fingers.py build/extracted/out_buffer.spice $@
 
-# Both blocks merged with only the gate fringe that the kit's ng scaling
-# leaves, for make bracket
 build/pex/%_kit.spice: build/pex/%.spice
 	python3 layout/merge_fingers.py --kit-fringe build/extracted/$*.spice $@
 
