@@ -15,13 +15,16 @@
 .param t_switch   = 5n
 .param test_level = 0
 .param t_test     = 1n
-.param en_ohm     = 10k
-.param en_edge    = 2n
 .param t_stop     = 85n
 .csparam band_ghz = {band_ghz}
 .csparam t_switch = {t_switch}
 .csparam t_stop   = {t_stop}
 .include benches/stimulus.inc
+
+* The driver follows the include, since ngspice keeps the last definition
+* of a parameter and stimulus.inc sets 1 kohm and 100 ps.
+.param en_ohm     = 10k
+.param en_edge    = 2n
 
 * -40 dBm available: 6.325 mV EMF amplitude behind 50 ohm
 VRF     emf   0     SIN(0 6.325m {band_ghz*1e9})
