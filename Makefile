@@ -85,6 +85,7 @@ selftest:
 	@cat build/selftest/summary.txt
 	@grep -qx 'failures = 0' build/selftest/summary.txt
 	@grep -qx 'unknown_outputs = 0' build/selftest/summary.txt
+	@grep -qx 'judge_failures = 0' build/selftest/summary.txt
 
 # The transistor runs behind the windows at the four corners, about 10 min on
 # three cores, then everything derived from them. tb/selftest_readings.csv,
@@ -105,7 +106,7 @@ selftest-windows: $(VENV)/ready
 # at typical with the extracted core, through all four bands.
 cosim: $(VENV)/ready extract
 	@mkdir -p build/cosim
-	iverilog -g2012 -Wno-timescale -I rtl -o build/cosim/cosim_top.vvp rtl/selftest_seq.sv tb/cosim_top.sv
+	iverilog -g2012 -Wno-timescale -I rtl -o build/cosim/cosim_top.vvp rtl/selftest_seq.sv rtl/selftest_judge.sv tb/cosim_top.sv
 	$(WITH_PY) signoff sim tools/cosim.toml cosim --corner typical --samples 0 > build/cosim/summary.txt 2>&1 \
 	  || { tail -20 build/cosim/summary.txt; exit 1; }
 	@grep -h -E "^(cosim|row) |band [0-9] test|done pass" build/cosim/summary.txt build/signoff/cosim.sim.cosim/spec/cosim/*/run.log

@@ -4,7 +4,7 @@
 
 export DESIGN_NAME   = selftest_seq
 export PLATFORM      = ihp-sg13g2
-export VERILOG_FILES = $(PROJECT_ROOT)/rtl/selftest_seq.sv
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/selftest_seq.sv $(PROJECT_ROOT)/rtl/selftest_judge.sv
 export SDC_FILE      = $(PROJECT_ROOT)/flow/selftest_seq.sdc
 
 # The windows come from rtl/selftest_windows.svh, which the sequencer includes.
@@ -12,6 +12,9 @@ export VERILOG_INCLUDE_DIRS = $(PROJECT_ROOT)/rtl
 
 # The sequencer is SystemVerilog, which Yosys's own reader takes only in part.
 export SYNTH_HDL_FRONTEND = slang
+
+# The 50 ns clock leaves ample slack, so ABC maps for area.
+export ABC_AREA = 1
 
 # ------------------------------------------------------------------------------
 # Floorplan and placement

@@ -26,4 +26,5 @@ for corner in slow fast; do
     || { cat "$work/slack.log"; echo "error: timing of the $corner corner failed"; exit 1; }
 done
 
-python3 "$root/flow/figures.py" "$work/slack.log" "$work/logs/ihp-sg13g2/selftest_seq/base/5_2_route.json"
+logs=$work/logs/ihp-sg13g2/selftest_seq/base
+python3 "$root/flow/figures.py" "$work/slack.log" "$logs/5_2_route.json" "$logs/6_report.json" "$work/flow.log"

@@ -42,10 +42,6 @@ module selftest_seq #(
     localparam int LAST_STEP  = STEPS - 1;
     localparam int WAIT_MAX   = larger(larger(RF_WAIT, ADC_WAIT), SETTLE);
     localparam int WAIT_W     = $clog2(WAIT_MAX + 1);
-    localparam int WINDOW_MAX = larger(larger(larger(UPPER_2G3, UPPER_2G5), larger(UPPER_3G5, UPPER_5G8)),
-                                       WINDOW_SCALE);
-    localparam int PRODUCT_W  = 12 + $clog2(WINDOW_MAX + 1);
-    localparam int PAIR_W     = 24 + $clog2(larger(PAIR_SCALE, PAIR_GUARD) + 1);
 
     // Pair slots: a = 111 at 2.3 GHz, b = 111 at 2.5 GHz, c = 011 at 2.3 GHz,
     // d = 011 at 2.5 GHz
@@ -65,10 +61,13 @@ module selftest_seq #(
         READ_ON_IN,
         READ_ON_OUT,
         TONE_OFF,
+        WINDOW,
         JUDGE,
         PAIR_JUDGE
     } state_t;
 
+    // Binary state codes, since Yosys would give each state a flop
+    (* fsm_encoding = "binary" *)
     state_t               state;
     logic [2:0]           step;
     logic [WAIT_W-1:0]    wait_count;
@@ -79,7 +78,6 @@ module selftest_seq #(
     logic [11:0]          off_out;
     logic [11:0]          on_in;
     logic [11:0]          on_out;
-    logic [11:0]          pair_out [0:3];
 
     logic                 start_rise;
     logic                 ack_seen;
@@ -91,21 +89,14 @@ module selftest_seq #(
     logic                 own_band;
     logic                 stored;
 
+    logic [12:0]          in_drop;
+    logic [12:0]          out_drop;
     logic [11:0]          change_in;
     logic [11:0]          change_out;
-    logic [PRODUCT_W-1:0] out_scaled;
-    logic [PRODUCT_W-1:0] in_lower;
-    logic [PRODUCT_W-1:0] in_upper;
-    logic                 window_fail;
-    logic                 cross_fail;
-    logic                 judged_fail;
+    logic                 floor_fail;
     logic [3:0]           step_bits;
-
-    logic [23:0]          product_ad;
-    logic [23:0]          product_bc;
-    logic [PAIR_W-1:0]    numerator;
-    logic [PAIR_W-1:0]    denominator;
-    logic                 pair_fail;
+    logic                 judged;
+    logic                 judge_fail;
     logic [3:0]           final_fail;
 
     // ==========================================================================
@@ -144,24 +135,6 @@ module selftest_seq #(
         endcase
     endfunction
 
-    function automatic logic [PRODUCT_W-1:0] window_lower(input logic [1:0] index);
-        case (index)
-            2'd0:    return PRODUCT_W'(LOWER_2G3);
-            2'd1:    return PRODUCT_W'(LOWER_2G5);
-            2'd2:    return PRODUCT_W'(LOWER_3G5);
-            default: return PRODUCT_W'(LOWER_5G8);
-        endcase
-    endfunction
-
-    function automatic logic [PRODUCT_W-1:0] window_upper(input logic [1:0] index);
-        case (index)
-            2'd0:    return PRODUCT_W'(UPPER_2G3);
-            2'd1:    return PRODUCT_W'(UPPER_2G5);
-            2'd2:    return PRODUCT_W'(UPPER_3G5);
-            default: return PRODUCT_W'(UPPER_5G8);
-        endcase
-    endfunction
-
     // ==========================================================================
     // Input synchronizers
     // ==========================================================================
@@ -194,35 +167,39 @@ module selftest_seq #(
     assign rf_expired  = (wait_count == WAIT_W'(RF_WAIT - 1));
 
     // ==========================================================================
-    // Window
+    // Floor and window
     // ==========================================================================
     // A cross reading has no window of its own. Both of its changes must
     // clear FLOOR, so that the pair check never rests on an empty output and
     // a dead input detector fails even though the pair check leaves it out.
     assign own_band    = (step < 3'd4);
     assign stored      = (step != 3'd2) && (step != 3'd3);
-    assign change_in   = (off_in > on_in) ? off_in - on_in : '0;
-    assign change_out  = (off_out > on_out) ? off_out - on_out : '0;
-    assign out_scaled  = PRODUCT_W'(change_out) * PRODUCT_W'(WINDOW_SCALE);
-    assign in_lower    = PRODUCT_W'(change_in) * window_lower(step[1:0]);
-    assign in_upper    = PRODUCT_W'(change_in) * window_upper(step[1:0]);
-    assign window_fail = (change_in < 12'(FLOOR)) || (out_scaled < in_lower) || (out_scaled > in_upper);
-    assign cross_fail  = (change_in < 12'(FLOOR)) || (change_out < 12'(FLOOR));
-    assign judged_fail = own_band ? window_fail : cross_fail;
+    assign in_drop     = {1'b0, off_in} - {1'b0, on_in};
+    assign out_drop    = {1'b0, off_out} - {1'b0, on_out};
+    assign change_in   = in_drop[12] ? '0 : in_drop[11:0];
+    assign change_out  = out_drop[12] ? '0 : out_drop[11:0];
+    assign floor_fail  = (change_in < 12'(FLOOR)) || (!own_band && change_out < 12'(FLOOR));
     assign step_bits   = own_band ? (4'b0001 << step[1:0]) : PAIR_BANDS;
 
-    // ==========================================================================
-    // Pair check
-    // ==========================================================================
     // out_a out_d PAIR_SCALE >= out_b out_c PAIR_GUARD. Slots a and c, and
     // d and b, compare the two states at one tone, so the tester's source
     // power cancels without the input changes.
-    assign product_ad  = 24'(pair_out[SLOT_A]) * 24'(pair_out[SLOT_D]);
-    assign product_bc  = 24'(pair_out[SLOT_B]) * 24'(pair_out[SLOT_C]);
-    assign numerator   = PAIR_W'(product_ad) * PAIR_W'(PAIR_SCALE);
-    assign denominator = PAIR_W'(product_bc) * PAIR_W'(PAIR_GUARD);
-    assign pair_fail   = (numerator < denominator);
-    assign final_fail  = band_fail | (pair_fail ? PAIR_BANDS : 4'b0000);
+    assign final_fail  = band_fail | (judge_fail ? PAIR_BANDS : 4'b0000);
+
+    // Window products and pair products, one bit a clock
+    selftest_judge judge (
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .window_request (state == WINDOW),
+        .pair_request   (state == PAIR_JUDGE),
+        .band           (step[1:0]),
+        .change_in      (change_in),
+        .change_out     (change_out),
+        .store          ((state == JUDGE) && stored),
+        .slot           (step_slot(step)),
+        .judged         (judged),
+        .fail           (judge_fail)
+    );
 
     // ==========================================================================
     // Sequence
@@ -247,9 +224,6 @@ module selftest_seq #(
             off_out    <= '0;
             on_in      <= '0;
             on_out     <= '0;
-            for (int slot = 0; slot < 4; slot++) begin
-                pair_out[slot] <= '0;
-            end
         end else begin
             case (state)
 
@@ -268,9 +242,6 @@ module selftest_seq #(
                         pass       <= 1'b0;
                         band_fail  <= '0;
                         timeout    <= 1'b0;
-                        for (int slot = 0; slot < 4; slot++) begin
-                            pair_out[slot] <= '0;
-                        end
                     end
                 end
 
@@ -350,25 +321,32 @@ module selftest_seq #(
                 // band holds until rf_ack has fallen or its wait ran out.
                 TONE_OFF: begin
                     if (!ack_seen) begin
-                        state      <= JUDGE;
+                        state      <= state_t'(own_band ? WINDOW : JUDGE);
                         wait_count <= '0;
                     end else if (rf_expired) begin
                         wait_count <= '0;
                         band_fail  <= band_fail | step_bits;
                         timeout    <= 1'b1;
-                        state      <= JUDGE;
+                        state      <= state_t'(own_band ? WINDOW : JUDGE);
                     end else begin
                         wait_count <= wait_count + 1'b1;
                     end
                 end
 
+                // 26 clocks: the two window passes and the handshake
+                WINDOW: begin
+                    if (judged) begin
+                        state <= JUDGE;
+                        if (judge_fail) begin
+                            band_fail <= band_fail | step_bits;
+                        end
+                    end
+                end
+
                 JUDGE: begin
                     wait_count <= '0;
-                    if (judged_fail) begin
+                    if (floor_fail) begin
                         band_fail <= band_fail | step_bits;
-                    end
-                    if (stored) begin
-                        pair_out[step_slot(step)] <= change_out;
                     end
                     if (step == 3'(LAST_STEP)) begin
                         state <= PAIR_JUDGE;
@@ -380,16 +358,19 @@ module selftest_seq #(
                     end
                 end
 
-                // The pair check can't tell which of the 2.3 and 2.5 GHz
-                // states moved, so it fails both bands.
+                // 50 clocks: the three pair passes and the handshake. The
+                // pair check can't tell which of the 2.3 and 2.5 GHz states
+                // moved, so it fails both bands.
                 PAIR_JUDGE: begin
-                    state     <= IDLE;
-                    en        <= reg_en;
-                    test      <= reg_test;
-                    busy      <= 1'b0;
-                    done      <= 1'b1;
-                    band_fail <= final_fail;
-                    pass      <= ~|final_fail;
+                    if (judged) begin
+                        state     <= IDLE;
+                        en        <= reg_en;
+                        test      <= reg_test;
+                        busy      <= 1'b0;
+                        done      <= 1'b1;
+                        band_fail <= final_fail;
+                        pass      <= ~|final_fail;
+                    end
                 end
 
                 default: begin

@@ -1,6 +1,6 @@
 #!/bin/sh
 # ==============================================================================
-# run_selftest.sh  Sequencer testbench and reset test in Icarus
+# run_selftest.sh  Sequencer testbench, reset test and judge test
 # ==============================================================================
 
 set -u
@@ -9,7 +9,7 @@ root=$(cd "$(dirname "$0")/.." && pwd) || exit 1
 out=${SIGNOFF_DIR:-$root/build/selftest}
 mkdir -p "$out" || exit 1
 
-# Figures are printed only once both runs have reached their last lines, so
+# Figures are printed only once all three runs have reached their last lines, so
 # a compile error, a crash or a hang exits non-zero with no figure.
 run_bench() {
     bench=$1
@@ -17,7 +17,7 @@ run_bench() {
     log=$out/$bench.log
 
     if ! iverilog -g2012 -Wall -Wno-timescale -I "$root/rtl" -I "$root/tb" -o "$out/$bench.vvp" \
-            "$root/rtl/selftest_seq.sv" "$root/tb/$bench.sv" > "$out/$bench.compile.log" 2>&1; then
+            "$root/rtl/selftest_seq.sv" "$root/rtl/selftest_judge.sv" "$root/tb/$bench.sv" > "$out/$bench.compile.log" 2>&1; then
         cat "$out/$bench.compile.log" >&2
         echo "error: $bench does not compile" >&2
         return 1
@@ -38,4 +38,5 @@ run_bench() {
 
 run_bench selftest_tb failures || exit 1
 run_bench selftest_reset_tb unknown_outputs || exit 1
-grep -h -v '\$finish called' "$out/selftest_tb.log" "$out/selftest_reset_tb.log"
+run_bench selftest_judge_tb judge_failures || exit 1
+grep -h -v '\$finish called' "$out/selftest_tb.log" "$out/selftest_reset_tb.log" "$out/selftest_judge_tb.log"

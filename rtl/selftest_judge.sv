@@ -1,0 +1,217 @@
+// ==============================================================================
+// selftest_judge.sv  Serial window and pair judge of the self-test
+// ==============================================================================
+
+module selftest_judge (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        window_request,
+    input  logic        pair_request,
+    input  logic [1:0]  band,
+    input  logic [11:0] change_in,
+    input  logic [11:0] change_out,
+    input  logic        store,
+    input  logic [1:0]  slot,
+    output logic        judged,
+    output logic        fail
+);
+
+    // Floor, windows and pair guard, generated from the transistor runs
+    `include "selftest_windows.svh"
+
+    // ==========================================================================
+    // Widths
+    // ==========================================================================
+    function automatic int larger(input int first, input int second);
+        return (first > second) ? first : second;
+    endfunction
+
+    localparam int WINDOW_MAX = larger(larger(larger(UPPER_2G3, UPPER_2G5), larger(UPPER_3G5, UPPER_5G8)),
+                                       larger(larger(LOWER_2G3, LOWER_2G5), larger(LOWER_3G5, LOWER_5G8)));
+    localparam int TERM_MAX   = larger(larger(WINDOW_MAX, WINDOW_SCALE), larger(larger(PAIR_SCALE, PAIR_GUARD), 4095));
+    localparam int FACTOR_W   = $clog2(TERM_MAX + 1);
+    localparam int SUM_W      = FACTOR_W + 2;
+
+    // Pair slots: a = 111 at 2.3 GHz, b = 111 at 2.5 GHz, c = 011 at 2.3 GHz,
+    // d = 011 at 2.5 GHz
+    localparam int SLOT_A = 0;
+    localparam int SLOT_B = 1;
+    localparam int SLOT_C = 2;
+    localparam int SLOT_D = 3;
+
+    typedef enum logic [2:0] {
+        IDLE,
+        LOWER,
+        UPPER,
+        PRODUCT_AD,
+        PRODUCT_BC,
+        GUARD,
+        DONE
+    } pass_t;
+
+    // Binary state codes, since Yosys would give each pass a flop
+    (* fsm_encoding = "binary" *)
+    pass_t                     pass;
+    logic [4:0]                count;
+    logic signed [SUM_W-1:0]   sum;
+    logic [11:0]               pair_out [0:3];
+
+    logic                      last;
+    logic                      in_bit;
+    logic                      out_bit;
+    logic                      ad_bit;
+    logic                      bc_bit;
+    logic signed [SUM_W-1:0]   term;
+    logic signed [SUM_W-1:0]   total;
+    logic signed [SUM_W-1:0]   shifted;
+
+    // Called with constant factors, so each term is one of four constants
+    function automatic logic signed [SUM_W-1:0] choose(input int plus, input int minus,
+                                                       input logic plus_bit, input logic minus_bit);
+        case ({plus_bit, minus_bit})
+            2'b10:   return SUM_W'(plus);
+            2'b01:   return SUM_W'(-minus);
+            2'b11:   return SUM_W'(plus - minus);
+            default: return '0;
+        endcase
+    endfunction
+
+    function automatic logic signed [SUM_W-1:0] lower_term(input logic [1:0] index, input logic din, input logic dout);
+        case (index)
+            2'd0:    return choose(WINDOW_SCALE, LOWER_2G3, dout, din);
+            2'd1:    return choose(WINDOW_SCALE, LOWER_2G5, dout, din);
+            2'd2:    return choose(WINDOW_SCALE, LOWER_3G5, dout, din);
+            default: return choose(WINDOW_SCALE, LOWER_5G8, dout, din);
+        endcase
+    endfunction
+
+    function automatic logic signed [SUM_W-1:0] upper_term(input logic [1:0] index, input logic din, input logic dout);
+        case (index)
+            2'd0:    return choose(UPPER_2G3, WINDOW_SCALE, din, dout);
+            2'd1:    return choose(UPPER_2G5, WINDOW_SCALE, din, dout);
+            2'd2:    return choose(UPPER_3G5, WINDOW_SCALE, din, dout);
+            default: return choose(UPPER_5G8, WINDOW_SCALE, din, dout);
+        endcase
+    endfunction
+
+    // ==========================================================================
+    // Shift and add
+    // ==========================================================================
+    // Each pass adds one bit of its operands a clock, least significant bit
+    // first, and halves the signed sum. The bits that drop out below it are
+    // final, so the sum's sign at the end is the sign of the whole sum of
+    // products, and the sum needs only two bits above its largest factor.
+    // The window passes take change_out WINDOW_SCALE - change_in LOWER and
+    // change_in UPPER - change_out WINDOW_SCALE over 12 bits, so a negative
+    // sum fails the band. The two products of the pair check are formed in
+    // place, the low half shifting into slot d or c and the high half loaded
+    // into slot a or b, and the guard pass takes product_ad PAIR_SCALE -
+    // product_bc PAIR_GUARD over their 24 bits, shifting both out of the
+    // slots.
+    assign last    = (count == ((pass == GUARD) ? 5'd23 : 5'd11));
+    assign in_bit  = change_in[count[3:0]];
+    assign out_bit = change_out[count[3:0]];
+    assign ad_bit  = pair_out[SLOT_D][0];
+    assign bc_bit  = pair_out[SLOT_C][0];
+
+    always_comb begin
+        case (pass)
+            LOWER:      term = lower_term(band, in_bit, out_bit);
+            UPPER:      term = upper_term(band, in_bit, out_bit);
+            PRODUCT_AD: term = ad_bit ? SUM_W'(pair_out[SLOT_A]) : '0;
+            PRODUCT_BC: term = bc_bit ? SUM_W'(pair_out[SLOT_B]) : '0;
+            GUARD:      term = choose(PAIR_SCALE, PAIR_GUARD, ad_bit, bc_bit);
+            default:    term = '0;
+        endcase
+    end
+
+    assign total   = sum + term;
+    assign shifted = total >>> 1;
+
+    // ==========================================================================
+    // Passes
+    // ==========================================================================
+    // A request is held until judged rises and is then dropped, as in the
+    // ADC handshake. fail holds until the next request. A change is stored
+    // only between passes.
+    assign judged = (pass == DONE);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pass  <= IDLE;
+            count <= '0;
+            sum   <= '0;
+            fail  <= 1'b0;
+            for (int index = 0; index < 4; index++) begin
+                pair_out[index] <= '0;
+            end
+        end else begin
+            if (store) begin
+                pair_out[slot] <= change_out;
+            end
+
+            case (pass)
+
+                IDLE: begin
+                    if (window_request) begin
+                        pass <= LOWER;
+                        fail <= 1'b0;
+                    end else if (pair_request) begin
+                        pass <= PRODUCT_AD;
+                        fail <= 1'b0;
+                    end
+                end
+
+                LOWER, UPPER, PRODUCT_AD, PRODUCT_BC, GUARD: begin
+                    sum   <= last ? SUM_W'(0) : shifted;
+                    count <= last ? 5'd0 : count + 1'b1;
+
+                    case (pass)
+                        PRODUCT_AD: begin
+                            pair_out[SLOT_D] <= {total[0], pair_out[SLOT_D][11:1]};
+                            if (last) begin
+                                pair_out[SLOT_A] <= shifted[11:0];
+                            end
+                        end
+                        PRODUCT_BC: begin
+                            pair_out[SLOT_C] <= {total[0], pair_out[SLOT_C][11:1]};
+                            if (last) begin
+                                pair_out[SLOT_B] <= shifted[11:0];
+                            end
+                        end
+                        GUARD: begin
+                            {pair_out[SLOT_A], pair_out[SLOT_D]} <= {1'b0, pair_out[SLOT_A], pair_out[SLOT_D][11:1]};
+                            {pair_out[SLOT_B], pair_out[SLOT_C]} <= {1'b0, pair_out[SLOT_B], pair_out[SLOT_C][11:1]};
+                        end
+                        default: begin
+                        end
+                    endcase
+
+                    if (last) begin
+                        case (pass)
+                            LOWER:      pass <= UPPER;
+                            PRODUCT_AD: pass <= PRODUCT_BC;
+                            PRODUCT_BC: pass <= GUARD;
+                            default:    pass <= DONE;
+                        endcase
+                        if (total < 0) begin
+                            fail <= 1'b1;
+                        end
+                    end
+                end
+
+                DONE: begin
+                    if (!window_request && !pair_request) begin
+                        pass <= IDLE;
+                    end
+                end
+
+                default: begin
+                    pass <= IDLE;
+                end
+
+            endcase
+        end
+    end
+
+endmodule
