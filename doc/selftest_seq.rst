@@ -16,12 +16,13 @@ on the four output changes of those two states tells a stuck S2 switch from
 a good part. The sequencer drives EN and TEST only while busy, and passes the
 control register's values through otherwise.
 
-The block is one synthesizable SystemVerilog module (rtl/selftest_seq.sv) with
-one 20 MHz clock and an asynchronous active-low reset. It includes
-rtl/selftest_windows.svh, which tools/selftest_windows.py generates from the
-transistor runs (section 7). Every output is a flop that the reset clears,
-and rf_ack and adc_valid each pass a two-flop synchronizer before the state
-machine sees them.
+The block is a synthesizable SystemVerilog module (rtl/selftest_seq.sv) with
+one 20 MHz clock and an asynchronous active-low reset. Its window and pair
+arithmetic sits in one serial judge, selftest_judge (rtl/selftest_judge.sv,
+section 6.1). Both include rtl/selftest_windows.svh, which
+tools/selftest_windows.py generates from the transistor runs (section 7).
+Every output is a flop that the reset clears, and rf_ack and adc_valid each
+pass a two-flop synchronizer before the state machine sees them.
 
 2 Ports
 =======
@@ -177,9 +178,12 @@ and starts the first reading. Each reading runs the steps below.
 7. rf_req is dropped, and the sequencer waits for rf_ack to fall.
 8. The reading is judged (sections 6 and 7).
 
-The pair check is judged one clock after the sixth reading. busy then
-falls, done rises and pass is set when band_fail is 0000. EN and TEST return
-to reg_en and reg_test on the same edge.
+Judging an own-band reading takes 27 clocks (1.35 us) after rf_ack has
+fallen, and a cross reading 1 clock. The pair check follows the sixth
+reading and takes 50 clocks (2.5 us). busy then falls, done rises and pass
+is set when band_fail is 0000. EN and TEST return to reg_en and reg_test on
+the same edge. EN, TEST and band hold the reading's values while it is
+judged.
 
 Each code is taken with a four-phase handshake. adc_sel is set first, and
 adc_req rises one clock later, but only once adc_valid has been seen low.
@@ -216,7 +220,7 @@ Note that codes are requested at least 9 clocks (450 ns) after EN or TEST
 changes and at least 11 clocks after an edge of rf_ack, because of the
 synchronizer. With the testbench's models (6-clock conversions, tester
 answers of 0.9 to 3.1 us, tone released 0.7 us after rf_req falls), a
-passing sequence takes 38.6 us.
+passing sequence takes 46.3 us.
 
 5 Parameters and Constants
 ==========================
@@ -270,8 +274,8 @@ generated, and their values stand in section 7.
 Each change is the tone-off code less the tone-on code, held at 0 when
 negative, because a detector level falls with the tone on. With din and dout
 the input and output changes of a reading in codes, band b's own reading
-passes when all of the following hold. Products are formed at full width,
-12 bits plus the width of the largest window multiple.
+passes when all of the following hold. The products are exact (section
+6.1).
 
 * din >= FLOOR
 * dout x WINDOW_SCALE >= din x LOWER_b
@@ -302,11 +306,62 @@ that shift, which took 0.90 dB off it at fast_cold in the runs of section
 out_a x out_d x PAIR_SCALE >= PAIR_GUARD x out_b x out_c,
 
 which is D at least 10 log10(PAIR_GUARD/PAIR_SCALE) without a logarithm.
-Each side is a 24-bit product of two changes times its constant, and the two
-are compared at full width in one clock. A stuck S2 switch puts the same
-state in both pairs, and D is then 0 dB whatever the gain. A failed pair
-check sets band_fail bits 0 and 1 together, because it can't tell which of
-the two states moved.
+A stuck S2 switch puts the same state in both pairs, and D is then 0 dB
+whatever the gain. A failed pair check sets band_fail bits 0 and 1 together,
+because it can't tell which of the two states moved.
+
+6.1 Arithmetic
+--------------
+
+selftest_judge forms every product with one serial shift-add unit: a signed
+accumulator, one adder and a 5-bit bit counter. Each pass takes one bit of
+its operands a clock, least significant bit first, adds a term to the
+accumulator and halves it with an arithmetic shift. The bits that drop out
+below the accumulator are final, so its sign at the end of a pass is the
+sign of the whole sum of products, which is what each check compares with
+0. The accumulator therefore needs only two bits above the largest factor,
+15 bits with the constants of section 7. The passes are listed below, with
+din and dout as in section 6 and ad and bc the pair products out_a x out_d
+and out_b x out_c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pass
+     - Clocks
+     - Sum formed
+     - Result
+   * - Lower window
+     - 12
+     - dout x WINDOW_SCALE - din x LOWER_b
+     - Fails when negative
+   * - Upper window
+     - 12
+     - din x UPPER_b - dout x WINDOW_SCALE
+     - Fails when negative
+   * - Product ad
+     - 12
+     - out_a x out_d
+     - Low half into slot d, high half into slot a
+   * - Product bc
+     - 12
+     - out_b x out_c
+     - Low half into slot c, high half into slot b
+   * - Guard
+     - 24
+     - ad x PAIR_SCALE - bc x PAIR_GUARD
+     - Fails when negative
+
+With both bits of a window or guard pass set, the term is the difference of
+its two constants, so every term of those passes is one of four constants
+and a single adder serves. The two products are formed in place. The
+multiplier slot shifts right as its bits are used and takes the product's
+low bits at the top, and the high half is loaded into the multiplicand's
+slot at the end, so the four 12-bit slots that hold the output changes also
+hold ad and bc. The guard pass shifts both 24-bit products out of the slots.
+Every comparison therefore gives exactly the result of a compare at full
+width, for every code. A request from the sequencer is held until the judge
+answers and is then dropped, as in the ADC handshake.
 
 7 Windows, Pair Guard and Fault Coverage
 ========================================
@@ -560,13 +615,27 @@ unknown, releases it, leaves the ADC and tester inputs unknown while idle and
 then runs a sequence with no answers. It counts the outputs that were ever
 unknown at a falling clock edge after the first rising one.
 
+tb/selftest_judge_tb.sv drives selftest_judge alone and compares each
+result with the same check computed on 64-bit integers in the testbench.
+With a fixed seed it takes, in each band, every pair of the codes 0, 1, 2,
+FLOOR - 1, FLOOR, FLOOR + 1, 2047, 2048, 4093, 4094 and 4095, and for each
+of those input changes and 400 random ones the output changes on both
+window edges and one code either side, plus 400 random pairs of changes.
+The pair check takes the same corner codes, fourth changes on the guard
+and one code either side, 400 random sets of four changes, and 400 window
+and pair judgements in turn. It prints the count of results that differ as
+judge_failures, which the row selftest_judge of signoff/alolna4.toml holds
+at 0.
+
 On the cases generated from the runs of section 7.2, ``make selftest``
-(tb/run_selftest.sh, Icarus 13) printed failures = 0 over 1435 checks and
-unknown_outputs = 0 in about 3 s. Its misses line counted 1, the stuck-switch
-case that the catch table of section 7.2 lists with a band left unflagged.
-The same script is the selftest bench of signoff/alolna4.toml. Synthesis
-with ``yosys -p "read_slang rtl/selftest_seq.sv; synth -top selftest_seq;
-stat"`` (Yosys 0.69) gave 4436 generic cells, 148 of them flops, and no
+(tb/run_selftest.sh, Icarus 13) on commit ce0a16f printed failures = 0
+over 1435 checks, unknown_outputs = 0, and judge_failures = 0 over 12348
+window and 2572 pair judgements, in about 6 s. Its misses line counted 1,
+the stuck-switch case that the catch table of section 7.2 lists with a band
+left unflagged. The same script is the selftest bench of
+signoff/alolna4.toml. Synthesis with ``yosys -p "read_slang -I rtl
+rtl/selftest_seq.sv rtl/selftest_judge.sv; synth -top selftest_seq;
+stat"`` (Yosys 0.69) gave 1245 generic cells, 164 of them flops, and no
 latch.
 
 tests/faults/reversed_band_fail.patch is a planted fault that reverses the
@@ -586,8 +655,15 @@ with its extracted parasitics, one corner at a time, and prints the worst
 setup and hold slack over both corners and the detailed router's violation
 count (flow/figures.py).
 
-The run below is ``sh flow/run.sh`` with FLOW_CORES=3 on the RTL and
-generated constants of this document (9 min 5 s).
+Synthesis maps for area (ABC_AREA), since the 50 ns clock leaves ample
+slack. flow/figures.py also reads the final report's cell classes and
+prints the standard-cell area and count with fill and tap cells aside
+(flow_area_um2, flow_cells), the flops and multi-input gates among them,
+and the total of the flow's own elapsed table (flow_seconds).
+
+The run below is ``FLOW_CORES=2 sh flow/run.sh`` on commit ce0a16f, with
+the RTL and generated constants of this document. The flow's elapsed table
+totalled 147 s, and the script took 3 min 7 s.
 
 .. list-table::
    :header-rows: 1
@@ -596,24 +672,50 @@ generated constants of this document (9 min 5 s).
      - Result
      - Limit
    * - Worst setup slack, slow and fast
-     - 34.71 ns
+     - 35.08 ns
      - at least 0
    * - Worst hold slack, slow and fast
-     - 0.084 ns
+     - 0.087 ns
      - at least 0
    * - Detailed-route violations
      - 0
      - 0
-   * - Cell area, 31 % of the core
-     - 69795 um2
+   * - Standard-cell area, fill aside
+     - 23433 um2
+     - at most 20000 um2
+   * - Standard cells, fill aside
+     - 1702
      -
 
-The cell area is 3.0 times that of the four-reading sequencer (22912 um2).
-Mapped by Yosys to the typical library, the pair check takes 56 % of the
-logic area (26824 of 48007 um2, the area that goes when pair_fail is tied
-low), with 48 flops for its four output changes, two 12 by 12 multipliers
-and the product with PAIR_GUARD. The shift-and-add pair check that came
-before it took 18597 um2.
+The area is made up as below. The flops and the buffers that repair hold
+at the fast corner with the 5 % derate take 54 % of it, so the area row
+stays pending until the flops are fewer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell class
+     - Cells
+     - Area
+   * - Flops
+     - 164
+     - 8034 um2
+   * - Multi-input gates
+     - 937
+     - 8432 um2
+   * - Inverters
+     - 203
+     - 1116 um2
+   * - Timing repair buffers
+     - 345
+     - 4645 um2
+   * - Clock buffers and inverters
+     - 53
+     - 1207 um2
+
+The one-clock judge that came before, with two 12 by 12 multipliers and
+wide constant products, took 69795 um2 of cells in this flow (FLOW_CORES=3,
+9 min 5 s).
 
 11 Co-Simulation
 ================
