@@ -11,7 +11,7 @@
 * sign-off benches give them.
 .param rf_dbm   = -25
 .param rf_emf   = {2*sqrt(100*pow(10, (rf_dbm - 30)/10))}
-.param t_stop   = 24u
+.param t_stop   = 28u
 .csparam t_stop = {t_stop}
 
 VDD     vdd   0     {vdd}
