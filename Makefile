@@ -174,7 +174,11 @@ RUN ?= last sign-off run
 datasheet-tables: $(VENV)/ready
 	$(BIN)/python tools/datasheet_table.py signoff/alolna4.toml build/signoff/alolna4/spec/values.csv \
 	  doc/characteristics.rst --run "$(RUN)" \
+	  --bound signoff/alolna4_kit.toml build/signoff/alolna4_kit/spec/values.csv \
 	  --bands gain,noise_figure,input_match,tank_centre,stability_k,stability_delta,detector_gain
+	$(BIN)/python tools/datasheet_table.py signoff/alolna4_kit.toml build/signoff/alolna4_kit/spec/values.csv \
+	  doc/characteristics_kit.rst --run "$(RUN)" \
+	  --bands gain,noise_figure,input_match,tank_centre,stability_k,stability_delta
 	$(BIN)/python tools/datasheet_table.py signoff/lna_core.toml build/signoff/lna_core/spec/values.csv \
 	  doc/characteristics_core.rst --run "$(RUN)"
 	$(BIN)/python tools/datasheet_table.py signoff/out_buffer.toml build/signoff/out_buffer/spec/values.csv \

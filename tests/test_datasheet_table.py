@@ -120,3 +120,35 @@ def test_bars_escaped_for_rst():
     row = dict(NOISE, about="Greatest |delta|")
     lines = datasheet_table.table([row], {"nf": [("typical", 0.5)]})
     assert lines[0] == "   * - Greatest \\|delta\\|"
+
+
+# ------------------------------------------------------------------------------
+# Second fringe bound
+# ------------------------------------------------------------------------------
+def test_bound_takes_the_worse_margin_from_either_run():
+    fringe = {"gain": [("typical band_ghz=3.5", 14.0), ("slow_hot band_ghz=3.5", 10.5)],
+              "nf": [("typical band_ghz=3.5", 2.0)]}
+    for kit_points, worst in (([("slow_hot band_ghz=3.5", 9.25)], 1.25),
+                              ([("fast_cold band_ghz=3.5", 19.5)], 0.5)):
+        every, both = datasheet_table.joined([GAIN, NOISE], fringe, [GAIN], {"gain": kit_points}, "kit-ng")
+        assert both == {"gain"}
+        assert every["nf"] == fringe["nf"]
+        lines = datasheet_table.table([GAIN, NOISE], every, both)
+        assert float(lines[4].split("-", 1)[1]) == pytest.approx(worst)
+        assert lines[5].strip() == "- extracted core, both bounds"
+        assert lines[11].strip() == "- extracted core"
+
+
+def test_bound_row_missing_or_unknown_fails():
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.joined([GAIN], {"gain": [("a", 12.0)]}, [GAIN], {}, "kit-ng")
+    with pytest.raises(datasheet_table.TableError):
+        datasheet_table.joined([GAIN], {"gain": [("a", 12.0)]}, [NOISE], {"nf": [("a", 2.0)]}, "kit-ng")
+
+
+def test_include_list(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "gain"\nfigure = "sparam.s21_db"\nmin = 8\n')
+    (tmp_path / "common.toml").write_text('[[spec]]\nname = "nf"\nfigure = "noise.nf_db"\nmax = 5\n')
+    config = tmp_path / "config.toml"
+    config.write_text(f'include = ["{tmp_path}/limits.toml", "{tmp_path}/common.toml"]\n')
+    assert [row["name"] for row in datasheet_table.load_rows(config)] == ["gain", "nf"]
