@@ -1,17 +1,21 @@
 // ==============================================================================
-// selftest_judge.sv  Serial window and pair judge of the self-test
+// selftest_judge.sv  Detector changes and serial window and pair judge
 // ==============================================================================
 
 module selftest_judge (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic [11:0] adc_data,
+    input  logic        take,
+    input  logic        tone_on,
+    input  logic        output_side,
     input  logic        window_request,
     input  logic        pair_request,
     input  logic [1:0]  band,
-    input  logic [11:0] change_in,
-    input  logic [11:0] change_out,
     input  logic        store,
     input  logic [1:0]  slot,
+    output logic [11:0] change_in,
+    output logic [11:0] change_out,
     output logic        judged,
     output logic        fail
 );
@@ -32,11 +36,10 @@ module selftest_judge (
     localparam int FACTOR_W   = $clog2(TERM_MAX + 1);
     localparam int SUM_W      = FACTOR_W + 2;
 
-    // Pair slots: a = 111 at 2.3 GHz, b = 111 at 2.5 GHz, c = 011 at 2.3 GHz,
-    // d = 011 at 2.5 GHz
+    // Pair slots: a = 111 at 2.3 GHz, b = 111 at 2.5 GHz, d = 011 at 2.5 GHz.
+    // c = 011 at 2.3 GHz is the last reading and stays in change_out.
     localparam int SLOT_A = 0;
     localparam int SLOT_B = 1;
-    localparam int SLOT_C = 2;
     localparam int SLOT_D = 3;
 
     typedef enum logic [2:0] {
@@ -54,8 +57,13 @@ module selftest_judge (
     pass_t                     pass;
     logic [4:0]                count;
     logic signed [SUM_W-1:0]   sum;
-    logic [11:0]               pair_out [0:3];
+    logic [11:0]               slot_a;
+    logic [11:0]               slot_b;
+    logic [11:0]               slot_d;
 
+    logic [11:0]               held;
+    logic [12:0]               drop;
+    logic [11:0]               change;
     logic                      last;
     logic                      in_bit;
     logic                      out_bit;
@@ -95,6 +103,16 @@ module selftest_judge (
     endfunction
 
     // ==========================================================================
+    // Changes
+    // ==========================================================================
+    // The tone-off code is held, and the tone-on code replaces it by the
+    // change, off less on and held at 0 when negative. One subtractor serves
+    // both detectors, which are read in turn.
+    assign held   = output_side ? change_out : change_in;
+    assign drop   = {1'b0, held} - {1'b0, adc_data};
+    assign change = tone_on ? (drop[12] ? '0 : drop[11:0]) : adc_data;
+
+    // ==========================================================================
     // Shift and add
     // ==========================================================================
     // Each pass adds one bit of its operands a clock, least significant bit
@@ -104,22 +122,22 @@ module selftest_judge (
     // The window passes take change_out WINDOW_SCALE - change_in LOWER and
     // change_in UPPER - change_out WINDOW_SCALE over 12 bits, so a negative
     // sum fails the band. The two products of the pair check are formed in
-    // place, the low half shifting into slot d or c and the high half loaded
-    // into slot a or b, and the guard pass takes product_ad PAIR_SCALE -
-    // product_bc PAIR_GUARD over their 24 bits, shifting both out of the
-    // slots.
+    // place, the low half shifting into slot d or change_out and the high
+    // half loaded into slot a or b, and the guard pass takes product_ad
+    // PAIR_SCALE - product_bc PAIR_GUARD over their 24 bits, shifting both
+    // out.
     assign last    = (count == ((pass == GUARD) ? 5'd23 : 5'd11));
     assign in_bit  = change_in[count[3:0]];
     assign out_bit = change_out[count[3:0]];
-    assign ad_bit  = pair_out[SLOT_D][0];
-    assign bc_bit  = pair_out[SLOT_C][0];
+    assign ad_bit  = slot_d[0];
+    assign bc_bit  = change_out[0];
 
     always_comb begin
         case (pass)
             LOWER:      term = lower_term(band, in_bit, out_bit);
             UPPER:      term = upper_term(band, in_bit, out_bit);
-            PRODUCT_AD: term = ad_bit ? SUM_W'(pair_out[SLOT_A]) : '0;
-            PRODUCT_BC: term = bc_bit ? SUM_W'(pair_out[SLOT_B]) : '0;
+            PRODUCT_AD: term = ad_bit ? SUM_W'(slot_a) : '0;
+            PRODUCT_BC: term = bc_bit ? SUM_W'(slot_b) : '0;
             GUARD:      term = choose(PAIR_SCALE, PAIR_GUARD, ad_bit, bc_bit);
             default:    term = '0;
         endcase
@@ -132,22 +150,34 @@ module selftest_judge (
     // Passes
     // ==========================================================================
     // A request is held until judged rises and is then dropped, as in the
-    // ADC handshake. fail holds until the next request. A change is stored
-    // only between passes.
+    // ADC handshake. fail holds until the next request. Codes are taken and
+    // changes stored only between passes.
     assign judged = (pass == DONE);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            pass  <= IDLE;
-            count <= '0;
-            sum   <= '0;
-            fail  <= 1'b0;
-            for (int index = 0; index < 4; index++) begin
-                pair_out[index] <= '0;
-            end
+            pass       <= IDLE;
+            count      <= '0;
+            sum        <= '0;
+            fail       <= 1'b0;
+            change_in  <= '0;
+            change_out <= '0;
+            slot_a     <= '0;
+            slot_b     <= '0;
+            slot_d     <= '0;
         end else begin
+            if (take && output_side) begin
+                change_out <= change;
+            end else if (take) begin
+                change_in <= change;
+            end
+
             if (store) begin
-                pair_out[slot] <= change_out;
+                case (slot)
+                    2'(SLOT_A): slot_a <= change_out;
+                    2'(SLOT_B): slot_b <= change_out;
+                    default:    slot_d <= change_out;
+                endcase
             end
 
             case (pass)
@@ -168,20 +198,20 @@ module selftest_judge (
 
                     case (pass)
                         PRODUCT_AD: begin
-                            pair_out[SLOT_D] <= {total[0], pair_out[SLOT_D][11:1]};
+                            slot_d <= {total[0], slot_d[11:1]};
                             if (last) begin
-                                pair_out[SLOT_A] <= shifted[11:0];
+                                slot_a <= shifted[11:0];
                             end
                         end
                         PRODUCT_BC: begin
-                            pair_out[SLOT_C] <= {total[0], pair_out[SLOT_C][11:1]};
+                            change_out <= {total[0], change_out[11:1]};
                             if (last) begin
-                                pair_out[SLOT_B] <= shifted[11:0];
+                                slot_b <= shifted[11:0];
                             end
                         end
                         GUARD: begin
-                            {pair_out[SLOT_A], pair_out[SLOT_D]} <= {1'b0, pair_out[SLOT_A], pair_out[SLOT_D][11:1]};
-                            {pair_out[SLOT_B], pair_out[SLOT_C]} <= {1'b0, pair_out[SLOT_B], pair_out[SLOT_C][11:1]};
+                            {slot_a, slot_d}     <= {1'b0, slot_a, slot_d[11:1]};
+                            {slot_b, change_out} <= {1'b0, slot_b, change_out[11:1]};
                         end
                         default: begin
                         end

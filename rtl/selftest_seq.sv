@@ -43,11 +43,11 @@ module selftest_seq #(
     localparam int WAIT_MAX   = larger(larger(RF_WAIT, ADC_WAIT), SETTLE);
     localparam int WAIT_W     = $clog2(WAIT_MAX + 1);
 
-    // Pair slots: a = 111 at 2.3 GHz, b = 111 at 2.5 GHz, c = 011 at 2.3 GHz,
-    // d = 011 at 2.5 GHz
+    // Pair slots: a = 111 at 2.3 GHz, b = 111 at 2.5 GHz, d = 011 at 2.5 GHz.
+    // c = 011 at 2.3 GHz is the last reading and stays in the judge's
+    // output change.
     localparam int SLOT_A = 0;
     localparam int SLOT_B = 1;
-    localparam int SLOT_C = 2;
     localparam int SLOT_D = 3;
     localparam logic [3:0] PAIR_BANDS = 4'b0011;
 
@@ -74,10 +74,6 @@ module selftest_seq #(
     logic                 start_last;
     logic [1:0]           ack_sync;
     logic [1:0]           valid_sync;
-    logic [11:0]          off_in;
-    logic [11:0]          off_out;
-    logic [11:0]          on_in;
-    logic [11:0]          on_out;
 
     logic                 start_rise;
     logic                 ack_seen;
@@ -88,9 +84,10 @@ module selftest_seq #(
     logic                 select;
     logic                 own_band;
     logic                 stored;
+    logic                 reading;
+    logic                 tone_on;
+    logic                 take;
 
-    logic [12:0]          in_drop;
-    logic [12:0]          out_drop;
     logic [11:0]          change_in;
     logic [11:0]          change_out;
     logic                 floor_fail;
@@ -130,8 +127,7 @@ module selftest_seq #(
         case (index)
             3'd0:    return 2'(SLOT_A);
             3'd1:    return 2'(SLOT_D);
-            3'd4:    return 2'(SLOT_B);
-            default: return 2'(SLOT_C);
+            default: return 2'(SLOT_B);
         endcase
     endfunction
 
@@ -158,6 +154,9 @@ module selftest_seq #(
     // can't run it again after done.
     assign start_rise = start & ~start_last;
     assign select     = (state == READ_OFF_OUT) || (state == READ_ON_OUT);
+    assign tone_on    = (state == READ_ON_IN) || (state == READ_ON_OUT);
+    assign reading    = (state == READ_OFF_IN) || (state == READ_OFF_OUT) || tone_on;
+    assign take       = reading && adc_req && valid_seen;
 
     // ==========================================================================
     // Wait bounds
@@ -173,11 +172,7 @@ module selftest_seq #(
     // clear FLOOR, so that the pair check never rests on an empty output and
     // a dead input detector fails even though the pair check leaves it out.
     assign own_band    = (step < 3'd4);
-    assign stored      = (step != 3'd2) && (step != 3'd3);
-    assign in_drop     = {1'b0, off_in} - {1'b0, on_in};
-    assign out_drop    = {1'b0, off_out} - {1'b0, on_out};
-    assign change_in   = in_drop[12] ? '0 : in_drop[11:0];
-    assign change_out  = out_drop[12] ? '0 : out_drop[11:0];
+    assign stored      = (step == 3'd0) || (step == 3'd1) || (step == 3'd4);
     assign floor_fail  = (change_in < 12'(FLOOR)) || (!own_band && change_out < 12'(FLOOR));
     assign step_bits   = own_band ? (4'b0001 << step[1:0]) : PAIR_BANDS;
 
@@ -186,17 +181,21 @@ module selftest_seq #(
     // power cancels without the input changes.
     assign final_fail  = band_fail | (judge_fail ? PAIR_BANDS : 4'b0000);
 
-    // Window products and pair products, one bit a clock
+    // Changes, window products and pair products, one bit a clock
     selftest_judge judge (
         .clk            (clk),
         .rst_n          (rst_n),
+        .adc_data       (adc_data),
+        .take           (take),
+        .tone_on        (tone_on),
+        .output_side    (select),
         .window_request (state == WINDOW),
         .pair_request   (state == PAIR_JUDGE),
         .band           (step[1:0]),
-        .change_in      (change_in),
-        .change_out     (change_out),
         .store          ((state == JUDGE) && stored),
         .slot           (step_slot(step)),
+        .change_in      (change_in),
+        .change_out     (change_out),
         .judged         (judged),
         .fail           (judge_fail)
     );
@@ -220,10 +219,6 @@ module selftest_seq #(
             pass       <= 1'b0;
             band_fail  <= '0;
             timeout    <= 1'b0;
-            off_in     <= '0;
-            off_out    <= '0;
-            on_in      <= '0;
-            on_out     <= '0;
         end else begin
             case (state)
 
@@ -273,22 +268,18 @@ module selftest_seq #(
                         wait_count <= '0;
                         case (state)
                             READ_OFF_IN: begin
-                                off_in  <= adc_data;
-                                state   <= READ_OFF_OUT;
+                                state  <= READ_OFF_OUT;
                             end
                             READ_OFF_OUT: begin
-                                off_out <= adc_data;
-                                rf_req  <= 1'b1;
-                                state   <= TONE_ON;
+                                rf_req <= 1'b1;
+                                state  <= TONE_ON;
                             end
                             READ_ON_IN: begin
-                                on_in   <= adc_data;
-                                state   <= READ_ON_OUT;
+                                state  <= READ_ON_OUT;
                             end
                             default: begin
-                                on_out  <= adc_data;
-                                rf_req  <= 1'b0;
-                                state   <= TONE_OFF;
+                                rf_req <= 1'b0;
+                                state  <= TONE_OFF;
                             end
                         endcase
                     end else if (adc_expired) begin

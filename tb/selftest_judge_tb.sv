@@ -19,26 +19,34 @@ module selftest_judge_tb;
     // ==========================================================================
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
+    logic [11:0] adc_data = '0;
+    logic        take = 1'b0;
+    logic        tone_on = 1'b0;
+    logic        output_side = 1'b0;
     logic        window_request = 1'b0;
     logic        pair_request = 1'b0;
     logic [1:0]  band = '0;
-    logic [11:0] change_in = '0;
-    logic [11:0] change_out = '0;
     logic        store = 1'b0;
     logic [1:0]  slot = '0;
+    logic [11:0] change_in;
+    logic [11:0] change_out;
     logic        judged;
     logic        fail;
 
     selftest_judge dut (
         .clk            (clk),
         .rst_n          (rst_n),
+        .adc_data       (adc_data),
+        .take           (take),
+        .tone_on        (tone_on),
+        .output_side    (output_side),
         .window_request (window_request),
         .pair_request   (pair_request),
         .band           (band),
-        .change_in      (change_in),
-        .change_out     (change_out),
         .store          (store),
         .slot           (slot),
+        .change_in      (change_in),
+        .change_out     (change_out),
         .judged         (judged),
         .fail           (fail)
     );
@@ -109,14 +117,56 @@ module selftest_judge_tb;
         end
     endtask
 
+    // One code, taken as the sequencer takes it at the end of a handshake
+    task automatic take_code(input bit side, input bit on, input int value);
+        adc_data    = 12'(value);
+        output_side = side;
+        tone_on     = on;
+        take        = 1'b1;
+        @(negedge clk);
+        take        = 1'b0;
+        adc_data    = 12'(random_code());
+    endtask
+
+    // Tone-off and tone-on codes of one change, at a random level. A change
+    // of 0 is made by a tone-on code at or above the tone-off code half the
+    // time, which the judge holds at 0.
+    task automatic code_pair(input int change, output int off, output int on);
+        if (change == 0 && $random(seed) % 2 == 0) begin
+            off = random_code();
+            on  = off + $unsigned($random(seed)) % (4096 - off);
+        end else begin
+            on  = $unsigned($random(seed)) % (4096 - change);
+            off = on + change;
+        end
+    endtask
+
+    // Four codes in the order of a reading, then the two changes checked
+    task automatic make_changes(input int din, input int dout);
+        int off_in;
+        int on_in;
+        int off_out;
+        int on_out;
+        code_pair(din, off_in, on_in);
+        code_pair(dout, off_out, on_out);
+        take_code(1'b0, 1'b0, off_in);
+        take_code(1'b1, 1'b0, off_out);
+        take_code(1'b0, 1'b1, on_in);
+        take_code(1'b1, 1'b1, on_out);
+        if (change_in !== 12'(din) || change_out !== 12'(dout)) begin
+            failures++;
+            $display("failed changes of codes %0d %0d %0d %0d: %0d %0d, expected %0d %0d",
+                     off_in, off_out, on_in, on_out, change_in, change_out, din, dout);
+        end
+    endtask
+
     task automatic judge_window(input int index, input int din, input int dout);
         bit expected;
         string what;
         expected = window_reference(index, din, dout);
         what = $sformatf("window band %0d din %0d dout %0d", index, din, dout);
-        band       = 2'(index);
-        change_in  = 12'(din);
-        change_out = 12'(dout);
+        band = 2'(index);
+        make_changes(din, dout);
         window_request = 1'b1;
         @(negedge clk);
         wait_judged(what);
@@ -132,23 +182,24 @@ module selftest_judge_tb;
     endtask
 
     task automatic store_change(input int index, input int value);
-        slot       = 2'(index);
-        change_out = 12'(value);
-        store      = 1'b1;
+        make_changes(random_code(), value);
+        slot  = 2'(index);
+        store = 1'b1;
         @(negedge clk);
-        store      = 1'b0;
+        store = 1'b0;
     endtask
 
+    // a, d and b are stored in the order of the readings, and c is the last
+    // reading's output change, which stays where it was taken
     task automatic judge_pair(input int a, input int b, input int c, input int d);
         bit expected;
         string what;
         expected = pair_reference(a, b, c, d);
         what = $sformatf("pair a %0d b %0d c %0d d %0d", a, b, c, d);
         store_change(0, a);
-        store_change(1, b);
-        store_change(2, c);
         store_change(3, d);
-        change_out = 12'(random_code());
+        store_change(1, b);
+        make_changes(random_code(), c);
         pair_request = 1'b1;
         @(negedge clk);
         wait_judged(what);
