@@ -107,7 +107,9 @@ module selftest_judge (
     // ==========================================================================
     // The tone-off code is held, and the tone-on code replaces it by the
     // change, off less on and held at 0 when negative. One subtractor serves
-    // both detectors, which are read in turn.
+    // both detectors, which are read in turn. After a time-out a change may
+    // still hold its tone-off code, which is harmless because the band is
+    // failed by then and a judgement can only add failures.
     assign held   = output_side ? change_out : change_in;
     assign drop   = {1'b0, held} - {1'b0, adc_data};
     assign change = tone_on ? (drop[12] ? '0 : drop[11:0]) : adc_data;

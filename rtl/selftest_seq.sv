@@ -176,7 +176,7 @@ module selftest_seq #(
     assign floor_fail  = (change_in < 12'(FLOOR)) || (!own_band && change_out < 12'(FLOOR));
     assign step_bits   = own_band ? (4'b0001 << step[1:0]) : PAIR_BANDS;
 
-    // out_a out_d PAIR_SCALE >= out_b out_c PAIR_GUARD. Slots a and c, and
+    // out_a out_d PAIR_SCALE >= out_b out_c PAIR_GUARD. Changes a and c, and
     // d and b, compare the two states at one tone, so the tester's source
     // power cancels without the input changes.
     assign final_fail  = band_fail | (judge_fail ? PAIR_BANDS : 4'b0000);
