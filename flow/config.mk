@@ -38,9 +38,12 @@ export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 # ------------------------------------------------------------------------------
 # Clock tree
 # ------------------------------------------------------------------------------
-# The kit's fanout limit of 8 binds the tree's leaves.
+# The kit's fanout limit of 8 binds the tree's leaves. The tree's own choice
+# of buf_8 and buf_16 is twice the area the 20 MHz clock needs, so it gets
+# the smaller buffers.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST     = sg13g2_buf_2 sg13g2_buf_4
 
 # ------------------------------------------------------------------------------
 # Finishing
