@@ -17,9 +17,9 @@ a good part. The sequencer drives EN and TEST only while busy, and passes the
 control register's values through otherwise.
 
 The block is a synthesizable SystemVerilog module (rtl/selftest_seq.sv) with
-one 20 MHz clock and an asynchronous active-low reset. Its window and pair
-arithmetic sits in one serial judge, selftest_judge (rtl/selftest_judge.sv,
-section 6.1). Both include rtl/selftest_windows.svh, which
+one 20 MHz clock and an asynchronous active-low reset. The detector changes
+and the window and pair arithmetic sit in one serial judge, selftest_judge
+(rtl/selftest_judge.sv, section 6.1). Both include rtl/selftest_windows.svh, which
 tools/selftest_windows.py generates from the transistor runs (section 7).
 Every output is a flop that the reset clears, and rf_ack and adc_valid each
 pass a two-flop synchronizer before the state machine sees them.
@@ -313,6 +313,13 @@ because it can't tell which of the two states moved.
 6.1 Arithmetic
 --------------
 
+selftest_judge holds one input and one output change. The tone-off code of
+each detector is stored as it is taken, and the tone-on code replaces it by
+the change, through one 12-bit subtractor that the two detectors use in
+turn. After a time-out a change may still hold a tone-off code. Its band is
+failed by then, and a judgement can only add failures, so no part passes on
+it.
+
 selftest_judge forms every product with one serial shift-add unit: a signed
 accumulator, one adder and a 5-bit bit counter. Each pass takes one bit of
 its operands a clock, least significant bit first, adds a term to the
@@ -346,7 +353,7 @@ and out_b x out_c.
    * - Product bc
      - 12
      - out_b x out_c
-     - Low half into slot c, high half into slot b
+     - Low half into the output change, high half into slot b
    * - Guard
      - 24
      - ad x PAIR_SCALE - bc x PAIR_GUARD
@@ -354,11 +361,14 @@ and out_b x out_c.
 
 With both bits of a window or guard pass set, the term is the difference of
 its two constants, so every term of those passes is one of four constants
-and a single adder serves. The two products are formed in place. The
-multiplier slot shifts right as its bits are used and takes the product's
-low bits at the top, and the high half is loaded into the multiplicand's
-slot at the end, so the four 12-bit slots that hold the output changes also
-hold ad and bc. The guard pass shifts both 24-bit products out of the slots.
+and a single adder serves. out_a, out_d and out_b are copied into three
+12-bit slots as their readings are judged. out_c is the output change of
+the last reading and stays where it was formed. The two products are formed
+in place. The multiplier, out_d or out_c, shifts right as its bits are used
+and takes the product's low bits at the top, and the high half is loaded
+into the multiplicand's slot at the end, so the registers that hold the four
+output changes also hold ad and bc. The guard pass shifts both 24-bit
+products out.
 Every comparison therefore gives exactly the result of a compare at full
 width, for every code. A request from the sequencer is held until the judge
 answers and is then dropped, as in the ADC handshake.
@@ -617,7 +627,10 @@ unknown at a falling clock edge after the first rising one.
 
 tb/selftest_judge_tb.sv drives selftest_judge alone and compares each
 result with the same check computed on 64-bit integers in the testbench.
-With a fixed seed it takes, in each band, every pair of the codes 0, 1, 2,
+Every change is given as a tone-off and a tone-on code at a random level,
+in the order of a reading, and half of the zero changes have a tone-on code
+at or above the tone-off code. A change that differs from the one intended
+counts as a failure too. With a fixed seed it takes, in each band, every pair of the codes 0, 1, 2,
 FLOOR - 1, FLOOR, FLOOR + 1, 2047, 2048, 4093, 4094 and 4095, and for each
 of those input changes and 400 random ones the output changes on both
 window edges and one code either side, plus 400 random pairs of changes.
@@ -628,15 +641,15 @@ judge_failures, which the row selftest_judge of signoff/alolna4.toml holds
 at 0.
 
 On the cases generated from the runs of section 7.2, ``make selftest``
-(tb/run_selftest.sh, Icarus 13) on commit ce0a16f printed failures = 0
+(tb/run_selftest.sh, Icarus 13) on commit b692d89 printed failures = 0
 over 1435 checks, unknown_outputs = 0, and judge_failures = 0 over 12348
 window and 2572 pair judgements, in about 6 s. Its misses line counted 1,
 the stuck-switch case that the catch table of section 7.2 lists with a band
 left unflagged. The same script is the selftest bench of
 signoff/alolna4.toml. Synthesis with ``yosys -p "read_slang -I rtl
 rtl/selftest_seq.sv rtl/selftest_judge.sv; synth -top selftest_seq;
-stat"`` (Yosys 0.69) gave 1245 generic cells, 164 of them flops, and no
-latch.
+stat"`` (Yosys 0.69) on the same commit gave 1076 generic cells, 128 of
+them flops, and no latch.
 
 tests/faults/reversed_band_fail.patch is a planted fault that reverses the
 band_fail bits of the own readings. Applied to a copy of the project, it
@@ -656,14 +669,17 @@ setup and hold slack over both corners and the detailed router's violation
 count (flow/figures.py).
 
 Synthesis maps for area (ABC_AREA), since the 50 ns clock leaves ample
-slack. flow/figures.py also reads the final report's cell classes and
-prints the standard-cell area and count with fill and tap cells aside
-(flow_area_um2, flow_cells), the flops and multi-input gates among them,
-and the total of the flow's own elapsed table (flow_seconds).
+slack. The clock tree is built from buf_2 and buf_4 (CTS_BUF_LIST), which
+drive the 20 MHz clock well inside its budget at half the area of the
+buf_8 and buf_16 that the tree picks by default. flow/figures.py also reads
+the final report's cell classes and prints the standard-cell area and count
+with fill and tap cells aside (flow_area_um2, flow_cells), the flops and
+multi-input gates among them, and the total of the flow's own elapsed table
+(flow_seconds).
 
-The run below is ``FLOW_CORES=2 sh flow/run.sh`` on commit ce0a16f, with
+The run below is ``FLOW_CORES=2 sh flow/run.sh`` on commit b692d89, with
 the RTL and generated constants of this document. The flow's elapsed table
-totalled 147 s, and the script took 3 min 7 s.
+totalled 137 s, and the script took 2 min 52 s.
 
 .. list-table::
    :header-rows: 1
@@ -672,24 +688,22 @@ totalled 147 s, and the script took 3 min 7 s.
      - Result
      - Limit
    * - Worst setup slack, slow and fast
-     - 35.08 ns
+     - 36.09 ns
      - at least 0
    * - Worst hold slack, slow and fast
-     - 0.087 ns
+     - 0.092 ns
      - at least 0
    * - Detailed-route violations
      - 0
      - 0
    * - Standard-cell area, fill aside
-     - 23433 um2
+     - 19059 um2
      - at most 20000 um2
    * - Standard cells, fill aside
-     - 1702
+     - 1463
      -
 
-The area is made up as below. The flops and the buffers that repair hold
-at the fast corner with the 5 % derate take 54 % of it, so the area row
-stays pending until the flops are fewer.
+The area is made up as below.
 
 .. list-table::
    :header-rows: 1
@@ -698,20 +712,103 @@ stays pending until the flops are fewer.
      - Cells
      - Area
    * - Flops
-     - 164
-     - 8034 um2
+     - 128
+     - 6271 um2
    * - Multi-input gates
-     - 937
-     - 8432 um2
+     - 873
+     - 7575 um2
    * - Inverters
-     - 203
-     - 1116 um2
+     - 132
+     - 742 um2
    * - Timing repair buffers
+     - 289
+     - 3876 um2
+   * - Clock buffers
+     - 41
+     - 595 um2
+
+Most flops fail hold at the fast corner before repair. The SDC's 0.25 ns
+clock uncertainty applies to hold as well, and it is longer than a flop's
+clock-to-output delay and one gate, which is the whole path of a
+synchronizer stage and of a flop that holds its value through a
+multiplexer. Each such flop takes one or more delay cells, and 196
+sg13g2_dlygate4sd3_1 were inserted after the clock tree in this run. The
+other 93 repair buffers are buf_1 at the ports and on nets above the kit's
+fanout limit of 8. A flop saved therefore also saves its delay cells.
+
+The attempts on the way to this figure are listed below, each a run of
+``FLOW_CORES=2 sh flow/run.sh`` on the commit given. The first row is the
+serial judge with its four change registers, and the second is the same
+RTL with HOLD_SLACK_MARGIN lowered from 0.1 to 0.02 ns in flow/config.mk.
+From the third row on, the changes are held in place in the judge (section
+6.1), which removes 36 flops and one subtractor. The fourth row returns the
+margin to 0.1 ns and the fifth adds the clock buffers above. Setup and
+hold are the worst of both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit and setting
+     - Area
+     - Cells
+     - Flops
+     - Repair buffers
+     - Setup
+     - Hold
+     - Violations
+     - Flow time
+   * - ce0a16f
+     - 23433 um2
+     - 1702
+     - 164
      - 345
-     - 4645 um2
-   * - Clock buffers and inverters
-     - 53
-     - 1207 um2
+     - 35.08 ns
+     - 0.087 ns
+     - 0
+     - 147 s
+   * - 9b6e779, margin 0.02 ns
+     - 22470 um2
+     - 1643
+     - 164
+     - 286
+     - 36.09 ns
+     - 0.017 ns
+     - 0
+     - 172 s
+   * - ed8e4fd, margin 0.02 ns
+     - 18429 um2
+     - 1391
+     - 128
+     - 217
+     - 36.59 ns
+     - 0.018 ns
+     - 0
+     - 164 s
+   * - ed8e4fd
+     - 19605 um2
+     - 1463
+     - 128
+     - 289
+     - 35.97 ns
+     - 0.079 ns
+     - 0
+     - 162 s
+   * - 752b0c9, CTS_BUF_LIST
+     - 19059 um2
+     - 1463
+     - 128
+     - 289
+     - 36.09 ns
+     - 0.092 ns
+     - 0
+     - 140 s
+
+The 0.02 ns margin saves about 1200 um2 but leaves under 0.02 ns of routed
+hold slack, so the 0.1 ns margin is kept. Commit 752b0c9 changes only
+comments of the RTL of ed8e4fd, and b692d89 commits the clock buffer
+setting on it. The run on b692d89 repeats the last attempt's figures
+exactly. ``make cosim`` and a sign-off run of the whole configuration were
+not run on these commits.
 
 The one-clock judge that came before, with two 12 by 12 multipliers and
 wide constant products, took 69795 um2 of cells in this flow (FLOW_CORES=3,
