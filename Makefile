@@ -10,7 +10,7 @@ CONFIG  := signoff/alolna4.toml
 BANDS   := band_ghz=2.3,2.5,3.5,5.8
 WITH_PY := PATH=$(BIN):$$PATH
 
-.PHONY: all check test signoff layout extract layout-png calibrate taps crossings selftest selftest-runs selftest-windows flow touchstone plots datasheet-tables cosim yield clean fringe-compare bracket settling
+.PHONY: all check test signoff layout extract layout-png calibrate taps crossings selftest selftest-runs selftest-windows flow touchstone plots datasheet-tables cosim yield clean fringe-compare settling
 
 # ------------------------------------------------------------------------------
 # Main job: function and S-parameters at typical in all four bands
@@ -122,26 +122,32 @@ calibrate: $(VENV)/ready extract
 taps: $(VENV)/ready extract
 	$(WITH_PY) $(BIN)/python tools/taps.py
 
-# Each block's shortest bench once at the crossings that the corners skip.
+# Each block's shortest bench once at the crossings that the corners skip, on
+# both fringe bounds. The detector runs take about 100 s each, so the whole
+# target takes about 40 minutes at three jobs.
 CROSSINGS     := ss_cold_1v32 ff_hot_1v08 ff_hot_1v08_wcs ss_hot_bcs ss_cold_bcs ff_cold_wcs
 CROSS_BENCHES := headroom power tank sparam noise detector
+CROSS_JOBS    ?= 3
 
 crossings: $(VENV)/ready extract
-	@mkdir -p build/crossings
-	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
-	  log=build/crossings/$$corner.$$bench.log; \
-	  $(WITH_PY) signoff sim tools/crossings.toml $$bench --corner $$corner --at $(BANDS) \
-	    --samples 0 > $$log 2>&1 || { status=1; echo "error: $$log"; }; \
-	  grep -E "^($$bench|row) " $$log; \
-	done; done; exit $$status
+	@status=0; for bound in fringe kit; do \
+	  case $$bound in \
+	    kit) netlists="-D core=build/pex/lna_core_kit.spice -D buffer=build/pex/out_buffer_kit.spice" ;; \
+	    *)   netlists="" ;; \
+	  esac; \
+	  mkdir -p build/crossings/$$bound; \
+	  for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
+	    log=build/crossings/$$bound/$$corner.$$bench.log; \
+	    $(WITH_PY) signoff sim tools/crossings.toml $$bench --corner $$corner --at $(BANDS) \
+	      --samples 0 -j $(CROSS_JOBS) $$netlists --out build/crossings/$$bound/$$corner.$$bench \
+	      > $$log 2>&1 || { status=1; echo "error: $$log"; }; \
+	    grep -E "^($$bench|row) " $$log | sed "s/^/$$bound /"; \
+	  done; done; \
+	done; exit $$status
 
 # The merged netlists against Magic's per-finger ones at typical, every band
 fringe-compare: $(VENV)/ready extract
 	$(WITH_PY) $(BIN)/python tools/fringe_compare.py
-
-# The signed-off figures beside the kit's multi-finger netlist, four corners
-bracket: $(VENV)/ready extract build/pex/lna_core_kit.spice build/pex/out_buffer_kit.spice
-	$(WITH_PY) $(BIN)/python tools/bracket.py
 
 # Band-switch settling to 0.1 dB at the four corners, every band
 settling: $(VENV)/ready extract

@@ -262,8 +262,8 @@ def branch(left, cap_w, cap_l, fingers, enable):
 #          cap_w   cap_l   fingers  enable
 BANK = [
     (25.1,   27.35,  68,      "en0"),   # XC0, XS0
-    (31.2,   32.7,   74,      "en1"),   # XC1, XS1
-    (18.3,   19.8,   24,      "en2"),   # XC2, XS2
+    (31.2,   32.25,  74,      "en1"),   # XC1, XS1
+    (18.3,   20.15,  24,      "en2"),   # XC2, XS2
 ]
 RAIL_VSS = Y_CAP + max(cap_l for _, cap_l, _, _ in BANK) + 3.0 + 12.2
 RAIL_VDD = RAIL_VSS + 3.0
@@ -273,7 +273,7 @@ for cap_w, cap_l, fingers, enable in BANK:
     left = branch(left, cap_w, cap_l, fingers, enable) + BRANCH_GAP
 
 # fixed capacitor XCF, bottom plate to the ground column
-XCF   = 5.5
+XCF   = 8.0
 XCF_X = left + 0.6
 X_VSS = XCF_X + XCF + 1.2
 place(pcell("cmim", w=f"{XCF}u", l=f"{XCF}u"), XCF_X, Y_CAP)

@@ -225,7 +225,7 @@ def merge(text, fringe=None):
 # Main
 # ------------------------------------------------------------------------------
 def main(argv):
-    # --kit-fringe keeps only what the kit's ng scaling leaves, for the bracket
+    # --kit-fringe keeps only what the kit's ng scaling leaves, for the kit-ng bound
     kit_only = "--kit-fringe" in argv[1:]
     files = [word for word in argv[1:] if word != "--kit-fringe"]
     if len(files) != 2:

@@ -21,22 +21,25 @@ XM2     tank  vcas  casc  vss  sg13_lv_nmos  w=240u l=0.13u ng=120
 * ------------------------------------------------------------------------------
 * Load
 * ------------------------------------------------------------------------------
-* RL across Lt sets the loaded Q near 3, so gain follows RL rather than gm.
-* No DC flows in it: Lt holds the tank at vdd. About 940 ohm, since the
-* 1.35 nH Lt at a Q of 10 already loads the tank with 195 ohm at 2.3 GHz.
+* About 940 ohm across Lt. Lt at a Q of 10 loads the tank with 195 ohm at
+* 2.3 GHz and 492 ohm at 5.8 GHz, so it takes the larger share of the tank's
+* loss in every band and RL trims the rest. No DC flows in RL, since Lt holds
+* the tank at vdd.
 XRL     tank  vdd   vss   rppd  w=4u l=14u
 
 * ------------------------------------------------------------------------------
 * Band capacitors
 * ------------------------------------------------------------------------------
-* Fixed part tops the extracted device, fringe and wire parasitics up to the
-* 558 fF that Lt = 1.35 nH needs at 5.8 GHz. Trimmed on the extracted core.
-XCF     tank  vss   cap_cmim  w=5.5u  l=5.5u
+* The two fringe bounds differ by about 100 fF on the tank. The fixed part
+* puts the 5.8 GHz state midway between them (about 6 % low with the whole
+* fringe and 6 % high on the kit-ng netlist at the worst corners).
+XCF     tank  vss   cap_cmim  w=8u    l=8u
 
 * Bottom plate (MINUS) faces the switch so its parasitic stays in the branch.
+* Each branch centres its own band between the two bounds in the same way.
 XC0     tank  sw0   cap_cmim  w=25.1u l=27.35u
-XC1     tank  sw1   cap_cmim  w=31.2u l=32.7u
-XC2     tank  sw2   cap_cmim  w=18.3u l=19.8u
+XC1     tank  sw1   cap_cmim  w=31.2u l=32.25u
+XC2     tank  sw2   cap_cmim  w=18.3u l=20.15u
 
 * Switch widths give a branch Q of 10 or more in the band each one sets.
 XS0     sw0   g0    vss   vss  sg13_lv_nmos  w=136u l=0.13u ng=68

@@ -16,13 +16,14 @@
 * Input match
 * ------------------------------------------------------------------------------
 * Cb and the shunt Ld form a high-pass section that, with the Lg-Cgs series
-* resonance, holds S11 near -9 dB or better in every band of the extracted
-* core. Ld above 5 nH lifts the input impedance at 2.3 GHz, which the input
-* detector needs, and costs match at 3.5 GHz, which limits it.
+* resonance, holds S11 near -9 dB or better in every band on both fringe
+* bounds. The kit-ng netlist carries less gate fringe on M1 and loses match
+* at 3.5 GHz, the whole fringe loses it at 5.8 GHz, and a smaller Ld loses
+* it at 2.3 GHz on the kit-ng netlist. These three set the values.
 XCB     rfin  inx   cap_cmim  w=23.7u  l=23.7u
-XLD     inx   vb1   ind_q10   l=5.5n  fq={fq}  track={track}
-XLG     inx   gate  ind_q10   l=4n    fq={fq}  track={track}
-XLS     deg   vss   ind_q10   l=1n    fq={fq}  track={track}
+XLD     inx   vb1   ind_q10   l=4.9n  fq={fq}  track={track}
+XLG     inx   gate  ind_q10   l=4.5n  fq={fq}  track={track}
+XLS     deg   vss   ind_q10   l=0.85n fq={fq}  track={track}
 
 * 10 pF holds the foot of Ld at RF ground (7 ohm at 2.3 GHz).
 XCV     vb1   vss   cap_cmim  w=81u    l=81u

@@ -118,10 +118,9 @@ simulated rows use Magic's own netlist, one device for each finger.
 | `make layout` | Draws the core and the output buffer (build/gds/lna_core.gds, build/gds/out_buffer.gds) with layout/lna_core.py and layout/out_buffer.py |
 | `make extract` | Extracts the drawn core and buffer with `signoff extract`, merges their fingers and adds back the gate fringe that merging drops (build/pex/lna_core.spice, build/pex/out_buffer.spice) |
 | `make fringe-compare` | Tank and sparam benches at typical in every band on the merged netlists and on Magic's per-finger ones; fails beyond 0.5 % of tank centre or 0.3 dB of S11 or S21 |
-| `make bracket` | Tank, sparam and noise benches at the four corners on the signed-off netlists and on the kit's multi-finger ones, side by side (recorded, not gated) |
 | `make settling` | Gain settling to 0.1 dB after a band switch from a 10 kohm EN driver, four corners, every band |
 | `make layout-png` | Renders doc/lna_core_layout.png and doc/out_buffer_layout.png from the built GDS |
-| `make crossings` | Runs the shortest block benches at the crossings in tools/crossings.toml, outside CI |
+| `make crossings` | Runs the shortest block benches at the crossings in tools/crossings.toml on both fringe bounds, outside CI |
 | `make selftest` | Runs the sequencer's self-checking testbench and its reset test in Icarus |
 | `make selftest-runs` | Runs the states and detector benches at the four corners (about 10 min) and derives the self-test windows, pair guard and testbench cases from them |
 | `make selftest-windows` | Derives the self-test windows, pair guard and testbench cases again from the recorded runs in tb/selftest_readings.csv |
@@ -152,4 +151,4 @@ scikit-rf) is served, so none stands in for another.
 | doc/ | Datasheet, design review table, design notes, self-test rules, plots |
 | tests/ | Tests of the post scripts, their cases and the planted faults |
 | layout/ | klayout.db scripts of the core and the output buffer, the finger merge of their extractions, the kit-rule script |
-| tools/ | Record scripts and configurations run outside CI (taps, plots, crossings, co-simulation, datasheet table, bracket, self-test runs), and the fringe comparison that make check runs |
+| tools/ | Record scripts and configurations run outside CI (taps, plots, crossings, co-simulation, datasheet table, self-test runs), and the fringe comparison that make check runs |
