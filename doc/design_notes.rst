@@ -798,5 +798,176 @@ least added capacitance and so shifts the most when about 100 fF of fringe
 leaves the tank. S11 stays inside -6 dB (-6.51 dB at worst, fast_cold,
 3.5 GHz) and the 5.8 GHz state reads -13.3 dB or better. S21 changes by
 -1.29 to +1.01 dB (11.66 to 15.92 dB in all) and NF falls by up to
-0.55 dB. This run is recorded and does not gate CI.
+0.55 dB. This run was recorded and did not gate CI. The kit-ng netlist is now signed
+off in its own configuration (signoff/alolna4_kit.toml) on the rows that the
+fringe moves, and make bracket was retired with it (section 9).
 
+
+9 Both Fringe Bounds
+====================
+
+The two merged netlists bound what silicon may carry at the gate edges
+(section 8), and both are now signed off: signoff/alolna4.toml on the
+netlist with the whole fringe and signoff/alolna4_kit.toml on the kit-ng
+netlist. Unless a note says otherwise, the figures of this section come from
+``signoff sim signoff/alolna4.toml BENCH --corner
+typical,slow_cold,slow_hot,fast_cold --at band_ghz=2.3,2.5,3.5,5.8
+--samples 0 -j 3``, once as it stands and once with ``-D
+core=build/pex/lna_core_kit.spice -D buffer=build/pex/out_buffer_kit.spice``,
+on the extracted core and buffer with the bias and detectors schematic.
+
+9.1 Bank centred between the bounds
+-----------------------------------
+
+On the bank of note 4.7 the 5.8 GHz tank lay at -1.59 to +0.63 % on the
+fringe netlist and at +8.73 to +11.54 % on the kit-ng netlist, which misses
+the specification's 8 %. The two netlists differ by about 100 fF on the
+tank, which is 10 % of frequency in the 5.8 GHz state and about 2 % in the
+2.3 GHz state. A narrower M2 would carry less of that difference but would
+cost M1 the headroom of note 1.4, so the bank was moved instead. The fixed
+capacitor sets the 5.8 GHz state, and each branch then sets its own band.
+Scratch copies of both netlists with XCF at 7.5, 8 and 8.5 um square put
+the 5.8 GHz state at -5.25 to +7.25 %, -6.25 to +6.07 % and -7.29 to
++4.87 % over the two bounds and four corners, so XCF went to 8 um. The new
+match (note 9.2) moved the lower bands down by about 1 %, and the 2.3 and
+2.5 GHz states were brought back to the middle by trimming XC1 and XC2.
+
+The table below gives the parts that moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before
+     - After
+   * - XCF
+     - 5.5 by 5.5 um
+     - 8 by 8 um
+   * - XC0
+     - 25.1 by 27.35 um
+     - unchanged
+   * - XC1
+     - 31.2 by 32.7 um
+     - 31.2 by 32.25 um
+   * - XC2
+     - 18.3 by 19.8 um
+     - 18.3 by 20.15 um
+
+The tank bench gave the centres below, as the least and greatest error over
+the four corners, on the circuit of commit 81bfe72 (extracted core). The
+margin left to the 8 % window is at least 1.92 points, in the 5.8 GHz
+state, and each band's two ends lie within 0.06 points of the same
+distance from its centre.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band (GHz)
+     - Before, fringe (%)
+     - Before, kit-ng (%)
+     - After, fringe (%)
+     - After, kit-ng (%)
+   * - 2.3
+     - -4.56 to +4.79
+     - -3.33 to +6.24
+     - -5.38 to +3.77
+     - -3.98 to +5.38
+   * - 2.5
+     - -4.58 to +4.60
+     - -3.22 to +6.24
+     - -5.35 to +3.72
+     - -3.89 to +5.41
+   * - 3.5
+     - -3.75 to +3.87
+     - -0.73 to +7.56
+     - -5.50 to +2.08
+     - -2.63 to +5.55
+   * - 5.8
+     - -1.59 to +0.63
+     - +8.73 to +11.54
+     - -6.08 to -3.28
+     - +2.61 to +6.08
+
+9.2 Input match centred between the bounds
+------------------------------------------
+
+The kit-ng netlist carries about 48 fF less on M1's gate, which moves the
+Lg-Cgs resonance up. On the match of note 4.7 (Cb 23.7 um square, Ld
+5.5 nH, Lg 4 nH, Ls 1 nH) S11 at 3.5 GHz was -8.47 to -10.20 dB on the
+fringe netlist but -6.51 to -6.76 dB on the kit-ng one. The project's row
+input_match_margin holds S11 at -8 dB or better in every band on both
+bounds, and the specification's -6 dB holds either way.
+
+Stepping one part at a time with XCF at 8 um (sparam bench, both bounds,
+four corners) showed three opposed limits. A larger Lg or a smaller Ls or
+Ld helps the kit-ng netlist at 3.5 GHz. A larger Lg or a smaller Ls costs
+the fringe netlist at 5.8 GHz (Lg 4.6 nH gave -9.80 dB there), and a
+smaller Ld costs the kit-ng netlist at 2.3 GHz (Ld 4.5 nH gave -5.64 dB).
+Cb moved every band together and was kept. Two grids followed, the first
+over Ld 4.75 to 5.25 nH, Lg 4.3 to 5 nH, Ls 0.9 to 1 nH and Cb 22 or
+23.7 um, the second around its best point. The table below gives the three
+best candidates by their worst S11, which met the row at once. The last was
+taken, since its three limits lie within 0.14 dB of one another.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cb (um), Ld, Lg, Ls (nH)
+     - Worst S11 (dB)
+     - Where
+     - Next limits (dB)
+   * - 23.7, 5, 4.6, 0.9
+     - -8.67
+     - kit-ng, 3.5 GHz
+     - -9.04 fringe at 5.8 GHz, -9.44 kit-ng at 2.3 GHz
+   * - 24.5, 4.9, 4.5, 0.9
+     - -8.71
+     - kit-ng, 3.5 GHz
+     - -9.03 fringe at 5.8 GHz, -9.40 kit-ng at 2.3 GHz
+   * - 23.7, 4.9, 4.5, 0.85
+     - -8.92
+     - kit-ng, 3.5 GHz
+     - -9.06 fringe at 5.8 GHz, -8.95 kit-ng at 2.3 GHz
+
+With the final bank, the four cheap benches gave the figures below, worst
+over the four corners, on the circuit of commit 81bfe72. S21 in the
+5.8 GHz state on the kit-ng netlist rose by 2.7 dB, because its tank now
+peaks near 5.8 GHz instead of 9 % above it, and reaches 18.59 dB at
+slow_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Fringe
+     - Kit-ng
+   * - S21 (dB)
+     - 11.41 to 16.20
+     - 12.07 to 18.59
+   * - S11 at 2.3, 2.5, 3.5, 5.8 GHz (dB)
+     - -14.18, -14.99, -10.40, -9.07
+     - -8.94, -12.95, -8.92, -15.55
+   * - NF (dB)
+     - 3.46 (slow_hot, 5.8 GHz)
+     - 2.82 (slow_hot, 2.3 GHz)
+   * - Least K
+     - 9.28 (fast_cold, 5.8 GHz)
+     - 10.25 (fast_cold, 5.8 GHz)
+   * - Greatest abs(delta)
+     - 0.99 (slow_hot, 2.3 GHz)
+     - 0.65 (fast_cold, 2.3 GHz)
+
+9.3 A glitched point in the stability sweep
+-------------------------------------------
+
+The greatest abs(delta) of 0.99 on the fringe netlist (slow_hot, 2.3 GHz)
+comes from one point of the 291-point sweep, at 0.7 GHz, where S22 reads
+0.998 and S21 4e-6 while both neighbours read S22 near 0.45. The same
+circuit read 0.54 there before XC1 and XC2 were trimmed. A copy of the
+stability deck swept from 0.6 to 0.8 GHz in 0.5 MHz steps was smooth at
+0.7 GHz but showed the same fault at 614.5, 650.5 and 798 MHz, each a
+single point, and none with track=0, where the inductor loss does not
+follow the analysis frequency. The fault therefore lies in ngspice's
+S-parameter analysis with the frequency-dependent loss of ind_q10 and not
+in the circuit. The row stability_delta still holds, but such a point can
+land on another corner. It was not mended here.

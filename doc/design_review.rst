@@ -291,10 +291,11 @@ run that covers it. "Merged" is the netlist of make extract and
        tank centre, 0.19 dB of S11 and 0.024 dB of S21 of the per-finger
        one at typical in every band (make fringe-compare, circuit of
        commit 09e13f5). On the kit's own multi-finger netlist only the
-       5.8 GHz tank centre misses (+8.7 to +11.5 %), recorded by make
-       bracket (design notes, section 8).
-     - Every amplifier row on the netlist with the whole fringe; the
-       fringe-compare step of make check; make bracket and make crossings
+       5.8 GHz tank centre missed (+8.7 to +11.5 %), which RV-12 mends
+       (design notes, section 8).
+     - Every amplifier row on the netlist with the whole fringe, and the
+       rows that the fringe moves on the kit-ng netlist; the
+       fringe-compare step of make check; make crossings on both netlists
        in the design notes.
    * - RV-7
      - 3.5 GHz band: the reading, abs(V(out)/V(in)), lay 2.54 dB below
@@ -343,3 +344,17 @@ run that covers it. "Merged" is the netlist of make extract and
        drain 0.40 to 0.53 V over the corners, input tap 96 fF). The
        testbench feeds each band the readings of its own transistor runs.
      - Row selftest_bench.
+   * - RV-12
+     - Kit-ng netlist: the 5.8 GHz tank lay +8.73 to +11.54 % from its
+       band centre, and at fast_cold, 3.5 GHz, the tank was +7.56 % with
+       S11 of -6.51 dB. The bank and match were centred on the fringe
+       netlist alone, and the two netlists differ by about 100 fF on the
+       tank and about 48 fF on M1's gate.
+     - Serious
+     - XCF 8 um square, XC1 31.2 by 32.25 um, XC2 18.3 by 20.15 um, and a
+       match of Ld 4.9 nH, Lg 4.5 nH and Ls 0.85 nH, each centred between
+       the two netlists. Tank centres lie within 6.08 % and S11 at -8.92 dB
+       or better in every band on both (design notes, section 9).
+     - signoff/alolna4_kit.toml in CI on the rows that the fringe moves;
+       project row input_match_margin (-8 dB) on both netlists; make
+       crossings on both netlists.
