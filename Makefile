@@ -123,9 +123,13 @@ taps: $(VENV)/ready extract
 	$(WITH_PY) $(BIN)/python tools/taps.py
 
 # Each block's shortest bench once at the crossings that the corners skip, on
-# both fringe bounds. The detector runs take about 100 s each, so the whole
-# target takes about 40 minutes at three jobs.
-CROSSINGS     := ss_cold_1v32 ff_hot_1v08 ff_hot_1v08_wcs ss_hot_bcs ss_cold_bcs ff_cold_wcs
+# both fringe bounds. Every crossing also gives its own temp and vdd, and the
+# detector its -40 dBm tone, because the detector rows that carry their own
+# temp, vdd or rf_dbm would otherwise add three runs a band away from the
+# crossing. The detector runs take about 100 s each, so the target takes
+# about 40 minutes at three jobs.
+CROSSINGS     := ss_cold_1v32:-40:1.32 ff_hot_1v08:85:1.08 ff_hot_1v08_wcs:85:1.08 \
+                 ss_hot_bcs:85:1.08 ss_cold_bcs:-40:1.08 ff_cold_wcs:-40:1.32
 CROSS_BENCHES := headroom power tank sparam noise detector
 CROSS_JOBS    ?= 3
 
@@ -136,13 +140,17 @@ crossings: $(VENV)/ready extract
 	    *)   netlists="" ;; \
 	  esac; \
 	  mkdir -p build/crossings/$$bound; \
-	  for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
-	    log=build/crossings/$$bound/$$corner.$$bench.log; \
-	    $(WITH_PY) signoff sim tools/crossings.toml $$bench --corner $$corner --at $(BANDS) \
-	      --samples 0 -j $(CROSS_JOBS) $$netlists --out build/crossings/$$bound/$$corner.$$bench \
-	      > $$log 2>&1 || { status=1; echo "error: $$log"; }; \
-	    grep -E "^($$bench|row) " $$log | sed "s/^/$$bound /"; \
-	  done; done; \
+	  for crossing in $(CROSSINGS); do \
+	    corner=$${crossing%%:*}; rest=$${crossing#*:}; temp=$${rest%%:*}; vdd=$${rest#*:}; \
+	    for bench in $(CROSS_BENCHES); do \
+	      tone=""; [ $$bench = detector ] && tone="--at rf_dbm=-40"; \
+	      log=build/crossings/$$bound/$$corner.$$bench.log; \
+	      $(WITH_PY) signoff sim tools/crossings.toml $$bench --corner $$corner --at $(BANDS) \
+	        --at temp=$$temp --at vdd=$$vdd $$tone --samples 0 -j $(CROSS_JOBS) $$netlists \
+	        --out build/crossings/$$bound/$$corner.$$bench > $$log 2>&1 || { status=1; echo "error: $$log"; }; \
+	      grep -E "^($$bench|row) " $$log | sed "s/^/$$bound /"; \
+	    done; \
+	  done; \
 	done; exit $$status
 
 # The merged netlists against Magic's per-finger ones at typical, every band
