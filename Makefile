@@ -123,11 +123,11 @@ taps: $(VENV)/ready extract
 	$(WITH_PY) $(BIN)/python tools/taps.py
 
 # Each block's shortest bench once at the crossings that the corners skip, on
-# both fringe bounds. Every crossing also gives its own temp and vdd, and the
-# detector its -40 dBm tone, because the detector rows that carry their own
-# temp, vdd or rf_dbm would otherwise add three runs a band away from the
-# crossing. The detector runs take about 100 s each, so the target takes
-# about 40 minutes at three jobs.
+# both fringe bounds. Every crossing also gives its own temp and vdd, because
+# the detector rows that carry their own would otherwise add runs away from
+# the crossing. The detector runs the -40 dBm tone and the -25 dBm self-test
+# tone in each band, about 60 s a run, so the target takes about 45 minutes
+# at two jobs.
 CROSSINGS     := ss_cold_1v32:-40:1.32 ff_hot_1v08:85:1.08 ff_hot_1v08_wcs:85:1.08 \
                  ss_hot_bcs:85:1.08 ss_cold_bcs:-40:1.08 ff_cold_wcs:-40:1.32
 CROSS_BENCHES := headroom power tank sparam noise detector
@@ -143,10 +143,9 @@ crossings: $(VENV)/ready extract
 	  for crossing in $(CROSSINGS); do \
 	    corner=$${crossing%%:*}; rest=$${crossing#*:}; temp=$${rest%%:*}; vdd=$${rest#*:}; \
 	    for bench in $(CROSS_BENCHES); do \
-	      tone=""; [ $$bench = detector ] && tone="--at rf_dbm=-40"; \
 	      log=build/crossings/$$bound/$$corner.$$bench.log; \
 	      $(WITH_PY) signoff sim tools/crossings.toml $$bench --corner $$corner --at $(BANDS) \
-	        --at temp=$$temp --at vdd=$$vdd $$tone --samples 0 -j $(CROSS_JOBS) $$netlists \
+	        --at temp=$$temp --at vdd=$$vdd --samples 0 -j $(CROSS_JOBS) $$netlists \
 	        --out build/crossings/$$bound/$$corner.$$bench > $$log 2>&1 || { status=1; echo "error: $$log"; }; \
 	      grep -E "^($$bench|row) " $$log | sed "s/^/$$bound /"; \
 	    done; \
