@@ -971,3 +971,37 @@ follow the analysis frequency. The fault therefore lies in ngspice's
 S-parameter analysis with the frequency-dependent loss of ind_q10 and not
 in the circuit. The row stability_delta still holds, but such a point can
 land on another corner. It was not mended here.
+
+9.4 Rows checked once on the final circuit
+------------------------------------------
+
+The rows below were run once, each at its worst point, on the circuit of
+commit 81bfe72 (extracted core and buffer, bias and detectors schematic).
+Headroom, power and the detector were run on the fringe netlist only, since
+the kit-ng netlist carries less capacitance and changes no DC level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+   * - headroom bench, slow_cold, 5.8 GHz
+     - 124.16 mV
+   * - power bench, typical, every band
+     - 13.58 mW
+   * - states bench, four corners, fringe
+     - pair_margin 0.945 dB (slow_hot)
+   * - states bench, four corners, kit-ng
+     - pair_margin 1.082 dB (fast_cold)
+   * - detector bench, slow_hot, 2.3 GHz
+     - 0.331 mV at -40 dBm, 10.36 mV at -25 dBm
+   * - detector bench, fast process, 85 C, 1.08 V, 2.3 GHz
+     - 9.63 mV at -25 dBm
+
+The smaller Ld lowers the input reading at 2.3 GHz, from 0.40 to 0.331 mV
+at slow_hot. `signoff run signoff/alolna4_kit.toml -j 1` on commit 1485367
+ended SIGNOFF PASS, with the model gain at -0.46 to +0.09 dB from the
+transistor S21 over the four corners and bands, so the model needed no
+change. `signoff run signoff/lna_core.toml --only drc,lvs,pex,spec` on the
+same commit passed DRC and LVS with the larger XCF, and its tank row on
+Magic's per-finger netlist read -5.18 to +4.00 %.

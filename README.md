@@ -45,9 +45,8 @@ detectors are simulated from their schematics, so signoff prints such rows
 as met "on the schematic". The model rows come from the Python model on the
 extracted blocks, the sequencer rows from Icarus and from the stock OpenROAD
 flow. doc/datasheet.rst gives the least, greatest and margin of every row
-from the same run, and doc/design_notes.rst (section 8) the same benches on
-the kit's own multi-finger netlist, where only the 5.8 GHz tank centre
-misses.
+from the same run. That run predates the bank and input match that are
+centred between the two fringe bounds (doc/design_notes.rst, section 9).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -84,6 +83,25 @@ misses.
 | Input detector change at the -25 dBm self-test tone, twice the 8-code floor at 1.32 V | at least 5.16 | 12.244 | mV | slow_hot band_ghz=2.3 rf_dbm=-25 | 12.244 | 31.909 | met, extracted core and buffer, whole fringe |
 | Input detector change at the self-test tone, fast process at 85 C and 1.08 V | at least 5.16 | 9.0665 | mV | fast_cold band_ghz=5.8 rf_dbm=-25 temp=85 vdd=1.08 | 9.0665 | 14.921 | met, extracted core and buffer, whole fringe |
 | S21 pair separation of the 2.3 and 2.5 GHz states across their two tones, less the self-test pair guard | at least 0 | 1.0938 | dB | slow_hot | 1.0938 | 2.3436 | met, extracted core and buffer, whole fringe |
+
+The kit's own multi-finger netlist, with 1/ng of the outer gate fringe, is
+the other bound of what silicon may carry, and signoff/alolna4_kit.toml
+holds it to the rows that the fringe moves. The table below is its
+spec/table.md from `signoff run signoff/alolna4_kit.toml -j 1` on commit
+1485367, which ended SIGNOFF PASS (extracted core and buffer, kit-ng
+netlist, bias and detectors schematic).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest |
+|---|---|---|---|---|---|---|
+| S11 in the 5.8 GHz state, 2 dB inside the specification's limit | at most -8 | -15.547 | dB | slow_hot band_ghz=5.8 | -28.72 | -15.547 |
+| S11 at every band centre, 2 dB inside the specification's limit, on both fringe bounds | at most -8 | -8.9193 | dB | fast_cold band_ghz=3.5 | -28.72 | -8.9193 |
+| Power gain S21 at band centre | at least 8, at most 20 | 18.592 | dB | slow_cold band_ghz=5.8 | 12.071 | 18.592 |
+| Noise figure at band centre, 50 ohm source | at most 5 | 2.8227 | dB | slow_hot band_ghz=2.3 | 1.491 | 2.8227 |
+| Input reflection S11 at band centre | at most -6 | -8.9193 | dB | fast_cold band_ghz=3.5 | -28.72 | -8.9193 |
+| Tank peak against its band centre | at least -8, at most 8 | 6.0805 | % | fast_cold band_ghz=5.8 | -3.9821 | 6.0805 |
+| Least Rollett factor K from 0.5 to 15 GHz | at least 1 | 10.247 |  | fast_cold band_ghz=5.8 | 10.247 | 490.39 |
+| Greatest \|delta\| from 0.5 to 15 GHz | at most 1 | 0.64902 |  | fast_cold band_ghz=2.3 | 0.54196 | 0.64902 |
+| Model gain less transistor S21 at band centre, same corner | at least -1, at most 1 | -0.4622 | dB | slow_cold band_ghz=5.8 | -0.4622 | 0.08886 |
 
 The drawn blocks have their own configurations, signoff/lna_core.toml and
 signoff/out_buffer.toml, which ended SIGNOFF PASS in the same CI run: the
