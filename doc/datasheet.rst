@@ -536,9 +536,8 @@ Two blocks are drawn from the kit's PCells, with every placement and wire
 typed in their scripts. The core (M1, M2, RL, the fixed capacitor, the
 three switched branches and the enable inverters) is drawn by
 layout/lna_core.py and measures 133.3 by 72.0 um (9594 um2, make layout
-on commit 1485367). The output
-buffer (follower, sink and the 6 pF output capacitor) is drawn by
-layout/out_buffer.py and measures 63.2 by 73.2 um (4628 um2). For both the
+on commit 1485367). The output buffer (follower, sink and the 6 pF output
+capacitor) is drawn by layout/out_buffer.py and measures 63.2 by 73.2 um (4628 um2). For both the
 kit's KLayout DRC finds no error and netgen LVS matches the schematic
 (CI run on commit 36e73ac). The project's own kit-rule script finds no
 N+ area farther than 8.1 um (core) and 4.0 um (buffer) from a substrate
