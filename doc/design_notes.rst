@@ -977,8 +977,9 @@ land on another corner. It was not mended here.
 
 The rows below were run once, each at its worst point, on the circuit of
 commit 81bfe72 (extracted core and buffer, bias and detectors schematic).
-Headroom, power and the detector were run on the fringe netlist only, since
-the kit-ng netlist carries less capacitance and changes no DC level.
+Headroom, power, the mismatch runs and the detector were run on the fringe
+netlist only. The two netlists differ only in capacitance, and make
+crossings runs the detector on both (section 9.5).
 
 .. list-table::
    :header-rows: 1
@@ -997,9 +998,15 @@ the kit-ng netlist carries less capacitance and changes no DC level.
      - 0.331 mV at -40 dBm, 10.36 mV at -25 dBm
    * - detector bench, fast process, 85 C, 1.08 V, 2.3 GHz
      - 9.63 mV at -25 dBm
+   * - tank bench, slow_hot and fast_cold, 1.08 V, 10 mismatch samples
+     - -6.20 to +3.71 % (worst slow_hot, 5.8 GHz)
+   * - yield bench, slow_hot and fast_cold, 1.08 V, 10 samples
+     - tank_yield 1, model centres -5.97 to +3.99 %
 
 The smaller Ld lowers the input reading at 2.3 GHz, from 0.40 to 0.331 mV
-at slow_hot. `signoff run signoff/alolna4_kit.toml -j 1` on commit 1485367
+at slow_hot. Centring the bank leaves the fringe netlist about 2 points from
+the tank window at slow_hot in the 5.8 GHz state, against the 3.1 points
+of the yield record in the datasheet, which was made on the earlier bank. `signoff run signoff/alolna4_kit.toml -j 1` on commit 1485367
 ended SIGNOFF PASS, with the model gain at -0.46 to +0.09 dB from the
 transistor S21 over the four corners and bands, so the model needed no
 change. `signoff run signoff/lna_core.toml --only drc,lvs,pex,spec` on the
