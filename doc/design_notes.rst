@@ -859,6 +859,11 @@ margin left to the 8 % window is at least 1.92 points, in the 5.8 GHz
 state, and each band's two ends lie within 0.06 points of the same
 distance from its centre.
 
+At typical the 5.8 GHz state now lies at -4.67 % on the fringe netlist and
++4.33 % on the kit-ng netlist, so the plan's budget of 2 % at typical can no
+longer hold in that state on either bound. The other states stay within
+1.95 % at typical on both.
+
 .. list-table::
    :header-rows: 1
 
