@@ -1017,3 +1017,107 @@ transistor S21 over the four corners and bands, so the model needed no
 change. `signoff run signoff/lna_core.toml --only drc,lvs,pex,spec` on the
 same commit passed DRC and LVS with the larger XCF, and its tank row on
 Magic's per-finger netlist read -5.18 to +4.00 %.
+
+9.5 Crossings on both bounds
+----------------------------
+
+`make crossings` now runs its benches on both netlists, with logs under
+build/crossings/fringe/ and build/crossings/kit/. Each crossing passes its
+own temp and vdd to every bench, since the detector rows that carry
+their own would otherwise add runs away from the crossing. The run below
+was made on commit 7a51c84 (circuit of commit 81bfe72, extracted core and
+buffer, bias and detectors schematic) at two jobs, in 47 minutes. Each cell
+gives the fringe figure and then the kit-ng one. Headroom and power do not
+depend on the bound. S11 is the worst of the four bands, and the input
+reading is the least of the four, which was the 2.3 GHz state at every
+crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Headroom (mV)
+     - Power (mW)
+     - Tank (%)
+     - S21 (dB)
+     - S11 (dB)
+     - NF (dB)
+     - Input reading, -40 dBm (mV)
+     - Input change, -25 dBm (mV)
+   * - ss, -40 C, 1.32 V, wcs
+     - 334.9
+     - 15.07
+     - -5.35 to -4.95 / -3.65 to +3.56
+     - 14.99 to 16.09 / 15.80 to 19.20
+     - -9.76 / -9.17
+     - 2.33 / 1.90
+     - 0.655 / 0.364
+     - 20.20 / 11.34
+   * - ff, 85 C, 1.08 V, bcs
+     - 214.8
+     - 12.22
+     - -3.96 to +3.29 / +4.95 to +5.17
+     - 12.95 to 14.01 / 12.98 to 16.21
+     - -9.51 / -8.83
+     - 3.26 / 3.11
+     - 0.309 / 0.168
+     - 9.63 / 5.24
+   * - ff, 85 C, 1.08 V, wcs
+     - 214.8
+     - 12.22
+     - -5.80 to -5.51 / -4.12 to +2.83
+     - 12.16 to 13.79 / 12.94 to 17.27
+     - -8.87 / -9.57
+     - 3.35 / 2.72
+     - 0.290 / 0.161
+     - 9.07 / 5.07
+   * - ss, 85 C, 1.08 V, bcs
+     - 115.1
+     - 11.13
+     - -4.26 to +3.49 / +4.92 to +5.17
+     - 12.18 to 13.84 / 12.12 to 16.20
+     - -9.70 / -8.66
+     - 3.36 / 3.20
+     - 0.334 / 0.180
+     - 10.43 / 5.60
+   * - ss, -40 C, 1.08 V, bcs
+     - 124.2
+     - 10.98
+     - -3.88 to +3.84 / +5.39 to +5.41
+     - 13.77 to 15.43 / 13.71 to 17.38
+     - -9.97 / -8.87
+     - 2.39 / 2.29
+     - 0.584 / 0.331
+     - 18.35 / 10.33
+   * - ff, -40 C, 1.32 V, wcs
+     - 416.4
+     - 16.28
+     - -5.22 to -5.11 / -3.80 to +3.71
+     - 15.12 to 16.06 / 16.00 to 18.98
+     - -9.51 / -9.59
+     - 2.30 / 1.87
+     - 0.551 / 0.318
+     - 17.06 / 9.94
+
+On the fringe netlist every row held at every crossing. The detector gain
+error lay within -0.07 to +0.07 dB and the ripple ratio below 0.004.
+
+On the kit-ng netlist the tank, match, gain and noise rows held, but the
+input detector missed at the three hot crossings in the 2.3 GHz state:
+0.168, 0.161 and 0.180 mV at -40 dBm against the project's 0.2 mV, and
+5.07 mV at -25 dBm (fast process, 85 C, 1.08 V, slow passives) against its
+5.16 mV. The crossing of fast process, 85 C, 1.08 V and fast passives is
+exactly the point of the row detector_input_reading_ff_hot, which holds on
+the fringe netlist at 0.309 mV. The kit-ng netlist puts less capacitance on
+M1's gate, which lowers the input impedance at 2.3 GHz and with it the
+swing at the input tap, and the smaller Ld of note 9.2 lowers it further.
+The detector gain error on kit-ng lay within -0.19 to +0.07 dB. S21 reached
+19.20 dB in the 5.8 GHz state (slow process, -40 C, 1.32 V), 0.8 dB inside
+the specification's 20 dB.
+
+The kit-ng configuration holds no detector row, so these misses gate
+nothing in CI. They stand in signoff/pending under the crossings
+configuration. A larger Ld (5.25 nH with Lg 4.6 nH and Ls 0.9 nH gave a
+worst S11 of -8.06 dB over both bounds and corners in the second grid of
+note 9.2) would raise the input impedance at 2.3 GHz. It was not run
+through the detector.
