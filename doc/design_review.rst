@@ -354,7 +354,9 @@ run that covers it. "Merged" is the netlist of make extract and
      - XCF 8 um square, XC1 31.2 by 32.25 um, XC2 18.3 by 20.15 um, and a
        match of Ld 4.9 nH, Lg 4.5 nH and Ls 0.85 nH, each centred between
        the two netlists. Tank centres lie within 6.08 % and S11 at -8.92 dB
-       or better in every band on both (design notes, section 9).
+       or better in every band on both (design notes, section 9). On the
+       kit-ng netlist the 2.3 GHz input detector reading falls to 0.161 to
+       0.180 mV at the hot crossings, which stands in signoff/pending.
      - signoff/alolna4_kit.toml in CI on the rows that the fringe moves;
        project row input_match_margin (-8 dB) on both netlists; make
        crossings on both netlists.
