@@ -107,13 +107,17 @@ the tank.
      - 1 1 1
      - 2.12 to 2.48 GHz
 
-The gain settles after a band change with the time constant of the switch
-gate feeds. With EN driven through 10 kohm with 2 ns edges, the weakest
-driver that the part allows, the gain comes within 0.1 dB of its final
-value within the times below after the change from the neighbouring state
-(settling bench, make settling, extracted core and buffer, circuit of
-commit 09e13f5). From the control register's 1 kohm the gates settle ten
-times faster.
+The gain settles after a band change as the switch gates charge through
+their feeds and the drains of the switches that turn off are pulled up.
+With EN driven through 10 kohm with 2 ns edges, the weakest driver that the
+part allows, the gain comes within 0.1 dB of its final value within the
+times below after the change from the neighbouring state (settling bench,
+``signoff sim tools/plots.toml settling`` at the four corners, extracted
+core and buffer with the whole fringe, circuit of commit 78f3931). The
+slowest changes are those that turn a switch on. An earlier record of the
+same bench ran with the control register's 1 kohm and 100 ps edges,
+because the bench set its driver before the stimulus file set it again,
+and gave at most 35 ns at slow_cold.
 
 .. list-table::
    :header-rows: 1
@@ -124,25 +128,25 @@ times faster.
      - 3.5 GHz
      - 5.8 GHz
    * - typical
-     - 6.7 ns
-     - 22 ns
-     - 22 ns
-     - 8.9 ns
-   * - slow_cold
      - 9.7 ns
+     - 31 ns
+     - 30 ns
+     - 29 ns
+   * - slow_cold
+     - 13 ns
+     - 44 ns
+     - 43 ns
      - 35 ns
-     - 35 ns
-     - 12.9 ns
    * - slow_hot
-     - 6.7 ns
-     - 26 ns
-     - 25 ns
-     - 15.9 ns
+     - 9.7 ns
+     - 34 ns
+     - 33 ns
+     - 34 ns
    * - fast_cold
-     - 4.7 ns
-     - 17 ns
-     - 17 ns
-     - 7.9 ns
+     - 7.7 ns
+     - 25 ns
+     - 25 ns
+     - 22 ns
 
 4 Electrical Characteristics
 ============================

@@ -175,6 +175,19 @@ extract`. The second stopped with 'another run is using
 build/signoff/lna_core.extract'. Targets that depend on extract are now
 started one after another once the extraction is fresh.
 
+2.9 A bench parameter that the stimulus file set again
+-------------------------------------------------------
+
+The settling bench set en_ohm to 10 kohm and en_edge to 2 ns before it
+included benches/stimulus.inc, which sets 1 kohm and 100 ps. ngspice keeps
+the last definition of a parameter wherever it stands in the deck, so the
+bench ran with the control register's driver, and the datasheet and the
+RV-9 record gave its 35 ns at slow_cold as the 10 kohm figure. The two
+lines now follow the include. Rerun with the 10 kohm driver (``signoff sim
+tools/plots.toml settling`` at the four corners, commit 78f3931), the
+worst settling to 0.1 dB is 44 ns at slow_cold in the 2.5 GHz state. The
+changes that turn a switch on are the slow ones.
+
 3 Layout
 ========
 

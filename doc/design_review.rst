@@ -330,10 +330,12 @@ run that covers it. "Merged" is the netlist of make extract and
        gate-feed comment claimed 5 ns.
      - Minor
      - The settling bench (make settling) follows the gain in 2 ns windows
-       after a switch from that driver. It settles to 0.1 dB within 35 ns
-       at slow_cold and 26 ns at slow_hot (extracted core and buffer,
-       commit 09e13f5), which the datasheet gives in section 3, and the
-       comment in lna_core now says so.
+       after a switch from that driver. The bench first ran with the
+       1 kohm driver by a parameter slip (design notes, section 2.9).
+       With 10 kohm it settles to 0.1 dB within 44 ns at slow_cold and
+       34 ns at slow_hot (extracted core and buffer, commit 78f3931),
+       which the datasheet gives in section 3, and the comment in
+       lna_core now says so.
      - make settling, recorded in the datasheet.
    * - RV-10
      - The rf_detector comments gave a 40 fF tap and a drain level that
@@ -344,6 +346,29 @@ run that covers it. "Merged" is the netlist of make extract and
        drain 0.40 to 0.53 V over the corners, input tap 96 fF). The
        testbench feeds each band the readings of its own transistor runs.
      - Row selftest_bench.
+
+
+5 Review of the Fringe Retune and Self-Test Windows
+===================================================
+
+The design was read again after the gate fringe was counted and the
+self-test got per-band windows (two clean-clone CI runs of commit 3ba63f8,
+the netlists, the window script and its output, the sequencer, its
+testbench and document, and the datasheet), with scratch runs that changed
+one thing at a time. "Fringe" is the netlist of make extract with the gate
+fringe restored and "kit-ng" the kit's multi-finger netlist. The table
+below gives each finding with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+RV11_ROW
    * - RV-12
      - Kit-ng netlist: the 5.8 GHz tank lay +8.73 to +11.54 % from its
        band centre, and at fast_cold, 3.5 GHz, the tank was +7.56 % with
@@ -360,3 +385,47 @@ run that covers it. "Merged" is the netlist of make extract and
      - signoff/alolna4_kit.toml in CI on the rows that the fringe moves;
        project row input_match_margin (-8 dB) on both netlists; make
        crossings on both netlists.
+   * - RV-13
+     - A clean-clone CI run of commit 3ba63f8 on a loaded machine: the
+       sequencer's flow reached its 30-minute time-out in detailed
+       routing, so the flow rows got no figure and alolna4 ended in
+       ERROR. The window and pair products were formed in one clock by
+       two 12 by 12 multipliers and wide constant products (5,633
+       combinational cells, 73,427 um2).
+     - Serious
+     - The products are formed over several clocks by one serial
+       shift-and-add unit with a 15-bit accumulator (selftest_judge), and
+       each change is held in place through one shared subtractor. The
+       compares stay exact. The routed sequencer has 19,059 um2 of
+       standard cells and 1,463 cells (128 flops), setup slack 36.09 ns,
+       hold slack 0.092 ns and no route violation, and the flow took
+       2 min 52 s on two cores (``FLOW_CORES=2 sh flow/run.sh`` on commit
+       b692d89).
+     - Project rows flow_area (at most 20,000 um2) and selftest_judge
+       (the judge against 64-bit reference products); rows flow_setup,
+       flow_hold, flow_violations and selftest_bench.
+   * - RV-14
+     - The 2.3 and 2.5 GHz pair with S2 stuck off, read at -40 dBm as the
+       tester's procedure asked: a 2.4 dB separation at slow_hot carried
+       by changes of tens of microvolts, about 2 uV of voltmeter error
+       per change.
+     - Minor
+     - The tester's procedure takes every reading at the -25 dBm
+       self-test tone and judges it against the sequencer's own windows
+       and pair guard. The datasheet (section 7.2) states the
+       repeatability asked of the source between readings at one tone
+       and of the voltmeter.
+     - Datasheet section 7.2; row pair_margin.
+   * - RV-15
+     - Stale figures and comments: the sequencer document gave a pair
+       guard of 1.315 dB against 1.386 dB in the RTL, old separations in
+       its sections 7.2 and 8, a slack of 34.71 ns in section 10, and in
+       section 7.1 put the detector mismatch on the passing side. The RL
+       comment in lna_core credited the tank's loss to RL.
+     - Minor
+     - The sequencer document is rewritten from this round's runs
+       (windows, guard, flow and co-simulation). The RL comment gives
+       Lt's parallel loss at a Q of 10 (195 ohm at 2.3 GHz, 492 ohm at
+       5.8 GHz) as the larger share of the tank's loss.
+     - Read of the sequencer document against rtl/selftest_windows.svh
+       and the flow run.

@@ -50,9 +50,8 @@ XS2     sw2   g2    vss   vss  sg13_lv_nmos  w=48u  l=0.13u ng=24
 +       as=9.72p   ad=9.12p   ps=61.72u  pd=57.12u
 
 * Gate feeds of 20 kohm float the gates at RF, so an on switch is not
-* loaded by its driver. The gate time constant is about 8 ns at slow_cold,
-* and from a 10 kohm EN driver the gain takes up to 35 ns to settle to
-* 0.1 dB.
+* loaded by its driver. From a 10 kohm EN driver the gain takes up to 44 ns
+* to settle to 0.1 dB at slow_cold.
 XRG0    en0   g0    vss   rhigh  w=0.5u l=7u
 XRG1    en1   g1    vss   rhigh  w=0.5u l=7u
 XRG2    en2   g2    vss   rhigh  w=0.5u l=7u
