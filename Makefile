@@ -86,12 +86,15 @@ selftest:
 	@grep -qx 'failures = 0' build/selftest/summary.txt
 	@grep -qx 'unknown_outputs = 0' build/selftest/summary.txt
 
-# The transistor runs behind the windows at the four corners, about 10 min on
-# three cores, then everything derived from them. tb/selftest_readings.csv,
-# rtl/selftest_windows.svh, tb/selftest_cases.svh and doc/selftest_windows.rst
-# are generated and committed.
+# The transistor runs behind the windows on both netlists, then everything
+# derived from them. tb/selftest_readings.csv, rtl/selftest_windows.svh,
+# tb/selftest_cases.svh and doc/selftest_windows.rst are generated and
+# committed. RUNS_CORNERS=typical takes one corner only.
+RUNS_JOBS    ?= 3
+RUNS_CORNERS ?= typical,slow_cold,slow_hot,fast_cold
+
 selftest-runs: $(VENV)/ready extract
-	$(WITH_PY) $(BIN)/python tools/selftest_runs.py
+	$(WITH_PY) $(BIN)/python tools/selftest_runs.py --corners $(RUNS_CORNERS) --jobs $(RUNS_JOBS)
 	$(BIN)/python tools/selftest_windows.py
 
 # Windows, pair guard and testbench cases from the recorded runs alone

@@ -7,16 +7,17 @@
 * Conditions
 * ------------------------------------------------------------------------------
 * Windows follow the loaded DET time constant, tau = 8.9 ns at slow_cold.
-* TEST rises at 1 ns and the tone-off window opens 18 tau later, because the
-* detector drain falls 0.5 V at turn-on. The tone starts at 180 ns and is
-* read from 8 tau (70 ns) after it.
+* TEST is high in the operating point, so the run starts with the detectors
+* settled and the tone-off window opens at once. The tone starts at 25 ns
+* and is read from 8 tau (70 ns) after it.
 .param band_ghz   = 3.5
 .param from_ghz   = {band_ghz}
 .param t_switch   = 1n
 .param test_level = 1
 .param t_test     = 1n
-.param t_rf       = 180n
+.param t_rf       = 25n
 .param rf_dbm     = -40
+.param tank_q     = 10
 
 * Conversion ratio in dB: raw_db less pins_db of this bench at typical in the
 * 3.5 GHz band, on the extracted core and buffer with their gate fringe
@@ -25,18 +26,22 @@
 
 .csparam band_ghz  = {band_ghz}
 .csparam conv_db   = {conv_db}
-.csparam off_start = 160n
+.csparam off_start = 5n
 .csparam off_stop  = {t_rf}
 .csparam on_start  = {t_rf + 70n}
 .csparam on_stop   = {t_rf + 90n}
+.csparam t_stop    = {t_rf + 90n}
 .include benches/stimulus.inc
+
+* after the include, since the last definition of a parameter holds
+.param test_from  = 1
 
 * Available power rf_dbm, switched on at t_rf
 VRF     emf   0     SIN(0 {2*sqrt(100*pow(10, (rf_dbm - 30)/10))} {band_ghz*1e9} {t_rf})
 RSRC    emf   rfin  50
 RLOAD   rfout 0     50
 
-XDUT    rfin rfout en0 en1 en2 test ibias det_in det_out vdd 0 lna_top fq={band_ghz*1e9}
+XDUT    rfin rfout en0 en1 en2 test ibias det_in det_out vdd 0 lna_top fq={band_ghz*1e9} qt={tank_q}
 
 * DET pin loads
 * 1 pF on each pin stands for the pad, its ESD diodes and the sampling input
@@ -49,7 +54,7 @@ CDO     det_out  0  1p
 
 .control
 save v(det_in) v(det_out) v(rfin) v(rfout) v(vdd)
-tran 2p 270n 0 4p
+tran 2p $&t_stop 0 4p
 wrdata det.txt v(det_in) v(det_out) v(rfin) v(rfout) v(vdd)
 print band_ghz conv_db off_start off_stop on_start on_stop > params.txt
 .endc

@@ -2,7 +2,8 @@
 * stimulus.inc  Supply, bias current, band code and TEST drive
 * ==============================================================================
 * The including deck sets band_ghz, from_ghz (band before t_switch), t_switch,
-* test_level (0 or 1) and t_test, and may set code, en_ohm and en_edge. EN
+* test_level (0 or 1) and t_test, and may set code, en_ohm, en_edge and
+* test_from (TEST before t_test, 0 unless the deck starts in test mode). EN
 * and TEST come through 1 kohm with 100 ps edges, as from the receiver's
 * control register, unless en_ohm and en_edge give EN another driver.
 
@@ -33,7 +34,8 @@ REN2    en2_drive  en2   {en_ohm}
 * ------------------------------------------------------------------------------
 * Test mode
 * ------------------------------------------------------------------------------
-VTEST   test_drive 0  PWL(0 0 {t_test} 0 {t_test+100p} {test_level*vdd})
+.param test_from = 0
+VTEST   test_drive 0  PWL(0 {test_from*vdd} {t_test} {test_from*vdd} {t_test+100p} {test_level*vdd})
 RTEST   test_drive test  1k
 
 * ------------------------------------------------------------------------------

@@ -188,6 +188,22 @@ def top_parts():
             if part.model in ("ind_q10", "cap_cmim", "cparasitic")]
 
 
+def top_defaults():
+    """Parameters of the lna_top line and their defaults, such as qt."""
+    for line in logical_lines(measure.read_text(TOP)):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "lna_top":
+            return dict(word.lower().split("=", 1) for word in words[2:] if "=" in word)
+    raise MeasureError("lna_top.sp has no .subckt lna_top")
+
+
+def top_value(text, defaults):
+    """A part's parameter, with a bare {name} of lna_top taken at its default."""
+    if text.startswith("{") and text.endswith("}") and text[1:-1] in defaults:
+        return defaults[text[1:-1]]
+    return text
+
+
 def top_without_cells():
     """lna_top with its includes of the cells dropped, since the netlist holds them."""
     lines = measure.read_text(TOP).splitlines()
@@ -213,7 +229,7 @@ def fill(template, values):
     return text
 
 
-def run_deck(folder, name, text, outputs):
+def run_deck(folder, name, text, outputs, seconds=RUN_SECONDS):
     """Runs one deck in its own folder and returns that folder."""
     place = Path(folder) / name
     place.mkdir(parents=True, exist_ok=True)
@@ -224,11 +240,11 @@ def run_deck(folder, name, text, outputs):
 
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=place, capture_output=True,
-                                text=True, timeout=RUN_SECONDS)
+                                text=True, timeout=seconds)
     except FileNotFoundError:
         raise MeasureError("ngspice is not on the path") from None
     except subprocess.TimeoutExpired:
-        raise MeasureError(f"{name}: ngspice ran past {RUN_SECONDS} s") from None
+        raise MeasureError(f"{name}: ngspice ran past {seconds} s") from None
     log = result.stdout + result.stderr
     (place / f"{name}.log").write_text(log)
 
@@ -320,8 +336,9 @@ def run_buffer(folder, header, netlist, loads, frequencies):
 def run_passives(folder, header, parts, fq_hz, frequencies, name="passives"):
     """Admittance of each top-level part at each frequency, its fq set to fq_hz."""
     lines, voltages = [], []
+    defaults = top_defaults()
     for part in parts:
-        params = " ".join(f"{key}={value}" for key, value in part.params.items()
+        params = " ".join(f"{key}={top_value(value, defaults)}" for key, value in part.params.items()
                           if key not in ("fq", "track"))
         if part.model == "ind_q10":
             params += f" fq={fq_hz:.6e} track=0"

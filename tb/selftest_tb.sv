@@ -18,6 +18,7 @@ module selftest_tb;
     localparam int  GOOD      = 0;       // case kinds of selftest_cases.svh
     localparam int  FAULT     = 1;
     localparam int  EDGE      = 2;
+    localparam int  LIMIT     = 3;
 
     // Floor, windows and pair guard of the sequencer
     `include "selftest_windows.svh"
@@ -93,7 +94,7 @@ module selftest_tb;
     string      run_name;
     int         run_kind;
     logic [3:0] run_expect;                 // band_fail of the reference judgement
-    logic [3:0] run_wrong;                  // bands read in a state other than their own
+    logic [3:0] run_wrong;                  // bands read in a wrong state, or a limit part's band
     bit         ibias_open;
     bit         test_dead;
     bit         tone_missing;
@@ -561,7 +562,8 @@ module selftest_tb;
     // Cases
     // ==========================================================================
     // Run cases come from selftest_cases.svh: each corner's good part, its six
-    // stuck switches, and the window and pair edges. A stuck switch must fail
+    // stuck switches, its parts just outside 8 and 20 dB in each band, and the
+    // window and pair edges. A stuck switch must fail
     // the part. A band read in a wrong state that still passes is counted as
     // a miss of the method and listed, since the sequencer did as judged.
     int    misses = 0;
@@ -579,6 +581,15 @@ module selftest_tb;
         case_name = name;
         if (kind == GOOD) begin
             check(pass === 1'b1, "good: a good part passes at its corner");
+        end
+        // A limit part lies just outside 8 or 20 dB in the band that run_wrong
+        // names, with every other band good.
+        if (kind == LIMIT) begin
+            check(pass === 1'b0, "limit: a part outside 8 to 20 dB fails");
+            if (band_fail !== wrong) begin
+                misses++;
+                missed.push_back($sformatf("%s: band_fail %b, expected %b", name, band_fail, wrong));
+            end
         end
         if (kind == FAULT) begin
             check(pass === 1'b0, "caught: a stuck switch fails the part");
@@ -661,7 +672,7 @@ module selftest_tb;
 
     initial begin
         set_defaults();
-        check(run_name == "typical_good", $sformatf("cases: case 0 is %s, not typical_good", run_name));
+        check(run_name == "fringe_typical_good", $sformatf("cases: case 0 is %s, not fringe_typical_good", run_name));
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         repeat (3) @(negedge clk);

@@ -3,6 +3,7 @@
 # selftest_runs.py  Transistor runs behind the self-test windows
 # ==============================================================================
 
+import argparse
 import re
 import subprocess
 import sys
@@ -14,22 +15,38 @@ from runs import measure, read_figures, require
 CONFIG   = "tools/selftest.toml"
 OUT      = "build/selftest_runs"
 CSV      = "tb/selftest_readings.csv"
-CORES    = "3"
 CORNERS  = ["typical", "slow_cold", "slow_hot", "fast_cold"]
 LEVELS   = [-25, -40]
 CODES    = range(8)
 STATE    = "states"
 DETECTOR = "selftest_detector"
+PARTS    = "selftest_parts"
+MISMATCH = "detector_mismatch"
+
+# The two bounds of the gate fringe, as -D options of the configuration
+NETLISTS = {
+    "fringe": [],
+    "kit_ng": ["-D", "core=build/pex/lna_core_kit.spice", "-D", "buffer=build/pex/out_buffer_kit.spice"],
+}
+
+# Mismatch samples of the detector_gain_mismatch row, fringe netlist. The
+# deck runs as selftest_detector, so that no row adds its own points.
+MISMATCH_BANDS   = ["2.3", "5.8"]
+MISMATCH_SAMPLES = 10
 
 # Own code of each tone, EN2 EN1 EN0 as an integer
 OWN_CODE = {tone: int(runs.STATES[tone], 2) for tone in runs.BANDS}
 
 STATE_FIGURES    = ["s21_db", "match_db", "pins_db"]
 DETECTOR_FIGURES = ["din_mv", "dout_mv", "raw_db", "reading_db", "pins_db"]
-HEADER           = ["corner", "bench", "code", "tone_ghz", "rf_dbm", "figure", "value"]
+PART_NAMES       = ["inside_upper", "raised", "inside_lower", "lowered"]
+PART_FIGURES     = ["trim", "tank_q", "feed", "s21_db", "raw_db", "din_mv", "dout_mv"]
+HEADER           = ["netlist", "corner", "bench", "code", "tone_ghz", "rf_dbm", "figure", "value"]
 
 NUMBER      = r"-?[0-9]+(?:\.[0-9]*)?(?:e[+-]?[0-9]+)?"
 POINT       = re.compile(rf"^(?P<corner>[a-z_]+?)_band_ghz_(?P<tone>{NUMBER})_rf_dbm_(?P<level>{NUMBER})$")
+BAND_POINT  = re.compile(rf"^(?P<corner>[a-z_]+?)_band_ghz_(?P<tone>{NUMBER})(?:_rf_dbm_-40(?:\.0)?)?"
+                         rf"(?:_sample_(?P<sample>[0-9]+))?$")
 
 
 def label(tone):
@@ -78,15 +95,51 @@ def detector_figures(folder):
 # Run folders
 # ------------------------------------------------------------------------------
 
-def state_folders(out):
+def state_folders(out, corners=CORNERS):
     place = Path(out) / "spec" / STATE
     found = {child.name: child for child in sorted(place.iterdir())} if place.is_dir() else {}
-    if sorted(found) != sorted(CORNERS):
-        raise measure.MeasureError(f"{place} holds {sorted(found)}, expected the runs {CORNERS}")
+    if sorted(found) != sorted(corners):
+        raise measure.MeasureError(f"{place} holds {sorted(found)}, expected the runs {corners}")
     return found
 
 
-def detector_folders(out):
+def tone_of(text, child):
+    tones = [tone for tone in runs.BANDS if float(tone) == float(text)]
+    if len(tones) != 1:
+        raise measure.MeasureError(f"{child} is not at a band centre")
+    return tones[0]
+
+
+def band_folders(out, bench, corners, tones, samples=0):
+    """(corner, tone, sample) -> folder of a bench run at band centres, for
+    a folder holding exactly those runs. Sample 0 is the nominal run."""
+    place = Path(out) / "spec" / bench
+    if not place.is_dir():
+        raise measure.MeasureError(f"{place} is missing")
+
+    folders = {}
+    for child in sorted(place.iterdir()):
+        match = BAND_POINT.match(child.name)
+        if not match or match["corner"] not in corners:
+            raise measure.MeasureError(f"{child} is not a run of this script")
+        key = (match["corner"], tone_of(match["tone"], child), int(match["sample"] or 0))
+        folders[key] = child
+
+    wanted = [(corner, tone, sample) for corner in corners for tone in tones for sample in range(samples + 1)]
+    if sorted(folders) != sorted(wanted):
+        raise measure.MeasureError(f"{place} holds {len(folders)} runs, expected {len(wanted)}")
+    return folders
+
+
+def part_figures(folder):
+    """Knob, S21 and reading of the four limit parts of a selftest_parts run."""
+    log = Path(folder) / "command.log"
+    figures = read_figures(log)
+    names = [f"{part}_{name}" for part in PART_NAMES for name in PART_FIGURES]
+    return require(figures, names, str(log))
+
+
+def detector_folders(out, corners=CORNERS):
     """(corner, tone, level) -> folder, for a folder holding exactly those runs."""
     place = Path(out) / "spec" / DETECTOR
     if not place.is_dir():
@@ -95,7 +148,7 @@ def detector_folders(out):
     folders = {}
     for child in sorted(place.iterdir()):
         match = POINT.match(child.name)
-        if not match or match["corner"] not in CORNERS:
+        if not match or match["corner"] not in corners:
             raise measure.MeasureError(f"{child} is not a run of this script")
         tones = [tone for tone in runs.BANDS if float(tone) == float(match["tone"])]
         level = float(match["level"])
@@ -106,7 +159,7 @@ def detector_folders(out):
             raise measure.MeasureError(f"{child} repeats the run {folders[key]}")
         folders[key] = child
 
-    wanted = [(corner, tone, level) for corner in CORNERS for tone in runs.BANDS for level in LEVELS]
+    wanted = [(corner, tone, level) for corner in corners for tone in runs.BANDS for level in LEVELS]
     missing = [key for key in wanted if key not in folders]
     if missing:
         raise measure.MeasureError(f"{place} lacks {len(missing)} runs, first {missing[0]}")
@@ -117,9 +170,10 @@ def detector_folders(out):
 # Table
 # ------------------------------------------------------------------------------
 
-def rows(state_out, detector_out):
+def rows(netlist, out, corners=CORNERS):
+    """Figures of one netlist's runs under out, each row led by netlist."""
     table = []
-    for corner, folder in state_folders(state_out).items():
+    for corner, folder in state_folders(Path(out) / STATE, corners).items():
         whole, states = state_figures(folder)
         table.append([corner, STATE, "", "", "", "supply_v", whole["supply_v"]])
         for (code, tone), figures in states.items():
@@ -127,13 +181,28 @@ def rows(state_out, detector_out):
                 table.append([corner, STATE, code, tone, "", name, value])
         table.append([corner, STATE, "", "", "", "pair_separation_db", whole["pair_separation_db"]])
 
-    for (corner, tone, level), folder in detector_folders(detector_out).items():
+    for (corner, tone, level), folder in detector_folders(Path(out) / "detector", corners).items():
         figures = detector_figures(folder)
         for name, value in figures.items():
             table.append([corner, DETECTOR, OWN_CODE[tone], tone, level, name, value])
 
+    for (corner, tone, _), folder in band_folders(Path(out) / "parts", PARTS, corners, runs.BANDS).items():
+        for name, value in part_figures(folder).items():
+            table.append([corner, PARTS, OWN_CODE[tone], tone, LEVELS[0], name, value])
+
     order = {corner: index for index, corner in enumerate(CORNERS)}
     table.sort(key=lambda row: order[row[0]])
+    return [[netlist, *row] for row in table]
+
+
+def mismatch_rows(out):
+    """Raw reading of each mismatch sample and of the nominal run at -40 dBm."""
+    table = []
+    for (corner, tone, sample), folder in band_folders(out, DETECTOR, ["typical"], MISMATCH_BANDS,
+                                                       MISMATCH_SAMPLES).items():
+        figures = require(read_figures(Path(folder) / "post.log"), ["raw_db"], str(folder))
+        table.append(["fringe", corner, MISMATCH, OWN_CODE[tone], tone, LEVELS[1],
+                      f"raw_db_sample_{sample}", figures["raw_db"]])
     return table
 
 
@@ -150,13 +219,13 @@ def write_csv(path, provenance, table):
 # Main
 # ------------------------------------------------------------------------------
 
-def simulate(bench, out, sweeps):
-    """signoff sim of one bench at the four corners. Returns the command and
-    signoff's closing line, which names the blocks taken from schematics."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS)]
+def simulate(config, bench, out, corners, sweeps, jobs, defines=(), samples=0):
+    """signoff sim of one bench. Returns the command and signoff's closing
+    line, which names the blocks taken from schematics."""
+    command = ["signoff", "sim", config, bench, *defines, "--corner", ",".join(corners)]
     for name, values in sweeps.items():
         command += ["--at", f"{name}={','.join(str(value) for value in values)}"]
-    command += ["--samples", "0", "-j", CORES, "--out", out]
+    command += ["--samples", str(samples), "-j", str(jobs), "--out", out]
     print(" ".join(command), flush=True)
     result = subprocess.run(command, cwd=runs.ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     print(result.stdout, end="", flush=True)
@@ -168,14 +237,32 @@ def simulate(bench, out, sweeps):
     return [" ".join(command), f"signoff: {closing[0]}"]
 
 
-def main():
-    state_out = f"{OUT}/{STATE}"
-    detector_out = f"{OUT}/detector"
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Transistor runs behind the self-test windows")
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--jobs", type=int, default=3)
+    options = parser.parse_args(argv)
+    corners = options.corners.split(",")
+    if not corners or any(corner not in CORNERS for corner in corners):
+        print(f"error: corners must be taken from {','.join(CORNERS)}")
+        return 1
+
     try:
         revision = runs.revision()
-        commands = [*simulate(STATE, state_out, {}),
-                    *simulate(DETECTOR, detector_out, {"band_ghz": runs.BANDS, "rf_dbm": LEVELS})]
-        table = rows(runs.ROOT / state_out, runs.ROOT / detector_out)
+        commands, table = [], []
+        for netlist, defines in NETLISTS.items():
+            out = f"{OUT}/{netlist}"
+            commands += simulate(CONFIG, STATE, f"{out}/{STATE}", corners, {}, options.jobs, defines)
+            commands += simulate(CONFIG, DETECTOR, f"{out}/detector", corners,
+                                 {"band_ghz": runs.BANDS, "rf_dbm": LEVELS}, options.jobs, defines)
+            commands += simulate(CONFIG, PARTS, f"{out}/parts", corners, {"band_ghz": runs.BANDS},
+                                 options.jobs, defines)
+            table += rows(netlist, runs.ROOT / out, corners)
+        mismatch_out = f"{OUT}/mismatch"
+        commands += simulate(CONFIG, DETECTOR, mismatch_out, ["typical"],
+                             {"band_ghz": MISMATCH_BANDS, "rf_dbm": LEVELS[1:]}, options.jobs,
+                             samples=MISMATCH_SAMPLES)
+        table += mismatch_rows(runs.ROOT / mismatch_out)
     except measure.MeasureError as error:
         print(f"error: {error}")
         return 1
@@ -183,7 +270,7 @@ def main():
     provenance = ["generated by tools/selftest_runs.py (make selftest-runs); do not edit",
                   revision, *commands]
     write_csv(runs.ROOT / CSV, provenance, table)
-    print(f"{CSV}: {len(table)} figures from {len(CORNERS)} corners")
+    print(f"{CSV}: {len(table)} figures from {len(corners)} corners on {len(NETLISTS)} netlists")
     return 0
 
 

@@ -19,12 +19,24 @@ CASES    = "tb/selftest_cases.svh"
 DOC      = "doc/selftest_windows.rst"
 
 CORNERS  = ["typical", "slow_cold", "slow_hot", "fast_cold"]
+NETLISTS = ["fringe", "kit_ng"]
 TONES    = ["2.3", "2.5", "3.5", "5.8"]
 NAMES    = {"2.3": "2G3", "2.5": "2G5", "3.5": "3G5", "5.8": "5G8"}
 OWN_CODE = {"2.3": 7, "2.5": 3, "3.5": 1, "5.8": 0}
-HEADER   = ["corner", "bench", "code", "tone_ghz", "rf_dbm", "figure", "value"]
+HEADER   = ["netlist", "corner", "bench", "code", "tone_ghz", "rf_dbm", "figure", "value"]
 STATES   = "states"
 DETECTOR = "selftest_detector"
+PARTS    = "selftest_parts"
+MISMATCH = "detector_mismatch"
+BENCHES  = (STATES, DETECTOR, PARTS, MISMATCH)
+
+# S21 range of each limit part in dB, as trimmed by benches/limit_parts.py
+PART_RANGES = {
+    "inside_upper": (19.8, 20.0),
+    "raised":       (20.0, 20.5),
+    "inside_lower": (8.0, 8.2),
+    "lowered":      (7.5, 8.0),
+}
 
 # Specification's S21 range, self-test tone and small-signal level
 GAIN_MIN  = 8.0
@@ -53,8 +65,8 @@ EDGE_LEVEL = 4050
 EDGE_SPAN  = 3900
 
 # Case kinds of the testbench
-GOOD, FAULT, EDGE = 0, 1, 2
-KINDS = {GOOD: "GOOD", FAULT: "FAULT", EDGE: "EDGE"}
+GOOD, FAULT, EDGE, LIMIT = 0, 1, 2, 3
+KINDS = {GOOD: "GOOD", FAULT: "FAULT", EDGE: "EDGE", LIMIT: "LIMIT"}
 
 
 class WindowError(Exception):
@@ -94,9 +106,9 @@ def read_readings(path):
         fields = line.split(",")
         if len(fields) != len(HEADER):
             raise WindowError(f"{where}: {len(fields)} fields, expected {len(HEADER)}")
-        corner, bench, code, tone, level, figure, value = fields
-        if corner not in CORNERS or bench not in (STATES, DETECTOR):
-            raise WindowError(f"{where}: unknown corner or bench '{corner},{bench}'")
+        netlist, corner, bench, code, tone, level, figure, value = fields
+        if netlist not in NETLISTS or corner not in CORNERS or bench not in BENCHES:
+            raise WindowError(f"{where}: unknown netlist, corner or bench '{netlist},{corner},{bench}'")
         if code and not re.fullmatch(r"[0-7]", code):
             raise WindowError(f"{where}: code '{code}' is not 0 to 7")
         if tone and tone not in TONES:
@@ -105,7 +117,7 @@ def read_readings(path):
             raise WindowError(f"{where}: level '{level}' is not {TONE_DBM} or {SMALL_DBM} dBm")
         if not re.fullmatch(r"[a-z_][a-z0-9_]*", figure):
             raise WindowError(f"{where}: figure name '{figure}' is garbled")
-        key = (corner, bench, int(code) if code else None, tone or None,
+        key = ((netlist, corner), bench, int(code) if code else None, tone or None,
                int(level) if level else None, figure)
         if key in data:
             raise WindowError(f"{where}: {figure} is given twice")
@@ -113,77 +125,107 @@ def read_readings(path):
     return provenance, data
 
 
-def get(data, corner, bench, code, tone, level, figure):
-    key = (corner, bench, code, tone, level, figure)
+def points(data):
+    """(netlist, corner) of every states run. Both netlists must hold the
+    same corners."""
+    found = sorted({key[0] for key in data if key[1] == STATES},
+                   key=lambda point: (NETLISTS.index(point[0]), CORNERS.index(point[1])))
+    corners = {netlist: [corner for name, corner in found if name == netlist] for netlist in NETLISTS}
+    if not corners[NETLISTS[0]] or any(corners[netlist] != corners[NETLISTS[0]] for netlist in NETLISTS):
+        raise WindowError(f"the readings must hold the same corners on {' and '.join(NETLISTS)}, "
+                          f"not {corners}")
+    return found
+
+
+def point_name(point):
+    return f"{point[0]} {point[1]}"
+
+
+def get(data, point, bench, code, tone, level, figure):
+    key = (point, bench, code, tone, level, figure)
     if key not in data:
-        where = ", ".join(str(part) for part in key if part is not None)
+        where = ", ".join(str(part) for part in (*point, *key[1:]) if part is not None)
         raise WindowError(f"readings lack {where}")
     return data[key]
 
 
-def state_figure(data, corner, code, tone, figure):
-    return get(data, corner, STATES, code, tone, None, figure)
+def state_figure(data, point, code, tone, figure):
+    return get(data, point, STATES, code, tone, None, figure)
 
 
-def detector_figure(data, corner, tone, level, figure):
-    return get(data, corner, DETECTOR, OWN_CODE[tone], tone, level, figure)
+def detector_figure(data, point, tone, level, figure):
+    return get(data, point, DETECTOR, OWN_CODE[tone], tone, level, figure)
+
+
+def part(data, point, tone, name):
+    """S21, raw reading and changes of one limit part, its S21 checked
+    against the part's range."""
+    figures = {figure: get(data, point, PARTS, OWN_CODE[tone], tone, TONE_DBM, f"{name}_{figure}")
+               for figure in ("s21_db", "raw_db", "din_mv", "dout_mv")}
+    low, high = PART_RANGES[name]
+    if not low <= figures["s21_db"] <= high:
+        raise WindowError(f"the {name} part at {point_name(point)}, {tone} GHz has S21 of "
+                          f"{figures['s21_db']:.3f} dB, outside {low:g} to {high:g} dB")
+    if abs(10 * math.log10(figures["dout_mv"] / figures["din_mv"]) - figures["raw_db"]) > 1e-4:
+        raise WindowError(f"the {name} part at {point_name(point)}, {tone} GHz: raw_db is not 10 log10(dout/din)")
+    return figures
+
+
+def mismatch(data):
+    """Greatest shift of the raw reading of a mismatch sample from the
+    nominal run, over the bands of the mismatch run."""
+    shifts = []
+    for tone in TONES:
+        runs = {key[5]: value for key, value in data.items() if key[1] == MISMATCH and key[3] == tone}
+        if not runs:
+            continue
+        if "raw_db_sample_0" not in runs or len(runs) < 2:
+            raise WindowError(f"the mismatch run at {tone} GHz lacks its nominal run or its samples")
+        shifts += [abs(value - runs["raw_db_sample_0"]) for name, value in runs.items()]
+    if not shifts:
+        raise WindowError("the readings hold no detector mismatch run")
+    return max(shifts)
 
 
 # ------------------------------------------------------------------------------
 # Band terms
 # ------------------------------------------------------------------------------
 
-def band_terms(data, corner, tone):
-    """Reading against S21 for one band at one corner, at the self-test tone.
-
-    offset is raw_db less S21, the sum of -match, the detector's residual at
-    -40 dBm, the compression from -40 to -25 dBm and the conversion ratio.
-    """
+def band_terms(data, point, tone):
+    """Good part of one band at one point, read at the self-test tone."""
     code = OWN_CODE[tone]
-    vdd = get(data, corner, STATES, None, None, None, "supply_v")
+    where = f"{point_name(point)}, {tone} GHz"
+    vdd = get(data, point, STATES, None, None, None, "supply_v")
     if not vdd > 0:
-        raise WindowError(f"supply_v at {corner} is {vdd}")
-    s21 = state_figure(data, corner, code, tone, "s21_db")
-    match = state_figure(data, corner, code, tone, "match_db")
-    pins = state_figure(data, corner, code, tone, "pins_db")
-    raw = detector_figure(data, corner, tone, TONE_DBM, "raw_db")
-    reading = detector_figure(data, corner, tone, TONE_DBM, "reading_db")
-    reading_small = detector_figure(data, corner, tone, SMALL_DBM, "reading_db")
-    din_mv = detector_figure(data, corner, tone, TONE_DBM, "din_mv")
-    dout_mv = detector_figure(data, corner, tone, TONE_DBM, "dout_mv")
+        raise WindowError(f"supply_v at {point_name(point)} is {vdd}")
+    raw = detector_figure(data, point, tone, TONE_DBM, "raw_db")
+    din_mv = detector_figure(data, point, tone, TONE_DBM, "din_mv")
+    dout_mv = detector_figure(data, point, tone, TONE_DBM, "dout_mv")
     if not (din_mv > 0 and dout_mv > 0):
-        raise WindowError(f"detector changes at {corner}, {tone} GHz are not positive")
+        raise WindowError(f"detector changes at {where} are not positive")
     if abs(10 * math.log10(dout_mv / din_mv) - raw) > 1e-4:
-        raise WindowError(f"raw_db at {corner}, {tone} GHz is not 10 log10(dout/din)")
+        raise WindowError(f"raw_db at {where} is not 10 log10(dout/din)")
 
     lsb = vdd / CODES
     return {
-        "vdd":         vdd,
-        "s21":         s21,
-        "match":       match,
-        "pins":        pins,
-        "raw":         raw,
-        "offset":      raw - s21,
-        "conversion":  raw - reading,
-        "compression": reading - reading_small,
-        "residual":    reading_small - pins,
-        "din_codes":   din_mv * 1e-3 / lsb,
-        "dout_codes":  dout_mv * 1e-3 / lsb,
-        "off_in":      detector_figure(data, corner, tone, TONE_DBM, "off_in_v"),
-        "off_out":     detector_figure(data, corner, tone, TONE_DBM, "off_out_v"),
+        "vdd":        vdd,
+        "s21":        state_figure(data, point, code, tone, "s21_db"),
+        "match":      state_figure(data, point, code, tone, "match_db"),
+        "raw":        raw,
+        "din_codes":  din_mv * 1e-3 / lsb,
+        "dout_codes": dout_mv * 1e-3 / lsb,
+        "off_in":     detector_figure(data, point, tone, TONE_DBM, "off_in_v"),
+        "off_out":    detector_figure(data, point, tone, TONE_DBM, "off_out_v"),
+        "parts":      {name: part(data, point, tone, name) for name in PART_RANGES},
     }
 
 
 def all_terms(data):
-    terms = {(tone, corner): band_terms(data, corner, tone) for tone in TONES for corner in CORNERS}
-    conversions = [entry["conversion"] for entry in terms.values()]
-    if max(conversions) - min(conversions) > 1e-4:
-        raise WindowError("the detector runs do not share one conversion ratio")
-
-    (tone, corner), entry = min(terms.items(), key=lambda item: item[1]["din_codes"])
+    terms = {(tone, point): band_terms(data, point, tone) for tone in TONES for point in points(data)}
+    (tone, point), entry = min(terms.items(), key=lambda item: item[1]["din_codes"])
     if entry["din_codes"] < 2 * FLOOR:
-        raise WindowError(f"the input change at {corner}, {tone} GHz is {entry['din_codes']:.1f} codes, "
-                          f"under twice the floor of {FLOOR}")
+        raise WindowError(f"the input change at {point_name(point)}, {tone} GHz is {entry['din_codes']:.1f} "
+                          f"codes, under twice the floor of {FLOOR}")
     return terms
 
 
@@ -191,88 +233,67 @@ def all_terms(data):
 # Windows
 # ------------------------------------------------------------------------------
 
-def quantization(din_codes, ratio):
-    """Greatest rise and fall in dB of a ratio of two changes, each read to
-    within one code, at the input change din_codes and this ratio."""
-    dout_codes = din_codes * ratio
-    if not (din_codes > 1 and dout_codes > 1):
-        raise WindowError(f"changes of {din_codes:.3g} and {dout_codes:.3g} codes are under one code")
-    rise = 10 * math.log10((1 + 1 / dout_codes) / (1 - 1 / din_codes))
-    fall = 10 * math.log10((1 - 1 / dout_codes) / (1 + 1 / din_codes))
-    return rise, fall
+def crossing(edge, near, far):
+    """S21 at which the straight line through two parts' (S21, raw) meets
+    the edge in raw dB."""
+    if far["raw"] == near["raw"]:
+        raise WindowError("two parts of one band read the same, so no S21 meets the edge")
+    return near["s21"] + (edge - near["raw"]) * (far["s21"] - near["s21"]) / (far["raw"] - near["raw"])
 
 
-def solve(limit, terms, side):
-    """Raw dB limit that no part beyond the S21 limit can reach at any corner.
-
-    The quantization depends on the limit itself, so the limit is found by
-    bisection on a condition that holds on one side of it.
-    """
-    def holds(raw_db):
-        ratio = 10 ** (raw_db / 10)
-        for entry in terms:
-            try:
-                rise, fall = quantization(entry["din_codes"], ratio)
-            except WindowError:
-                return False
-            if side == "lower" and raw_db < limit + entry["offset"] + rise:
-                return False
-            if side == "upper" and raw_db > limit + entry["offset"] + fall:
-                return False
-        return True
-
-    offsets = [entry["offset"] for entry in terms]
-    low, high = min(offsets) + limit - 10, max(offsets) + limit + 10
-    good, bad = (high, low) if side == "lower" else (low, high)
-    if holds(bad) or not holds(good):
-        raise WindowError(f"no {side} limit found between {low:.3g} and {high:.3g} dB")
-    for _ in range(80):
-        middle = (good + bad) / 2
-        if holds(middle):
-            good = middle
-        else:
-            bad = middle
-    return good
-
-
-def window(tone, terms):
-    """Rounded-inward multiples, their raw dB and the S21 range sure to pass."""
-    entries = [terms[(tone, corner)] for corner in CORNERS]
-    lower = math.ceil(SCALE * 10 ** (solve(GAIN_MIN, entries, "lower") / 10) - 1e-9)
-    upper = math.floor(SCALE * 10 ** (solve(GAIN_MAX, entries, "upper") / 10) + 1e-9)
+def window(tone, terms, shift):
+    """Multiples whose edges lie the detector shift inside the worst limit
+    parts, rounded to the reject side, with the guard of the good parts and
+    the S21 ranges sure to pass and sure to fail."""
+    entries = [entry for (band, _), entry in terms.items() if band == tone]
+    upper_part = min(entry["parts"]["inside_upper"]["raw_db"] for entry in entries)
+    lower_part = max(entry["parts"]["inside_lower"]["raw_db"] for entry in entries)
+    upper = math.floor(SCALE * 10 ** ((upper_part - shift) / 10) + 1e-9)
+    lower = math.ceil(SCALE * 10 ** ((lower_part + shift) / 10) - 1e-9)
     if not 0 < lower < upper:
         raise WindowError(f"the {tone} GHz window is empty ({lower} to {upper} over {SCALE})")
     lower_db = 10 * math.log10(lower / SCALE)
     upper_db = 10 * math.log10(upper / SCALE)
 
-    # A part passes for sure when its worst quantization keeps it inside
-    sure_low = max(lower_db - entry["offset"] - quantization(entry["din_codes"], lower / SCALE)[1]
-                   for entry in entries)
-    sure_high = min(upper_db - entry["offset"] - quantization(entry["din_codes"], upper / SCALE)[0]
-                    for entry in entries)
-    if not sure_low < sure_high:
-        raise WindowError(f"no S21 is sure to pass the {tone} GHz window")
+    guard = min(min(upper_db - entry["raw"], entry["raw"] - lower_db) for entry in entries)
+    reject = min(min(entry["parts"]["raised"]["raw_db"] - upper_db, lower_db - entry["parts"]["lowered"]["raw_db"])
+                 for entry in entries)
+
+    def line_point(entry, name):
+        return {"s21": entry["parts"][name]["s21_db"], "raw": entry["parts"][name]["raw_db"]}
+
+    good = [{"s21": entry["s21"], "raw": entry["raw"]} for entry in entries]
+    sure_high = min(crossing(upper_db, point, line_point(entry, "inside_upper")) for point, entry in zip(good, entries))
+    sure_low = max(crossing(lower_db, point, line_point(entry, "inside_lower")) for point, entry in zip(good, entries))
     return {
-        "lower":     lower,
-        "upper":     upper,
-        "lower_db":  lower_db,
-        "upper_db":  upper_db,
-        "sure_low":  sure_low,
-        "sure_high": sure_high,
+        "lower":       lower,
+        "upper":       upper,
+        "lower_db":    lower_db,
+        "upper_db":    upper_db,
+        "lower_part":  lower_part,
+        "upper_part":  upper_part,
+        "guard":       guard,
+        "reject":      reject,
+        "sure_low":    sure_low,
+        "sure_high":   sure_high,
+        "fail_low":    min(entry["parts"]["inside_lower"]["s21_db"] for entry in entries),
+        "fail_high":   max(entry["parts"]["inside_upper"]["s21_db"] for entry in entries),
+        "good_s21":    (min(entry["s21"] for entry in entries), max(entry["s21"] for entry in entries)),
     }
 
 
 def separations(data):
-    """Printed pair separation of each corner, checked against its S21 figures."""
+    """Printed pair separation of each point, checked against its S21 figures."""
     printed_values = {}
-    for corner in CORNERS:
-        value = get(data, corner, STATES, None, None, None, "pair_separation_db")
-        s21 = {(code, tone): state_figure(data, corner, code, tone, "s21_db")
+    for point in points(data):
+        value = get(data, point, STATES, None, None, None, "pair_separation_db")
+        s21 = {(code, tone): state_figure(data, point, code, tone, "s21_db")
                for code in (7, 3) for tone in ("2.3", "2.5")}
         expected = (s21[(7, "2.3")] - s21[(7, "2.5")]) - (s21[(3, "2.3")] - s21[(3, "2.5")])
         if abs(value - expected) > 1e-5:
-            raise WindowError(f"pair_separation_db at {corner} is {value:.6g}, its S21 figures give {expected:.6g}")
-        printed_values[corner] = value
+            raise WindowError(f"pair_separation_db at {point_name(point)} is {value:.6g}, "
+                              f"its S21 figures give {expected:.6g}")
+        printed_values[point] = value
     return printed_values
 
 
@@ -302,33 +323,58 @@ def stuck(code, fault):
     return (code & ~(1 << bit)) | (level << bit)
 
 
-def sequence_codes(data, terms, corner, fault):
-    """Off codes of both pins and the on codes of each step at one corner.
+def sequence_codes(data, terms, point, fault):
+    """Off codes of both pins and the on codes of each step at one point.
 
     A state read at a tone takes the good band's two changes at that tone,
     the output change moved by the state's S21 and the input change by its
     match term, each against the good band's state. The ratio of the two is
     then the state's pins ratio shifted by the good band's detector offset.
     """
-    vdd = terms[(TONES[0], corner)]["vdd"]
+    vdd = terms[(TONES[0], point)]["vdd"]
     lsb = vdd / CODES
-    off_in = sum(terms[(tone, corner)]["off_in"] for tone in TONES) / len(TONES)
-    off_out = sum(terms[(tone, corner)]["off_out"] for tone in TONES) / len(TONES)
+    off_in = sum(terms[(tone, point)]["off_in"] for tone in TONES) / len(TONES)
+    off_out = sum(terms[(tone, point)]["off_out"] for tone in TONES) / len(TONES)
 
     steps = []
     for code, tone in STEPS:
-        good = terms[(tone, corner)]
+        good = terms[(tone, point)]
         state = stuck(code, fault)
-        s21_shift = state_figure(data, corner, state, tone, "s21_db") - good["s21"]
-        match_shift = state_figure(data, corner, state, tone, "match_db") - good["match"]
+        s21_shift = state_figure(data, point, state, tone, "s21_db") - good["s21"]
+        match_shift = state_figure(data, point, state, tone, "match_db") - good["match"]
         din = good["din_codes"] * lsb * 10 ** (match_shift / 10)
         dout = good["dout_codes"] * lsb * 10 ** (s21_shift / 10)
         on_in = math.floor((off_in - din) / lsb)
         on_out = math.floor((off_out - dout) / lsb)
         if on_in < 0 or on_out < 0:
-            raise WindowError(f"a DET level at {corner}, {tone} GHz falls below 0 V")
+            raise WindowError(f"a DET level at {point_name(point)}, {tone} GHz falls below 0 V")
         steps.append((on_in, on_out))
     return vdd, math.floor(off_in / lsb), math.floor(off_out / lsb), steps
+
+
+def limit_steps(steps, off_in, off_out, lsb, terms, point, tone, name):
+    """The good part's steps with one band replaced by a limit part.
+
+    The band's own step takes the part's two changes. The part's state read
+    at the other tone of the pair has its output change scaled as the own
+    output change is, since the trim moves the tank's loss and M1's current
+    alike at both tones, so the pair product stays the good part's.
+    """
+    good = terms[(tone, point)]
+    found = good["parts"][name]
+    index = TONES.index(tone)
+    on_in = math.floor((off_in * lsb - found["din_mv"] * 1e-3) / lsb)
+    on_out = math.floor((off_out * lsb - found["dout_mv"] * 1e-3) / lsb)
+    if on_in < 0 or on_out < 0:
+        raise WindowError(f"a DET level of the {name} part at {point_name(point)}, {tone} GHz falls below 0 V")
+    result = list(steps)
+    ratio = (off_out - on_out) / (off_out - steps[index][1])
+    result[index] = (on_in, on_out)
+    for slot, (code, cross_tone) in enumerate(STEPS[OWN_STEPS:], OWN_STEPS):
+        if code == OWN_CODE[tone] and cross_tone != tone:
+            change = (off_out - steps[slot][1]) * ratio
+            result[slot] = (steps[slot][0], off_out - round(change))
+    return result
 
 
 def wrong_bands(fault):
@@ -379,15 +425,16 @@ def judge(off_in, off_out, steps, windows, guard):
 # ------------------------------------------------------------------------------
 
 def run_cases(data, terms):
-    """Codes of each corner's good part and stuck switches, not yet judged."""
+    """Codes of each point's good part, stuck switches and limit parts, not
+    yet judged."""
     cases = []
-    for corner in CORNERS:
+    for point in points(data):
         for fault in [None, *FAULTS]:
-            vdd, off_in, off_out, steps = sequence_codes(data, terms, corner, fault)
+            vdd, off_in, off_out, steps = sequence_codes(data, terms, point, fault)
             cases.append({
-                "name":    f"{corner}_{fault[0] if fault else 'good'}",
+                "name":    f"{point[0]}_{point[1]}_{fault[0] if fault else 'good'}",
                 "kind":    FAULT if fault else GOOD,
-                "corner":  corner,
+                "point":   point,
                 "fault":   fault,
                 "vdd":     vdd,
                 "off_in":  off_in,
@@ -395,6 +442,13 @@ def run_cases(data, terms):
                 "steps":   steps,
                 "wrong":   wrong_bands(fault),
             })
+        good = next(case for case in cases if case["point"] == point and case["kind"] == GOOD)
+        for index, tone in enumerate(TONES):
+            for name in ("raised", "lowered"):
+                steps = limit_steps(good["steps"], good["off_in"], good["off_out"], good["vdd"] / CODES,
+                                    terms, point, tone, name)
+                cases.append({**good, "name": f"{point[0]}_{point[1]}_{NAMES[tone].lower()}_{name}",
+                              "kind": LIMIT, "steps": steps, "wrong": 1 << index})
     return cases
 
 
@@ -460,7 +514,7 @@ def coded_case(name, changes, windows, guard):
             raise WindowError(f"case {name}: change of {din} or {dout} codes does not fit")
         steps.append((EDGE_LEVEL - din, EDGE_LEVEL - dout))
     fail, caught = judge(EDGE_LEVEL, EDGE_LEVEL, steps, windows, guard)
-    return {"name": name, "kind": EDGE, "corner": None, "fault": None, "vdd": 1.2, "off_in": EDGE_LEVEL,
+    return {"name": name, "kind": EDGE, "point": None, "fault": None, "vdd": 1.2, "off_in": EDGE_LEVEL,
             "off_out": EDGE_LEVEL, "steps": steps, "expect": fail, "wrong": 0, "caught": caught}
 
 
@@ -500,12 +554,12 @@ def pair_bounds(case):
 
 def pair_rows(cases, separations):
     rows = []
-    for corner in CORNERS:
-        good = next(case for case in cases if case["corner"] == corner and case["kind"] == GOOD)
+    for point in separations:
+        good = next(case for case in cases if case["point"] == point and case["kind"] == GOOD)
         coded, least, _ = pair_bounds(good)
         greatest = max(pair_bounds(case)[2] for case in cases
-                       if case["corner"] == corner and case["fault"] and case["fault"][1] == 2)
-        rows.append((corner, separations[corner], coded, least, greatest))
+                       if case["point"] == point and case["fault"] and case["fault"][1] == 2)
+        rows.append((point_name(point), separations[point], coded, least, greatest))
     return rows
 
 
@@ -530,12 +584,15 @@ def describe(caught):
 
 
 def misses(case):
-    """Words for a run case that fails a good part, or a fault case that
-    passes or leaves a wrong band unflagged. Edge cases have none."""
-    if case["corner"] is None:
+    """Words for a run case that fails a good part, a limit part that does
+    not fail its own band alone, or a fault case that passes or leaves a
+    wrong band unflagged. Edge cases have none."""
+    if case["kind"] == EDGE:
         return ""
-    if case["fault"] is None:
+    if case["kind"] == GOOD:
         return "fails a good part" if case["expect"] else ""
+    if case["kind"] == LIMIT:
+        return "" if case["expect"] == case["wrong"] else f"band_fail {case['expect']:04b}"
     if case["expect"] == 0:
         return "passes"
     left = case["wrong"] & ~case["expect"]
@@ -566,21 +623,20 @@ def constant(name, value, comment):
     return f"localparam int {name:<12} = {str(value) + ';':<6} // {comment}"
 
 
-def windows_text(provenance, windows, guard, terms):
-    conversion = terms[(TONES[0], CORNERS[0])]["conversion"]
+def windows_text(provenance, windows, guard, shift):
     lines = banner("selftest_windows.svh", "Self-test windows and pair guard, generated")
     lines += provenance_lines(provenance, "// ")
     lines += ["// Do not edit.", ""]
     lines += [constant("FLOOR", FLOOR, "least input change in codes"),
               constant("WINDOW_SCALE", SCALE, "denominator of the window multiples"),
               "",
-              "// Windows on dout/din at the self-test tone, S21 of 8 to 20 dB"]
+              f"// Windows on dout/din at the self-test tone, {shift:.3f} dB of detector",
+              "// mismatch inside the worst reading of a part at 8.0 to 8.2 or 19.8 to 20.0 dB"]
     for tone in TONES:
         limits = windows[tone]
         for side in ("lower", "upper"):
-            raw = limits[f"{side}_db"]
             lines.append(constant(f"{side.upper()}_{NAMES[tone]}", limits[side],
-                                  f"{raw:+.3f} dB raw, {raw - conversion:.3f} dB reading"))
+                                  f"{limits[f'{side}_db']:+.3f} dB raw, part {limits[f'{side}_part']:+.3f} dB"))
     guard_db = 10 * math.log10(guard / SCALE)
     lines += ["",
               "// Guard on out(111, 2.3) out(011, 2.5) / (out(111, 2.5) out(011, 2.3))",
@@ -596,7 +652,9 @@ def cases_text(provenance, cases):
         "// A state read at a tone takes the good band's changes at that tone and",
         "// corner, the output change moved by the state's small-signal S21 and the",
         "// input change by its match term, each against the good band's state.",
-        "// Both tone-off levels are the mean of the four band runs.",
+        "// Both tone-off levels are the mean of the four band runs. A limit part",
+        "// takes its own reading in its band, and its state's cross reading moves",
+        "// with its own output change.",
         "// Edge cases are built in codes at 1.2 V around the windows.",
         "// Do not edit.",
         "",
@@ -620,32 +678,12 @@ def cases_text(provenance, cases):
     return "\n".join(lines) + "\n"
 
 
-def guard_rows(windows, terms):
-    rows = []
-    for tone in TONES:
-        limits = windows[tone]
-        entries = [terms[(tone, corner)] for corner in CORNERS]
-        rows.append({
-            "band":      f"{tone} GHz",
-            "lower":     limits["lower"],
-            "upper":     limits["upper"],
-            "reading":   (limits["lower_db"] - entries[0]["conversion"], limits["upper_db"] - entries[0]["conversion"]),
-            "match":     (min(e["match"] for e in entries), max(e["match"] for e in entries)),
-            "compress":  (min(e["compression"] for e in entries), max(e["compression"] for e in entries)),
-            "residual":  (min(e["residual"] for e in entries), max(e["residual"] for e in entries)),
-            "s21":       (min(e["s21"] for e in entries), max(e["s21"] for e in entries)),
-            "sure":      (limits["sure_low"], limits["sure_high"]),
-            "guard":     (limits["sure_low"] - GAIN_MIN, GAIN_MAX - limits["sure_high"]),
-        })
-    return rows
-
-
-def catch_rows(cases):
+def catch_rows(cases, data):
     rows = []
     for name, _, _ in FAULTS:
-        for corner in CORNERS:
-            case = next(c for c in cases if c["corner"] == corner and c["fault"] and c["fault"][0] == name)
-            rows.append((name, corner, bits(case["expect"])[3:], describe(case["caught"]), misses(case)))
+        for point in points(data):
+            case = next(c for c in cases if c["point"] == point and c["fault"] and c["fault"][0] == name)
+            rows.append((name, point_name(point), bits(case["expect"])[3:], describe(case["caught"]), misses(case)))
     return rows
 
 
@@ -669,84 +707,84 @@ def pair_margins(pair):
     return guard_db, pair["good_least"] - guard_db, guard_db - pair["stuck_greatest"]
 
 
-def doc_text(provenance, windows, pair, terms, cases):
+def doc_text(provenance, windows, pair, shift, cases, data):
     guard_db, good_margin, stuck_margin = pair_margins(pair)
+    corners = sorted({point[1] for point in points(data)}, key=CORNERS.index)
     lines = [f".. Generated by tools/selftest_windows.py from {READINGS}; do not edit.", ""]
     lines += [f"The runs behind these tables are listed below, each with the closing line of signoff, "
-              f"which names the cells taken from their schematics. The netlists are those of {provenance[1]}.",
-              ""]
+              f"which names the cells taken from their schematics. The netlists are those of {provenance[1]}, "
+              f"extracted, on both bounds of the gate fringe (fringe and kit-ng), at "
+              f"{', '.join(corners)}.", ""]
     lines += [f"* ``{line}``" for line in provenance[2:]]
     lines += [""]
 
-    guard_table = guard_rows(windows, terms)
     lines += rst_table(
-        "Each band's window, as multiples of 1/1024 on dout/din and as a gain reading, is listed below "
-        "with the terms that set it over the four corners.",
-        ["Band", "LOWER, UPPER", "Reading window", "20 log10 abs(1 + S11)", "Compression at -25 dBm",
-         "Residual at -40 dBm"],
-        [[row["band"], f"{row['lower']}, {row['upper']}",
-          f"{row['reading'][0]:.2f} to {row['reading'][1]:.2f} dB",
-          f"{row['match'][0]:.2f} to {row['match'][1]:.2f} dB",
-          f"{row['compress'][0]:.2f} to {row['compress'][1]:.2f} dB",
-          f"{row['residual'][0]:+.2f} to {row['residual'][1]:+.2f} dB"] for row in guard_table])
+        "Each band's window, as multiples of 1/1024 on dout/din at -25 dBm, is listed below. The upper edge "
+        "lies below the least raw reading of a part trimmed to 19.8 to 20.0 dB, and the lower edge above the "
+        "greatest raw reading of a part trimmed to 8.0 to 8.2 dB, over the corners and both netlists. Each "
+        f"edge is moved by the greatest detector mismatch shift, {shift:.3f} dB, to the reject side. The guard "
+        "is the least distance of a good part's reading inside its window, and the reject margin the least "
+        "distance outside it of a part at 20.0 to 20.5 dB or 7.5 to 8.0 dB.",
+        ["Band", "LOWER, UPPER", "Raw window", "Guard", "Reject margin"],
+        [[f"{tone} GHz", f"{limits['lower']}, {limits['upper']}",
+          f"{limits['lower_db']:+.3f} to {limits['upper_db']:+.3f} dB", f"{limits['guard']:.3f} dB",
+          f"{limits['reject']:.3f} dB"] for tone, limits in windows.items()])
     lines += rst_table(
-        "The guard band left in each band is listed below. A part whose S21 lies in the sure range "
-        "passes at every corner even with one code of error on each change, and a part outside 8 to "
-        "20 dB fails.",
-        ["Band", "Good S21 over the corners", "S21 sure to pass", "Guard, low and high"],
-        [[row["band"], f"{row['s21'][0]:.2f} to {row['s21'][1]:.2f} dB",
-          f"{row['sure'][0]:.2f} to {row['sure'][1]:.2f} dB",
-          f"{row['guard'][0]:.2f} and {row['guard'][1]:.2f} dB"] for row in guard_table])
+        "The S21 ranges of each band are listed below. A part at or beyond the S21 of the worst limit part "
+        "is sure to fail. The range sure to pass is found by a straight line through the good part's and the "
+        "limit part's readings at each corner and netlist.",
+        ["Band", "Good S21", "S21 sure to pass", "S21 sure to fail"],
+        [[f"{tone} GHz", f"{limits['good_s21'][0]:.2f} to {limits['good_s21'][1]:.2f} dB",
+          f"{limits['sure_low']:.2f} to {limits['sure_high']:.2f} dB",
+          f"below {limits['fail_low']:.2f} dB or above {limits['fail_high']:.2f} dB"]
+         for tone, limits in windows.items()])
     lines += rst_table(
-        "The pair separation at each corner is listed below against the guard of "
+        "The pair separation at each corner and netlist is listed below against the guard of "
         f"{pair['guard']} over 1024, or {guard_db:.3f} dB. The least separation of a good part in S21 "
-        f"is {pair['least']:.3f} dB at {pair['corner']}. The guard lies halfway between the least good "
+        f"is {pair['least']:.3f} dB ({pair['corner']}). The guard lies halfway between the least good "
         "separation and the greatest separation of a stuck S2, each with one code of error against the "
         "check on each of the four output changes of the testbench codes.",
-        ["Corner", "Good part, S21", "Good part, from its codes", "Least with code errors",
+        ["Netlist and corner", "Good part, S21", "Good part, from its codes", "Least with code errors",
          "S2 stuck, greatest with code errors"],
-        [[corner, f"{small:.3f} dB", f"{coded:.3f} dB", f"{low:.3f} dB", f"{high:.3f} dB"]
-         for corner, small, coded, low, high in pair_rows(cases, pair["separations"])])
+        [[where, f"{small:.3f} dB", f"{coded:.3f} dB", f"{low:.3f} dB", f"{high:.3f} dB"]
+         for where, small, coded, low, high in pair_rows(cases, pair["separations"])])
     lines += [f"With those errors the margin of a good part above the guard is {good_margin:.3f} dB, "
               f"and that of a stuck S2 below it is {stuck_margin:.3f} dB."]
     if min(good_margin, stuck_margin) < 0:
         lines += ["A negative margin means that the worst alignment of code errors could misjudge the "
                   "pair at some corner."]
-    good_pass = all(case["expect"] == 0 for case in cases if case["kind"] == GOOD)
-    s2_pair = all(any(check == "pair" for check, _ in case["caught"])
-                  for case in cases if case["fault"] and case["fault"][1] == 2)
-    if good_pass and s2_pair:
-        lines += ["The testbench codes themselves fall on the right side of the guard at every corner."]
-    else:
-        lines += ["Some testbench codes fall on the wrong side of the guard, as the catch table shows."]
     lines += [""]
     lines += rst_table(
-        "The checks that catch each stuck switch at each corner are listed below, with the "
-        "band_fail that the sequencer gives.",
-        ["Fault", "Corner", "band_fail", "Failed checks", "Miss"],
-        [[fault_words(name), corner, f"``{fail}``", text, miss or "none"]
-         for name, corner, fail, text, miss in catch_rows(cases)])
+        "The checks that catch each stuck switch are listed below, with the band_fail that the "
+        "sequencer gives.",
+        ["Fault", "Netlist and corner", "band_fail", "Failed checks", "Miss"],
+        [[fault_words(name), where, f"``{fail}``", text, miss or "none"]
+         for name, where, fail, text, miss in catch_rows(cases, data)])
     return "\n".join(lines)
 
 
-def printed(windows, pair, terms, cases):
+def printed(windows, pair, shift, cases, data):
     guard_db, good_margin, stuck_margin = pair_margins(pair)
-    out = ["Band     LOWER  UPPER   S21 sure to pass     guard low  guard high"]
-    for row in guard_rows(windows, terms):
-        out.append(f"{row['band']:<8} {row['lower']:>5}  {row['upper']:>5}   "
-                   f"{row['sure'][0]:6.2f} to {row['sure'][1]:6.2f} dB   {row['guard'][0]:6.2f} dB  {row['guard'][1]:6.2f} dB")
+    out = [f"Detector mismatch shift {shift:.3f} dB",
+           "Band     LOWER  UPPER   guard      reject     S21 sure to pass     sure to fail"]
+    for tone, limits in windows.items():
+        out.append(f"{tone + ' GHz':<8} {limits['lower']:>5}  {limits['upper']:>5}   {limits['guard']:6.3f} dB  "
+                   f"{limits['reject']:6.3f} dB  {limits['sure_low']:6.2f} to {limits['sure_high']:6.2f} dB   "
+                   f"< {limits['fail_low']:.2f}, > {limits['fail_high']:.2f} dB")
     out.append("")
     out.append(f"Least good pair separation {pair['least']:.3f} dB at {pair['corner']}, "
                f"guard {pair['guard']}/{SCALE} = {guard_db:.3f} dB")
-    out.append("Corner     S21          from codes  least with errors  S2 stuck greatest")
-    for corner, small, coded, low, high in pair_rows(cases, pair["separations"]):
-        out.append(f"{corner:<10} {small:9.3f} dB {coded:8.3f} dB {low:12.3f} dB {high:14.3f} dB")
+    for where, small, coded, low, high in pair_rows(cases, pair["separations"]):
+        out.append(f"{where:<18} {small:9.3f} dB {coded:8.3f} dB {low:12.3f} dB {high:14.3f} dB")
     out.append(f"Margins with one code of error on each output change: good {good_margin:.3f} dB, "
                f"stuck S2 {stuck_margin:.3f} dB" + ("  MISS: negative" if min(good_margin, stuck_margin) < 0 else ""))
     out.append("")
-    out.append("Fault    Corner     band_fail  Failed checks")
-    for name, corner, fail, text, miss in catch_rows(cases):
-        out.append(f"{name:<8} {corner:<10} {fail:<10} {text}" + (f"  MISS: {miss}" if miss else ""))
+    for name, where, fail, text, miss in catch_rows(cases, data):
+        out.append(f"{name:<8} {where:<18} {fail:<6} {text}" + (f"  MISS: {miss}" if miss else ""))
+    for case in cases:
+        if case["kind"] == LIMIT:
+            out.append(f"{case['name']:<32} band_fail {bits(case['expect'])[3:]}"
+                       + (f"  MISS: {misses(case)}" if misses(case) else ""))
     return "\n".join(out)
 
 
@@ -757,30 +795,31 @@ def printed(windows, pair, terms, cases):
 def derive(path):
     provenance, data = read_readings(path)
     terms = all_terms(data)
-    windows = {tone: window(tone, terms) for tone in TONES}
+    shift = mismatch(data)
+    windows = {tone: window(tone, terms, shift) for tone in TONES}
     small = separations(data)
     cases = run_cases(data, terms)
     guard, good_least, stuck_greatest = pair_guard(cases)
     cases = judge_cases(cases, windows, guard) + edge_cases(windows, guard)
-    least_corner = min(small, key=small.get)
-    pair = {"guard": guard, "least": small[least_corner], "corner": least_corner, "separations": small,
+    least_point = min(small, key=small.get)
+    pair = {"guard": guard, "least": small[least_point], "corner": point_name(least_point), "separations": small,
             "good_least": good_least, "stuck_greatest": stuck_greatest}
-    return provenance, terms, windows, pair, cases
+    return provenance, data, shift, windows, pair, cases
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     root = Path(argv[0]) if argv else ROOT
     try:
-        provenance, terms, windows, pair, cases = derive(root / READINGS)
+        provenance, data, shift, windows, pair, cases = derive(root / READINGS)
     except WindowError as error:
         print(f"error: {error}")
         return 1
 
-    (root / WINDOWS).write_text(windows_text(provenance, windows, pair["guard"], terms), encoding="utf-8")
+    (root / WINDOWS).write_text(windows_text(provenance, windows, pair["guard"], shift), encoding="utf-8")
     (root / CASES).write_text(cases_text(provenance, cases), encoding="utf-8")
-    (root / DOC).write_text(doc_text(provenance, windows, pair, terms, cases), encoding="utf-8")
-    print(printed(windows, pair, terms, cases))
+    (root / DOC).write_text(doc_text(provenance, windows, pair, shift, cases, data), encoding="utf-8")
+    print(printed(windows, pair, shift, cases, data))
 
     failed = [case["name"] for case in cases if misses(case)]
     if min(pair_margins(pair)[1:]) < 0:

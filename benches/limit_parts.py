@@ -1,0 +1,246 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# limit_parts.py  Parts trimmed to the gain limits, and their readings
+# ==============================================================================
+
+import math
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import blocks  # noqa: E402
+import detector_post  # noqa: E402
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+SPARAM    = ROOT / "benches" / "sparam.sp"
+DETECTOR  = ROOT / "benches" / "detector.sp"
+INDUCTOR  = ROOT / "spice" / "ind_q10.sp"
+STIMULUS  = ROOT / "benches" / "stimulus.inc"
+TONE_DBM  = -25
+SECONDS   = 900
+
+# S21 range of each part in dB
+PARTS = {
+    "inside_upper": (19.8, 20.0),
+    "raised":       (20.0, 20.5),
+    "inside_lower": (8.0, 8.2),
+    "lowered":      (7.5, 8.0),
+}
+
+# Trim path
+# Up to Q_TRIM the trim sets Lt's Q to 10^(1 + trim), so 0 is the product.
+# Beyond it Q stays at 1000 and the replica feed, and with it M1's current,
+# grows by 2^(trim - Q_TRIM). A lossless Lt alone leaves the 2.3 GHz band at
+# 19.3 dB at typical, and a feed above 2 loses gain to headroom.
+TRIM_LOW  = -1.5
+TRIM_HIGH = 3.0
+Q_TRIM    = 2.0
+MAX_RUNS  = 24
+
+S21_LINE = re.compile(r"^\s*s21_db\s*=\s*(\S+)\s*$", re.M)
+
+
+def knob(trim):
+    """Lt's Q and the replica feed factor of a trim setting."""
+    if not TRIM_LOW <= trim <= TRIM_HIGH:
+        raise MeasureError(f"trim {trim:g} lies outside {TRIM_LOW:g} to {TRIM_HIGH:g}")
+    if trim <= Q_TRIM:
+        return 10 ** (1 + trim), 1.0
+    return 10 ** (1 + Q_TRIM), 2 ** (trim - Q_TRIM)
+
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+
+def search(evaluate, low, high, known, max_runs=MAX_RUNS):
+    """Bisection on the trim for S21 in [low, high].
+
+    evaluate(trim) gives S21 in dB. known maps the trims already run to their
+    S21 and is extended, so that searches of one band and corner share runs.
+    Returns (trim, s21). Fails when the ends do not reach the range, when
+    S21 does not rise with the trim, or after max_runs new runs.
+    """
+    if not low < high:
+        raise MeasureError(f"empty S21 range {low:g} to {high:g} dB")
+    runs = 0
+
+    def value(trim):
+        nonlocal runs
+        if trim not in known:
+            if runs >= max_runs:
+                raise MeasureError(f"no trim found for S21 of {low:g} to {high:g} dB in {max_runs} runs")
+            runs += 1
+            known[trim] = evaluate(trim)
+        return known[trim]
+
+    bottom, top = value(TRIM_LOW), value(TRIM_HIGH)
+    if not bottom < low:
+        raise MeasureError(f"S21 is {bottom:.3f} dB at the least trim, not under {low:g} dB")
+    if not top >= low:
+        raise MeasureError(f"S21 is {top:.3f} dB at the greatest trim, under {low:g} dB")
+
+    while True:
+        below = max(trim for trim, s21 in known.items() if s21 < low)
+        above = min((trim for trim, s21 in known.items() if s21 > high), default=math.inf)
+        if below > above:
+            raise MeasureError(f"S21 falls as the trim rises from {above:g} to {below:g}")
+        inside = sorted(trim for trim, s21 in known.items() if low <= s21 <= high and below < trim < above)
+        if inside:
+            return inside[0], known[inside[0]]
+        value((below + above) / 2)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def scaled_instance(netlist, cell, nodes, model, keys, scale):
+    """The netlist with the values keys of one instance of cell multiplied
+    by scale. The instance is the one of model whose first nodes are nodes."""
+    lines = netlist.splitlines()
+    inside, found = False, []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x") and model in (word.lower() for word in words) \
+                and [word.lower() for word in words[1:1 + len(nodes)]] == nodes:
+            found.append(index)
+    if len(found) != 1:
+        raise MeasureError(f"{cell} holds {len(found)} {model} on {' '.join(nodes)}, expected one")
+
+    # Continuation lines of the instance carry the rest of its values
+    end = found[0] + 1
+    while end < len(lines) and lines[end].lstrip().startswith("+"):
+        end += 1
+    text = "\n".join(lines[found[0]:end])
+    for key in keys:
+        match = re.search(rf"\b{key}=(\S+)", text, re.I)
+        if not match:
+            raise MeasureError(f"{cell} {model} on {' '.join(nodes)} has no {key}")
+        value = blocks.spice_number(match.group(1), f"{cell} {key}") * scale
+        text = text[:match.start()] + f"{key}={value:.6g}" + text[match.end():]
+    lines[found[0]:end] = text.split("\n")
+    return "\n".join(lines) + "\n"
+
+
+def trimmed_netlist(netlist, feed):
+    """The netlist with the replica feed xp1 of lna_bias, and so M1's
+    current, widened by feed."""
+    if feed == 1.0:
+        return netlist
+    return scaled_instance(netlist, "lna_bias", ["vb1r", "pref", "vdd"], "sg13_lv_pmos",
+                           ["w", "ad", "as", "pd", "ps"], feed)
+
+
+def bench_deck(template, header, netlist, top, params):
+    """A bench deck of the project run on the given netlist, with params
+    set after every definition of the deck."""
+    text = measure.read_text(template)
+    swaps = {
+        ".include spice/ind_q10.sp":   f".include {INDUCTOR}",
+        ".include spice/lna_top.sp":   f".include {top}",
+        ".include benches/stimulus.inc": f".include {STIMULUS}",
+    }
+    for old, new in swaps.items():
+        if text.count(old) != 1:
+            raise MeasureError(f"{Path(template).name} does not hold '{old}' once")
+        text = text.replace(old, new)
+
+    title, _, rest = text.partition("\n")
+    settings = "\n".join(f".param {name} = {value}" for name, value in params.items())
+    if rest.count("\n.control") != 1:
+        raise MeasureError(f"{Path(template).name} has no single .control block")
+    rest = rest.replace("\n.control", f"\n{settings}\n\n.control")
+    return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
+
+
+class Bench:
+    """Runs of one band at one corner on one netlist, in folder."""
+
+    def __init__(self, folder, header, netlist, band_ghz):
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = measure.read_text(netlist)
+        self.band_ghz = band_ghz
+        self.top = self.folder / "lna_top_cells_dropped.sp"
+        self.top.parent.mkdir(parents=True, exist_ok=True)
+        self.top.write_text(blocks.top_without_cells())
+        self.known = {}
+        self.runs = 0
+
+    def netlist_for(self, feed):
+        path = self.folder / f"cells_feed_{feed:.6f}.spice"
+        path.write_text(trimmed_netlist(self.netlist, feed))
+        return path
+
+    def deck(self, template, trim, extra):
+        tank_q, feed = knob(trim)
+        params = {"band_ghz": f"{self.band_ghz:.6g}", "tank_q": f"{tank_q:.8g}", **extra}
+        return bench_deck(template, self.header, self.netlist_for(feed), self.top, params)
+
+    def s21(self, trim):
+        self.runs += 1
+        name = f"sparam_{self.runs:02d}"
+        place = blocks.run_deck(self.folder, name, self.deck(SPARAM, trim, {}), ["s11.txt"], SECONDS)
+        found = S21_LINE.findall(measure.read_text(place / f"{name}.log"))
+        if len(found) != 1:
+            raise MeasureError(f"{name}: {len(found)} s21_db lines in its log")
+        return measure.parse_number(found[0], f"{name} s21_db")
+
+    def part(self, name):
+        low, high = PARTS[name]
+        return search(self.s21, low, high, self.known)
+
+    def reading(self, name, trim, rf_dbm=TONE_DBM):
+        """Figures of the detector bench at rf_dbm for the part at trim."""
+        deck = self.deck(DETECTOR, trim, {"rf_dbm": f"{rf_dbm:g}"})
+        place = blocks.run_deck(self.folder, f"detector_{name}", deck, ["det.txt", "params.txt"], SECONDS)
+        return detector_post.evaluate(place)
+
+
+def part_figures(name, trim, s21, figures):
+    tank_q, feed = knob(trim)
+    return {
+        f"{name}_trim":       trim,
+        f"{name}_tank_q":     tank_q,
+        f"{name}_feed":       feed,
+        f"{name}_s21_db":     s21,
+        f"{name}_raw_db":     figures["raw_db"],
+        f"{name}_din_mv":     figures["din_mv"],
+        f"{name}_dout_mv":    figures["dout_mv"],
+    }
+
+
+# ------------------------------------------------------------------------------
+# Command bench: the four parts of one band at one corner
+# ------------------------------------------------------------------------------
+
+def evaluate(folder):
+    header, netlist = blocks.simulation_files()
+    band_ghz = blocks.setting("BAND_GHZ")
+    if band_ghz not in blocks.BANDS_GHZ:
+        raise MeasureError(f"band_ghz {band_ghz:g} is not a band centre")
+    bench = Bench(folder, header, netlist, band_ghz)
+
+    trims = {name: bench.part(name) for name in PARTS}
+    figures = {}
+    for name, (trim, s21) in trims.items():
+        figures.update(part_figures(name, trim, s21, bench.reading(name, trim)))
+    figures["sparam_runs"] = bench.runs
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(measure.run(evaluate))
