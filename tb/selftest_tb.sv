@@ -583,10 +583,13 @@ module selftest_tb;
             check(pass === 1'b1, "good: a good part passes at its corner");
         end
         // A limit part lies just outside 8 or 20 dB in the band that run_wrong
-        // names, with every other band good.
+        // names, with every other band good. The pair and cross checks judge
+        // both pair bands, so either may fail with the other.
         if (kind == LIMIT) begin
+            logic [3:0] allowed;
+            allowed = wrong | (((wrong & 4'b0011) != 4'b0000) ? 4'b0011 : 4'b0000);
             check(pass === 1'b0, "limit: a part outside 8 to 20 dB fails");
-            if (band_fail !== wrong) begin
+            if ((band_fail & wrong) == 4'b0000 || (band_fail & ~allowed) != 4'b0000) begin
                 misses++;
                 missed.push_back($sformatf("%s: band_fail %b, expected %b", name, band_fail, wrong));
             end

@@ -583,6 +583,13 @@ def describe(caught):
     return ", ".join(parts)
 
 
+def limit_caught(fail, band):
+    """A limit part must fail its own band. In a pair band the pair and
+    cross checks may fail the other pair band with it, since they judge both."""
+    allowed = band | (PAIR_BANDS if band & PAIR_BANDS else 0)
+    return bool(fail & band) and not fail & ~allowed
+
+
 def misses(case):
     """Words for a run case that fails a good part, a limit part that does
     not fail its own band alone, or a fault case that passes or leaves a
@@ -592,7 +599,7 @@ def misses(case):
     if case["kind"] == GOOD:
         return "fails a good part" if case["expect"] else ""
     if case["kind"] == LIMIT:
-        return "" if case["expect"] == case["wrong"] else f"band_fail {case['expect']:04b}"
+        return "" if limit_caught(case["expect"], case["wrong"]) else f"band_fail {case['expect']:04b}"
     if case["expect"] == 0:
         return "passes"
     left = case["wrong"] & ~case["expect"]
