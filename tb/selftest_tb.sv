@@ -675,7 +675,7 @@ module selftest_tb;
 
     initial begin
         set_defaults();
-        check(run_name == "fringe_typical_good", $sformatf("cases: case 0 is %s, not fringe_typical_good", run_name));
+        check(run_kind == GOOD, $sformatf("cases: case 0 is %s, not a good part", run_name));
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         repeat (3) @(negedge clk);
