@@ -18,6 +18,7 @@
 .param t_rf       = 25n
 .param rf_dbm     = -40
 .param tank_q     = 10
+.param tank_scale = 1
 
 * Conversion ratio in dB: raw_db less pins_db of this bench at typical in the
 * 3.5 GHz band, on the extracted core and buffer with their gate fringe
@@ -41,7 +42,7 @@ VRF     emf   0     SIN(0 {2*sqrt(100*pow(10, (rf_dbm - 30)/10))} {band_ghz*1e9}
 RSRC    emf   rfin  50
 RLOAD   rfout 0     50
 
-XDUT    rfin rfout en0 en1 en2 test ibias det_in det_out vdd 0 lna_top fq={band_ghz*1e9} qt={tank_q}
+XDUT    rfin rfout en0 en1 en2 test ibias det_in det_out vdd 0 lna_top fq={band_ghz*1e9} qt={tank_q} lt_scale={tank_scale}
 
 * DET pin loads
 * 1 pF on each pin stands for the pad, its ESD diodes and the sampling input

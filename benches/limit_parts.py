@@ -15,10 +15,12 @@ sys.path.insert(0, str(ROOT / "model"))
 import blocks  # noqa: E402
 import detector_post  # noqa: E402
 import measure  # noqa: E402
+import tank_post  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 SPARAM    = ROOT / "benches" / "sparam.sp"
 DETECTOR  = ROOT / "benches" / "detector.sp"
+TANK      = ROOT / "benches" / "tank.sp"
 INDUCTOR  = ROOT / "spice" / "ind_q10.sp"
 STIMULUS  = ROOT / "benches" / "stimulus.inc"
 TONE_DBM  = -25
@@ -34,24 +36,45 @@ PARTS = {
 
 # Trim path
 # Up to Q_TRIM the trim sets Lt's Q to 10^(1 + trim), so 0 is the product.
-# Beyond it Q stays at 1000 and the replica feed, and with it M1's current,
-# grows by 2^(trim - Q_TRIM). A lossless Lt alone leaves the 2.3 GHz band at
-# 19.3 dB at typical, and a feed above 2 loses gain to headroom.
-TRIM_LOW  = -1.5
-TRIM_HIGH = 3.0
-Q_TRIM    = 2.0
-MAX_RUNS  = 24
+# From Q_TRIM to CENTRE_TRIM Lt moves linearly from its own inductance to
+# the one that puts the tank peak at the band centre, because a tank a few
+# percent off centre caps the impedance there near omega Lt / (2 delta)
+# whatever the Q. From CENTRE_TRIM the switches that are on in the band
+# widen linearly up to SWITCH_MAX, since their on-resistance is then the
+# main loss of the tank in the 2.3 and 2.5 GHz states.
+TRIM_LOW    = -1.5
+Q_TRIM      = 2.0
+CENTRE_TRIM = 3.0
+TRIM_HIGH   = 4.0
+SWITCH_MAX  = 4.0
+MAX_RUNS    = 24
 
 S21_LINE = re.compile(r"^\s*s21_db\s*=\s*(\S+)\s*$", re.M)
 
 
-def knob(trim):
-    """Lt's Q and the replica feed factor of a trim setting."""
+def knob(trim, centred):
+    """Lt's Q, Lt against its own inductance and the width of the switches
+    that are on against their own, at a trim setting. centred is the
+    inductance ratio that puts the tank peak at the band centre."""
     if not TRIM_LOW <= trim <= TRIM_HIGH:
         raise MeasureError(f"trim {trim:g} lies outside {TRIM_LOW:g} to {TRIM_HIGH:g}")
+    if not centred > 0:
+        raise MeasureError(f"centring ratio {centred:g} is not positive")
     if trim <= Q_TRIM:
-        return 10 ** (1 + trim), 1.0
-    return 10 ** (1 + Q_TRIM), 2 ** (trim - Q_TRIM)
+        return 10 ** (1 + trim), 1.0, 1.0
+    tank_q = 10 ** (1 + Q_TRIM)
+    if trim <= CENTRE_TRIM:
+        share = (trim - Q_TRIM) / (CENTRE_TRIM - Q_TRIM)
+        return tank_q, 1 + share * (centred - 1), 1.0
+    share = (trim - CENTRE_TRIM) / (TRIM_HIGH - CENTRE_TRIM)
+    return tank_q, centred, 1 + share * (SWITCH_MAX - 1)
+
+
+def centring(peak_ghz, band_ghz):
+    """Inductance ratio that moves the tank peak from peak_ghz to band_ghz."""
+    measure.positive(peak_ghz, "tank peak")
+    measure.positive(band_ghz, "band centre")
+    return (peak_ghz / band_ghz) ** 2
 
 
 # ------------------------------------------------------------------------------
@@ -100,9 +123,8 @@ def search(evaluate, low, high, known, max_runs=MAX_RUNS):
 # Decks
 # ------------------------------------------------------------------------------
 
-def scaled_instance(netlist, cell, nodes, model, keys, scale):
-    """The netlist with the values keys of one instance of cell multiplied
-    by scale. The instance is the one of model whose first nodes are nodes."""
+def scaled_instance(netlist, cell, name, keys, scale):
+    """The netlist with the values keys of instance name of cell multiplied by scale."""
     lines = netlist.splitlines()
     inside, found = False, []
     for index, line in enumerate(lines):
@@ -114,11 +136,10 @@ def scaled_instance(netlist, cell, nodes, model, keys, scale):
             inside = len(words) > 1 and words[1].lower() == cell
         elif keyword == ".ends":
             inside = False
-        elif inside and keyword.startswith("x") and model in (word.lower() for word in words) \
-                and [word.lower() for word in words[1:1 + len(nodes)]] == nodes:
+        elif inside and keyword == name.lower():
             found.append(index)
     if len(found) != 1:
-        raise MeasureError(f"{cell} holds {len(found)} {model} on {' '.join(nodes)}, expected one")
+        raise MeasureError(f"{cell} holds {len(found)} instances named {name}, expected one")
 
     # Continuation lines of the instance carry the rest of its values
     end = found[0] + 1
@@ -128,20 +149,26 @@ def scaled_instance(netlist, cell, nodes, model, keys, scale):
     for key in keys:
         match = re.search(rf"\b{key}=(\S+)", text, re.I)
         if not match:
-            raise MeasureError(f"{cell} {model} on {' '.join(nodes)} has no {key}")
-        value = blocks.spice_number(match.group(1), f"{cell} {key}") * scale
+            raise MeasureError(f"{cell} {name} has no {key}")
+        value = blocks.spice_number(match.group(1), f"{cell} {name} {key}") * scale
         text = text[:match.start()] + f"{key}={value:.6g}" + text[match.end():]
     lines[found[0]:end] = text.split("\n")
     return "\n".join(lines) + "\n"
 
 
-def trimmed_netlist(netlist, feed):
-    """The netlist with the replica feed xp1 of lna_bias, and so M1's
-    current, widened by feed."""
-    if feed == 1.0:
+def widened_netlist(netlist, band_ghz, scale):
+    """The netlist with the switches that are on in the band widened by
+    scale, their junctions with them. The fingers keep their count."""
+    if scale == 1.0:
         return netlist
-    return scaled_instance(netlist, "lna_bias", ["vb1r", "pref", "vdd"], "sg13_lv_pmos",
-                           ["w", "ad", "as", "pd", "ps"], feed)
+    if band_ghz not in blocks.BAND_CODES:
+        raise MeasureError(f"band_ghz {band_ghz:g} is not a band centre")
+    core = blocks.find_core(netlist)
+    code = blocks.BAND_CODES[band_ghz]
+    for index, switch in enumerate(core.switches):
+        if code[2 - index]:
+            netlist = scaled_instance(netlist, "lna_core", switch, ["w", "ad", "as", "pd", "ps"], scale)
+    return netlist
 
 
 def bench_deck(template, header, netlist, top, params):
@@ -179,21 +206,29 @@ class Bench:
         self.top.write_text(blocks.top_without_cells())
         self.known = {}
         self.runs = 0
+        self.peak_ghz = None
 
-    def netlist_for(self, feed):
-        path = self.folder / f"cells_feed_{feed:.6f}.spice"
-        path.write_text(trimmed_netlist(self.netlist, feed))
-        return path
+    def deck(self, template, params, switch_scale=1.0):
+        netlist = self.folder / f"cells_switch_{switch_scale:.6f}.spice"
+        netlist.write_text(widened_netlist(self.netlist, self.band_ghz, switch_scale))
+        return bench_deck(template, self.header, netlist, self.top, {"band_ghz": f"{self.band_ghz:.6g}", **params})
 
-    def deck(self, template, trim, extra):
-        tank_q, feed = knob(trim)
-        params = {"band_ghz": f"{self.band_ghz:.6g}", "tank_q": f"{tank_q:.8g}", **extra}
-        return bench_deck(template, self.header, self.netlist_for(feed), self.top, params)
+    def centred(self):
+        """Inductance ratio that centres the tank, from one tank run of the product."""
+        if self.peak_ghz is None:
+            place = blocks.run_deck(self.folder, "tank", self.deck(TANK, {}), ["tank.txt", "params.txt"], SECONDS)
+            self.peak_ghz = tank_post.evaluate(place)["centre_ghz"]
+        return centring(self.peak_ghz, self.band_ghz)
+
+    def trimmed(self, template, trim, extra):
+        tank_q, tank_scale, switch_scale = knob(trim, self.centred())
+        params = {"tank_q": f"{tank_q:.8g}", "tank_scale": f"{tank_scale:.8g}", **extra}
+        return self.deck(template, params, switch_scale)
 
     def s21(self, trim):
         self.runs += 1
         name = f"sparam_{self.runs:02d}"
-        place = blocks.run_deck(self.folder, name, self.deck(SPARAM, trim, {}), ["s11.txt"], SECONDS)
+        place = blocks.run_deck(self.folder, name, self.trimmed(SPARAM, trim, {}), ["s11.txt"], SECONDS)
         found = S21_LINE.findall(measure.read_text(place / f"{name}.log"))
         if len(found) != 1:
             raise MeasureError(f"{name}: {len(found)} s21_db lines in its log")
@@ -205,22 +240,24 @@ class Bench:
 
     def reading(self, name, trim, rf_dbm=TONE_DBM):
         """Figures of the detector bench at rf_dbm for the part at trim."""
-        deck = self.deck(DETECTOR, trim, {"rf_dbm": f"{rf_dbm:g}"})
+        deck = self.trimmed(DETECTOR, trim, {"rf_dbm": f"{rf_dbm:g}"})
         place = blocks.run_deck(self.folder, f"detector_{name}", deck, ["det.txt", "params.txt"], SECONDS)
         return detector_post.evaluate(place)
 
-
-def part_figures(name, trim, s21, figures):
-    tank_q, feed = knob(trim)
-    return {
-        f"{name}_trim":       trim,
-        f"{name}_tank_q":     tank_q,
-        f"{name}_feed":       feed,
-        f"{name}_s21_db":     s21,
-        f"{name}_raw_db":     figures["raw_db"],
-        f"{name}_din_mv":     figures["din_mv"],
-        f"{name}_dout_mv":    figures["dout_mv"],
-    }
+    def figures(self, name, trim, s21):
+        """Knob, S21 and reading of one part."""
+        tank_q, tank_scale, switch_scale = knob(trim, self.centred())
+        reading = self.reading(name, trim)
+        return {
+            f"{name}_trim":         trim,
+            f"{name}_tank_q":       tank_q,
+            f"{name}_tank_scale":   tank_scale,
+            f"{name}_switch_scale": switch_scale,
+            f"{name}_s21_db":       s21,
+            f"{name}_raw_db":       reading["raw_db"],
+            f"{name}_din_mv":       reading["din_mv"],
+            f"{name}_dout_mv":      reading["dout_mv"],
+        }
 
 
 # ------------------------------------------------------------------------------
@@ -235,9 +272,9 @@ def evaluate(folder):
     bench = Bench(folder, header, netlist, band_ghz)
 
     trims = {name: bench.part(name) for name in PARTS}
-    figures = {}
+    figures = {"tank_peak_ghz": bench.peak_ghz}
     for name, (trim, s21) in trims.items():
-        figures.update(part_figures(name, trim, s21, bench.reading(name, trim)))
+        figures.update(bench.figures(name, trim, s21))
     figures["sparam_runs"] = bench.runs
     return figures
 

@@ -9,13 +9,14 @@
 .param test_level = 0
 .param t_test     = 1n
 .param tank_q     = 10
+.param tank_scale = 1
 .csparam band_hz = {band_ghz*1e9}
 .include benches/stimulus.inc
 
 VP1     rfin  0  dc 0 ac 1 portnum 1 z0 50
 VP2     rfout 0  dc 0 ac 0 portnum 2 z0 50
 
-XDUT    rfin rfout en0 en1 en2 test ibias det_in det_out vdd 0 lna_top fq={band_ghz*1e9} qt={tank_q}
+XDUT    rfin rfout en0 en1 en2 test ibias det_in det_out vdd 0 lna_top fq={band_ghz*1e9} qt={tank_q} lt_scale={tank_scale}
 
 .control
 sp lin 1 $&band_hz $&band_hz

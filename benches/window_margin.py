@@ -57,7 +57,7 @@ def evaluate(folder):
     figures = {}
     for name in ("raised", "lowered"):
         trim, s21 = bench.part(name)
-        figures.update(limit_parts.part_figures(name, trim, s21, bench.reading(name, trim)))
+        figures.update(bench.figures(name, trim, s21))
     upper_margin, lower_margin = margins(figures["raised_raw_db"], figures["lowered_raw_db"], lower_db, upper_db)
     return {
         "window_reject_margin_db": min(upper_margin, lower_margin),

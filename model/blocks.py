@@ -198,10 +198,13 @@ def top_defaults():
 
 
 def top_value(text, defaults):
-    """A part's parameter, with a bare {name} of lna_top taken at its default."""
-    if text.startswith("{") and text.endswith("}") and text[1:-1] in defaults:
-        return defaults[text[1:-1]]
-    return text
+    """A part's parameter, with the names of lna_top's parameters in an
+    expression taken at their defaults."""
+    if not (text.startswith("{") and text.endswith("}")):
+        return text
+    body = re.sub(r"\b[a-z_]\w*", lambda word: f"({defaults[word[0]]})" if word[0] in defaults else word[0],
+                  text[1:-1])
+    return "{" + body + "}"
 
 
 def top_without_cells():

@@ -10,7 +10,7 @@
 .include rf_detector.sp
 
 .subckt lna_top rfin rfout en0 en1 en2 test ibias det_in det_out vdd vss
-+ fq=3.5e9 track=0 qt=10
++ fq=3.5e9 track=0 qt=10 lt_scale=1
 
 * ------------------------------------------------------------------------------
 * Input match
@@ -32,7 +32,7 @@ XCV     vb1   vss   cap_cmim  w=81u    l=81u
 * ------------------------------------------------------------------------------
 * Lt is 1.35 nH, since the extracted core and buffer with their whole gate
 * fringe put more on the tank than the 5.8 GHz state could take with more.
-XLT     tank  vdd   ind_q10   l=1.35n fq={fq}  track={track}  q={qt}
+XLT     tank  vdd   ind_q10   l={1.35n*lt_scale}  fq={fq}  track={track}  q={qt}
 XCORE   gate  deg   tank  vcas  en0  en1  en2  vdd  vss  lna_core
 XBUF    tank  rfout vbn   vdd   vss  out_buffer
 XBIAS   ibias test  vb1   vcas  vbn  vbd  vdd  vss  lna_bias

@@ -19,13 +19,43 @@ def line(trim):
     return 14.0 + 5.0 * trim
 
 
-def test_knob_ends():
-    assert limit_parts.knob(0.0) == (10.0, 1.0)
-    assert limit_parts.knob(-1.0) == pytest.approx((1.0, 1.0))
-    assert limit_parts.knob(2.0) == pytest.approx((1000.0, 1.0))
-    assert limit_parts.knob(3.0) == pytest.approx((1000.0, 2.0))
-    with pytest.raises(MeasureError, match="outside"):
-        limit_parts.knob(3.5)
+def test_knob_path():
+    # Q alone, then Lt towards the centring ratio, then the switches that are on
+    assert limit_parts.knob(0.0, 0.9) == (10.0, 1.0, 1.0)
+    assert limit_parts.knob(-1.0, 0.9) == pytest.approx((1.0, 1.0, 1.0))
+    assert limit_parts.knob(2.0, 0.9) == pytest.approx((1000.0, 1.0, 1.0))
+    assert limit_parts.knob(2.5, 0.9) == pytest.approx((1000.0, 0.95, 1.0))
+    assert limit_parts.knob(3.0, 1.1) == pytest.approx((1000.0, 1.1, 1.0))
+    assert limit_parts.knob(3.5, 1.1) == pytest.approx((1000.0, 1.1, 2.5))
+    assert limit_parts.knob(4.0, 0.9) == pytest.approx((1000.0, 0.9, 4.0))
+
+
+def test_knob_continuous():
+    for joint in (limit_parts.Q_TRIM, limit_parts.CENTRE_TRIM):
+        below = limit_parts.knob(joint - 1e-9, 0.8)
+        above = limit_parts.knob(joint + 1e-9, 0.8)
+        assert below == pytest.approx(above, rel=1e-6)
+
+
+@pytest.mark.parametrize("trim, centred, message", [
+    (4.5, 1.0, "outside"),
+    (-2.0, 1.0, "outside"),
+    (1.0, 0.0, "not positive"),
+    (1.0, float("nan"), "not positive"),
+])
+def test_knob_faults(trim, centred, message):
+    with pytest.raises(MeasureError, match=message):
+        limit_parts.knob(trim, centred)
+
+
+def test_centring():
+    # A peak 4.35 % low needs 8.5 % less inductance, a peak high needs more
+    assert limit_parts.centring(2.2, 2.3) == pytest.approx(0.91493, abs=1e-5)
+    assert limit_parts.centring(2.4, 2.3) == pytest.approx(1.08885, abs=1e-5)
+    with pytest.raises(MeasureError, match="tank peak"):
+        limit_parts.centring(0.0, 2.3)
+    with pytest.raises(MeasureError, match="band centre"):
+        limit_parts.centring(2.2, -2.3)
 
 
 @pytest.mark.parametrize("name", list(limit_parts.PARTS))
@@ -70,28 +100,48 @@ def test_search_bounded():
         limit_parts.search(lambda trim: 0.0 if trim < 0.123456789 else 30.0, 19.8, 20.0, {}, max_runs=6)
 
 
-NETLIST = """.subckt lna_bias ibias test vb1 vcas vbn vbd vdd vss
-xp0 pref pref vdd vdd sg13_lv_pmos w=12u l=1u ng=6
-+ ad=2.28p as=2.88p pd=14.28u ps=18.88u
-xp1 vb1r pref vdd vdd sg13_lv_pmos w=32u l=1u ng=16
-+ ad=6.08p as=6.68p pd=38.08u ps=42.68u
-.ends lna_bias
-"""
+CORE = (ROOT / "tests" / "cases" / "model_core.spice").read_text()
 
 
-def test_feed_widened():
-    text = limit_parts.trimmed_netlist(NETLIST, 2.0)
-    assert "w=6.4e-05 l=1u ng=16" in text
-    assert "ad=1.216e-11 as=1.336e-11 pd=7.616e-05 ps=8.536e-05" in text
-    assert "xp0 pref pref vdd vdd sg13_lv_pmos w=12u" in text
-    assert limit_parts.trimmed_netlist(NETLIST, 1.0) == NETLIST
+def switch_widths(netlist):
+    """w, ad, pd and l of each switch of the small core."""
+    lines = netlist.splitlines()
+    found = {}
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words and words[0] in ("XM0", "XM1", "XM7"):
+            text = " ".join([line] + [lines[index + 1]] * lines[index + 1].startswith("+"))
+            values = dict(word.split("=") for word in text.replace("+", " ").split() if "=" in word)
+            found[words[0]] = {key: limit_parts.blocks.spice_number(values[key], key)
+                               for key in ("w", "ad", "pd", "l")}
+    return found
 
 
-@pytest.mark.parametrize("text, message", [
-    (NETLIST.replace("xp1 vb1r", "xp1 vb1x"), "holds 0"),
-    (NETLIST.replace("xp0 pref pref", "xp0 vb1r pref"), "holds 2"),
-    (NETLIST.replace("ad=6.08p ", ""), "no ad"),
+@pytest.mark.parametrize("band, widened", [
+    (2.3, {"XM0", "XM1", "XM7"}),
+    (2.5, {"XM0", "XM1"}),
+    (3.5, {"XM0"}),
+    (5.8, set()),
 ])
-def test_feed_faults(text, message):
+def test_switches_widened(band, widened):
+    before = switch_widths(CORE)
+    after = switch_widths(limit_parts.widened_netlist(CORE, band, 2.5))
+    for name in before:
+        scale = 2.5 if name in widened else 1.0
+        assert after[name]["w"] == pytest.approx(scale * before[name]["w"])
+        assert after[name]["ad"] == pytest.approx(scale * before[name]["ad"])
+        assert after[name]["pd"] == pytest.approx(scale * before[name]["pd"])
+        assert after[name]["l"] == before[name]["l"]
+    assert "w=240u" in limit_parts.widened_netlist(CORE, 2.3, 2.5)
+    assert limit_parts.widened_netlist(CORE, 2.3, 1.0) == CORE
+
+
+@pytest.mark.parametrize("text, band, message", [
+    (CORE, 3.0, "not a band centre"),
+    (CORE.replace("ad=25.84p ", ""), 3.5, "no ad"),
+    (CORE.replace("X11 en0 g0", "X11 en0 g1"), 3.5, "one switch on two enables"),
+    (CORE.replace(".subckt lna_core", ".subckt lna_amp"), 3.5, "no subcircuit lna_core"),
+])
+def test_widen_faults(text, band, message):
     with pytest.raises(MeasureError, match=message):
-        limit_parts.trimmed_netlist(text, 2.0)
+        limit_parts.widened_netlist(text, band, 2.0)

@@ -244,6 +244,22 @@ def test_top_parts_and_split():
     assert all("rfout" in part.nodes for part in rfout)
 
 
+def test_top_value():
+    defaults = {"qt": "10", "lt_scale": "1", "fq": "3.5e9"}
+    assert blocks.top_value("{qt}", defaults) == "{(10)}"
+    assert blocks.top_value("{1.35n*lt_scale}", defaults) == "{1.35n*(1)}"
+    assert blocks.top_value("{2e9*band}", defaults) == "{2e9*band}"
+    assert blocks.top_value("1.35n", defaults) == "1.35n"
+
+
+def test_top_defaults():
+    defaults = blocks.top_defaults()
+    assert defaults["qt"] == "10" and defaults["lt_scale"] == "1"
+    lt = next(part for part in blocks.top_parts() if part.name == "xlt")
+    assert "lt_scale" in lt.params["l"]
+    assert "*(1)" in blocks.top_value(lt.params["l"], defaults)
+
+
 def test_top_without_cells():
     text = blocks.top_without_cells()
     assert ".subckt lna_top" in text
