@@ -3,26 +3,30 @@
 .include spice/ind_q10.sp
 .include spice/lna_top.sp
 
-* Windows follow the loaded DET time constant, tau = 8.9 ns at slow_cold. The
-* tone-off reference opens 18 tau after TEST rises, because the detector
-* drain falls 0.5 V at turn-on. Each step is read from 5.6 tau (50 ns) after
-* it starts, which leaves 0.4% of its own rise, far below the least rise
-* between steps, and keeps the run near 70 s.
+* Windows follow the loaded DET time constant, tau = 8.9 ns at slow_cold.
+* TEST is high in the operating point, so the run starts with the detectors
+* settled and the tone-off reference opens at once. Each step is read from
+* 5.6 tau (50 ns) after it starts, which leaves 0.4% of its own rise, far
+* below the least rise between steps.
 .param band_ghz   = 3.5
 .param from_ghz   = {band_ghz}
 .param t_switch   = 1n
 .param test_level = 1
 .param t_test     = 1n
-.param t_first    = 170n
+.param t_first    = 25n
 .param step_s     = 60n
 .csparam band_ghz    = {band_ghz}
-.csparam t_off_start = 160n
+.csparam t_off_start = 5n
 .csparam t_off_stop  = {t_first}
 .csparam t_first     = {t_first}
 .csparam step_s      = {step_s}
 .csparam steps       = 5
 .csparam settle_s    = 50n
+.csparam t_stop      = {t_first + 5*step_s}
 .include benches/stimulus.inc
+
+* after the include, since the last definition of a parameter holds
+.param test_from  = 1
 
 * The tone steps by adding in-phase sources at each step start. EMF steps of
 * 2*sqrt(0.1*10^(P/10)) give P = -50, -45, -40, -35 and -30 dBm.
@@ -57,7 +61,7 @@ CDO     det_out  0  1p
 * level of det_out is read.
 .control
 save v(det_out) v(vdd)
-tran 4p 470n 0 8p
+tran 4p $&t_stop 0 8p
 wrdata sweep.txt v(det_out) v(vdd)
 print band_ghz t_off_start t_off_stop t_first step_s steps settle_s > params.txt
 .endc
