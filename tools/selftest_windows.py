@@ -357,8 +357,9 @@ def limit_steps(steps, off_in, off_out, lsb, terms, point, tone, name):
 
     The band's own step takes the part's two changes. The part's state read
     at the other tone of the pair has its output change scaled as the own
-    output change is, since the trim moves the tank's loss and M1's current
-    alike at both tones, so the pair product stays the good part's.
+    output change is, so the pair product stays the good part's. That is an
+    estimate, since the trim raises the tank's impedance at both tones of
+    the pair but not exactly alike.
     """
     good = terms[(tone, point)]
     found = good["parts"][name]
