@@ -10,7 +10,7 @@ CONFIG  := signoff/alolna4.toml
 BANDS   := band_ghz=2.3,2.5,3.5,5.8
 WITH_PY := PATH=$(BIN):$$PATH
 
-.PHONY: all check test signoff layout extract layout-png calibrate taps crossings selftest selftest-runs selftest-windows flow touchstone plots datasheet-tables cosim yield clean fringe-compare bracket settling
+.PHONY: all check test signoff layout extract layout-png calibrate taps crossings selftest selftest-runs selftest-windows flow touchstone plots datasheet-tables cosim yield clean fringe-compare settling
 
 # ------------------------------------------------------------------------------
 # Main job: function and S-parameters at typical in all four bands
@@ -85,6 +85,7 @@ selftest:
 	@cat build/selftest/summary.txt
 	@grep -qx 'failures = 0' build/selftest/summary.txt
 	@grep -qx 'unknown_outputs = 0' build/selftest/summary.txt
+	@grep -qx 'judge_failures = 0' build/selftest/summary.txt
 
 # The transistor runs behind the windows on both netlists, then everything
 # derived from them. tb/selftest_readings.csv, rtl/selftest_windows.svh,
@@ -108,7 +109,7 @@ selftest-windows: $(VENV)/ready
 # at typical with the extracted core, through all four bands.
 cosim: $(VENV)/ready extract
 	@mkdir -p build/cosim
-	iverilog -g2012 -Wno-timescale -I rtl -o build/cosim/cosim_top.vvp rtl/selftest_seq.sv tb/cosim_top.sv
+	iverilog -g2012 -Wno-timescale -I rtl -o build/cosim/cosim_top.vvp rtl/selftest_seq.sv rtl/selftest_judge.sv tb/cosim_top.sv
 	$(WITH_PY) signoff sim tools/cosim.toml cosim --corner typical --samples 0 > build/cosim/summary.txt 2>&1 \
 	  || { tail -20 build/cosim/summary.txt; exit 1; }
 	@grep -h -E "^(cosim|row) |band [0-9] test|done pass" build/cosim/summary.txt build/signoff/cosim.sim.cosim/spec/cosim/*/run.log
@@ -125,26 +126,39 @@ calibrate: $(VENV)/ready extract
 taps: $(VENV)/ready extract
 	$(WITH_PY) $(BIN)/python tools/taps.py
 
-# Each block's shortest bench once at the crossings that the corners skip.
-CROSSINGS     := ss_cold_1v32 ff_hot_1v08 ff_hot_1v08_wcs ss_hot_bcs ss_cold_bcs ff_cold_wcs
+# Each block's shortest bench once at the crossings that the corners skip, on
+# both fringe bounds. Every crossing also gives its own temp and vdd, because
+# the detector rows that carry their own would otherwise add runs away from
+# the crossing. The detector runs the -40 dBm tone and the -25 dBm self-test
+# tone in each band, about 60 s a run, so the target takes about 45 minutes
+# at two jobs.
+CROSSINGS     := ss_cold_1v32:-40:1.32 ff_hot_1v08:85:1.08 ff_hot_1v08_wcs:85:1.08 \
+                 ss_hot_bcs:85:1.08 ss_cold_bcs:-40:1.08 ff_cold_wcs:-40:1.32
 CROSS_BENCHES := headroom power tank sparam noise detector
+CROSS_JOBS    ?= 3
 
 crossings: $(VENV)/ready extract
-	@mkdir -p build/crossings
-	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSS_BENCHES); do \
-	  log=build/crossings/$$corner.$$bench.log; \
-	  $(WITH_PY) signoff sim tools/crossings.toml $$bench --corner $$corner --at $(BANDS) \
-	    --samples 0 > $$log 2>&1 || { status=1; echo "error: $$log"; }; \
-	  grep -E "^($$bench|row) " $$log; \
-	done; done; exit $$status
+	@status=0; for bound in fringe kit; do \
+	  case $$bound in \
+	    kit) netlists="-D core=build/pex/lna_core_kit.spice -D buffer=build/pex/out_buffer_kit.spice" ;; \
+	    *)   netlists="" ;; \
+	  esac; \
+	  mkdir -p build/crossings/$$bound; \
+	  for crossing in $(CROSSINGS); do \
+	    corner=$${crossing%%:*}; rest=$${crossing#*:}; temp=$${rest%%:*}; vdd=$${rest#*:}; \
+	    for bench in $(CROSS_BENCHES); do \
+	      log=build/crossings/$$bound/$$corner.$$bench.log; \
+	      $(WITH_PY) signoff sim tools/crossings.toml $$bench --corner $$corner --at $(BANDS) \
+	        --at temp=$$temp --at vdd=$$vdd --samples 0 -j $(CROSS_JOBS) $$netlists \
+	        --out build/crossings/$$bound/$$corner.$$bench > $$log 2>&1 || { status=1; echo "error: $$log"; }; \
+	      grep -E "^($$bench|row) " $$log | sed "s/^/$$bound /"; \
+	    done; \
+	  done; \
+	done; exit $$status
 
 # The merged netlists against Magic's per-finger ones at typical, every band
 fringe-compare: $(VENV)/ready extract
 	$(WITH_PY) $(BIN)/python tools/fringe_compare.py
-
-# The signed-off figures beside the kit's multi-finger netlist, four corners
-bracket: $(VENV)/ready extract build/pex/lna_core_kit.spice build/pex/out_buffer_kit.spice
-	$(WITH_PY) $(BIN)/python tools/bracket.py
 
 # Band-switch settling to 0.1 dB at the four corners, every band
 settling: $(VENV)/ready extract
@@ -176,7 +190,11 @@ RUN ?= last sign-off run
 datasheet-tables: $(VENV)/ready
 	$(BIN)/python tools/datasheet_table.py signoff/alolna4.toml build/signoff/alolna4/spec/values.csv \
 	  doc/characteristics.rst --run "$(RUN)" \
+	  --bound signoff/alolna4_kit.toml build/signoff/alolna4_kit/spec/values.csv \
 	  --bands gain,noise_figure,input_match,tank_centre,stability_k,stability_delta,detector_gain
+	$(BIN)/python tools/datasheet_table.py signoff/alolna4_kit.toml build/signoff/alolna4_kit/spec/values.csv \
+	  doc/characteristics_kit.rst --run "$(RUN)" \
+	  --bands gain,noise_figure,input_match,tank_centre,stability_k,stability_delta
 	$(BIN)/python tools/datasheet_table.py signoff/lna_core.toml build/signoff/lna_core/spec/values.csv \
 	  doc/characteristics_core.rst --run "$(RUN)"
 	$(BIN)/python tools/datasheet_table.py signoff/out_buffer.toml build/signoff/out_buffer/spec/values.csv \

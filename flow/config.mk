@@ -4,7 +4,7 @@
 
 export DESIGN_NAME   = selftest_seq
 export PLATFORM      = ihp-sg13g2
-export VERILOG_FILES = $(PROJECT_ROOT)/rtl/selftest_seq.sv
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/selftest_seq.sv $(PROJECT_ROOT)/rtl/selftest_judge.sv
 export SDC_FILE      = $(PROJECT_ROOT)/flow/selftest_seq.sdc
 
 # The windows come from rtl/selftest_windows.svh, which the sequencer includes.
@@ -12,6 +12,9 @@ export VERILOG_INCLUDE_DIRS = $(PROJECT_ROOT)/rtl
 
 # The sequencer is SystemVerilog, which Yosys's own reader takes only in part.
 export SYNTH_HDL_FRONTEND = slang
+
+# The 50 ns clock leaves ample slack, so ABC maps for area.
+export ABC_AREA = 1
 
 # ------------------------------------------------------------------------------
 # Floorplan and placement
@@ -35,9 +38,12 @@ export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 # ------------------------------------------------------------------------------
 # Clock tree
 # ------------------------------------------------------------------------------
-# The kit's fanout limit of 8 binds the tree's leaves.
+# The kit's fanout limit of 8 binds the tree's leaves. The tree's own choice
+# of buf_8 and buf_16 is twice the area the 20 MHz clock needs, so it gets
+# the smaller buffers.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST     = sg13g2_buf_2 sg13g2_buf_4
 
 # ------------------------------------------------------------------------------
 # Finishing

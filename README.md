@@ -45,9 +45,8 @@ detectors are simulated from their schematics, so signoff prints such rows
 as met "on the schematic". The model rows come from the Python model on the
 extracted blocks, the sequencer rows from Icarus and from the stock OpenROAD
 flow. doc/datasheet.rst gives the least, greatest and margin of every row
-from the same run, and doc/design_notes.rst (section 8) the same benches on
-the kit's own multi-finger netlist, where only the 5.8 GHz tank centre
-misses.
+from the same run. That run predates the bank and input match that are
+centred between the two fringe bounds (doc/design_notes.rst, section 9).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -85,6 +84,25 @@ misses.
 | Input detector change at the self-test tone, fast process at 85 C and 1.08 V | at least 5.16 | 9.0665 | mV | fast_cold band_ghz=5.8 rf_dbm=-25 temp=85 vdd=1.08 | 9.0665 | 14.921 | met, extracted core and buffer, whole fringe |
 | S21 pair separation of the 2.3 and 2.5 GHz states across their two tones, less the self-test pair guard | at least 0 | 1.0938 | dB | slow_hot | 1.0938 | 2.3436 | met, extracted core and buffer, whole fringe |
 
+The kit's own multi-finger netlist, with 1/ng of the outer gate fringe, is
+the other bound of what silicon may carry, and signoff/alolna4_kit.toml
+holds it to the rows that the fringe moves. The table below is its
+spec/table.md from `signoff run signoff/alolna4_kit.toml -j 1` on commit
+1485367, which ended SIGNOFF PASS (extracted core and buffer, kit-ng
+netlist, bias and detectors schematic).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest |
+|---|---|---|---|---|---|---|
+| S11 in the 5.8 GHz state, 2 dB inside the specification's limit | at most -8 | -15.547 | dB | slow_hot band_ghz=5.8 | -28.72 | -15.547 |
+| S11 at every band centre, 2 dB inside the specification's limit, on both fringe bounds | at most -8 | -8.9193 | dB | fast_cold band_ghz=3.5 | -28.72 | -8.9193 |
+| Power gain S21 at band centre | at least 8, at most 20 | 18.592 | dB | slow_cold band_ghz=5.8 | 12.071 | 18.592 |
+| Noise figure at band centre, 50 ohm source | at most 5 | 2.8227 | dB | slow_hot band_ghz=2.3 | 1.491 | 2.8227 |
+| Input reflection S11 at band centre | at most -6 | -8.9193 | dB | fast_cold band_ghz=3.5 | -28.72 | -8.9193 |
+| Tank peak against its band centre | at least -8, at most 8 | 6.0805 | % | fast_cold band_ghz=5.8 | -3.9821 | 6.0805 |
+| Least Rollett factor K from 0.5 to 15 GHz | at least 1 | 10.247 |  | fast_cold band_ghz=5.8 | 10.247 | 490.39 |
+| Greatest \|delta\| from 0.5 to 15 GHz | at most 1 | 0.64902 |  | fast_cold band_ghz=2.3 | 0.54196 | 0.64902 |
+| Model gain less transistor S21 at band centre, same corner | at least -1, at most 1 | -0.4622 | dB | slow_cold band_ghz=5.8 | -0.4622 | 0.08886 |
+
 The drawn blocks have their own configurations, signoff/lna_core.toml and
 signoff/out_buffer.toml, which ended SIGNOFF PASS in the same CI run: the
 kit's KLayout DRC found no error, netgen LVS matched, the planted layout
@@ -118,10 +136,9 @@ simulated rows use Magic's own netlist, one device for each finger.
 | `make layout` | Draws the core and the output buffer (build/gds/lna_core.gds, build/gds/out_buffer.gds) with layout/lna_core.py and layout/out_buffer.py |
 | `make extract` | Extracts the drawn core and buffer with `signoff extract`, merges their fingers and adds back the gate fringe that merging drops (build/pex/lna_core.spice, build/pex/out_buffer.spice) |
 | `make fringe-compare` | Tank and sparam benches at typical in every band on the merged netlists and on Magic's per-finger ones; fails beyond 0.5 % of tank centre or 0.3 dB of S11 or S21 |
-| `make bracket` | Tank, sparam and noise benches at the four corners on the signed-off netlists and on the kit's multi-finger ones, side by side (recorded, not gated) |
 | `make settling` | Gain settling to 0.1 dB after a band switch from a 10 kohm EN driver, four corners, every band |
 | `make layout-png` | Renders doc/lna_core_layout.png and doc/out_buffer_layout.png from the built GDS |
-| `make crossings` | Runs the shortest block benches at the crossings in tools/crossings.toml, outside CI |
+| `make crossings` | Runs the shortest block benches at the crossings in tools/crossings.toml on both fringe bounds, outside CI |
 | `make selftest` | Runs the sequencer's self-checking testbench and its reset test in Icarus |
 | `make selftest-runs` | Runs the states and detector benches at the four corners (about 10 min) and derives the self-test windows, pair guard and testbench cases from them |
 | `make selftest-windows` | Derives the self-test windows, pair guard and testbench cases again from the recorded runs in tb/selftest_readings.csv |
@@ -152,4 +169,4 @@ scikit-rf) is served, so none stands in for another.
 | doc/ | Datasheet, design review table, design notes, self-test rules, plots |
 | tests/ | Tests of the post scripts, their cases and the planted faults |
 | layout/ | klayout.db scripts of the core and the output buffer, the finger merge of their extractions, the kit-rule script |
-| tools/ | Record scripts and configurations run outside CI (taps, plots, crossings, co-simulation, datasheet table, bracket, self-test runs), and the fringe comparison that make check runs |
+| tools/ | Record scripts and configurations run outside CI (taps, plots, crossings, co-simulation, datasheet table, self-test runs), and the fringe comparison that make check runs |
