@@ -35,16 +35,16 @@ PARTS = {
 }
 
 # Trim path
-# Up to Q_TRIM the trim sets Lt's Q to 10^(1 + trim), so 0 is the product.
-# From Q_TRIM to CENTRE_TRIM Lt moves linearly from its own inductance to
-# the one that puts the tank peak at the band centre, because a tank a few
-# percent off centre caps the impedance there near omega Lt / (2 delta)
-# whatever the Q. From CENTRE_TRIM the switches that are on in the band
-# widen linearly up to SWITCH_MAX, since their on-resistance is then the
-# main loss of the tank in the 2.3 and 2.5 GHz states.
+# Below 0 the trim sets Lt's Q to 10^(1 + trim), so 0 is the product. From
+# 0 to CENTRE_TRIM Lt moves linearly, at a Q of 10, from its own inductance
+# to the one that puts the tank peak at the band centre, because a tank a
+# few percent off centre caps the impedance there near omega Lt / (2 delta)
+# whatever the Q. From CENTRE_TRIM to Q_TRIM the Q rises to 1000, and from
+# Q_TRIM the switches that are on in the band widen linearly up to
+# SWITCH_MAX, since their on-resistance is then the main loss of the tank.
 TRIM_LOW    = -1.5
-Q_TRIM      = 2.0
-CENTRE_TRIM = 3.0
+CENTRE_TRIM = 1.0
+Q_TRIM      = 3.0
 TRIM_HIGH   = 4.0
 SWITCH_MAX  = 4.0
 MAX_RUNS    = 24
@@ -60,14 +60,14 @@ def knob(trim, centred):
         raise MeasureError(f"trim {trim:g} lies outside {TRIM_LOW:g} to {TRIM_HIGH:g}")
     if not centred > 0:
         raise MeasureError(f"centring ratio {centred:g} is not positive")
-    if trim <= Q_TRIM:
+    if trim <= 0:
         return 10 ** (1 + trim), 1.0, 1.0
-    tank_q = 10 ** (1 + Q_TRIM)
     if trim <= CENTRE_TRIM:
-        share = (trim - Q_TRIM) / (CENTRE_TRIM - Q_TRIM)
-        return tank_q, 1 + share * (centred - 1), 1.0
-    share = (trim - CENTRE_TRIM) / (TRIM_HIGH - CENTRE_TRIM)
-    return tank_q, centred, 1 + share * (SWITCH_MAX - 1)
+        return 10.0, 1 + trim / CENTRE_TRIM * (centred - 1), 1.0
+    if trim <= Q_TRIM:
+        return 10 ** (1 + (trim - CENTRE_TRIM) / (Q_TRIM - CENTRE_TRIM) * 2), centred, 1.0
+    share = (trim - Q_TRIM) / (TRIM_HIGH - Q_TRIM)
+    return 1000.0, centred, 1 + share * (SWITCH_MAX - 1)
 
 
 def centring(peak_ghz, band_ghz):

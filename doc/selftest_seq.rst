@@ -384,14 +384,15 @@ not from the good part's own reading. A part with more gain compresses more
 at the -25 dBm self-test tone, so its reading falls against its S21, and an
 edge spread from good parts lets such a part through.
 
-benches/limit_parts.py trims a copy of the amplifier on one knob, in three
-stages. Up to trim 2 the knob sets Lt's Q to 10^(1 + trim), so trim 0 is the
-product. From trim 2 to 3, at a Q of 1000, Lt moves linearly from its own
+benches/limit_parts.py trims a copy of the amplifier on one knob, in four
+stages. Below trim 0 the knob sets Lt's Q to 10^(1 + trim), so trim 0 is the
+product. From trim 0 to 1, at a Q of 10, Lt moves linearly from its own
 inductance to (f_peak/f_band)^2 times it, which puts the tank peak at the
 band centre. f_peak comes from one run of benches/tank.sp on the product at
-the same band, corner and netlist. From trim 3 to 4 the switches that are on
-in the band widen linearly up to four times their own width, with their
-junctions, in a copy of the netlist. The knob runs from -1.5 to 4, and the
+the same band, corner and netlist. From trim 1 to 3 Lt's Q rises to
+10^trim at that inductance. From trim 3 to 4 the switches that are on in
+the band widen linearly up to four times their own width, with their
+junctions, in a copy of the netlist. The knob runs from -1.5 to 4, and Lt's
 changes reach the benches through the parameters lt_scale and qt of
 lna_top.
 
@@ -399,12 +400,7 @@ Each stage is needed somewhere. A tank a few percent off its band centre
 caps the impedance there near omega Lt/(2 delta) whatever the Q, which
 matters at fast_cold and on the kit-ng netlist, where the tank sits high.
 With a lossless Lt the on-resistance of the switches is the main loss of
-the tank in the states that have them on, and at slow_hot the 2.3 GHz band
-reaches only 14.9 dB at trim 3. S21 rises along the knob except near the
-end of the centring stage where the tank sits below its band centre, where
-it falls by up to 0.21 dB at 14.9 to 19.3 dB of S21 (slow corners). Those
-falls lie outside every search range, and the search fails on any fall that
-spans one.
+the tank in the states that have them on.
 
 A bisection on the trim, with a bound of 24 sparam runs, finds four parts in
 each band, at each corner and on each netlist, with S21 from

@@ -20,18 +20,19 @@ def line(trim):
 
 
 def test_knob_path():
-    # Q alone, then Lt towards the centring ratio, then the switches that are on
+    # Q alone, then Lt towards the centring ratio, then Q, then the switches
     assert limit_parts.knob(0.0, 0.9) == (10.0, 1.0, 1.0)
     assert limit_parts.knob(-1.0, 0.9) == pytest.approx((1.0, 1.0, 1.0))
-    assert limit_parts.knob(2.0, 0.9) == pytest.approx((1000.0, 1.0, 1.0))
-    assert limit_parts.knob(2.5, 0.9) == pytest.approx((1000.0, 0.95, 1.0))
-    assert limit_parts.knob(3.0, 1.1) == pytest.approx((1000.0, 1.1, 1.0))
+    assert limit_parts.knob(0.5, 0.9) == pytest.approx((10.0, 0.95, 1.0))
+    assert limit_parts.knob(1.0, 1.1) == pytest.approx((10.0, 1.1, 1.0))
+    assert limit_parts.knob(2.0, 1.1) == pytest.approx((100.0, 1.1, 1.0))
+    assert limit_parts.knob(3.0, 0.9) == pytest.approx((1000.0, 0.9, 1.0))
     assert limit_parts.knob(3.5, 1.1) == pytest.approx((1000.0, 1.1, 2.5))
     assert limit_parts.knob(4.0, 0.9) == pytest.approx((1000.0, 0.9, 4.0))
 
 
 def test_knob_continuous():
-    for joint in (limit_parts.Q_TRIM, limit_parts.CENTRE_TRIM):
+    for joint in (0.0, limit_parts.CENTRE_TRIM, limit_parts.Q_TRIM):
         below = limit_parts.knob(joint - 1e-9, 0.8)
         above = limit_parts.knob(joint + 1e-9, 0.8)
         assert below == pytest.approx(above, rel=1e-6)
