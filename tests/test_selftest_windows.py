@@ -111,6 +111,9 @@ def test_limit_caught():
     assert not windows.limit_caught(0b0101, 0b0100)
     assert windows.limit_caught(0b0011, 0b0001)
     assert not windows.limit_caught(0b0010, 0b0001)
+    assert windows.limit_caught(0b1100, 0b0100, good_fail=0b1000)
+    assert not windows.limit_caught(0b1000, 0b0100, good_fail=0b1000)
+    assert not windows.limit_caught(0b1100, 0b0100, good_fail=0b0010)
 
 
 def test_worst_part_taken_in_either_order(tmp_path):

@@ -112,7 +112,8 @@ def tone_of(text, child):
 
 def band_folders(out, bench, corners, tones, samples=0):
     """(corner, tone, sample) -> folder of a bench run at band centres, for
-    a folder holding exactly those runs. Sample 0 is the nominal run."""
+    a folder holding exactly those runs. A run without mismatch is sample 0,
+    and a mismatch run holds samples 1 to samples alone."""
     place = Path(out) / "spec" / bench
     if not place.is_dir():
         raise measure.MeasureError(f"{place} is missing")
@@ -125,7 +126,8 @@ def band_folders(out, bench, corners, tones, samples=0):
         key = (match["corner"], tone_of(match["tone"], child), int(match["sample"] or 0))
         folders[key] = child
 
-    wanted = [(corner, tone, sample) for corner in corners for tone in tones for sample in range(samples + 1)]
+    numbers = range(1, samples + 1) if samples else [0]
+    wanted = [(corner, tone, sample) for corner in corners for tone in tones for sample in numbers]
     if sorted(folders) != sorted(wanted):
         raise measure.MeasureError(f"{place} holds {len(folders)} runs, expected {len(wanted)}")
     return folders
@@ -195,11 +197,18 @@ def rows(netlist, out, corners=CORNERS):
     return [[netlist, *row] for row in table]
 
 
-def mismatch_rows(out):
-    """Raw reading of each mismatch sample and of the nominal run at -40 dBm."""
+def mismatch_rows(out, nominal, corners=CORNERS):
+    """Raw reading of each mismatch sample under out at -40 dBm, with the
+    run of the same deck without mismatch under nominal as sample 0.
+    nominal holds the detector runs of corners."""
+    if "typical" not in corners:
+        raise measure.MeasureError("the mismatch run is at typical, which the record lacks")
     table = []
-    for (corner, tone, sample), folder in band_folders(out, DETECTOR, ["typical"], MISMATCH_BANDS,
-                                                       MISMATCH_SAMPLES).items():
+    found = band_folders(out, DETECTOR, ["typical"], MISMATCH_BANDS, MISMATCH_SAMPLES)
+    plain = detector_folders(nominal, corners)
+    for tone in MISMATCH_BANDS:
+        found[("typical", tone, 0)] = plain[("typical", tone, LEVELS[1])]
+    for (corner, tone, sample), folder in sorted(found.items()):
         figures = require(read_figures(Path(folder) / "post.log"), ["raw_db"], str(folder))
         table.append(["fringe", corner, MISMATCH, OWN_CODE[tone], tone, LEVELS[1],
                       f"raw_db_sample_{sample}", figures["raw_db"]])
@@ -262,7 +271,7 @@ def main(argv=None):
         commands += simulate(CONFIG, DETECTOR, mismatch_out, ["typical"],
                              {"band_ghz": MISMATCH_BANDS, "rf_dbm": LEVELS[1:]}, options.jobs,
                              samples=MISMATCH_SAMPLES)
-        table += mismatch_rows(runs.ROOT / mismatch_out)
+        table += mismatch_rows(runs.ROOT / mismatch_out, runs.ROOT / OUT / "fringe" / "detector", corners)
     except measure.MeasureError as error:
         print(f"error: {error}")
         return 1

@@ -456,6 +456,10 @@ def run_cases(data, terms):
 def judge_cases(cases, windows, guard):
     for case in cases:
         case["expect"], case["caught"] = judge(case["off_in"], case["off_out"], case["steps"], windows, guard)
+    good = {case["point"]: case["expect"] for case in cases if case["kind"] == GOOD}
+    for case in cases:
+        if case["kind"] == LIMIT:
+            case["good_fail"] = good[case["point"]]
     return cases
 
 
@@ -584,10 +588,11 @@ def describe(caught):
     return ", ".join(parts)
 
 
-def limit_caught(fail, band):
+def limit_caught(fail, band, good_fail=0):
     """A limit part must fail its own band. In a pair band the pair and
-    cross checks may fail the other pair band with it, since they judge both."""
-    allowed = band | (PAIR_BANDS if band & PAIR_BANDS else 0)
+    cross checks may fail the other pair band with it, since they judge both.
+    The bands that the good part of the same point fails are its own misses."""
+    allowed = band | (PAIR_BANDS if band & PAIR_BANDS else 0) | good_fail
     return bool(fail & band) and not fail & ~allowed
 
 
@@ -600,7 +605,7 @@ def misses(case):
     if case["kind"] == GOOD:
         return "fails a good part" if case["expect"] else ""
     if case["kind"] == LIMIT:
-        return "" if limit_caught(case["expect"], case["wrong"]) else f"band_fail {case['expect']:04b}"
+        return "" if limit_caught(case["expect"], case["wrong"], case["good_fail"]) else f"band_fail {case['expect']:04b}"
     if case["expect"] == 0:
         return "passes"
     left = case["wrong"] & ~case["expect"]
