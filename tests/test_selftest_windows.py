@@ -105,6 +105,22 @@ def test_limit_cases_fail_their_band(tmp_path):
     assert len(goods) == 2 and all(case["expect"] == 0 for case in goods)
 
 
+def test_good_part_outside_is_a_miss(tmp_path):
+    # The kit-ng good part at 5.8 GHz reads 6.0 dB, above the upper edge of 5.65 dB
+    text = table().replace("kit_ng,typical,selftest_detector,0,5.8,-25,raw_db,3.0",
+                           "kit_ng,typical,selftest_detector,0,5.8,-25,raw_db,6.0")
+    text = text.replace(f"kit_ng,typical,selftest_detector,0,5.8,-25,dout_mv,{30.0 * 10 ** 0.3}",
+                        f"kit_ng,typical,selftest_detector,0,5.8,-25,dout_mv,{30.0 * 10 ** 0.6}")
+    provenance, data, shift, found, pair, cases = derive(tmp_path, text)
+    assert found["5.8"]["guard"] == pytest.approx(10 * math.log10(UPPER / 1024) - 6.0)
+    good = next(case for case in cases if case["name"] == "kit_ng_typical_good")
+    assert good["expect"] == 0b1000 and windows.misses(good) == "fails a good part"
+    raised = next(case for case in cases if case["name"] == "kit_ng_typical_3g5_raised")
+    assert raised["expect"] == 0b1100 and windows.misses(raised) == ""
+    doc = windows.doc_text(provenance, found, pair, shift, cases, data)
+    assert "fail the self-test at kit_ng typical (5.8 GHz)" in doc
+
+
 def test_limit_caught():
     assert windows.limit_caught(0b0100, 0b0100)
     assert not windows.limit_caught(0b0000, 0b0100)

@@ -742,6 +742,12 @@ def doc_text(provenance, windows, pair, shift, cases, data):
         [[f"{tone} GHz", f"{limits['lower']}, {limits['upper']}",
           f"{limits['lower_db']:+.3f} to {limits['upper_db']:+.3f} dB", f"{limits['guard']:.3f} dB",
           f"{limits['reject']:.3f} dB"] for tone, limits in windows.items()])
+    failing = [case for case in cases if case["kind"] == GOOD and case["expect"]]
+    if failing:
+        lines += ["A negative guard means that a good part reads outside its window. The good parts fail "
+                  "the self-test at " + ", ".join(f"{point_name(case['point'])} ({band_names(case['expect'])})"
+                                                 for case in failing)
+                  + ", and the testbench lists each of them as a miss.", ""]
     lines += rst_table(
         "The S21 ranges of each band are listed below. A part at or beyond the S21 of the worst limit part "
         "is sure to fail. The range sure to pass is found by a straight line through the good part's and the "
