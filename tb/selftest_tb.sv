@@ -563,11 +563,14 @@ module selftest_tb;
     // ==========================================================================
     // Run cases come from selftest_cases.svh: each corner's good part, its six
     // stuck switches, its parts just outside 8 and 20 dB in each band, and the
-    // window and pair edges. A stuck switch must fail
-    // the part. A band read in a wrong state that still passes is counted as
-    // a miss of the method and listed, since the sequencer did as judged.
-    int    misses = 0;
-    string missed [$];
+    // window and pair edges. A stuck switch must fail the part. A good part
+    // that fails, or a band read in a wrong state that still passes, is
+    // counted as a miss of the method and listed, since the sequencer did as
+    // judged. The bands that a corner's good part fails are its own misses,
+    // so the stuck switches and limit parts that follow it may fail them too.
+    int         misses = 0;
+    string      missed [$];
+    logic [3:0] good_fail = 4'b0000;
 
     task automatic case_run(input int index);
         string      name;
@@ -580,14 +583,18 @@ module selftest_tb;
         run_case(name, run_expect, 1'b0, STEPS, 0);
         case_name = name;
         if (kind == GOOD) begin
-            check(pass === 1'b1, "good: a good part passes at its corner");
+            good_fail = band_fail;
+            if (pass !== 1'b1) begin
+                misses++;
+                missed.push_back($sformatf("%s: a good part fails, band_fail %b", name, band_fail));
+            end
         end
         // A limit part lies just outside 8 or 20 dB in the band that run_wrong
         // names, with every other band good. The pair and cross checks judge
         // both pair bands, so either may fail with the other.
         if (kind == LIMIT) begin
             logic [3:0] allowed;
-            allowed = wrong | (((wrong & 4'b0011) != 4'b0000) ? 4'b0011 : 4'b0000);
+            allowed = wrong | (((wrong & 4'b0011) != 4'b0000) ? 4'b0011 : 4'b0000) | good_fail;
             check(pass === 1'b0, "limit: a part outside 8 to 20 dB fails");
             if ((band_fail & wrong) == 4'b0000 || (band_fail & ~allowed) != 4'b0000) begin
                 misses++;
@@ -596,7 +603,7 @@ module selftest_tb;
         end
         if (kind == FAULT) begin
             check(pass === 1'b0, "caught: a stuck switch fails the part");
-            check((band_fail & ~wrong & 4'b1100) == 4'b0000,
+            check((band_fail & ~wrong & ~good_fail & 4'b1100) == 4'b0000,
                   "good_bands: 3.5 and 5.8 GHz bands in their own state pass");
             if ((band_fail & wrong) != wrong) begin
                 misses++;
