@@ -579,8 +579,10 @@ state differs from the commanded one is read in a wrong state.
 tb/selftest_tb.sv tests the sequencer with its default parameters around
 behavioural models of the amplifier and detectors, the ADC and the tester. The
 ADC codes of each reading come from tb/selftest_cases.svh, which
-tools/selftest_windows.py generates from the recorded runs. For each corner it
-holds the good part and each of the six stuck switches. A state read at a tone
+tools/selftest_windows.py generates from the recorded runs. For each corner
+and netlist it holds the good part, each of the six stuck switches, and the
+raised and the lowered part of each band, which take their own readings in
+their band. A state read at a tone
 takes the good band's two changes at that tone and corner. Its output change
 is moved by its small-signal S21 against that of the good band's state, and
 its input change by its match term, 20 log10 abs(1 + S11), in the same way.
@@ -604,11 +606,14 @@ each reading in order, that band is valid before rf_req rises and steady
 until rf_ack falls, the ownership of EN and TEST, the ADC handshake and
 select, at least 400 ns of settling before every code, the order of the four
 codes of a reading, and that the tone is only on for a listed state and
-tone. A good part at a corner must pass. A stuck switch must fail the part,
-and the 3.5 and 5.8 GHz bands must pass where their own state is right. A
-stuck switch that leaves a band read in a wrong state unflagged is counted
-and listed as a miss, since the sequencer then does as its checks say. The
-other cases and their expected results are listed below.
+tone. A stuck switch must fail the part, and the 3.5 and 5.8 GHz bands must
+pass where their own state is right, unless the good part of the same
+corner and netlist fails them as well. A raised or lowered part must fail
+the part. A good part that fails, a stuck switch that leaves a band read in
+a wrong state unflagged, and a limit part that does not fail its own band
+or fails a band that its good part passes (beyond the other pair band) are
+counted and listed as misses, since the sequencer then does as its checks
+say. The other cases and their expected results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -682,15 +687,15 @@ judge_failures, which the row selftest_judge of signoff/alolna4.toml holds
 at 0.
 
 On the cases generated from the runs of section 7.2, ``make selftest``
-(tb/run_selftest.sh, Icarus 13) on commit b692d89 printed failures = 0
-over 1435 checks, unknown_outputs = 0, and judge_failures = 0 over 12348
-window and 2572 pair judgements, in about 6 s. Its misses line counted 1,
-the stuck-switch case that the catch table of section 7.2 lists with a band
-left unflagged. The same script is the selftest bench of
-signoff/alolna4.toml. Synthesis with ``yosys -p "read_slang -I rtl
-rtl/selftest_seq.sv rtl/selftest_judge.sv; synth -top selftest_seq;
-stat"`` (Yosys 0.69) on the same commit gave 1076 generic cells, 128 of
-them flops, and no latch.
+(tb/run_selftest.sh, Icarus 13) on commit 23d3a10 printed failures = 0
+over 4119 checks, unknown_outputs = 0, and judge_failures = 0 over 12348
+window and 2572 pair judgements, in about 7 s. Its misses line counted 8:
+the five good parts that section 7.2 lists as failing, and the three
+stuck-switch cases that its catch table lists with a band left unflagged.
+The same script is the selftest bench of signoff/alolna4.toml. Synthesis
+with ``yosys -p "read_slang -I rtl rtl/selftest_seq.sv
+rtl/selftest_judge.sv; synth -top selftest_seq; stat"`` (Yosys 0.69) on the
+same commit gave 1072 generic cells, 127 of them flops, and no latch.
 
 tests/faults/reversed_band_fail.patch is a planted fault that reverses the
 band_fail bits of the own readings. Applied to a copy of the project, it
@@ -719,7 +724,9 @@ multi-input gates among them, and the total of the flow's own elapsed table
 (flow_seconds).
 
 The run below is ``FLOW_CORES=2 sh flow/run.sh`` on commit b692d89, with
-the RTL and generated constants of this document. The flow's elapsed table
+the RTL and the generated constants of that commit. The windows of section 7
+have changed since, which narrows the accumulator by one bit, and the flow
+has not been run on them. The flow's elapsed table
 totalled 137 s, and the script took 2 min 52 s.
 
 .. list-table::
