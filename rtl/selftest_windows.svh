@@ -23,16 +23,16 @@
 localparam int FLOOR        = 8;     // least input change in codes
 localparam int WINDOW_SCALE = 1024;  // denominator of the window multiples
 
-// Windows on dout/din at the self-test tone, 0.385 dB of detector
+// Windows on dout/din at the self-test tone, 0.168 dB of detector
 // mismatch inside the worst reading of a part at 8.0 to 8.2 or 19.8 to 20.0 dB
-localparam int LOWER_2G3    = 964;   // -0.262 dB raw, part -0.648 dB
-localparam int UPPER_2G3    = 3741;  // +5.627 dB raw, part +6.013 dB
-localparam int LOWER_2G5    = 687;   // -1.733 dB raw, part -2.121 dB
-localparam int UPPER_2G5    = 3137;  // +4.862 dB raw, part +5.249 dB
-localparam int LOWER_3G5    = 347;   // -4.700 dB raw, part -5.093 dB
-localparam int UPPER_3G5    = 2649;  // +4.128 dB raw, part +4.515 dB
-localparam int LOWER_5G8    = 504;   // -3.079 dB raw, part -3.468 dB
-localparam int UPPER_5G8    = 3054;  // +4.746 dB raw, part +5.132 dB
+localparam int LOWER_2G3    = 917;   // -0.479 dB raw, part -0.648 dB
+localparam int UPPER_2G3    = 3933;  // +5.844 dB raw, part +6.013 dB
+localparam int LOWER_2G5    = 654;   // -1.947 dB raw, part -2.121 dB
+localparam int UPPER_2G5    = 3298;  // +5.080 dB raw, part +5.249 dB
+localparam int LOWER_3G5    = 330;   // -4.918 dB raw, part -5.093 dB
+localparam int UPPER_3G5    = 2785;  // +4.345 dB raw, part +4.515 dB
+localparam int LOWER_5G8    = 479;   // -3.300 dB raw, part -3.468 dB
+localparam int UPPER_5G8    = 3211;  // +4.963 dB raw, part +5.132 dB
 
 // Guard on out(111, 2.3) out(011, 2.5) / (out(111, 2.5) out(011, 2.3))
 localparam int PAIR_SCALE   = 1024;  // denominator of the pair guard

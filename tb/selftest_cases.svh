@@ -86,7 +86,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2787, 2771);
         end
         6: begin
-            set_case("fringe_typical_s2_on", FAULT, 1.20, 4'b1111, 4'b1110, 2831, 2831);
+            set_case("fringe_typical_s2_on", FAULT, 1.20, 4'b1011, 4'b1110, 2831, 2831);
             set_reading(0, 3'b111, 0, 2786, 2752);
             set_reading(1, 3'b011, 1, 2780, 2787);
             set_reading(2, 3'b001, 2, 2767, 2810);
@@ -302,7 +302,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 3500, 3461);
         end
         30: begin
-            set_case("fringe_slow_hot_good", GOOD, 1.08, 4'b0001, 4'b0000, 2985, 2985);
+            set_case("fringe_slow_hot_good", GOOD, 1.08, 4'b0000, 4'b0000, 2985, 2985);
             set_reading(0, 3'b111, 0, 2946, 2950);
             set_reading(1, 3'b011, 1, 2934, 2950);
             set_reading(2, 3'b001, 2, 2933, 2947);
@@ -320,7 +320,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2946, 2971);
         end
         32: begin
-            set_case("fringe_slow_hot_s0_on", FAULT, 1.08, 4'b1001, 4'b1000, 2985, 2985);
+            set_case("fringe_slow_hot_s0_on", FAULT, 1.08, 4'b1000, 4'b1000, 2985, 2985);
             set_reading(0, 3'b111, 0, 2946, 2950);
             set_reading(1, 3'b011, 1, 2934, 2950);
             set_reading(2, 3'b001, 2, 2933, 2947);
@@ -338,7 +338,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2946, 2976);
         end
         34: begin
-            set_case("fringe_slow_hot_s1_on", FAULT, 1.08, 4'b1101, 4'b1100, 2985, 2985);
+            set_case("fringe_slow_hot_s1_on", FAULT, 1.08, 4'b1100, 4'b1100, 2985, 2985);
             set_reading(0, 3'b111, 0, 2946, 2950);
             set_reading(1, 3'b011, 1, 2934, 2950);
             set_reading(2, 3'b001, 2, 2927, 2983);
@@ -383,7 +383,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2944, 2943);
         end
         39: begin
-            set_case("fringe_slow_hot_2g5_raised", LIMIT, 1.08, 4'b0011, 4'b0010, 2985, 2985);
+            set_case("fringe_slow_hot_2g5_raised", LIMIT, 1.08, 4'b0010, 4'b0010, 2985, 2985);
             set_reading(0, 3'b111, 0, 2946, 2950);
             set_reading(1, 3'b011, 1, 2925, 2776);
             set_reading(2, 3'b001, 2, 2933, 2947);
@@ -392,7 +392,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2944, 2734);
         end
         40: begin
-            set_case("fringe_slow_hot_2g5_lowered", LIMIT, 1.08, 4'b0011, 4'b0010, 2985, 2985);
+            set_case("fringe_slow_hot_2g5_lowered", LIMIT, 1.08, 4'b0010, 4'b0010, 2985, 2985);
             set_reading(0, 3'b111, 0, 2946, 2950);
             set_reading(1, 3'b011, 1, 2934, 2970);
             set_reading(2, 3'b001, 2, 2933, 2947);
@@ -401,7 +401,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2944, 2967);
         end
         41: begin
-            set_case("fringe_slow_hot_3g5_raised", LIMIT, 1.08, 4'b0101, 4'b0100, 2985, 2985);
+            set_case("fringe_slow_hot_3g5_raised", LIMIT, 1.08, 4'b0100, 4'b0100, 2985, 2985);
             set_reading(0, 3'b111, 0, 2946, 2950);
             set_reading(1, 3'b011, 1, 2934, 2950);
             set_reading(2, 3'b001, 2, 2942, 2776);
@@ -410,7 +410,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2944, 2943);
         end
         42: begin
-            set_case("fringe_slow_hot_3g5_lowered", LIMIT, 1.08, 4'b0101, 4'b0100, 2985, 2985);
+            set_case("fringe_slow_hot_3g5_lowered", LIMIT, 1.08, 4'b0100, 4'b0100, 2985, 2985);
             set_reading(0, 3'b111, 0, 2946, 2950);
             set_reading(1, 3'b011, 1, 2934, 2950);
             set_reading(2, 3'b001, 2, 2930, 2968);
@@ -419,7 +419,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2944, 2943);
         end
         43: begin
-            set_case("fringe_slow_hot_5g8_raised", LIMIT, 1.08, 4'b1001, 4'b1000, 2985, 2985);
+            set_case("fringe_slow_hot_5g8_raised", LIMIT, 1.08, 4'b1000, 4'b1000, 2985, 2985);
             set_reading(0, 3'b111, 0, 2946, 2950);
             set_reading(1, 3'b011, 1, 2934, 2950);
             set_reading(2, 3'b001, 2, 2933, 2947);
@@ -428,7 +428,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2944, 2943);
         end
         44: begin
-            set_case("fringe_slow_hot_5g8_lowered", LIMIT, 1.08, 4'b1001, 4'b1000, 2985, 2985);
+            set_case("fringe_slow_hot_5g8_lowered", LIMIT, 1.08, 4'b1000, 4'b1000, 2985, 2985);
             set_reading(0, 3'b111, 0, 2946, 2950);
             set_reading(1, 3'b011, 1, 2934, 2950);
             set_reading(2, 3'b001, 2, 2933, 2947);
@@ -572,7 +572,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2717, 2705);
         end
         60: begin
-            set_case("kit_ng_typical_good", GOOD, 1.20, 4'b1001, 4'b0000, 2831, 2831);
+            set_case("kit_ng_typical_good", GOOD, 1.20, 4'b1000, 4'b0000, 2831, 2831);
             set_reading(0, 3'b111, 0, 2808, 2743);
             set_reading(1, 3'b011, 1, 2795, 2732);
             set_reading(2, 3'b001, 2, 2752, 2725);
@@ -590,7 +590,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2811, 2815);
         end
         62: begin
-            set_case("kit_ng_typical_s0_on", FAULT, 1.20, 4'b1001, 4'b1000, 2831, 2831);
+            set_case("kit_ng_typical_s0_on", FAULT, 1.20, 4'b1000, 4'b1000, 2831, 2831);
             set_reading(0, 3'b111, 0, 2808, 2743);
             set_reading(1, 3'b011, 1, 2795, 2732);
             set_reading(2, 3'b001, 2, 2752, 2725);
@@ -608,7 +608,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2811, 2821);
         end
         64: begin
-            set_case("kit_ng_typical_s1_on", FAULT, 1.20, 4'b1101, 4'b1100, 2831, 2831);
+            set_case("kit_ng_typical_s1_on", FAULT, 1.20, 4'b1100, 4'b1100, 2831, 2831);
             set_reading(0, 3'b111, 0, 2808, 2743);
             set_reading(1, 3'b011, 1, 2795, 2732);
             set_reading(2, 3'b001, 2, 2749, 2825);
@@ -653,7 +653,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2809, 2774);
         end
         69: begin
-            set_case("kit_ng_typical_2g5_raised", LIMIT, 1.20, 4'b1011, 4'b0010, 2831, 2831);
+            set_case("kit_ng_typical_2g5_raised", LIMIT, 1.20, 4'b1010, 4'b0010, 2831, 2831);
             set_reading(0, 3'b111, 0, 2808, 2743);
             set_reading(1, 3'b011, 1, 2790, 2587);
             set_reading(2, 3'b001, 2, 2752, 2725);
@@ -662,7 +662,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2809, 2691);
         end
         70: begin
-            set_case("kit_ng_typical_2g5_lowered", LIMIT, 1.20, 4'b1011, 4'b0010, 2831, 2831);
+            set_case("kit_ng_typical_2g5_lowered", LIMIT, 1.20, 4'b1010, 4'b0010, 2831, 2831);
             set_reading(0, 3'b111, 0, 2808, 2743);
             set_reading(1, 3'b011, 1, 2797, 2813);
             set_reading(2, 3'b001, 2, 2752, 2725);
@@ -671,7 +671,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2809, 2821);
         end
         71: begin
-            set_case("kit_ng_typical_3g5_raised", LIMIT, 1.20, 4'b1101, 4'b0100, 2831, 2831);
+            set_case("kit_ng_typical_3g5_raised", LIMIT, 1.20, 4'b1100, 4'b0100, 2831, 2831);
             set_reading(0, 3'b111, 0, 2808, 2743);
             set_reading(1, 3'b011, 1, 2795, 2732);
             set_reading(2, 3'b001, 2, 2756, 2596);
@@ -680,7 +680,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2809, 2774);
         end
         72: begin
-            set_case("kit_ng_typical_3g5_lowered", LIMIT, 1.20, 4'b1101, 4'b0100, 2831, 2831);
+            set_case("kit_ng_typical_3g5_lowered", LIMIT, 1.20, 4'b1100, 4'b0100, 2831, 2831);
             set_reading(0, 3'b111, 0, 2808, 2743);
             set_reading(1, 3'b011, 1, 2795, 2732);
             set_reading(2, 3'b001, 2, 2748, 2813);
@@ -689,7 +689,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2809, 2774);
         end
         73: begin
-            set_case("kit_ng_typical_5g8_raised", LIMIT, 1.20, 4'b1001, 4'b1000, 2831, 2831);
+            set_case("kit_ng_typical_5g8_raised", LIMIT, 1.20, 4'b1000, 4'b1000, 2831, 2831);
             set_reading(0, 3'b111, 0, 2808, 2743);
             set_reading(1, 3'b011, 1, 2795, 2732);
             set_reading(2, 3'b001, 2, 2752, 2725);
@@ -698,7 +698,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2809, 2774);
         end
         74: begin
-            set_case("kit_ng_typical_5g8_lowered", LIMIT, 1.20, 4'b1001, 4'b1000, 2831, 2831);
+            set_case("kit_ng_typical_5g8_lowered", LIMIT, 1.20, 4'b1000, 4'b1000, 2831, 2831);
             set_reading(0, 3'b111, 0, 2808, 2743);
             set_reading(1, 3'b011, 1, 2795, 2732);
             set_reading(2, 3'b001, 2, 2752, 2725);
@@ -842,7 +842,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 3536, 3460);
         end
         90: begin
-            set_case("kit_ng_slow_hot_good", GOOD, 1.08, 4'b1000, 4'b0000, 2985, 2985);
+            set_case("kit_ng_slow_hot_good", GOOD, 1.08, 4'b0000, 4'b0000, 2985, 2985);
             set_reading(0, 3'b111, 0, 2964, 2945);
             set_reading(1, 3'b011, 1, 2949, 2940);
             set_reading(2, 3'b001, 2, 2914, 2931);
@@ -851,7 +851,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2964, 2943);
         end
         91: begin
-            set_case("kit_ng_slow_hot_s0_off", FAULT, 1.08, 4'b1111, 4'b0111, 2985, 2985);
+            set_case("kit_ng_slow_hot_s0_off", FAULT, 1.08, 4'b0111, 4'b0111, 2985, 2985);
             set_reading(0, 3'b111, 0, 2965, 2960);
             set_reading(1, 3'b011, 1, 2948, 2962);
             set_reading(2, 3'b001, 2, 2907, 2977);
@@ -869,7 +869,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2964, 2943);
         end
         93: begin
-            set_case("kit_ng_slow_hot_s1_off", FAULT, 1.08, 4'b1011, 4'b0011, 2985, 2985);
+            set_case("kit_ng_slow_hot_s1_off", FAULT, 1.08, 4'b0011, 4'b0011, 2985, 2985);
             set_reading(0, 3'b111, 0, 2965, 2970);
             set_reading(1, 3'b011, 1, 2949, 2972);
             set_reading(2, 3'b001, 2, 2914, 2931);
@@ -887,7 +887,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2964, 2943);
         end
         95: begin
-            set_case("kit_ng_slow_hot_s2_off", FAULT, 1.08, 4'b1011, 4'b0001, 2985, 2985);
+            set_case("kit_ng_slow_hot_s2_off", FAULT, 1.08, 4'b0011, 4'b0001, 2985, 2985);
             set_reading(0, 3'b111, 0, 2964, 2943);
             set_reading(1, 3'b011, 1, 2949, 2940);
             set_reading(2, 3'b001, 2, 2914, 2931);
@@ -905,7 +905,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2964, 2945);
         end
         97: begin
-            set_case("kit_ng_slow_hot_2g3_raised", LIMIT, 1.08, 4'b1001, 4'b0001, 2985, 2985);
+            set_case("kit_ng_slow_hot_2g3_raised", LIMIT, 1.08, 4'b0001, 4'b0001, 2985, 2985);
             set_reading(0, 3'b111, 0, 2959, 2783);
             set_reading(1, 3'b011, 1, 2949, 2940);
             set_reading(2, 3'b001, 2, 2914, 2931);
@@ -914,7 +914,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2964, 2943);
         end
         98: begin
-            set_case("kit_ng_slow_hot_2g3_lowered", LIMIT, 1.08, 4'b1001, 4'b0001, 2985, 2985);
+            set_case("kit_ng_slow_hot_2g3_lowered", LIMIT, 1.08, 4'b0001, 4'b0001, 2985, 2985);
             set_reading(0, 3'b111, 0, 2964, 2969);
             set_reading(1, 3'b011, 1, 2949, 2940);
             set_reading(2, 3'b001, 2, 2914, 2931);
@@ -923,7 +923,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2964, 2943);
         end
         99: begin
-            set_case("kit_ng_slow_hot_2g5_raised", LIMIT, 1.08, 4'b1010, 4'b0010, 2985, 2985);
+            set_case("kit_ng_slow_hot_2g5_raised", LIMIT, 1.08, 4'b0010, 4'b0010, 2985, 2985);
             set_reading(0, 3'b111, 0, 2964, 2945);
             set_reading(1, 3'b011, 1, 2943, 2783);
             set_reading(2, 3'b001, 2, 2914, 2931);
@@ -932,7 +932,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2964, 2796);
         end
         100: begin
-            set_case("kit_ng_slow_hot_2g5_lowered", LIMIT, 1.08, 4'b1010, 4'b0010, 2985, 2985);
+            set_case("kit_ng_slow_hot_2g5_lowered", LIMIT, 1.08, 4'b0010, 4'b0010, 2985, 2985);
             set_reading(0, 3'b111, 0, 2964, 2945);
             set_reading(1, 3'b011, 1, 2949, 2969);
             set_reading(2, 3'b001, 2, 2914, 2931);
@@ -941,7 +941,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2964, 2970);
         end
         101: begin
-            set_case("kit_ng_slow_hot_3g5_raised", LIMIT, 1.08, 4'b1100, 4'b0100, 2985, 2985);
+            set_case("kit_ng_slow_hot_3g5_raised", LIMIT, 1.08, 4'b0100, 4'b0100, 2985, 2985);
             set_reading(0, 3'b111, 0, 2964, 2945);
             set_reading(1, 3'b011, 1, 2949, 2940);
             set_reading(2, 3'b001, 2, 2917, 2781);
@@ -950,7 +950,7 @@ task automatic load_case(input int index);
             set_reading(5, 3'b011, 0, 2964, 2943);
         end
         102: begin
-            set_case("kit_ng_slow_hot_3g5_lowered", LIMIT, 1.08, 4'b1100, 4'b0100, 2985, 2985);
+            set_case("kit_ng_slow_hot_3g5_lowered", LIMIT, 1.08, 4'b0100, 4'b0100, 2985, 2985);
             set_reading(0, 3'b111, 0, 2964, 2945);
             set_reading(1, 3'b011, 1, 2949, 2940);
             set_reading(2, 3'b001, 2, 2911, 2970);
@@ -1113,57 +1113,57 @@ task automatic load_case(input int index);
         end
         120: begin
             set_case("edge_lower", EDGE, 1.20, 4'b1010, 4'b0000, 4050, 4050);
-            set_reading(0, 3'b111, 0,  150,  378);
-            set_reading(1, 3'b011, 1,  150, 1434);
-            set_reading(2, 3'b001, 2,  150, 2728);
-            set_reading(3, 3'b000, 3,  150, 2131);
-            set_reading(4, 3'b111, 1,  150, 3396);
-            set_reading(5, 3'b011, 0,  150, 3132);
+            set_reading(0, 3'b111, 0,  150,  557);
+            set_reading(1, 3'b011, 1,  150, 1560);
+            set_reading(2, 3'b001, 2,  150, 2793);
+            set_reading(3, 3'b000, 3,  150, 2226);
+            set_reading(4, 3'b111, 1,  150, 3428);
+            set_reading(5, 3'b011, 0,  150, 3177);
         end
         121: begin
             set_case("edge_lower_reversed", EDGE, 1.20, 4'b0101, 4'b0000, 4050, 4050);
-            set_reading(0, 3'b111, 0,  150,  379);
-            set_reading(1, 3'b011, 1,  150, 1433);
-            set_reading(2, 3'b001, 2,  150, 2729);
-            set_reading(3, 3'b000, 3,  150, 2130);
-            set_reading(4, 3'b111, 1,  150, 3396);
-            set_reading(5, 3'b011, 0,  150, 3133);
+            set_reading(0, 3'b111, 0,  150,  558);
+            set_reading(1, 3'b011, 1,  150, 1559);
+            set_reading(2, 3'b001, 2,  150, 2794);
+            set_reading(3, 3'b000, 3,  150, 2225);
+            set_reading(4, 3'b111, 1,  150, 3428);
+            set_reading(5, 3'b011, 0,  150, 3177);
         end
         122: begin
             set_case("edge_upper", EDGE, 1.20, 4'b1010, 4'b0000, 4050, 4050);
-            set_reading(0, 3'b111, 0, 2983,  152);
-            set_reading(1, 3'b011, 1, 2777,  150);
-            set_reading(2, 3'b001, 2, 2543,  152);
-            set_reading(3, 3'b000, 3, 2743,  151);
-            set_reading(4, 3'b111, 1, 2777, 3075);
-            set_reading(5, 3'b011, 0, 2983, 3076);
+            set_reading(0, 3'b111, 0, 3035,  152);
+            set_reading(1, 3'b011, 1, 2840,  152);
+            set_reading(2, 3'b001, 2, 2617,  153);
+            set_reading(3, 3'b000, 3, 2807,  152);
+            set_reading(4, 3'b111, 1, 2840, 3076);
+            set_reading(5, 3'b011, 0, 3035, 3076);
         end
         123: begin
             set_case("edge_upper_reversed", EDGE, 1.20, 4'b0101, 4'b0000, 4050, 4050);
-            set_reading(0, 3'b111, 0, 2983,  151);
-            set_reading(1, 3'b011, 1, 2777,  151);
-            set_reading(2, 3'b001, 2, 2543,  151);
-            set_reading(3, 3'b000, 3, 2743,  152);
-            set_reading(4, 3'b111, 1, 2777, 3076);
-            set_reading(5, 3'b011, 0, 2983, 3076);
+            set_reading(0, 3'b111, 0, 3035,  151);
+            set_reading(1, 3'b011, 1, 2840,  153);
+            set_reading(2, 3'b001, 2, 2617,  152);
+            set_reading(3, 3'b000, 3, 2807,  153);
+            set_reading(4, 3'b111, 1, 2840, 3076);
+            set_reading(5, 3'b011, 0, 3035, 3076);
         end
         124: begin
             set_case("pair_edge_inside", EDGE, 1.20, 4'b0000, 4'b0000, 4050, 4050);
             set_reading(0, 3'b111, 0, 2594, 1350);
-            set_reading(1, 3'b011, 1, 2594, 1963);
+            set_reading(1, 3'b011, 1, 2594, 1962);
             set_reading(2, 3'b001, 2, 2594, 2687);
-            set_reading(3, 3'b000, 3, 2594, 2286);
-            set_reading(4, 3'b111, 1, 2594,    1);
-            set_reading(5, 3'b011, 0, 2594, 3007);
+            set_reading(3, 3'b000, 3, 2594, 2287);
+            set_reading(4, 3'b111, 1, 2594,    2);
+            set_reading(5, 3'b011, 0, 2594, 3006);
         end
         125: begin
             set_case("pair_edge_outside", EDGE, 1.20, 4'b0011, 4'b0000, 4050, 4050);
             set_reading(0, 3'b111, 0, 2594, 1350);
-            set_reading(1, 3'b011, 1, 2594, 1963);
+            set_reading(1, 3'b011, 1, 2594, 1962);
             set_reading(2, 3'b001, 2, 2594, 2687);
-            set_reading(3, 3'b000, 3, 2594, 2286);
-            set_reading(4, 3'b111, 1, 2594,    0);
-            set_reading(5, 3'b011, 0, 2594, 3007);
+            set_reading(3, 3'b000, 3, 2594, 2287);
+            set_reading(4, 3'b111, 1, 2594,    1);
+            set_reading(5, 3'b011, 0, 2594, 3006);
         end
         default: begin
             $fatal(1, "no case %0d", index);

@@ -157,8 +157,8 @@ def test_state_folders(tmp_path):
 # ------------------------------------------------------------------------------
 
 def mismatch_folders(place, nominal, samples=10, skip=None):
-    """Mismatch samples with raw_db = 1 + sample / 100 at 2.3 GHz and
-    2 + sample / 100 at 5.8 GHz, and nominal runs with raw_db = 1 and 2."""
+    """Mismatch samples with gain_error_db = 1 + sample / 100 at 2.3 GHz and
+    2 + sample / 100 at 5.8 GHz, and nominal runs with gain_error_db = 1 and 2."""
     for tone in selftest_runs.MISMATCH_BANDS:
         for sample in range(1, samples + 1):
             name = f"typical_band_ghz_{tone}_rf_dbm_-40.0_sample_{sample}"
@@ -166,11 +166,11 @@ def mismatch_folders(place, nominal, samples=10, skip=None):
                 continue
             folder = place / "spec" / "selftest_detector" / name
             folder.mkdir(parents=True)
-            (folder / "post.log").write_text(f"raw_db = {float(tone) // 2 + sample / 100:.6f}\n")
+            (folder / "post.log").write_text(f"raw_db = 5.0\ngain_error_db = {float(tone) // 2 + sample / 100:.6f}\n")
     make_points(nominal, ALL)
     for tone, raw in (("2.3", 1.0), ("5.8", 2.0), ("3.5", 9.0)):
         (nominal / "spec" / "selftest_detector" / f"typical_band_ghz_{tone}_rf_dbm_-40.0" / "post.log") \
-            .write_text(f"raw_db = {raw:.6f}\n")
+            .write_text(f"raw_db = 5.0\ngain_error_db = {raw:.6f}\n")
     for tone, raw in (("2.3", 7.0), ("5.8", 8.0)):
         (nominal / "spec" / "selftest_detector" / f"typical_band_ghz_{tone}_rf_dbm_-25.0" / "post.log") \
             .write_text(f"raw_db = {raw:.6f}\n")
@@ -181,10 +181,10 @@ def test_mismatch_rows(tmp_path):
     table = selftest_runs.mismatch_rows(tmp_path / "mismatch", tmp_path / "nominal")
     values = {(row[4], row[6]): row[7] for row in table}
     assert len(table) == 22
-    assert values[("2.3", "raw_db_sample_0")] == 1.0
-    assert values[("5.8", "raw_db_sample_0")] == 2.0
-    assert values[("2.3", "raw_db_sample_7")] == pytest.approx(1.07)
-    assert values[("5.8", "raw_db_sample_10")] == pytest.approx(2.10)
+    assert values[("2.3", "gain_error_db_sample_0")] == 1.0
+    assert values[("5.8", "gain_error_db_sample_0")] == 2.0
+    assert values[("2.3", "gain_error_db_sample_7")] == pytest.approx(1.07)
+    assert values[("5.8", "gain_error_db_sample_10")] == pytest.approx(2.10)
     assert all(row[:3] == ["fringe", "typical", selftest_runs.MISMATCH] and row[5] == -40 for row in table)
 
 

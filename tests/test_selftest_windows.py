@@ -18,7 +18,7 @@ OWN = {"2.3": 7, "2.5": 3, "3.5": 1, "5.8": 0}
 
 # Every band reads raw 3.0 dB with a good part. The parts at 19.8 to 20.0 dB
 # read 6.0 dB (fringe) and 5.8 dB (kit-ng), and those at 8.0 to 8.2 dB read
-# -4.0 and -3.8 dB. The mismatch samples shift the reading by +0.10 and
+# -4.0 and -3.8 dB. The mismatch samples shift the gain error by +0.10 and
 # -0.15 dB. The upper edge is 5.8 - 0.15 dB, floor(1024 10^0.565) = 3760,
 # where 3892 would leave the shift out and 4030 put it on the passing side.
 # The lower edge is -3.8 + 0.15 dB, ceil(1024 10^-0.365) = 442.
@@ -60,8 +60,8 @@ def table(skip=None, extra=()):
                 for name, value in figures.items():
                     rows.append([netlist, "typical", "selftest_parts", OWN[tone], tone, -25, f"{part}_{name}", value])
     for tone in ("2.3", "5.8"):
-        for sample, raw in enumerate((3.0, 3.1, 2.85)):
-            rows.append(["fringe", "typical", "detector_mismatch", OWN[tone], tone, -40, f"raw_db_sample_{sample}", raw])
+        for sample, raw in enumerate((0.05, 0.15, -0.1)):
+            rows.append(["fringe", "typical", "detector_mismatch", OWN[tone], tone, -40, f"gain_error_db_sample_{sample}", raw])
     for row in [*rows, *extra]:
         text = ",".join(str(field) for field in row)
         if skip is None or skip not in text:
@@ -144,7 +144,7 @@ def test_worst_part_taken_in_either_order(tmp_path):
     (lambda text: text.replace(",-40,", ",-30,", 1), "level"),
     (lambda text: text.replace(",6.0\n", ",6.0.1\n", 1), "not a number"),
     (lambda text: text.replace("inside_upper_raw_db,5.8", "inside_upper_raw_db,5.9"), "10 log10"),
-    (lambda text: "\n".join(line for line in text.splitlines() if "raw_db_sample_0" not in line) + "\n",
+    (lambda text: "\n".join(line for line in text.splitlines() if "gain_error_db_sample_0" not in line) + "\n",
      "nominal"),
     (lambda text: "\n".join(line for line in text.splitlines() if "detector_mismatch" not in line) + "\n",
      "no detector mismatch"),

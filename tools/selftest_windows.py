@@ -172,16 +172,18 @@ def part(data, point, tone, name):
 
 
 def mismatch(data):
-    """Greatest shift of the raw reading of a mismatch sample from the
-    nominal run, over the bands of the mismatch run."""
+    """Greatest shift of the detector's gain error (the figure of the row
+    detector_gain_mismatch) of a mismatch sample from the nominal run, over
+    the bands of the mismatch run. The amplifier's own mismatch moves S21
+    and the pin ratio together, so only the detector's error enters."""
     shifts = []
     for tone in TONES:
         runs = {key[5]: value for key, value in data.items() if key[1] == MISMATCH and key[3] == tone}
         if not runs:
             continue
-        if "raw_db_sample_0" not in runs or len(runs) < 2:
+        if "gain_error_db_sample_0" not in runs or len(runs) < 2:
             raise WindowError(f"the mismatch run at {tone} GHz lacks its nominal run or its samples")
-        shifts += [abs(value - runs["raw_db_sample_0"]) for name, value in runs.items()]
+        shifts += [abs(value - runs["gain_error_db_sample_0"]) for name, value in runs.items()]
     if not shifts:
         raise WindowError("the readings hold no detector mismatch run")
     return max(shifts)
