@@ -244,9 +244,11 @@ The module's parameters are listed below.
      - Bound on each edge of rf_ack, for the tester's source to switch
 
 The loaded DET time constant is 8.9 ns at slow_cold with the 1 pF pin load
-(detector bench), so 9 time constants are 80 ns. The detector bench also
-lets the detector start for 160 ns after TEST rises before it reads the
-tone-off level. SETTLE covers both.
+(detector bench), so 9 time constants are 80 ns. The detector also needs
+about 160 ns (18 time constants) after TEST rises before its tone-off level
+holds, because its drain falls 0.5 V at turn-on. The detector benches start
+with TEST high in the operating point and so leave that start out. SETTLE
+covers both.
 
 The constants of rtl/selftest_windows.svh are listed below. They are
 generated, and their values stand in section 7.
@@ -300,8 +302,8 @@ abs(S21)^2 times the source power, so D is the separation in S21,
 [S21(111, 2.3) - S21(111, 2.5)] - [S21(011, 2.3) - S21(011, 2.5)]. The input
 changes are left out, because the input match moves with the tank state
 through the cascode. A separation in gain readings, dout/din, would carry
-that shift, which took 0.90 dB off it at fast_cold in the runs of section
-7.2. The pair check passes when
+that shift, which took 0.71 dB off it at fast_cold on the fringe netlist
+in the runs of section 7.2. The pair check passes when
 
 out_a x out_d x PAIR_SCALE >= PAIR_GUARD x out_b x out_c,
 
@@ -327,7 +329,7 @@ accumulator and halves it with an arithmetic shift. The bits that drop out
 below the accumulator are final, so its sign at the end of a pass is the
 sign of the whole sum of products, which is what each check compares with
 0. The accumulator therefore needs only two bits above the largest factor,
-15 bits with the constants of section 7. The passes are listed below, with
+14 bits with the constants of section 7. The passes are listed below, with
 din and dout as in section 6 and ad and bc the pair products out_a x out_d
 and out_b x out_c.
 
@@ -379,54 +381,112 @@ answers and is then dropped, as in the ADC handshake.
 7.1 Derivation
 --------------
 
-The reading is abs(V(out)/V(in)) at the pins, not S21. With a 50 ohm source
-and load, S21 is the pins ratio plus 20 log10 abs(1 + S11). The reading also
-compresses at the -25 dBm self-test tone, and the detector pair reads the
-pins ratio with a residual error. For each band and corner the offset of the
-raw reading 10 log10(dout/din) from S21 is therefore
+Each band's window is set from parts trimmed to just inside the gain limits,
+not from the good part's own reading. A part with more gain compresses more
+at the -25 dBm self-test tone, so its reading falls against its S21, and an
+edge spread from good parts lets such a part through.
 
-offset = raw_db at -25 dBm - S21
+benches/limit_parts.py trims a copy of the amplifier on one knob, in four
+stages. Below trim 0 the knob sets Lt's Q to 10^(1 + trim), so trim 0 is the
+product. From trim 0 to 1, at a Q of 10, Lt moves linearly from its own
+inductance to (f_peak/f_band)^2 times it, which puts the tank peak at the
+band centre. f_peak comes from one run of benches/tank.sp on the product at
+the same band, corner and netlist. From trim 1 to 3 Lt's Q rises to
+10^trim at that inductance. From trim 3 to 4 the switches that are on in
+the band widen linearly up to four times their own width, with their
+junctions, in a copy of the netlist. The knob runs from -1.5 to 4, and Lt's
+changes reach the benches through the parameters lt_scale and qt of
+lna_top.
 
-= - 20 log10 abs(1 + S11) + residual at -40 dBm + compression from -40 to
--25 dBm + conversion ratio.
+Each stage is needed somewhere. A tank a few percent off its band centre
+caps the impedance there near omega Lt/(2 delta) whatever the Q, which
+matters at fast_cold and on the kit-ng netlist, where the tank sits high.
+With a lossless Lt the on-resistance of the switches is the main loss of
+the tank in the states that have them on.
 
-tools/selftest_windows.py takes S21 and the match term from the states bench
-(section 8) and raw_db from the detector bench at -25 dBm, both at the four
-corners. The conversion ratio typed into the detector bench cancels, since
-the window is set on the raw ratio. Each change is read to within one code,
-so the raw ratio may read high or low by the quantization at the band's
-input change and at the ratio of the limit. A band's lower raw limit is the
-least value that, at every corner, lies at least 8 dB plus the offset plus
-the upward quantization. Its upper raw limit is the greatest value that, at
-every corner, lies at most 20 dB plus the offset less the downward
-quantization. A part with S21 outside 8 to 20 dB therefore fails at every
-corner. Both limits are then rounded inward to multiples of 1/1024.
+A scan of 14 trims from -1.5 to 4, at every corner and band on both
+extracted netlists, checked the knob on commit 353d854. It was a command
+bench around the search's own sparam runs, run with signoff sim and not
+kept in the project. S21 at the greatest trim was at least 20.64 dB (5.8 GHz
+at slow_hot on the fringe netlist, where no switch is on), and at the least
+trim at most -5.25 dB (5.8 GHz at fast_cold on the kit-ng netlist). S21
+rose along the knob except in the centring stage where the tank sits below
+its band centre. There it fell by up to 0.19 dB, at 11.3 to 15.8 dB of S21.
+Those falls lie outside every search range, and the search fails on any
+fall that spans one.
 
-The S21 range that is sure to pass at every corner is narrower than 8 to 20
-dB by the spread of the offset over the corners, the quantization at the
-limits and the rounding. This is the guard band left in each band.
+A bisection on the trim, with a bound of 24 sparam runs, finds four parts in
+each band, at each corner and on each netlist, with S21 from
+benches/sparam.sp at the band centre in these ranges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - S21
+     - Use
+   * - inside_upper
+     - 19.8 to 20.0 dB
+     - sets the upper edge
+   * - raised
+     - 20.0 to 20.5 dB
+     - must fail
+   * - inside_lower
+     - 8.0 to 8.2 dB
+     - sets the lower edge
+   * - lowered
+     - 7.5 to 8.0 dB
+     - must fail
+
+Each part is read by benches/detector.sp at -25 dBm. The upper edge of a
+band lies below the least raw reading 10 log10(dout/din) of its inside_upper
+parts over the corners and both netlists (fringe and kit-ng), and the lower
+edge above the greatest raw reading of its inside_lower parts. Each edge is
+moved by the greatest shift of the raw reading of a mismatch sample from the
+nominal run, on the reject side, and rounded to the reject side as a
+multiple of 1/1024. The mismatch comes from 10 fixed-seed samples of the
+detector deck at typical, 2.3 and 5.8 GHz and -40 dBm. A part at or beyond
+the S21 of the worst limit part therefore fails at every corner, and a part
+between that S21 and the limit may fail as well. That loss is the price of
+the rule. A good part fails too wherever its reading lies beyond the worst
+limit part's reading on the other bound or at another corner, which section
+7.2 lists.
+
+The guard of a band is the least distance of a good part's reading inside
+its window, over the corners and both netlists. The S21 range sure to pass
+is found by a straight line through the good part's and the limit part's
+(S21, raw) at each corner and netlist. The row window_reject_margin repeats
+the raised and lowered parts in CI on the netlist under judgement and holds
+their distance outside the window at 0 dB or more.
 
 The pair guard lies halfway in dB between the least separation of a good
-part and the greatest separation of a stuck S2 over the corners, each taken
-from the testbench codes (section 9) with one code of error on each of the
-four output changes.
-
-Two terms are not in these runs. The mismatch between the two detectors
-needs mismatch samples, which these runs don't take. The row
-detector_gain_mismatch of signoff/alolna4.toml holds it at -40 dBm, and it
-comes off the guard band. The compression is taken at each corner's own
-gain, so a part with more gain drives the output detector harder and reads
-lower than this model says. The upper limit holds for such a part only while
-that extra compression stays within the upper guard band.
+part and the greatest separation of a stuck S2, over the corners and both
+netlists, each taken from the testbench codes (section 9) with one code of
+error on each of the four output changes.
 
 7.2 Figures
 -----------
 
 The tables of this section are generated by ``make selftest-runs``, which
-runs the states and detector benches at the four corners through
-tools/selftest_runs.py into tb/selftest_readings.csv, and then
+runs the states and detector benches and the limit parts on both netlists
+through tools/selftest_runs.py into tb/selftest_readings.csv, and then
 tools/selftest_windows.py. ``make selftest-windows`` runs the second step
-alone on the recorded table.
+alone on the recorded table. The record below is ``make selftest-runs
+RUNS_JOBS=5`` on commit 16f97ef, on the extracted core and buffer of both
+fringe bounds at the four corners. It took 22.5 minutes on five cores.
+
+Every raised and lowered part fails its own band at every corner on both
+netlists, by at least the reject margin below. The windows also fail good
+parts in the 2.3, 2.5 and 5.8 GHz bands, because the reading's offset from
+S21 differs between the two bounds by more than the window leaves. At
+2.3 GHz the input pin of the kit-ng netlist carries 20 log10 abs(1 + S11)
+of -2.15 to -2.80 dB against -0.15 to +0.21 dB on the fringe netlist, so a
+kit-ng part reads 2.4 to 2.9 dB higher at the same S21. At 5.8 GHz the
+kit-ng good parts have 17.3 to 18.6 dB of S21. They read above, or within
+the mismatch shift of, the fringe netlist's 19.9 dB part at slow_hot, whose
+reading the -25 dBm tone compresses by 1.5 dB more than a good part's. The
+mismatch shift of 0.385 dB on each edge adds to both. The testbench lists
+each failing good part as a miss (section 9).
 
 .. include:: selftest_windows.rst
 
@@ -444,36 +504,17 @@ PAIR_GUARD and PAIR_SCALE from rtl/selftest_windows.svh and prints the guard
 in dB as pair_guard_db, and pair_separation_db less the guard as
 pair_margin_db. It fails when the include, either constant or pair.txt is
 missing or garbled. tools/selftest.toml holds the deck and its post script
-as the bench states, and the detector deck as selftest_detector, under a
-name that no row uses.
+as the bench states, the detector deck as selftest_detector, under a name
+that no row uses, and the limit parts of section 7.1 as selftest_parts. The
+kit-ng runs take the same benches with the kit-ng core and buffer (-D core
+and -D buffer).
 
-The pair margins are listed below. They come from ``signoff sim
-tools/selftest.toml states`` at the four corners, run on the netlists of
-section 7.2 after its guard was generated.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - pair_separation_db
-     - pair_guard_db
-     - pair_margin_db
-   * - typical
-     - 3.451 dB
-     - 1.315 dB
-     - 2.136 dB
-   * - slow_cold
-     - 2.627 dB
-     - 1.315 dB
-     - 1.312 dB
-   * - slow_hot
-     - 2.318 dB
-     - 1.315 dB
-     - 1.003 dB
-   * - fast_cold
-     - 2.562 dB
-     - 1.315 dB
-     - 1.248 dB
+The pair separation of each corner and netlist is listed against the guard
+in the generated tables of section 7.2. In that record the least
+separation of a good part is 2.331 dB (fringe netlist, slow_hot), and the
+greatest of a stuck S2 with one code of error on each output change is
+0.760 dB, against a guard of 1.252 dB (PAIR_GUARD 1366). The pair_margin
+row repeats the check in CI on the netlist under judgement.
 
 A stuck switch replaces its bit of the commanded code. The table below gives
 the state that each stuck switch leaves in each reading. A reading whose
@@ -538,8 +579,10 @@ state differs from the commanded one is read in a wrong state.
 tb/selftest_tb.sv tests the sequencer with its default parameters around
 behavioural models of the amplifier and detectors, the ADC and the tester. The
 ADC codes of each reading come from tb/selftest_cases.svh, which
-tools/selftest_windows.py generates from the recorded runs. For each corner it
-holds the good part and each of the six stuck switches. A state read at a tone
+tools/selftest_windows.py generates from the recorded runs. For each corner
+and netlist it holds the good part, each of the six stuck switches, and the
+raised and the lowered part of each band, which take their own readings in
+their band. A state read at a tone
 takes the good band's two changes at that tone and corner. Its output change
 is moved by its small-signal S21 against that of the good band's state, and
 its input change by its match term, 20 log10 abs(1 + S11), in the same way.
@@ -563,11 +606,14 @@ each reading in order, that band is valid before rf_req rises and steady
 until rf_ack falls, the ownership of EN and TEST, the ADC handshake and
 select, at least 400 ns of settling before every code, the order of the four
 codes of a reading, and that the tone is only on for a listed state and
-tone. A good part at a corner must pass. A stuck switch must fail the part,
-and the 3.5 and 5.8 GHz bands must pass where their own state is right. A
-stuck switch that leaves a band read in a wrong state unflagged is counted
-and listed as a miss, since the sequencer then does as its checks say. The
-other cases and their expected results are listed below.
+tone. A stuck switch must fail the part, and the 3.5 and 5.8 GHz bands must
+pass where their own state is right, unless the good part of the same
+corner and netlist fails them as well. A raised or lowered part must fail
+the part. A good part that fails, a stuck switch that leaves a band read in
+a wrong state unflagged, and a limit part that does not fail its own band
+or fails a band that its good part passes (beyond the other pair band) are
+counted and listed as misses, since the sequencer then does as its checks
+say. The other cases and their expected results are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -641,15 +687,15 @@ judge_failures, which the row selftest_judge of signoff/alolna4.toml holds
 at 0.
 
 On the cases generated from the runs of section 7.2, ``make selftest``
-(tb/run_selftest.sh, Icarus 13) on commit b692d89 printed failures = 0
-over 1435 checks, unknown_outputs = 0, and judge_failures = 0 over 12348
-window and 2572 pair judgements, in about 6 s. Its misses line counted 1,
-the stuck-switch case that the catch table of section 7.2 lists with a band
-left unflagged. The same script is the selftest bench of
-signoff/alolna4.toml. Synthesis with ``yosys -p "read_slang -I rtl
-rtl/selftest_seq.sv rtl/selftest_judge.sv; synth -top selftest_seq;
-stat"`` (Yosys 0.69) on the same commit gave 1076 generic cells, 128 of
-them flops, and no latch.
+(tb/run_selftest.sh, Icarus 13) on commit 23d3a10 printed failures = 0
+over 4119 checks, unknown_outputs = 0, and judge_failures = 0 over 12348
+window and 2572 pair judgements, in about 7 s. Its misses line counted 8:
+the five good parts that section 7.2 lists as failing, and the three
+stuck-switch cases that its catch table lists with a band left unflagged.
+The same script is the selftest bench of signoff/alolna4.toml. Synthesis
+with ``yosys -p "read_slang -I rtl rtl/selftest_seq.sv
+rtl/selftest_judge.sv; synth -top selftest_seq; stat"`` (Yosys 0.69) on the
+same commit gave 1072 generic cells, 127 of them flops, and no latch.
 
 tests/faults/reversed_band_fail.patch is a planted fault that reverses the
 band_fail bits of the own readings. Applied to a copy of the project, it
@@ -678,7 +724,9 @@ multi-input gates among them, and the total of the flow's own elapsed table
 (flow_seconds).
 
 The run below is ``FLOW_CORES=2 sh flow/run.sh`` on commit b692d89, with
-the RTL and generated constants of this document. The flow's elapsed table
+the RTL and the generated constants of that commit. The windows of section 7
+have changed since, which narrows the accumulator by one bit, and the flow
+has not been run on them. The flow's elapsed table
 totalled 137 s, and the script took 2 min 52 s.
 
 .. list-table::

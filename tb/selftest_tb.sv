@@ -18,6 +18,7 @@ module selftest_tb;
     localparam int  GOOD      = 0;       // case kinds of selftest_cases.svh
     localparam int  FAULT     = 1;
     localparam int  EDGE      = 2;
+    localparam int  LIMIT     = 3;
 
     // Floor, windows and pair guard of the sequencer
     `include "selftest_windows.svh"
@@ -93,7 +94,7 @@ module selftest_tb;
     string      run_name;
     int         run_kind;
     logic [3:0] run_expect;                 // band_fail of the reference judgement
-    logic [3:0] run_wrong;                  // bands read in a state other than their own
+    logic [3:0] run_wrong;                  // bands read in a wrong state, or a limit part's band
     bit         ibias_open;
     bit         test_dead;
     bit         tone_missing;
@@ -561,11 +562,15 @@ module selftest_tb;
     // Cases
     // ==========================================================================
     // Run cases come from selftest_cases.svh: each corner's good part, its six
-    // stuck switches, and the window and pair edges. A stuck switch must fail
-    // the part. A band read in a wrong state that still passes is counted as
-    // a miss of the method and listed, since the sequencer did as judged.
-    int    misses = 0;
-    string missed [$];
+    // stuck switches, its parts just outside 8 and 20 dB in each band, and the
+    // window and pair edges. A stuck switch must fail the part. A good part
+    // that fails, or a band read in a wrong state that still passes, is
+    // counted as a miss of the method and listed, since the sequencer did as
+    // judged. The bands that a corner's good part fails are its own misses,
+    // so the stuck switches and limit parts that follow it may fail them too.
+    int         misses = 0;
+    string      missed [$];
+    logic [3:0] good_fail = 4'b0000;
 
     task automatic case_run(input int index);
         string      name;
@@ -578,11 +583,27 @@ module selftest_tb;
         run_case(name, run_expect, 1'b0, STEPS, 0);
         case_name = name;
         if (kind == GOOD) begin
-            check(pass === 1'b1, "good: a good part passes at its corner");
+            good_fail = band_fail;
+            if (pass !== 1'b1) begin
+                misses++;
+                missed.push_back($sformatf("%s: a good part fails, band_fail %b", name, band_fail));
+            end
+        end
+        // A limit part lies just outside 8 or 20 dB in the band that run_wrong
+        // names, with every other band good. The pair and cross checks judge
+        // both pair bands, so either may fail with the other.
+        if (kind == LIMIT) begin
+            logic [3:0] allowed;
+            allowed = wrong | (((wrong & 4'b0011) != 4'b0000) ? 4'b0011 : 4'b0000) | good_fail;
+            check(pass === 1'b0, "limit: a part outside 8 to 20 dB fails");
+            if ((band_fail & wrong) == 4'b0000 || (band_fail & ~allowed) != 4'b0000) begin
+                misses++;
+                missed.push_back($sformatf("%s: band_fail %b, expected %b", name, band_fail, wrong));
+            end
         end
         if (kind == FAULT) begin
             check(pass === 1'b0, "caught: a stuck switch fails the part");
-            check((band_fail & ~wrong & 4'b1100) == 4'b0000,
+            check((band_fail & ~wrong & ~good_fail & 4'b1100) == 4'b0000,
                   "good_bands: 3.5 and 5.8 GHz bands in their own state pass");
             if ((band_fail & wrong) != wrong) begin
                 misses++;
@@ -661,7 +682,7 @@ module selftest_tb;
 
     initial begin
         set_defaults();
-        check(run_name == "typical_good", $sformatf("cases: case 0 is %s, not typical_good", run_name));
+        check(run_kind == GOOD, $sformatf("cases: case 0 is %s, not a good part", run_name));
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         repeat (3) @(negedge clk);
