@@ -343,12 +343,11 @@ with the same seed are not the same part.
 
 Each detector reading is the change of its DC output, against VDD, between
 the tone off and the tone on. The gain reading is 10 log10 of the ratio of
-the output and input readings less one conversion ratio, -11.8171 dB, taken
+the output and input readings less one conversion ratio, -11.8173 dB, taken
 by the calibration run at typical in the 3.5 GHz band with the extracted
-core and buffer (make calibrate: raw_db -0.025344, pins_db 11.791785,
-circuit of commit 0f1de0a). The output tap
-divides about 12 dB more than the input tap, and the ratio absorbs that
-difference.
+core and buffer (make calibrate: raw_db 1.614554, pins_db 13.431829,
+circuit of commit d720090, fringe netlist). The output tap divides about
+12 dB more than the input tap, and the ratio absorbs that difference.
 
 The detector rows are in the table of section 4. Each DET pin settles into
 its 1 pF load with a time constant of at most 8.9 ns (slow_cold, schematic
@@ -423,30 +422,42 @@ separated further.
 ------------------------------------------
 
 A part is checked band by band with one CW source and a DC voltmeter on
-DET_IN, DET_OUT and VDD. Each reading is taken as follows.
+DET_IN, DET_OUT and VDD, with the rules of the self-test sequencer of
+section 8. Every reading is taken at the self-test tone, the band centre at
+-25 dBm available at RFIN, as follows.
 
 1. Apply VDD and the 50 uA IBIAS, set EN[2:0] for the state and raise TEST.
 2. With the source off, wait 1 us and read VDD less each DET pin.
-3. Turn the source on at the tone and level, wait 1 us and read again.
+3. Turn the source on at the tone, wait 1 us and read again.
 4. Each detector change is the difference between steps 2 and 3.
 
-In each band the state is the band's own code and the tone its centre at
--40 dBm available at RFIN. The gain reading is 10 log10 of the output
-change over the input change, plus 11.82 dB, and S21 is the gain reading
-plus 20 log10 abs(1 + S11), with the part's characterized S11 in that band.
+Each band is read in its own state at its own centre. It passes when its
+input change is at least 8 VDD/4096 and the ratio of its output change to
+its input change lies between LOWER/1024 and UPPER/1024 of that band
+(section 8.1). The same windows serve the sequencer and the tester, and no
+reading is taken at any other level.
 
-A stuck band switch is found with two more readings at the same source
-level: EN = 111 at the 2.5 GHz tone and EN = 011 at the 2.3 GHz tone. With
-out(code, tone) the output change of each reading, the pair separation is
+A stuck band switch is found with two more readings: EN = 111 at the
+2.5 GHz tone and EN = 011 at the 2.3 GHz tone. With out(code, tone) the
+output change of each reading, the pair separation is
 10 log10 [out(111, 2.3) out(011, 2.5) / (out(111, 2.5) out(011, 2.3))],
-which must be at least the pair guard of section 8. The source power at a
-tone cancels in each factor, so only the output changes are needed. A
-switch stuck in the other states moves a band out of its gain window
-(section 8 gives which check catches each fault).
+which must be at least the pair guard of section 8.1 (1366/1024, or
+1.252 dB). The 2.3 and 2.5 GHz bands both fail when it is not. A switch
+stuck in the other states moves a band out of its window (section 8.1
+gives which check catches each fault).
 
-At -40 dBm the least input change over the corners is about 0.4 mV, so the
-voltmeter must resolve about 10 uV. The self-test sequencer of section 8
-uses -25 dBm, where the changes are about 30 times larger.
+The source power cancels in each factor of the pair separation only if it
+repeats between the two readings at one tone, and any change of it between
+them enters the separation in full. The guard leaves 0.49 dB on either
+side after one ADC code of error on each change (section 8.1). A tester
+keeps within that when its source repeats its power within 0.15 dB between
+two readings at one tone, which costs at most 0.3 dB over the two tones,
+and its voltmeter reads each DET pin within 20 uV. The least output change
+of the four pair readings is 4.56 mV (fringe netlist, slow_hot,
+EN = 111 at 2.5 GHz, from the record behind section 8.1), so the voltmeter
+costs at most 0.04 dB a change and 0.15 dB over the four. Within one
+window reading the source must not move between the reads of DET_IN and
+DET_OUT, since that change enters the ratio in full.
 
 8 Self-Test Sequencer
 =====================
