@@ -1134,3 +1134,78 @@ configuration. A larger Ld (5.25 nH with Lg 4.6 nH and Ls 0.9 nH gave a
 worst S11 of -8.06 dB over both bounds and corners in the second grid of
 note 9.2) would raise the input impedance at 2.3 GHz. It was not run
 through the detector.
+
+10 Self-Test Windows from Limit Parts
+=====================================
+
+10.1 A gain knob that stopped short of 20 dB
+--------------------------------------------
+
+The first knob for the limit parts raised Lt's Q and then M1's current
+through a wider replica feed. It stopped at 19.85 dB at typical, 3.5 GHz,
+and near 15.5 dB at slow_hot, 2.3 GHz. With the tank a few percent off its
+band centre, its impedance at the centre is held near omega Lt / (2 delta)
+whatever the Q. The knob now centres Lt on the band at a Q of 10 first,
+then raises the Q to 1000, and last widens the switches that are on, whose
+on-resistance is the loss left once Lt is nearly lossless. It reaches at
+least 20.64 dB in every band, corner and bound (benches/limit_parts.py,
+commit 353d854). The replica feed was dropped, so lna_bias carries no knob.
+
+10.2 Mismatch taken from the raw reading
+----------------------------------------
+
+The window script first moved each edge by the greatest shift of the raw
+reading dout/din of a mismatch sample, 0.385 dB. That shift carries the
+amplifier's own mismatch, which moves S21 and the pin ratio together and
+is judged by the windows as a real change of gain. The detector's share is
+its gain error, the figure of the row detector_gain_mismatch, whose
+greatest shift is 0.168 dB. The record now keeps the gain error of each
+sample, and the windows were derived again from the same runs.
+
+10.3 Good parts outside the windows
+-----------------------------------
+
+With edges from the limit parts on both bounds, the good kit-ng parts fail
+the 5.8 GHz window at typical, slow_cold and fast_cold (guard -0.857 dB)
+and the 2.5 GHz window at fast_cold (guard -0.354 dB). Two effects add
+up. The input pin term 20 log10 abs(1 + S11) differs between the bounds by
+up to 2.9 dB at 2.3 GHz and 2.4 dB at 2.5 GHz, so at the same S21 a kit-ng
+part reads that much higher. At 5.8 GHz the kit-ng good parts have 17.3 to
+18.6 dB of S21, and the fringe 19.9 dB part at slow_hot is compressed by
+the -25 dBm tone about 2.4 dB more than an 8 dB part, so it reads below
+them. This is not mended and stands in signoff/pending. A fix needs less
+kit-ng gain at 5.8 GHz, for example a loss that grows with frequency on the
+tank (a resistor in series with XCF), and a match whose phase holds
+abs(1 + S11) alike on both bounds at 2.3 and 2.5 GHz. Both move the drawn
+core or the match and need the record of make selftest-runs again.
+
+10.4 A parameter set before the stimulus file
+---------------------------------------------
+
+The shortened detector bench first set test_from before it included
+benches/stimulus.inc, which then set it back, as in note 2.9. It now
+follows the include.
+
+11 Sequencer Size
+=================
+
+11.1 One-clock products
+-----------------------
+
+The judge with two 12 by 12 multipliers and wide constant products came to
+73427 um2 and 5633 combinational cells, and its detailed routing took 12 of
+the flow's 20.5 minutes on a quiet machine and ran past the 30-minute
+time-out on a loaded one. One serial shift-and-add unit with an LSB-first
+15-bit accumulator now forms every product over 12 to 24 clocks. A first
+MSB-first version with a 36-bit accumulator came to about 25000 um2.
+
+11.2 One-hot states and hold repair
+-----------------------------------
+
+Yosys recoded both state machines one-hot, which added 12 flops, so both
+are held to binary codes. The SDC's 0.25 ns clock uncertainty also applies
+to hold, which is longer than a flop's clock-to-output delay plus one gate,
+so every short path takes a delay cell. Holding each change in place
+through one shared subtractor removed 36 flops and most of that repair, and
+the clock tree built from buf_2 and buf_4 halved its area. The flow gives
+18817 um2 with the windows of note 10 (commit 45f198f).

@@ -368,7 +368,29 @@ below gives each finding with its fix and the run that covers it.
      - Severity
      - Fix or reason for none
      - Covered by
-RV11_ROW
+   * - RV-11
+     - Typical, 2.3 GHz: a copy with RL at l = 140 um and the tank
+       inductor's Q twelve times higher had S21 of 20.29 dB and read raw
+       6.25 dB at -25 dBm, 1.0 dB below UPPER_2G3, so it passed. The
+       windows were spread from good parts, a part with more gain
+       compresses more at the tone, and the detector mismatch sat on the
+       passing side.
+     - Serious
+     - Each edge is set from a part trimmed to just inside the limit
+       (19.8 to 20.0 dB, 8.0 to 8.2 dB) by circuit changes alone (Lt's Q,
+       Lt centred on the band, then the on switches widened), the worst
+       over the four corners and both fringe bounds, moved to the reject
+       side by the detector mismatch (0.168 dB). Every raised (20.0 to
+       20.5 dB) and lowered (7.5 to 8.0 dB) part fails its band at every
+       corner on both bounds, by 0.237 dB at least (make selftest-runs on
+       commit 16f97ef, windows on commit 45f198f). The windows now fail
+       good kit-ng parts at 5.8 GHz (typical, slow_cold, fast_cold) and
+       2.5 GHz (fast_cold), which stand in signoff/pending with their
+       cause: the input pin term differs between the bounds by up to
+       2.9 dB and a 20 dB part compresses at the tone at slow_hot.
+     - Project row window_reject_margin on both bounds in CI; selftest
+       bench with one raised and one lowered case per band, corner and
+       bound; the failing good parts as listed misses.
    * - RV-12
      - Kit-ng netlist: the 5.8 GHz tank lay +8.73 to +11.54 % from its
        band centre, and at fast_cold, 3.5 GHz, the tank was +7.56 % with

@@ -442,10 +442,12 @@ Each part is read by benches/detector.sp at -25 dBm. The upper edge of a
 band lies below the least raw reading 10 log10(dout/din) of its inside_upper
 parts over the corners and both netlists (fringe and kit-ng), and the lower
 edge above the greatest raw reading of its inside_lower parts. Each edge is
-moved by the greatest shift of the raw reading of a mismatch sample from the
-nominal run, on the reject side, and rounded to the reject side as a
-multiple of 1/1024. The mismatch comes from 10 fixed-seed samples of the
-detector deck at typical, 2.3 and 5.8 GHz and -40 dBm. A part at or beyond
+moved by the greatest shift of the detector's gain error (reading less pin
+ratio, the figure of the row detector_gain_mismatch) of a mismatch sample
+from the nominal run, on the reject side, and rounded to the reject side as
+a multiple of 1/1024. The mismatch comes from 10 fixed-seed samples of the
+detector deck at typical, 2.3 and 5.8 GHz and -40 dBm. The amplifier's own
+mismatch moves S21 and the pin ratio together, so it does not enter. A part at or beyond
 the S21 of the worst limit part therefore fails at every corner, and a part
 between that S21 and the limit may fail as well. That loss is the price of
 the rule. A good part fails too wherever its reading lies beyond the worst
@@ -477,16 +479,24 @@ fringe bounds at the four corners. It took 22.5 minutes on five cores.
 
 Every raised and lowered part fails its own band at every corner on both
 netlists, by at least the reject margin below. The windows also fail good
-parts in the 2.3, 2.5 and 5.8 GHz bands, because the reading's offset from
-S21 differs between the two bounds by more than the window leaves. At
-2.3 GHz the input pin of the kit-ng netlist carries 20 log10 abs(1 + S11)
-of -2.15 to -2.80 dB against -0.15 to +0.21 dB on the fringe netlist, so a
-kit-ng part reads 2.4 to 2.9 dB higher at the same S21. At 5.8 GHz the
-kit-ng good parts have 17.3 to 18.6 dB of S21. They read above, or within
-the mismatch shift of, the fringe netlist's 19.9 dB part at slow_hot, whose
-reading the -25 dBm tone compresses by 1.5 dB more than a good part's. The
-mismatch shift of 0.385 dB on each edge adds to both. The testbench lists
-each failing good part as a miss (section 9).
+parts in the 2.5 and 5.8 GHz bands, because the reading's offset from S21
+differs between the two bounds by more than the window leaves. At 2.3 GHz
+the input pin of the kit-ng netlist carries 20 log10 abs(1 + S11) of -2.15
+to -2.80 dB against -0.15 to +0.21 dB on the fringe netlist, so a kit-ng
+part reads 2.4 to 2.9 dB higher at the same S21, and at 2.5 GHz 1.5 to
+2.4 dB. At 5.8 GHz the kit-ng good parts have 17.3 to 18.6 dB of S21. They
+read above the fringe netlist's 19.9 dB part at slow_hot, whose reading the
+-25 dBm tone compresses by about 2.4 dB more than that of an 8 dB part. The
+mismatch shift of 0.168 dB on each edge adds to both. The testbench lists
+each failing good part as a miss (section 9), and signoff/pending lists
+them.
+
+The windows were first derived with the shift of the raw reading of each
+mismatch sample (0.385 dB), which carries the amplifier's own mismatch as
+well as the detector's. The tables below take the detector's gain error
+alone, as the row detector_gain_mismatch does, from the same runs
+(``python3 tools/selftest_runs.py --reread`` and ``make selftest-windows``
+on commit 45f198f).
 
 .. include:: selftest_windows.rst
 
@@ -687,11 +697,13 @@ judge_failures, which the row selftest_judge of signoff/alolna4.toml holds
 at 0.
 
 On the cases generated from the runs of section 7.2, ``make selftest``
-(tb/run_selftest.sh, Icarus 13) on commit 23d3a10 printed failures = 0
-over 4119 checks, unknown_outputs = 0, and judge_failures = 0 over 12348
-window and 2572 pair judgements, in about 7 s. Its misses line counted 8:
-the five good parts that section 7.2 lists as failing, and the three
-stuck-switch cases that its catch table lists with a band left unflagged.
+(tb/run_selftest.sh, Icarus 13) on commit 45f198f printed failures = 0,
+unknown_outputs = 0, and judge_failures = 0 over 12348 window and 2572
+pair judgements, in about 7 s. Its misses line counted 7: the good parts of
+kit-ng typical (5.8 GHz), kit-ng slow_cold (5.8 GHz) and kit-ng fast_cold
+(2.5 and 5.8 GHz), and four stuck-switch cases (S2 stuck on at fringe
+typical and fast_cold and at kit-ng typical and fast_cold) that fail the
+part but leave the 3.5 GHz band unflagged.
 The same script is the selftest bench of signoff/alolna4.toml. Synthesis
 with ``yosys -p "read_slang -I rtl rtl/selftest_seq.sv
 rtl/selftest_judge.sv; synth -top selftest_seq; stat"`` (Yosys 0.69) on the
@@ -855,8 +867,10 @@ The 0.02 ns margin saves about 1200 um2 but leaves under 0.02 ns of routed
 hold slack, so the 0.1 ns margin is kept. Commit 752b0c9 changes only
 comments of the RTL of ed8e4fd, and b692d89 commits the clock buffer
 setting on it. The run on b692d89 repeats the last attempt's figures
-exactly. ``make cosim`` and a sign-off run of the whole configuration were
-not run on these commits.
+exactly. With the windows of section 7.2 the flow (``FLOW_CORES=3 sh
+flow/run.sh`` on commit 45f198f) gave 18817 um2 of standard cells, 1448
+cells (127 flops, 844 multi-input gates), setup slack 36.51 ns, hold slack
+0.098 ns and no route violation in 124 s.
 
 The one-clock judge that came before, with two 12 by 12 multipliers and
 wide constant products, took 69795 um2 of cells in this flow (FLOW_CORES=3,
@@ -876,10 +890,16 @@ clocks after adc_req. ngspice quantizes the selected DET pin, loaded with
 the whole run, so the 2.3 GHz state sees more gain and the 5.8 GHz state
 less than in the sign-off benches.
 
-The run of ``make cosim`` on commit 36e73ac (24 us of transient, extracted
-core and buffer) ended with done and pass high, band_fail 0000 and no
-timeout at 16.1 us. The sequencer read input changes of 50, 64, 73 and 48
-codes and output changes of 106, 95, 69 and 54 codes in the four own
-readings, gain readings of 15.1, 13.5, 11.6 and 12.3 dB, and 58 and 51
-codes (111 at 2.5 GHz) and 52 and 72 codes (011 at 2.3 GHz) in the two
-cross readings, a pair separation of 4.4 dB against the 1.386 dB guard.
+The run of ``make cosim`` on commit dea9ea4 (28 us of transient, extracted
+core and buffer with the whole fringe, the serial judge, and the windows of
+the record of commit 57cc0a3, which the limit-part windows of section 7.2
+later replaced) ended with done and pass high, band_fail 0000 and no
+timeout at 23.8 us, in 28.6 minutes on one core. The sequencer read input
+changes of 45, 56, 58 and 51 codes and output changes of 121, 112, 80 and
+46 codes in the four own readings, raw ratios of +4.30, +3.01, +1.40 and
+-0.45 dB, and 50 and 56 codes (111 at 2.5 GHz) and 44 and 89 codes (011
+at 2.3 GHz) in the two cross readings, a pair separation of 4.34 dB. With
+the windows of section 7.2 the same codes pass in every band (raw windows
+-0.48 to +5.84, -1.95 to +5.08, -4.92 to +4.35 and -3.30 to +4.96 dB)
+and the pair clears the 1.252 dB guard. That judgement is worked from the
+printed codes and was not run.
