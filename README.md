@@ -140,10 +140,10 @@ simulated rows use Magic's own netlist, one device for each finger.
 | `make layout-png` | Renders doc/lna_core_layout.png and doc/out_buffer_layout.png from the built GDS |
 | `make crossings` | Runs the shortest block benches at the crossings in tools/crossings.toml on both fringe bounds, outside CI |
 | `make selftest` | Runs the sequencer's self-checking testbench and its reset test in Icarus |
-| `make selftest-runs` | Runs the states and detector benches at the four corners (about 10 min) and derives the self-test windows, pair guard and testbench cases from them |
+| `make selftest-runs` | Runs the states and detector benches and the parts trimmed to the gain limits at the four corners on both fringe bounds, and the detector mismatch samples (about 23 min on five cores, `RUNS_JOBS=5`), then derives the self-test windows, pair guard and testbench cases from them |
 | `make selftest-windows` | Derives the self-test windows, pair guard and testbench cases again from the recorded runs in tb/selftest_readings.csv |
-| `make flow` | Takes selftest_seq through the stock OpenROAD flow for ihp-sg13g2 and prints its slack and route violations |
-| `make cosim` | Runs selftest_seq in Icarus through d_cosim against the transistor amplifier at typical, its six readings (67 min in the last run, beside other runs) |
+| `make flow` | Takes selftest_seq through the stock OpenROAD flow for ihp-sg13g2 and prints its slack, route violations, standard-cell area and cell count |
+| `make cosim` | Runs selftest_seq in Icarus through d_cosim against the transistor amplifier at typical, its six readings (29 min on one core in the last run) |
 | `make yield` | Model tank yield over 200 mismatch samples at slow_hot and at fast_cold, 1.08 V, and doc/yield.png |
 | `make touchstone` | Writes one .s2p file for each band state at typical into build/touchstone/ |
 | `make plots` | Renders the datasheet's S-parameter, tank and detector curves and prints the S21 derived from the detector reading |
