@@ -1209,3 +1209,51 @@ so every short path takes a delay cell. Holding each change in place
 through one shared subtractor removed 36 flops and most of that repair, and
 the clock tree built from buf_2 and buf_4 halved its area. The flow gives
 18817 um2 with the windows of note 10 (commit 45f198f).
+
+12 CI Budget
+============
+
+The per-bench cost below is read from the run folders of the CI run of
+.ci/run on commit 488d3ea (the time from each run's command file to its
+last output, summed over the runs of a bench), on 8 cores with nothing else
+running. The whole run took 13 min 57 s, of which signoff/alolna4.toml took
+about 9 minutes (spec 506 s, faults 44 s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration and bench
+     - Runs
+     - Seconds
+   * - alolna4 detector
+     - 60
+     - 1624
+   * - alolna4 window_reject
+     - 16
+     - 965
+   * - alolna4 detector_sweep
+     - 4
+     - 329
+   * - alolna4 stability
+     - 16
+     - 184
+   * - alolna4 selftest_flow
+     - 1
+     - 176
+   * - alolna4 function, iip3, tank, yield, model and the rest
+     - 188
+     - 380
+   * - alolna4_kit window_reject
+     - 16
+     - 900
+   * - alolna4_kit stability, model, tank, sparam, noise
+     - 80
+     - 222
+
+The detector runs start in test mode from the operating point and read the
+tone-off level before the tone, which cut each run to about 27 s against
+about 105 s at 3ba63f8 (eight comparison pairs within 0.004 dB of raw_db
+and 0.09 % of din_mv). The two window_reject benches add about 1,900
+core-seconds, and the serial judge brought the flow from 20.5 minutes to
+about 3. The whole of both configurations is about 4,800 core-seconds
+against about 8,100 before.
