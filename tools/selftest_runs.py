@@ -152,11 +152,10 @@ def detector_folders(out, corners=CORNERS):
         match = POINT.match(child.name)
         if not match or match["corner"] not in corners:
             raise measure.MeasureError(f"{child} is not a run of this script")
-        tones = [tone for tone in runs.BANDS if float(tone) == float(match["tone"])]
         level = float(match["level"])
-        if len(tones) != 1 or level not in LEVELS:
+        if level not in LEVELS:
             raise measure.MeasureError(f"{child} is not at a band centre and level of this script")
-        key = (match["corner"], tones[0], int(level))
+        key = (match["corner"], tone_of(match["tone"], child), int(level))
         if key in folders:
             raise measure.MeasureError(f"{child} repeats the run {folders[key]}")
         folders[key] = child
