@@ -41,12 +41,9 @@ xrb1   vb1r   vb1    vss   rhigh w=0.5u l=1.5u b=0               ; 4.7 kohm into
 * ------------------------------------------------------------------------------
 * Cascode gate
 * ------------------------------------------------------------------------------
-
-* M2's gate must stay at AC ground, or it follows the tank through about
-* 100 fF of gate-drain capacitance and M2 degenerates the tank. 2 pF
-* (14 ohm at 5.8 GHz) cost 1.4 dB of S21 in the 5.8 GHz state.
+* The 8 pF decap that holds M2's gate at AC ground sits in lna_core beside
+* M2, so only its DC feed is here.
 xrcas  vdd    vcas   vss   rhigh w=0.5u l=6.8u b=0               ; 20 kohm
-xccas  vcas   vss          cap_cmim w=72u l=72u                  ; 8 pF, 3.4 ohm at 5.8 GHz
 
 * ------------------------------------------------------------------------------
 * Detector bias

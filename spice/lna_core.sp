@@ -4,7 +4,7 @@
 * Fingers are 2 um wide. Junction areas and perimeters follow the kit's own
 * even-finger layout (end diffusions 0.34 um, shared ones 0.38 um), drain inside.
 
-.subckt lna_core gate deg tank vcas en0 en1 en2 vdd vss
+.subckt lna_core gate deg tank vcas decap en0 en1 en2 vdd vss
 
 * ------------------------------------------------------------------------------
 * Cascode
@@ -17,6 +17,13 @@ XM1     casc  gate  deg   vss  sg13_lv_nmos  w=240u l=0.13u ng=120
 * 1.08 V with vcas at vdd. The smaller fixed tank capacitor pays for its drain.
 XM2     tank  vcas  casc  vss  sg13_lv_nmos  w=240u l=0.13u ng=120
 +       as=46.20p   ad=45.6p   ps=290.2u  pd=285.6u
+
+* M2's gate must stay at AC ground, or it follows the tank through about
+* 100 fF of gate-drain capacitance and M2 degenerates the tank. 2 pF
+* (14 ohm at 5.8 GHz) cost 1.4 dB of S21 in the 5.8 GHz state. The decap's
+* top plate has its own pin beside M2's gate pin, so that lna_top can put the
+* drawn lead in series with it as an inductance, which extraction omits.
+XCCAS   decap vss   cap_cmim  w=72u l=72u                        ; 8 pF, 3.4 ohm at 5.8 GHz
 
 * ------------------------------------------------------------------------------
 * Load

@@ -7,10 +7,10 @@
 .include lna_core.sp
 .include lna_bias.sp
 .include out_buffer.sp
-.include rf_detector.sp
+.include det_pair.sp
 
 .subckt lna_top rfin rfout en0 en1 en2 test ibias det_in det_out vdd vss
-+ fq=3.5e9 track=0 qt=10 lt_scale=1
++ fq=3.5e9 track=0 qt=10 lt_scale=1 lead_um=50
 
 * ------------------------------------------------------------------------------
 * Input match
@@ -34,20 +34,19 @@ XCV     vb1   vss   cap_cmim  w=81u    l=81u
 * Lt is 1.35 nH, since the extracted core and buffer with their whole gate
 * fringe put more on the tank than the 5.8 GHz state could take with more.
 XLT     tank  vdd   ind_q10   l={1.35n*lt_scale}  fq={fq}  track={track}  q={qt}
-XCORE   gate  deg   tank  vcas  en0  en1  en2  vdd  vss  lna_core
+XCORE   gate  deg   tank  vcas  decap  en0  en1  en2  vdd  vss  lna_core
+
+* Lead from M2's gate strap to the cascode decap, at 1 nH for each mm of the
+* drawn lead. About 100 pH would put the decap's series resonance at 5.6 GHz,
+* leaving M2's gate inductive above it.
+LCAS    vcas  decap  {lead_um*1p}
 XBUF    tank  rfout vbn   vdd   vss  out_buffer
 XBIAS   ibias test  vb1   vcas  vbn  vbd  vdd  vss  lna_bias
 
 * ------------------------------------------------------------------------------
-* Detector taps
+* Detectors and their taps
 * ------------------------------------------------------------------------------
-* The output tap divides about 12 dB more than the input one, so both
-* detectors see similar drive at the self-test tone.
-XTI     rfin  din   cap_cmim  w=8u     l=8u
-XTO     rfout dout  cap_cmim  w=3.4u   l=3.4u
-XTS     dout  vss   cap_cmim  w=5.6u   l=5.6u
-XDETI   din   vbd   det_in   vdd  vss  rf_detector
-XDETO   dout  vbd   det_out  vdd  vss  rf_detector
+XDET    rfin  rfout vbd   det_in  det_out  vdd  vss  det_pair
 
 * ------------------------------------------------------------------------------
 * Supply decoupling and wire loads

@@ -22,7 +22,7 @@ LIMIT  = 0.015
 # layouts too.
 BUILT = ["build/gds/lna_core.gds", "build/pex/lna_core.spice",
          "build/gds/out_buffer.gds", "build/pex/out_buffer.spice"]
-TAPS  = ("XTI", "XTO", "XTS", "XDETI", "XDETO")
+TAPS  = ("XDET ",)
 
 
 def copy(name, without_taps):
@@ -44,7 +44,7 @@ def copy(name, without_taps):
 
 
 def drop_taps(text):
-    """lna_top without its tap capacitors and detectors, one line each."""
+    """lna_top without det_pair, which holds the taps and both detectors."""
     lines = text.splitlines(keepends=True)
     kept = [line for line in lines if not line.startswith(TAPS)]
     if len(lines) - len(kept) != len(TAPS):
