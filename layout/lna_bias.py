@@ -116,9 +116,9 @@ def track_y(row_y, tracks, net):
 # ------------------------------------------------------------------------------
 # The gate bars lie over the active. A strip on the row's rail drops in Metal1
 # onto the tie row below, every other strip climbs in Metal2 to its net's
-# track. `gates` lists (first finger, last finger, net) for each gate bar, and
-# a bar on a strip's net joins that strip in Metal1 (`join`), else it climbs
-# to its track from `stub_finger`, or from past the right edge.
+# track. A gate bar whose net is a strip's joins that strip in Metal1 (join),
+# else it climbs to its track over one finger (stub_finger) or from past the
+# device's right edge.
 def combed(kind, x, row_y, fingers, finger_w, length, strips, gates, rail, tracks):
     place(pcell(kind, w=f"{fingers * finger_w:g}u", l=f"{length:g}u", ng=fingers), x, row_y)
     pitch = length + STRIP_GAP
