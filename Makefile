@@ -31,7 +31,7 @@ $(VENV)/ready: requirements.txt
 # Drawn core and output buffer
 # ------------------------------------------------------------------------------
 # $(PYTHON_EXE) is the Python that holds the klayout module, else the venv's.
-layout: build/gds/lna_core.gds build/gds/out_buffer.gds
+layout: build/gds/lna_core.gds build/gds/out_buffer.gds build/gds/det_pair.gds
 
 build/gds/lna_core.gds: layout/lna_core.py
 	$(PYTHON_EXE) layout/lna_core.py
@@ -39,11 +39,15 @@ build/gds/lna_core.gds: layout/lna_core.py
 build/gds/out_buffer.gds: layout/out_buffer.py
 	$(PYTHON_EXE) layout/out_buffer.py
 
+build/gds/det_pair.gds: layout/det_pair.py
+	$(PYTHON_EXE) layout/det_pair.py
+
 # The amplifier is signed off on two merges of Magic's extraction: with the
 # gate fringe restored, and with only the fringe that the kit's ng scaling
 # leaves (the _kit netlists). The two bound what silicon may carry.
 extract: build/pex/lna_core.spice build/pex/out_buffer.spice \
-         build/pex/lna_core_kit.spice build/pex/out_buffer_kit.spice
+         build/pex/lna_core_kit.spice build/pex/out_buffer_kit.spice \
+         build/pex/det_pair.spice build/pex/det_pair_kit.spice
 
 build/pex/lna_core.spice: build/gds/lna_core.gds spice/lna_core.sp layout/merge_fingers.py
 	signoff extract signoff/lna_core.toml
@@ -53,6 +57,10 @@ build/pex/out_buffer.spice: build/gds/out_buffer.gds spice/out_buffer.sp layout/
 	signoff extract signoff/out_buffer.toml
 	python3 layout/merge_fingers.py build/extracted/out_buffer.spice $@
 
+build/pex/det_pair.spice: build/gds/det_pair.gds spice/det_pair.sp layout/merge_fingers.py
+	signoff extract signoff/det_pair.toml
+	python3 layout/merge_fingers.py build/extracted/det_pair.spice $@
+
 build/pex/%_kit.spice: build/pex/%.spice
 	python3 layout/merge_fingers.py --kit-fringe build/extracted/$*.spice $@
 
@@ -60,6 +68,7 @@ build/pex/%_kit.spice: build/pex/%.spice
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/gds/lna_core.gds doc/lna_core_layout.png
 	$(PYTHON_EXE) layout/png.py build/gds/out_buffer.gds doc/out_buffer_layout.png
+	$(PYTHON_EXE) layout/png.py build/gds/det_pair.gds doc/det_pair_layout.png
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
