@@ -1,8 +1,8 @@
 # ==============================================================================
 # png.py  Picture of a drawn block from its GDS
 # ==============================================================================
-# Run by `make layout-png`, which writes doc/lna_core_layout.png and
-# doc/out_buffer_layout.png.
+# Run by `make layout-png`, which writes doc/lna_core_layout.png,
+# doc/out_buffer_layout.png and doc/det_pair_layout.png.
 
 import os
 import sys
