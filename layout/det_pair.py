@@ -56,8 +56,8 @@ DUMMY_GAP  =    0.4    # pair row to its dummies, active to active
 Y_RAIL     =   -2.3    # substrate tie under the pair and the bias copies
 Y_ARRAY    =    5.0    # bottom of both resistor arrays
 COLUMN     =    1.0    # resistor pitch
-LOAD_SEG   =   35.375  # xrl, 8 segments
-FILTER_SEG =   32.5    # xrf, 6 segments
+LOAD_SEG   =   35.135  # xrl, 8 segments
+FILTER_SEG =   32.27   # xrf, 6 segments
 LOADS      = "DABBAABBAABBAABBAD"   # D dummy, A input, B output
 X_FILTER   =    9.5    # first filter segment, centre
 Y_GATE     = (2.3, 2.85)      # Metal4 gate line from the pair to the tap
@@ -73,8 +73,9 @@ X_DRAIN_C  =   17.2    # xcd
 X_FILTER_C =   16.5    # xcf, 2 um
 Y_FILTER_C =   -8.0
 X_GATE_R   =   20.25   # xrg
+Y_GATE_R   =   -5.5
+GATE_R_L   =    8.0
 X_TAP      =   22.0
-HALF       =   20.8    # ties and rails reach this far each side
 
 # ------------------------------------------------------------------------------
 # Layout and drawing helpers
@@ -255,14 +256,17 @@ for x, above in zip(DUMMY_X, (True, False)):
 # Eight segments of each load, interleaved about the pair's centre line, with
 # a dummy segment at each end shorted to vss. Both ends of each load lie on
 # the bottom row, toward the pair. Adjacent links are Metal1, links that jump
-# the other load's segments are Metal2.
+# the other load's segments are Metal2. Each segment's two contact heads add
+# 140 ohm, so the segments are 0.7 % shorter than an eighth of the
+# schematic's 283 um body, and the eight together give its 143.9 kohm. The
+# filter's six segments are shortened the same way.
 def column_x(column):
     return (column - (len(LOADS) - 1) / 2) * COLUMN
 
 
 Y_LOW  = Y_ARRAY - HEAD
 Y_HIGH = Y_ARRAY + LOAD_SEG + HEAD
-for column, owner in enumerate(LOADS):
+for column in range(len(LOADS)):
     place(pcell("rppd", w="0.5u", l=f"{LOAD_SEG}u", b=0), column_x(column) - 0.25, Y_ARRAY)
 Side(1).array_fill(column_x(0), column_x(len(LOADS) - 1), LOAD_SEG)
 
@@ -413,11 +417,12 @@ def detector(sign, owner, det):
     port(det, "Metal2", side.x(X_FOLLOWER - 1.8), Y_PMOS + 0.4, side.x(X_FOLLOWER - 0.6), Y_PMOS + 1.6)
 
     # gate feed xrg from the vbd line up to the gate line
-    side.place(pcell("rhigh", w="0.5u", l="8u", b=0), X_GATE_R, Y_BIAS + 0.5)
-    side.box("Metal1", X_GATE_R + 0.02, Y_VBD[0], X_GATE_R + 0.48, Y_BIAS + 0.2)
-    side.via("Metal1", "Metal4", X_GATE_R + 0.25, Y_BIAS + 8.5 + HEAD)
+    side.place(pcell("rhigh", w="0.5u", l=f"{GATE_R_L}u", b=0), X_GATE_R, Y_GATE_R)
+    side.box("Metal1", X_GATE_R + 0.02, Y_VBD[0], X_GATE_R + 0.48, Y_GATE_R - HEAD + 0.1)
+    head = Y_GATE_R + GATE_R_L + HEAD
+    side.via("Metal1", "Metal4", X_GATE_R + 0.25, head)
     side.box("Metal4", GATE_REACH - 0.3, Y_GATE[0], X_GATE_R + 0.9, Y_GATE[1])
-    side.box("Metal4", X_GATE_R - 0.1, Y_GATE[0], X_GATE_R + 0.6, Y_BIAS + 8.5 + HEAD + 0.3)
+    side.box("Metal4", X_GATE_R - 0.1, Y_GATE[0], X_GATE_R + 0.6, head + 0.3)
     return side
 
 
