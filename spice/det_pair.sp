@@ -25,10 +25,12 @@ xrgo   vbd    dino   vss  rhigh w=0.5u l=8u b=0
 * ------------------------------------------------------------------------------
 * Square-law devices
 * ------------------------------------------------------------------------------
+* Both share one interleaved row whose end strips are xmdi's drains, so the
+* junction areas are those of the drawn row and differ between the two.
 xmdi   drni   dini   vss  vss  sg13_lv_nmos w=12u l=0.2u ng=6
-+      ad=2.28p as=2.88p pd=14.28u ps=18.88u                     ; 2.4 um2 for matching, 14 fF of gate on the tap
++      ad=2.88p as=2.28p pd=18.88u ps=14.28u                     ; 2.4 um2 for matching, 14 fF of gate on the tap
 xmdo   drno   dino   vss  vss  sg13_lv_nmos w=12u l=0.2u ng=6
-+      ad=2.28p as=2.88p pd=14.28u ps=18.88u
++      ad=2.28p as=2.28p pd=14.28u ps=14.28u
 
 * ------------------------------------------------------------------------------
 * Loads
