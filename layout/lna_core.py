@@ -307,6 +307,45 @@ box("Metal3", X_VDD, RAIL_VDD, X_VSS + COLUMN, RAIL_VDD + COLUMN)
 port("vdd", "Metal3", X_VDD, RAIL_VDD, X_VDD + COLUMN, RAIL_VDD + COLUMN)
 
 # ------------------------------------------------------------------------------
+# Cascode decap XCCAS
+# ------------------------------------------------------------------------------
+# The decap stands left of the supply column, level with M2's gate strap. Its
+# top plate leaves on Metal2 under the column to the decap pin beside vcas,
+# and its bottom plate runs on Metal5 over RL to the cascode's tie row.
+DECAP      = 72.0
+STRAP_X    = X_CASC + GATE_X                 # left end of M2's gate strap
+STRAP_Y    = Y_M2 + FINGER + 0.475
+TOP_VIA_X  = X_VDD - 0.8                     # Metal4 pad clear of the column
+DECAP_X    = TOP_VIA_X - 0.35 - 0.6 - 0.6 - DECAP   # M5.f space to the via pad
+DECAP_Y    = Y_RL - 0.9 + 0.6
+LEAD_Y     = (STRAP_Y - 0.2, STRAP_Y + 1.2)  # top plate run, Metal2
+GROUND_Y   = (Y_TIE - 0.9, Y_TIE + 1.5)      # bottom plate run, Metal5
+TIE_VIA_X  = X_CASC + 0.4
+
+place(pcell("cmim", w=f"{DECAP}u", l=f"{DECAP}u"), DECAP_X, DECAP_Y)
+right = DECAP_X + DECAP
+
+# top plate to the decap pin
+box("TopMetal1", right - 1.0, sum(LEAD_Y) / 2 - 0.9, TOP_VIA_X + 0.82, sum(LEAD_Y) / 2 + 0.9)
+via("Metal2", "TopMetal1", TOP_VIA_X, sum(LEAD_Y) / 2)
+box("Metal2", TOP_VIA_X - 0.35, LEAD_Y[0], X_CASC, LEAD_Y[1])
+port("decap", "Metal2", X_CASC - 1.6, LEAD_Y[0], X_CASC - 0.4, LEAD_Y[1])
+
+# bottom plate to the tie row under the cascode
+box("Metal5", right, GROUND_Y[0], TIE_VIA_X + 0.8, GROUND_Y[1])
+via("Metal1", "Metal5", TIE_VIA_X, Y_TIE + 0.5, columns=4)
+
+
+def run_length(points):
+    return sum(abs(x2 - x1) + abs(y2 - y1) for (x1, y1), (x2, y2) in zip(points, points[1:]))
+
+
+# Drawn lead, which lna_top's LCAS carries at 1 nH per mm
+LEAD_TOP    = run_length([(STRAP_X, STRAP_Y), (TOP_VIA_X, sum(LEAD_Y) / 2), (right, sum(LEAD_Y) / 2)])
+LEAD_BOTTOM = run_length([(right, sum(GROUND_Y) / 2), (TIE_VIA_X, sum(GROUND_Y) / 2),
+                          (TIE_VIA_X, Y_TIE + 0.5)])
+
+# ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
@@ -314,3 +353,5 @@ options = db.SaveLayoutOptions()
 options.write_context_info = False
 layout.write(OUTPUT, options)
 print(f"{OUTPUT}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+print(f"decap lead: top plate {LEAD_TOP:.2f} um, bottom plate {LEAD_BOTTOM:.2f} um")
+print(f"decap_lead_um = {LEAD_TOP + LEAD_BOTTOM:.2f}")

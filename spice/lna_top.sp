@@ -10,7 +10,7 @@
 .include det_pair.sp
 
 .subckt lna_top rfin rfout en0 en1 en2 test ibias det_in det_out vdd vss
-+ fq=3.5e9 track=0 qt=10 lt_scale=1 lead_um=50
++ fq=3.5e9 track=0 qt=10 lt_scale=1 lead_um=30
 
 * ------------------------------------------------------------------------------
 * Input match
@@ -37,8 +37,10 @@ XLT     tank  vdd   ind_q10   l={1.35n*lt_scale}  fq={fq}  track={track}  q={qt}
 XCORE   gate  deg   tank  vcas  decap  en0  en1  en2  vdd  vss  lna_core
 
 * Lead from M2's gate strap to the cascode decap, at 1 nH for each mm of the
-* drawn lead. About 100 pH would put the decap's series resonance at 5.6 GHz,
-* leaving M2's gate inductive above it.
+* drawn lead. layout/lna_core.py draws 14.7 um to the top plate and 14.5 um
+* from the bottom plate to the cascode's tie row, 29.1 um in all, and lead_um
+* takes the next 10 um up. About 100 pH would put the decap's series
+* resonance at 5.6 GHz, leaving M2's gate inductive above it.
 LCAS    vcas  decap  {lead_um*1p}
 XBUF    tank  rfout vbn   vdd   vss  out_buffer
 XBIAS   ibias test  vb1   vcas  vbn  vbd  vdd  vss  lna_bias
