@@ -10,7 +10,7 @@ CONFIG  := signoff/alolna4.toml
 BANDS   := band_ghz=2.3,2.5,3.5,5.8
 WITH_PY := PATH=$(BIN):$$PATH
 
-.PHONY: all check test signoff layout extract layout-png calibrate taps crossings selftest selftest-runs selftest-windows flow touchstone plots datasheet-tables cosim yield clean fringe-compare settling
+.PHONY: all check test signoff layout extract layout-png calibrate taps crossings selftest selftest-runs selftest-windows flow touchstone plots datasheet-tables cosim yield clean fringe-compare settling decap-lead
 
 # ------------------------------------------------------------------------------
 # Main job: function and S-parameters at typical in all four bands
@@ -155,6 +155,14 @@ crossings: $(VENV)/ready extract
 	    done; \
 	  done; \
 	done; exit $$status
+
+# Stability and S21 at every corner and band on the fringe netlist, in a copy
+# of the project whose cascode decap lead is LEAD um (1 nH per mm)
+LEAD      ?= 1000
+LEAD_JOBS ?= 3
+
+decap-lead: $(VENV)/ready extract
+	$(WITH_PY) $(BIN)/python tools/decap_lead.py --lead $(LEAD) --jobs $(LEAD_JOBS)
 
 # The merged netlists against Magic's per-finger ones at typical, every band
 fringe-compare: $(VENV)/ready extract

@@ -134,7 +134,7 @@ class Core:
 def find_core(netlist_text):
     """M1, M2, the switches and branch nodes of lna_core, found by connection."""
     ports, body = subcircuit(netlist_text, "lna_core")
-    for port in ("gate", "deg", "tank", "vcas", "en0", "en1", "en2", "vss"):
+    for port in ("gate", "deg", "tank", "vcas", "decap", "en0", "en1", "en2", "vss"):
         if port not in ports:
             raise MeasureError(f"lna_core has no port {port}")
     parts = instances(body)
@@ -374,7 +374,9 @@ def run_amplifier(folder, header, netlist, band_ghz):
 # Model parameters
 # ------------------------------------------------------------------------------
 
-GROUNDS = ("vss", "vdd", "vcas", "0")
+# The model joins the decap straight to M2's gate and carries no lead, so it
+# is blind to the series resonance of the decap and LCAS.
+GROUNDS = ("vss", "vdd", "vcas", "decap", "0")
 
 
 def device(op, label):

@@ -228,6 +228,7 @@ def test_find_core():
     (("X20 tank sw0", "X20 vdd sw0"), "no branch capacitor"),
     ((".ends lna_core", ""), "no .ends"),
     (("lna_core gate", "lna_amp gate"), "no subcircuit lna_core"),
+    (("vcas decap en0", "vcas en0"), "no port decap"),
 ])
 def test_find_core_garbled(change, message):
     text = (CASES / "model_core.spice").read_text().replace(*change)

@@ -28,6 +28,7 @@ LFEED   vb1        gate  1
 CHOLD   gate       0     1
 VDEG    deg        0     dc 0
 VTANK   tank       0     dc {vdd} ac 0
+* The decap pin joins vcas here with no lead, unlike lna_top's LCAS.
 XCORE   gate deg tank vcas vcas en0 en1 en2 vdd 0 lna_core
 
 * One probe current for each branch node

@@ -1,5 +1,5 @@
 * model_core.spice  Small lna_core in the form of the merged extraction
-.subckt lna_core gate deg tank vcas en0 en1 en2 vdd vss
+.subckt lna_core gate deg tank vcas decap en0 en1 en2 vdd vss
 X10 enb0 sw0 vss rhigh l=8.4u w=0.5u b=0
 X11 en0 g0 vss rhigh l=7u w=0.5u b=0
 X12 en1 g1 vss rhigh l=7u w=0.5u b=0
@@ -8,6 +8,7 @@ X20 tank sw0 cap_cmim l=25.9u w=23.8u
 X21 tank sw1 cap_cmim l=30.6u w=29.2u
 X22 tank sw2 cap_cmim l=19.5u w=18u
 X30 tank vdd vss rppd l=8.2u w=4u b=0
+X40 decap vss cap_cmim l=72u w=72u
 Cw0 casc deg 3.2e-14
 Cw1 casc tank 3.3e-14
 Cw2 gate vss 1.8e-14
