@@ -1257,3 +1257,114 @@ and 0.09 % of din_mv). The two window_reject benches add about 1,900
 core-seconds, and the serial judge brought the flow from 20.5 minutes to
 about 3. The whole of both configurations is about 4,800 core-seconds
 against about 8,100 before.
+
+13 Cascode Decap
+================
+
+13.1 Decap drawn beside M2
+--------------------------
+
+The 8 pF cascode decap xccas (72 um square) stands left of the core's supply
+column, level with M2's gate strap. Its top plate reaches the decap pin on
+Metal2, which passes under the supply column and ends 1.1 um from the vcas
+pin, and its bottom plate runs on Metal5 over RL to the tie row under the
+cascode. layout/lna_core.py sums the drawn runs from the strap's end to the
+top plate (14.7 um) and from the bottom plate to the tie row's vias
+(14.5 um), 29.1 um in all, and lna_top's LCAS takes 30 um at 1 nH per mm,
+so the decap's series resonance lies near 10 GHz.
+
+With that lead every stability and gain row holds at the four corners and in
+every band on both bounds (extracted core, commit 8c6b3f3, ``signoff sim
+CONFIG stability`` and ``sparam --corner typical,slow_cold,slow_hot,fast_cold
+--at band_ghz=2.3,2.5,3.5,5.8 --samples 0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Least K
+     - Greatest delta
+     - S21 (dB)
+   * - fringe
+     - 9.55 (fast_cold, 5.8 GHz)
+     - 0.870 (slow_hot, 2.5 GHz)
+     - 11.42 to 16.37
+   * - kit-ng
+     - 10.51 (fast_cold, 5.8 GHz)
+     - 0.664 (slow_hot, 5.8 GHz)
+     - 12.07 to 18.69
+
+13.2 How much lead the cascode gate takes
+-----------------------------------------
+
+Above the decap's series resonance M2's gate looks inductive. Two things
+follow as the lead grows, both first at fast_cold: S21 rises in the
+5.8 GHz state, and K turns negative near 12 GHz in the lower three states,
+where the lead is expected to resonate with M2's gate capacitance. ``make
+decap-lead`` (tools/decap_lead.py) runs both benches at every corner and
+band on the fringe netlist in a copy of the project with the given lead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lead (um)
+     - Least K
+     - S21 at fast_cold, 5.8 GHz (dB)
+     - Rows
+   * - 0
+     - 9.28
+     - 16.20
+     - held
+   * - 30 (drawn)
+     - 9.55
+     - 16.37
+     - held
+   * - 400
+     - 22.1
+     - 18.92
+     - held
+   * - 500
+     - 11.3
+     - 19.77
+     - held
+   * - 600
+     - -32.5
+     - 20.68
+     - missed
+   * - 1000
+     - -114
+     - 23.19
+     - missed
+
+The rows at 0 to 800 um other than 30 and 1000 um come from scratch copies
+made as ``make decap-lead`` makes them, run at slow_cold and fast_cold in
+the 2.3 and 5.8 GHz states only (commit 2217636). The 1 mm record (``make
+decap-lead``, commit 2217636) misses stability in all sixteen runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - K at 2.3 / 2.5 / 3.5 / 5.8 GHz
+     - S21 at 5.8 GHz (dB)
+   * - typical
+     - -98.3 / -71.3 / -14.7 / -0.44
+     - 20.37
+   * - slow_cold
+     - -114 / -85.0 / -22.1 / -0.65
+     - 18.94
+   * - slow_hot
+     - -111 / -83.5 / -21.9 / 0.08
+     - 17.40
+   * - fast_cold
+     - -68.6 / -47.1 / -4.48 / -0.83
+     - 23.19
+
+Delta stayed at 0.67 or below in every 1 mm run. A resistor in series with
+the decap does not rescue a long lead. In scratch copies at 1 mm, 20 ohm
+cleared the 12 GHz mode (K 235 at slow_cold, 2.3 GHz) but left K at -0.45
+to -0.49 in the 5.8 GHz state, and at the drawn 30 um it took 2.2 to 2.4 dB
+of S21 in that state (14.22 against 16.37 dB at fast_cold, 12.88 against
+15.24 dB at slow_cold). The lead is
+therefore held short by the drawing, and the cascode gate takes about
+500 um, 17 times the drawn lead.
