@@ -1336,10 +1336,13 @@ band on the fringe netlist in a copy of the project with the given lead.
      - 23.19
      - missed
 
-The rows at 0 to 800 um other than 30 and 1000 um come from scratch copies
-made as ``make decap-lead`` makes them, run at slow_cold and fast_cold in
-the 2.3 and 5.8 GHz states only (commit 2217636). The 1 mm record (``make
-decap-lead``, commit 2217636) misses stability in all sixteen runs:
+The 500 and 1000 um rows are whole ``make decap-lead LEAD=...`` runs over
+the four corners and bands (commit 2217636), and the 30 um row is the drawn
+lead's run of 13.1. The 0, 400 and 600 um rows come from scratch copies made
+the same way and run at slow_cold and fast_cold in the 2.3 and 5.8 GHz
+states only. At 700 and 800 um K fell to -68 and -93. At 500 um the least K
+is 11.25 (slow_cold, 5.8 GHz) and S21 is 11.52 to 19.77 dB, so the gain row
+is the nearer limit. The 1 mm record misses stability in all sixteen runs:
 
 .. list-table::
    :header-rows: 1
