@@ -137,7 +137,7 @@ cosim: $(VENV)/ready extract
 flow:
 	sh flow/run.sh
 
-# The conversion ratio of the detector bench is raw_db less pins_db of this run.
+# The conversion ratio in benches/conversion.inc is raw_db less pins_db of this run.
 calibrate: $(VENV)/ready extract
 	$(WITH_PY) signoff sim $(CONFIG) detector --corner typical --at band_ghz=3.5
 
@@ -154,12 +154,14 @@ taps: $(VENV)/ready extract
 CROSSINGS     := ss_cold_1v32:-40:1.32 ff_hot_1v08:85:1.08 ff_hot_1v08_wcs:85:1.08 \
                  ss_hot_bcs:85:1.08 ss_cold_bcs:-40:1.08 ff_cold_wcs:-40:1.32
 CROSS_BENCHES := headroom power tank sparam noise detector
+KIT_NETLISTS  := -D core=build/pex/lna_core_kit.spice -D buffer=build/pex/out_buffer_kit.spice \
+                 -D bias=build/pex/lna_bias_kit.spice -D detectors=build/pex/det_pair_kit.spice
 CROSS_JOBS    ?= 3
 
 crossings: $(VENV)/ready extract
 	@status=0; for bound in fringe kit; do \
 	  case $$bound in \
-	    kit) netlists="-D core=build/pex/lna_core_kit.spice -D buffer=build/pex/out_buffer_kit.spice" ;; \
+	    kit) netlists="$(KIT_NETLISTS)" ;; \
 	    *)   netlists="" ;; \
 	  esac; \
 	  mkdir -p build/crossings/$$bound; \

@@ -11,7 +11,7 @@
 .param band_ghz = 3.5
 .param t_rf     = 25n
 .param rf_dbm   = -25
-.param conv_db  = -11.817275
+.include benches/conversion.inc
 
 .csparam band_ghz  = {band_ghz}
 .csparam conv_db   = {conv_db}

@@ -20,11 +20,7 @@
 .param tank_q     = 10
 .param tank_scale = 1
 
-* Conversion ratio in dB: raw_db less pins_db of this bench at typical in the
-* 3.5 GHz band, on the extracted core and buffer with their gate fringe
-* (raw_db 1.614554, pins_db 13.431829, make calibrate on the circuit of
-* commit d720090, which has the bank and match centred between the bounds).
-.param conv_db    = -11.817275
+.include benches/conversion.inc
 
 .csparam band_ghz  = {band_ghz}
 .csparam conv_db   = {conv_db}

@@ -10,7 +10,6 @@ import argparse
 import csv
 import io
 import re
-import shutil
 import subprocess
 import sys
 
@@ -20,8 +19,6 @@ from runs import measure
 WORK    = runs.ROOT / "build" / "decap_lead"
 CONFIG  = "signoff/alolna4.toml"
 CORNERS = ["typical", "slow_cold", "slow_hot", "fast_cold"]
-BUILT   = ["build/gds/lna_core.gds", "build/pex/lna_core.spice",
-           "build/gds/out_buffer.gds", "build/pex/out_buffer.spice"]
 DEFAULT = re.compile(r"\blead_um=(\d+(?:\.\d+)?)\b")
 
 # row of the configuration, figure printed
@@ -41,17 +38,7 @@ def set_lead(text, lead_um):
 
 
 def copy(lead_um):
-    place = WORK / f"lead_{lead_um:g}"
-    shutil.rmtree(place, ignore_errors=True)
-    tracked = subprocess.run(["git", "ls-files"], cwd=runs.ROOT, capture_output=True, text=True,
-                             check=True).stdout.split()
-    for path in tracked + BUILT:
-        source = runs.ROOT / path
-        if not source.is_file():
-            raise measure.MeasureError(f"{source} is missing (make extract builds the core)")
-        (place / path).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(source, place / path)
-
+    place = runs.project_copy(WORK / f"lead_{lead_um:g}")
     top = place / "spice" / "lna_top.sp"
     top.write_text(set_lead(top.read_text(), lead_um))
     return place

@@ -16,8 +16,10 @@ CONFIG  = "signoff/alolna4.toml"
 OUT     = "build/fringe"
 NETLIST = {
     "merged":     {},
-    "per_finger": {"core": "build/extracted/lna_core.spice",
-                   "buffer": "build/extracted/out_buffer.spice"},
+    "per_finger": {"core":      "build/extracted/lna_core.spice",
+                   "buffer":    "build/extracted/out_buffer.spice",
+                   "bias":      "build/extracted/lna_bias.spice",
+                   "detectors": "build/extracted/det_pair.spice"},
 }
 LIMITS  = {"centre_pct": 0.5, "s11_db": 0.3, "s21_db": 0.3}
 

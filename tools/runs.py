@@ -4,6 +4,7 @@
 
 import math
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -21,6 +22,30 @@ CORES  = "2"
 BANDS  = ["2.3", "2.5", "3.5", "5.8"]
 STATES = {"2.3": "111", "2.5": "011", "3.5": "001", "5.8": "000"}
 LABELS = {"2.3": "2g3", "2.5": "2g5", "3.5": "3g5", "5.8": "5g8"}
+
+
+# Built files that a copy of the project needs besides its tracked ones
+DRAWN  = ("lna_core", "out_buffer", "lna_bias", "det_pair")
+BUILT  = [f"build/{kind}/{cell}.{suffix}"
+          for cell in DRAWN for kind, suffix in (("gds", "gds"), ("pex", "spice"))]
+
+
+# ------------------------------------------------------------------------------
+# Copy of the project
+# ------------------------------------------------------------------------------
+
+def project_copy(place):
+    """The tracked files and the built layouts and netlists, copied to place."""
+    shutil.rmtree(place, ignore_errors=True)
+    tracked = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True,
+                             check=True).stdout.split()
+    for path in tracked + BUILT:
+        source = ROOT / path
+        if not source.is_file():
+            raise measure.MeasureError(f"{source} is missing (make extract builds it)")
+        (place / path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(source, place / path)
+    return place
 
 
 # ------------------------------------------------------------------------------

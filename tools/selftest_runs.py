@@ -26,7 +26,8 @@ MISMATCH = "detector_mismatch"
 # The two bounds of the gate fringe, as -D options of the configuration
 NETLISTS = {
     "fringe": [],
-    "kit_ng": ["-D", "core=build/pex/lna_core_kit.spice", "-D", "buffer=build/pex/out_buffer_kit.spice"],
+    "kit_ng": ["-D", "core=build/pex/lna_core_kit.spice", "-D", "buffer=build/pex/out_buffer_kit.spice",
+               "-D", "bias=build/pex/lna_bias_kit.spice", "-D", "detectors=build/pex/det_pair_kit.spice"],
 }
 
 # Mismatch samples of the detector_gain_mismatch row, fringe netlist. The

@@ -5,7 +5,6 @@
 """Runs the sparam bench at typical in every band on two copies of the
 project, one without the detector taps, and prints |delta Gamma| at RFIN."""
 
-import shutil
 import subprocess
 import sys
 
@@ -18,25 +17,11 @@ OUT    = "build/signoff/taps"
 CONFIG = "signoff/alolna4.toml"
 LIMIT  = 0.015
 
-# The extracted core and buffer are simulated, so each copy takes the built
-# layouts too.
-BUILT = ["build/gds/lna_core.gds", "build/pex/lna_core.spice",
-         "build/gds/out_buffer.gds", "build/pex/out_buffer.spice"]
 TAPS  = ("XDET ",)
 
 
 def copy(name, without_taps):
-    place = WORK / name
-    shutil.rmtree(place, ignore_errors=True)
-    tracked = subprocess.run(["git", "ls-files"], cwd=runs.ROOT, capture_output=True, text=True,
-                             check=True).stdout.split()
-    for path in tracked + BUILT:
-        source = runs.ROOT / path
-        if not source.is_file():
-            raise measure.MeasureError(f"{source} is missing (make extract builds the core)")
-        (place / path).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(source, place / path)
-
+    place = runs.project_copy(WORK / name)
     if without_taps:
         top = place / "spice" / "lna_top.sp"
         top.write_text(drop_taps(top.read_text()))
