@@ -228,6 +228,10 @@ datasheet-tables: $(VENV)/ready
 	  doc/characteristics_core.rst --run "$(RUN)"
 	$(BIN)/python tools/datasheet_table.py signoff/out_buffer.toml build/signoff/out_buffer/spec/values.csv \
 	  doc/characteristics_buffer.rst --run "$(RUN)"
+	$(BIN)/python tools/datasheet_table.py signoff/lna_bias.toml build/signoff/lna_bias/spec/values.csv \
+	  doc/characteristics_bias.rst --run "$(RUN)"
+	$(BIN)/python tools/datasheet_table.py signoff/det_pair.toml build/signoff/det_pair/spec/values.csv \
+	  doc/characteristics_detectors.rst --run "$(RUN)"
 
 # Model tank yield over many mismatch samples at the slow and fast ends, 1.08 V.
 # The row line gives the share in window, the mismatch lines the error range,

@@ -13,7 +13,7 @@ output through a 6 pF DC block. Two matched square-law NMOS detectors, tapped
 through small cap_cmim capacitors at the input and output pins, give DC
 outputs in test mode, so that a tester with one CW source and a DC voltmeter
 can read the gain of each band. Inductors are lumped models with a Q of 10
-and stay outside the drawn core.
+and stay outside the drawn blocks.
 
 The diagram below shows the signal path and the detector taps.
 
@@ -24,29 +24,31 @@ The diagram below shows the signal path and the detector taps.
          |       |          |                        +-- C0 -- SW0 (EN0)
         tap      Ld         Ls                       +-- C1 -- SW1 (EN1)
          |       |          |                        +-- C2 -- SW2 (EN2)
-    rf_detector VB1        VSS                       +-- out_buffer --||--+-- o RFOUT
+    det_pair    VB1        VSS                       +-- out_buffer --||--+-- o RFOUT
          |    (lna_bias)                                                   |
        DET_IN                                                             tap
                                                                            |
-                                                                      rf_detector
+                                                                       det_pair
                                                                            |
                                                                         DET_OUT
 
 An optional self-test sequencer, selftest_seq, steps the four bands for a
 production test through the receiver's auxiliary ADC (section 8).
 
-The core (cascode and capacitor bank) and the output buffer are drawn by
-layout/lna_core.py and layout/out_buffer.py and pass the kit's KLayout DRC
-and netgen LVS. Unless a figure says otherwise, both are simulated in
-ngspice with the kit's models from their extractions: Magic's capacitance,
-with the fingers of each device merged and the outer gate fringe that the
-kit's multi-finger model drops added back (design notes, section 3.7), so
-that they carry the capacitance of Magic's own per-finger netlist. The bias
-and detectors stay schematic with junction areas from their finger
-geometry. The inductors are lumped models with a Q of 10. The kit's own
-multi-finger netlist of the core and buffer, which keeps 1/ng of the outer
-gate fringe, is the other bound of what silicon may carry, and every row
-that the fringe moves is signed off on it as well (signoff/alolna4_kit.toml).
+Every leaf block is drawn: the core (cascode, capacitor bank and cascode
+decap), the output buffer, the bias and the detector pair with its taps, by
+layout/lna_core.py, layout/out_buffer.py, layout/lna_bias.py and
+layout/det_pair.py. Each passes the kit's KLayout DRC and netgen LVS. Unless
+a figure says otherwise, every block is simulated in ngspice with the kit's
+models from its extraction: Magic's capacitance, with the fingers of each
+device merged and the outer gate fringe that the kit's multi-finger model
+drops added back (design notes, section 3.7), so that they carry the
+capacitance of Magic's own per-finger netlist. The inductors, and the lead
+from M2's gate to the cascode decap (30 pH for its 29.1 um), are lumped
+models. The kit's own multi-finger netlist of every block, which keeps 1/ng
+of the outer gate fringe, is the other bound of what silicon may carry, and
+every row that the fringe moves is signed off on it as well
+(signoff/alolna4_kit.toml).
 
 2 Pins
 ======
@@ -155,9 +157,8 @@ and gave at most 35 ns at slow_cold.
 ============================
 
 Every figure of this section is simulated in ngspice with the kit's models.
-The core and buffer are simulated from their extractions with the whole
-gate fringe, and the bias and detectors from their schematics, unless the
-source column says otherwise. A row holds
+Every block is simulated from its extraction with the whole gate fringe,
+unless the source column says otherwise. A row holds
 at the four corners of the table below, in every band state, unless its own
 entry in signoff/alolna4.toml gives fewer corners or a band, with the
 reason.
@@ -379,10 +380,10 @@ with the same seed are not the same part.
 
 Each detector reading is the change of its DC output, against VDD, between
 the tone off and the tone on. The gain reading is 10 log10 of the ratio of
-the output and input readings less one conversion ratio, -11.8173 dB, taken
-by the calibration run at typical in the 3.5 GHz band with the extracted
-core and buffer (make calibrate: raw_db 1.614554, pins_db 13.431829,
-circuit of commit d720090, fringe netlist). The output tap divides about
+the output and input readings less one conversion ratio, -11.9149 dB, taken
+by the calibration run at typical in the 3.5 GHz band with every block
+extracted (make calibrate: raw_db 1.525493, pins_db 13.440393, circuit of
+commit cf9243d, fringe netlist). The output tap divides about
 12 dB more than the input tap, and the ratio absorbs that difference.
 
 The detector rows are in the table of section 4. Each DET pin settles into

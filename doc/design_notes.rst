@@ -1368,6 +1368,82 @@ the decap does not rescue a long lead. In scratch copies at 1 mm, 20 ohm
 cleared the 12 GHz mode (K 235 at slow_cold, 2.3 GHz) but left K at -0.45
 to -0.49 in the 5.8 GHz state, and at the drawn 30 um it took 2.2 to 2.4 dB
 of S21 in that state (14.22 against 16.37 dB at fast_cold, 12.88 against
-15.24 dB at slow_cold). The lead is
-therefore held short by the drawing, and the cascode gate takes about
-500 um, 17 times the drawn lead.
+15.24 dB at slow_cold). The lead is therefore held short by the drawing,
+and the cascode gate takes about 500 um, 17 times the drawn lead.
+
+14 Detector Pair Drawn
+======================
+
+14.1 Resistor arrays at a 1 um pitch
+------------------------------------
+
+The two 145 kohm loads are eight rppd segments each, interleaved ABBA with a
+dummy segment at each end, and the ripple filters six segments each. With
+the pSD, EXTBlock and SalBlock layers drawn segment by segment, their 0.1 um
+gaps broke the 0.31, 0.31 and 0.42 um space rules. The three layers are now
+drawn whole over each array.
+
+14.2 Contact heads in series
+----------------------------
+
+Each rppd segment adds two contact heads, about 140 ohm. Eight segments of
+283/8 um gave 144.83 kohm against the schematic's 143.85 kohm (+0.68 %), and
+the filter was +0.71 % off. The segments were shortened to 35.135 um (load)
+and 32.27 um (filter), so that the totals match the schematic within
+0.01 %.
+
+14.3 Small metal pads and a floating tie
+----------------------------------------
+
+Single via stacks left Metal1 to Metal4 pads under the least area (M1.d to
+M4.d), and the 1.56 um top plate of the 2 um xcf was narrower than the least
+TopMetal1 width (1.64 um). Every stack got a 0.5 um pad on every level and
+the xcf tab is 1.7 um over the whole plate. The first LVS run found the pin
+followers' drains reaching vss only through the substrate, since the lower
+tie row had no metal join. A Metal3 strap from that row to the rail on each
+side closed it.
+
+14.4 Drain junctions of the common-centroid row
+-----------------------------------------------
+
+The ABBA row of twelve fingers puts the input detector's drains on both end
+strips, so its drain junction is 2.88p/18.88u against the 2.28p/14.28u that
+the schematic had copied from a drain-inside device. The schematic now
+carries the drawn values, which moved the pair's reading ratio by 0.002 dB.
+
+14.5 Readings lower on the drawn pair
+-------------------------------------
+
+Both detectors read about 0.9 dB below their schematic on the drawn pair
+(44.8 against 49.6 mV at typical in the det_pair bench, equal tones at
+-25 dBm on both pins, extracted pair, ``signoff run signoff/det_pair.toml``
+on commit bc390eb). Extraction puts 7.6 fF on the input gate node and
+8.3 fF on the output one, mostly the Metal4 gate lines from the taps at the
+block's edges to the pair at its centre and the taps' bottom plates. The
+ratio of the two readings moves far less, by -0.045, -0.027 and -0.014 dB
+at 2.3, 3.5 and 5.8 GHz, and the conversion ratio was taken again on the
+drawn pair (-11.9149 dB, benches/conversion.inc). Turning the taps so
+that their top plates face the detector gates would take part of the
+parasitic off the gate nodes; it was not tried.
+
+15 Bias Drawn
+=============
+
+The first lna_bias drawing broke the least area of Metal2 and Metal3 (M2.d,
+M3.d), where 1 by 1 via stacks took vss up from the tie row and vdd down to
+the ntap row. They are 2 by 2 stacks now. LVS matched on its first run.
+
+The cascode current over IBIAS is 159.55 at typical, 140.02 at slow_cold,
+143.44 at slow_hot and 176.92 at fast_cold on the extracted bias (``signoff
+run signoff/lna_bias.toml`` on commit caa0380). It moves about 12 % between
+1.08 and 1.32 V at one process, which is the mirrors' output resistance.
+From the kit's mismatch parameters (sg13g2_lv_nmos_delvto_mm 3.9 mV um,
+sg13g2_lv_pmos_delvto_mm 2.2 mV um, with the mobility and width terms) and
+gm/Id from an operating point of the schematic at typical, Pelgrom's law
+gives a sigma of the whole mirror chain of 8.4 %, most of it from the small
+xn0 and xn1 pair (0.43 um2 each, 6.6 %) and the replica against M1 (5.3 %).
+Thirty fixed-seed mismatch samples of the bench gave 6.9 % (136.6 to 188.2,
+``signoff sim signoff/lna_bias.toml bias_current --samples 30``). Four
+times the area of xn0 and xn1 would bring that pair to about 3.3 %; it was
+not changed.
+

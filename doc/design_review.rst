@@ -451,3 +451,40 @@ below gives each finding with its fix and the run that covers it.
        5.8 GHz) as the larger share of the tank's loss.
      - Read of the sequencer document against rtl/selftest_windows.svh
        and the flow run.
+
+6 Drawing of the Detectors, Bias and Cascode Decap
+==================================================
+
+The same review left one risk open: the 8 pF cascode decap sat in the bias
+block, which was not drawn, so its lead to M2's gate was counted nowhere.
+The detectors, their taps and the bias were drawn as well, so that every
+leaf block of the amplifier is simulated from its extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - RV-16
+     - Every corner and band with a 1 mm lead between M2's gate and the
+       8 pF decap (1 nH in series): K falls to -114 at slow_cold in the
+       2.3 GHz state, near 12 GHz, and to -0.83 at fast_cold in the
+       5.8 GHz state, where S21 rises to 23.19 dB (``make decap-lead``,
+       commit 2217636, fringe netlist). The decap resonates with its lead
+       and leaves M2's gate inductive above it, and the stability bench
+       had no lead.
+     - Serious
+     - The decap moved into lna_core beside M2's gate strap, on its own
+       pin next to vcas. The drawn lead is 29.1 um (top plate 14.7 um,
+       bottom plate 14.5 um, printed by layout/lna_core.py), and lna_top
+       puts 30 pH in series with the decap (LCAS, 1 nH per mm). Every
+       stability and gain row holds with it on both bounds; the gate
+       takes up to about 500 um before the gain row is missed and 600 um
+       before K is (design notes, section 13).
+     - Rows stability_k, stability_delta and gain on both configurations
+       with LCAS; test_decap_lead (the lead in lna_top is not below the
+       drawn one); make decap-lead.

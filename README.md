@@ -13,11 +13,11 @@ tester with one CW source and a DC voltmeter read the gain of each band.
        |         |          |                      +-- C0 -- SW0 (EN0)
       tap       Ld          Ls                     +-- C1 -- SW1 (EN1)
        |         |          |                      +-- C2 -- SW2 (EN2)
-  rf_detector   VB1        VSS                     +-- out_buffer --||--+-- o RFOUT
+  det_pair      VB1        VSS                     +-- out_buffer --||--+-- o RFOUT
        |      (lna_bias)                                                |
      DET_IN                                                            tap
                                                                         |
-                                                                   rf_detector
+                                                                    det_pair
                                                                         |
                                                                      DET_OUT
 ```
@@ -142,14 +142,15 @@ input detector reading falls below the project's 0.2 mV at -40 dBm and
 | Command | What it does |
 |---|---|
 | `make` | Simulates the function and sparam benches at typical in all four bands and prints the results |
-| `make check` | Installs the Python packages it needs (in build/venv), draws and extracts the core and buffer, runs the tests, compares the merged extraction with Magic's per-finger netlist (`make fringe-compare`) and runs `signoff run` on each configuration in signoff/ |
-| `make calibrate` | Runs the detector bench at typical in the 3.5 GHz band; raw_db less pins_db is the conversion ratio typed into that bench |
+| `make check` | Installs the Python packages it needs (in build/venv), draws and extracts the four blocks, runs the tests, compares the merged extraction with Magic's per-finger netlist (`make fringe-compare`) and runs `signoff run` on each configuration in signoff/ |
+| `make calibrate` | Runs the detector bench at typical in the 3.5 GHz band; raw_db less pins_db is the conversion ratio typed into benches/conversion.inc |
 | `make taps` | S-parameters with and without the detector taps |
-| `make layout` | Draws the core and the output buffer (build/gds/lna_core.gds, build/gds/out_buffer.gds) with layout/lna_core.py and layout/out_buffer.py |
-| `make extract` | Extracts the drawn core and buffer with `signoff extract`, merges their fingers and adds back the gate fringe that merging drops (build/pex/lna_core.spice, build/pex/out_buffer.spice) |
+| `make layout` | Draws the core, output buffer, bias and detector pair (build/gds/BLOCK.gds) with layout/BLOCK.py |
+| `make extract` | Extracts the four drawn blocks with `signoff extract`, merges their fingers and adds back the gate fringe that merging drops (build/pex/BLOCK.spice), and writes the kit-ng twins (build/pex/BLOCK_kit.spice) |
 | `make fringe-compare` | Tank and sparam benches at typical in every band on the merged netlists and on Magic's per-finger ones; fails beyond 0.5 % of tank centre or 0.3 dB of S11 or S21 |
 | `make settling` | Gain settling to 0.1 dB after a band switch from a 10 kohm EN driver, four corners, every band |
-| `make layout-png` | Renders doc/lna_core_layout.png and doc/out_buffer_layout.png from the built GDS |
+| `make layout-png` | Renders doc/BLOCK_layout.png of the four blocks from the built GDS |
+| `make decap-lead` | Stability and sparam benches at every corner and band with a longer cascode decap lead (`LEAD=1000` um by default), outside CI |
 | `make crossings` | Runs the shortest block benches at the crossings in tools/crossings.toml on both fringe bounds, outside CI |
 | `make selftest` | Runs the sequencer's self-checking testbench and its reset test in Icarus |
 | `make selftest-runs` | Runs the states and detector benches and the parts trimmed to the gain limits at the four corners on both fringe bounds, and the detector mismatch samples (about 23 min on five cores, `RUNS_JOBS=5`), then derives the self-test windows, pair guard and testbench cases from them |
@@ -172,7 +173,7 @@ scikit-rf) is served, so none stands in for another.
 
 | Folder | Contents |
 |---|---|
-| spice/ | One subcircuit a file: lna_core, lna_bias, out_buffer, rf_detector, lna_top, ind_q10 |
+| spice/ | One subcircuit a file: lna_core, lna_bias, out_buffer, det_pair, lna_top, ind_q10 |
 | benches/ | ngspice decks and their post scripts |
 | model/ | Python model of tank, gain and noise figure, its block decks, and the model and yield benches |
 | rtl/, tb/ | The self-test sequencer selftest_seq, its testbench, reset test and co-simulation top |
@@ -180,5 +181,5 @@ scikit-rf) is served, so none stands in for another.
 | signoff/ | Locked limits, the configurations and the pending list |
 | doc/ | Datasheet, design review table, design notes, self-test rules, plots |
 | tests/ | Tests of the post scripts, their cases and the planted faults |
-| layout/ | klayout.db scripts of the core and the output buffer, the finger merge of their extractions, the kit-rule script |
+| layout/ | klayout.db scripts of the four drawn blocks, the finger merge of their extractions, the kit-rule script |
 | tools/ | Record scripts and configurations run outside CI (taps, plots, crossings, co-simulation, datasheet table, self-test runs), and the fringe comparison that make check runs |
