@@ -1426,6 +1426,38 @@ drawn pair (-11.9149 dB, benches/conversion.inc). Turning the taps so
 that their top plates face the detector gates would take part of the
 parasitic off the gate nodes; it was not tried.
 
+14.6 Mismatch and the self-test windows on the drawn pair
+--------------------------------------------------------
+
+The ten fixed-seed mismatch samples of the row detector_gain_mismatch, run
+on every block's extraction (typical, 2.3 and 5.8 GHz at -40 dBm, ``make
+selftest-runs`` on commit 17fb3ed), give a gain error of -0.125 to
++0.076 dB (sigma 0.066 dB) at 2.3 GHz and -0.115 to +0.073 dB (sigma
+0.062 dB) at 5.8 GHz, against -1.5 to +1.5 dB. On the detectors'
+schematic the greatest shift was 0.168 dB. For the drawn gate area of each
+square-law device (12 by 0.2 um, 2.4 um2) the kit's sg13g2_lv_nmos_delvto_mm
+of 3.9 mV um gives a threshold sigma of 2.52 mV a device and 3.56 mV for the
+pair. A shift of that size in one detector's gate bias, run in the det_pair
+bench on the schematic, moved the reading ratio by -0.124 and +0.108 dB, so
+Pelgrom's law puts the pair's sigma near 0.12 dB. The weak-inversion
+estimate (gm/Id of 26.4 per V at typical) gives 0.41 dB, but the 145 kohm
+load against the device's output conductance cancels most of the first-order
+term. Twenty fixed-seed samples of the det_pair bench alone at -25 dBm gave
+0.141 dB (``signoff sim signoff/det_pair.toml det_pair --samples 20``,
+Magic's per-finger extraction, commit b95169a). The two sets were run at
+different tone levels, and why the whole amplifier's samples read about
+half as wide was not traced.
+
+With the mismatch shift of 0.110 dB the self-test windows were derived again
+from the same record. Every raised and lowered part still fails its band at
+every corner on both netlists and every stuck switch fails the part (four
+stuck-on S2 cases leave the 3.5 GHz band unflagged, as before). The good
+parts fail at fringe slow_hot in the 2.3 GHz band (guard -0.054 dB), at
+kit-ng typical, slow_cold and fast_cold in the 5.8 GHz band (-0.921 dB) and
+at kit-ng fast_cold in the 2.5 GHz band (-0.335 dB). The 2.3 GHz case is new
+to the testbench's list. Its guard was -0.051 dB in the record of commit
+16f97ef as well, where the testbench passed it; why was not traced.
+
 15 Bias Drawn
 =============
 

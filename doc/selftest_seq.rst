@@ -474,29 +474,28 @@ runs the states and detector benches and the limit parts on both netlists
 through tools/selftest_runs.py into tb/selftest_readings.csv, and then
 tools/selftest_windows.py. ``make selftest-windows`` runs the second step
 alone on the recorded table. The record below is ``make selftest-runs
-RUNS_JOBS=5`` on commit 16f97ef, on the extracted core and buffer of both
-fringe bounds at the four corners. It took 22.5 minutes on five cores.
+RUNS_JOBS=7`` on commit 17fb3ed, on every block's extraction on both fringe
+bounds at the four corners. It took 43.4 minutes on seven cores.
 
 Every raised and lowered part fails its own band at every corner on both
 netlists, by at least the reject margin below. The windows also fail good
-parts in the 2.5 and 5.8 GHz bands, because the reading's offset from S21
+parts in the 2.3, 2.5 and 5.8 GHz bands, because the reading's offset from S21
 differs between the two bounds by more than the window leaves. At 2.3 GHz
-the input pin of the kit-ng netlist carries 20 log10 abs(1 + S11) of -2.15
-to -2.80 dB against -0.15 to +0.21 dB on the fringe netlist, so a kit-ng
-part reads 2.4 to 2.9 dB higher at the same S21, and at 2.5 GHz 1.5 to
-2.4 dB. At 5.8 GHz the kit-ng good parts have 17.3 to 18.6 dB of S21. They
+the input pin of the kit-ng netlist carries 20 log10 abs(1 + S11) of -2.16
+to -2.80 dB against -0.15 to +0.20 dB on the fringe netlist, so a kit-ng
+part reads 2.4 to 2.9 dB higher at the same S21, and at 2.5 GHz 1.4 to
+2.5 dB. At 5.8 GHz the kit-ng good parts have 17.4 to 18.7 dB of S21. They
 read above the fringe netlist's 19.9 dB part at slow_hot, whose reading the
 -25 dBm tone compresses by about 2.4 dB more than that of an 8 dB part. The
-mismatch shift of 0.168 dB on each edge adds to both. The testbench lists
+mismatch shift of 0.110 dB on each edge adds to both. The testbench lists
 each failing good part as a miss (section 9), and signoff/pending lists
 them.
 
-The windows were first derived with the shift of the raw reading of each
-mismatch sample (0.385 dB), which carries the amplifier's own mismatch as
-well as the detector's. The tables below take the detector's gain error
-alone, as the row detector_gain_mismatch does, from the same runs
-(``python3 tools/selftest_runs.py --reread`` and ``make selftest-windows``
-on commit 45f198f).
+The mismatch shift is the greatest gain error of the ten fixed-seed
+samples of the row detector_gain_mismatch, the detector's own error and not
+the raw reading's, which carries the amplifier's mismatch as well. With the
+detectors drawn it fell from 0.168 dB on their schematic (record of commit
+16f97ef) to 0.110 dB on their extraction.
 
 .. include:: selftest_windows.rst
 
@@ -521,9 +520,9 @@ and -D buffer).
 
 The pair separation of each corner and netlist is listed against the guard
 in the generated tables of section 7.2. In that record the least
-separation of a good part is 2.331 dB (fringe netlist, slow_hot), and the
+separation of a good part is 2.334 dB (fringe netlist, slow_hot), and the
 greatest of a stuck S2 with one code of error on each output change is
-0.760 dB, against a guard of 1.252 dB (PAIR_GUARD 1366). The pair_margin
+0.870 dB, against a guard of 1.271 dB (PAIR_GUARD 1372). The pair_margin
 row repeats the check in CI on the netlist under judgement.
 
 A stuck switch replaces its bit of the commanded code. The table below gives
@@ -900,6 +899,6 @@ changes of 45, 56, 58 and 51 codes and output changes of 121, 112, 80 and
 -0.45 dB, and 50 and 56 codes (111 at 2.5 GHz) and 44 and 89 codes (011
 at 2.3 GHz) in the two cross readings, a pair separation of 4.34 dB. With
 the windows of section 7.2 the same codes pass in every band (raw windows
--0.48 to +5.84, -1.95 to +5.08, -4.92 to +4.35 and -3.30 to +4.96 dB)
-and the pair clears the 1.252 dB guard. That judgement is worked from the
+-0.60 to +5.84, -2.07 to +5.08, -5.22 to +4.42 and -3.31 to +4.96 dB)
+and the pair clears the 1.271 dB guard. That judgement is worked from the
 printed codes and was not run.
