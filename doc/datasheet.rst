@@ -43,7 +43,8 @@ a figure says otherwise, every block is simulated in ngspice with the kit's
 models from its extraction: Magic's capacitance, with the fingers of each
 device merged and the outer gate fringe that the kit's multi-finger model
 drops added back (design notes, section 3.7), so that they carry the
-capacitance of Magic's own per-finger netlist. The inductors, and the lead
+capacitance of Magic's own per-finger netlist. Couplings under 0.1 fF are
+moved to ground at both ends (design notes, section 16). The inductors, and the lead
 from M2's gate to the cascode decap (30 pH for its 29.1 um), are lumped
 models. The kit's own multi-finger netlist of every block, which keeps 1/ng
 of the outer gate fringe, is the other bound of what silicon may carry, and
@@ -380,10 +381,11 @@ with the same seed are not the same part.
 
 Each detector reading is the change of its DC output, against VDD, between
 the tone off and the tone on. The gain reading is 10 log10 of the ratio of
-the output and input readings less one conversion ratio, -11.9149 dB, taken
+the output and input readings less one conversion ratio, -11.9176 dB, taken
 by the calibration run at typical in the 3.5 GHz band with every block
-extracted (make calibrate: raw_db 1.525493, pins_db 13.440393, circuit of
-commit 17fb3ed, fringe netlist). The output tap divides about
+extracted (make calibrate: raw_db 1.523238, pins_db 13.440836, circuit of
+commit 797e449, fringe netlist with the couplings under 0.1 fF moved to
+ground). The output tap divides about
 12 dB more than the input tap, and the ratio absorbs that difference.
 
 The detector rows are in the table of section 4. Each DET pin settles into
@@ -606,25 +608,25 @@ against the sign-off benches.
 9 Layout
 ========
 
-Two blocks are drawn from the kit's PCells, with every placement and wire
-typed in their scripts. The core (M1, M2, RL, the fixed capacitor, the
-three switched branches and the enable inverters) is drawn by
-layout/lna_core.py and measures 133.3 by 72.0 um (9594 um2, make layout
-on commit 1485367). The output buffer (follower, sink and the 6 pF output
-capacitor) is drawn by layout/out_buffer.py and measures 63.2 by 73.2 um (4628 um2). For both the
-kit's KLayout DRC finds no error and netgen LVS matches the schematic
-(CI run on commit 488d3ea). The project's own kit-rule script finds no
-N+ area farther than 8.1 um (core) and 4.0 um (buffer) from a substrate
-tie (LU.b, 20 um), and a least margin beside a wide line of 0.43 um and
-0.31 um. Magic extracts 321 fF of wiring in the core and 132 fF in the
-buffer. The pictures below are written by make layout-png.
+All four leaf blocks are drawn from the kit's PCells, with every placement
+and wire typed in their scripts. The table below gives their drawn size and
+the kit-rule margins of the project's own script (farthest N+ area from a
+substrate tie against LU.b's 20 um, and the least margin beside a wide
+line), and the wiring capacitance that Magic extracts. For every block the
+kit's KLayout DRC finds no error and netgen LVS matches the schematic.
+
+@@LAYOUT_TABLE@@
 
 .. image:: lna_core_layout.png
 
 The cascode sits along the bottom of the core, with the TopMetal1 tank bus
 above it. The three branches stand over the bus in one orientation, each
 capacitor with its bottom plate toward its switch, and the supplies run on
-Metal3 and Metal4 around the cell.
+Metal3 and Metal4 around the cell. The 8 pF cascode decap stands left of
+the supply column, level with M2's gate strap. Its top plate has its own
+pin (decap) 1.1 um from the vcas pin, and lna_top joins the two through the
+drawn lead of 29.1 um (14.7 um to the top plate and 14.5 um from the bottom
+plate to the tie row), modelled as 30 pH in series.
 
 .. image:: out_buffer_layout.png
 
@@ -632,11 +634,36 @@ In the buffer the follower and sink sit side by side under the output
 capacitor, with the follower's gate strap on the input pin, a 2 um source
 strap along both devices, and a substrate tie row under both gate bars.
 
+.. image:: lna_bias_layout.png
+
+In the bias the PMOS mirror (xp0, xp1 and xp2, 6, 16 and 2 fingers) shares
+one gate line of 24 fingers with its drain strips spread so that the
+centroids of all three fall within 0.7 finger of each other, with two
+dummy fingers at each end. The NMOS pair xn0 and xn1 is one ABBA row with a
+two-finger dummy on each side. A ptap row runs along the NMOS row and its
+gate line and an ntap row along the PMOS one. The 2 pF and 0.5 pF decaps
+sit above the rows.
+
+.. image:: det_pair_layout.png
+
+In the detector pair the two square-law devices share one row of twelve
+fingers in the order ABBAABBAABBA, with a dummy device at each end, and
+their 145 kohm loads are eight rppd segments each in the same interleave
+between dummy segments. The input detector's filter and pin driver sit on
+the left and the output detector's, mirrored, on the right. Each tap sits
+under its pin: xti at the left edge under the RFIN tab, and xto with xts
+at the right edge under the RFOUT tab, so the lead from each pin to its tap
+is a few um long and extracted (2.1 fF on rfin and 0.9 fF on rfout).
+
 The blocks' own rows, in the same run, are listed below.
 
 .. include:: characteristics_core.rst
 
 .. include:: characteristics_buffer.rst
+
+.. include:: characteristics_bias.rst
+
+.. include:: characteristics_detectors.rst
 
 10 Budgets
 ==========

@@ -1422,7 +1422,7 @@ on commit bc390eb). Extraction puts 7.6 fF on the input gate node and
 block's edges to the pair at its centre and the taps' bottom plates. The
 ratio of the two readings moves far less, by -0.045, -0.027 and -0.014 dB
 at 2.3, 3.5 and 5.8 GHz, and the conversion ratio was taken again on the
-drawn pair (-11.9149 dB, benches/conversion.inc). Turning the taps so
+drawn pair (-11.9176 dB, benches/conversion.inc). Turning the taps so
 that their top plates face the detector gates would take part of the
 parasitic off the gate nodes; it was not tried.
 
@@ -1478,4 +1478,23 @@ Thirty fixed-seed mismatch samples of the bench gave 6.9 % (136.6 to 188.2,
 ``signoff sim signoff/lna_bias.toml bias_current --samples 30``). Four
 times the area of xn0 and xn1 would bring that pair to about 3.3 %; it was
 not changed.
+
+16 Small Couplings and the CI Budget
+====================================
+
+With the detector pair and bias extracted, every bench of the amplifier ran
+about three times slower. The stability bench at typical in the 2.3 GHz
+state took 35 s against 16 s on the blocks' schematics (one core), and the
+CI run of commit 797e449 spent 1134 s in the spec rows of signoff/alolna4.toml
+alone, against about 500 s before. Magic gives the drawn pair and bias some
+hundreds of couplings under 0.1 fF (201 of 347 capacitors in det_pair, 4.6 fF
+in all). layout/merge_fingers.py now moves every coupling under 0.1 fF to
+ground at both ends and keeps one ground capacitor for each net, which adds
+to each net's load rather than taking from it. The same stability run then
+took 18 s. The detector bench at typical in the 3.5 GHz state moved by
+0.002 dB of raw reading (1.525493 against 1.523238 dB), and the conversion
+ratio was taken again. make fringe-compare, which compares the merged
+netlists with Magic's own, holds the tank centre, S11 and S21 in every band.
+The self-test windows come from the record of commit 17fb3ed, before the
+reduction, and were not derived again.
 

@@ -6,7 +6,7 @@
 # amplifier about nine times slower. Fingers that share model, size, gate,
 # bulk and the same pair of diffusion nets become one device with ng fingers.
 # Junction areas and perimeters are summed at the net they belong to, and
-# every other line (wiring capacitance, resistors, capacitors) is kept.
+# every other line (resistors, the kit's capacitors) is kept.
 #
 # The kit divides the outer fringe cfrw by ng, so a merged device keeps only
 # 1/ng of the gate fringe that its one-finger devices carried. The rest is put
@@ -22,6 +22,13 @@ MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 JUNCTION   = ("ad", "as", "pd", "ps")
 SCALE      = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER     = re.compile(r"^([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)([fpnum]?)$")
+
+# Coupling capacitors under SMALL go to ground at both ends, and each net's
+# ground capacitors become one. Magic gives the drawn detector pair and bias
+# some hundreds of attofarad couplings that tripled the time of every bench
+# and moved no figure that make fringe-compare reads.
+GROUND     = "vss"
+SMALL      = 0.1e-15
 
 # Kit parameter file and model card of each MOS, for cfrw. The thick-oxide
 # cards scale cfrw by pre_layout as well, so they are not read.
@@ -171,12 +178,46 @@ def merged_lines(name, key, group, fringe):
     return lines
 
 
+# ------------------------------------------------------------------------------
+# Wiring capacitance
+# ------------------------------------------------------------------------------
+def wiring_lines(capacitors):
+    """Capacitor lines with small couplings moved to ground and one ground
+    capacitor for each net. capacitors holds (number, words) of C lines."""
+    kept, grounded, order = [], {}, []
+
+    def to_ground(net, farads):
+        if net == GROUND:
+            return
+        if net not in grounded:
+            grounded[net] = 0.0
+            order.append(net)
+        grounded[net] += farads
+
+    for number, words in capacitors:
+        if len(words) != 4:
+            raise NetlistError(f"line {number}: cannot read capacitor '{' '.join(words)}'")
+        name, first, second, text = words
+        farads = value(text, f"line {number}")
+        if farads < 0:
+            raise NetlistError(f"line {number}: {name} is negative")
+        if GROUND in (first, second):
+            to_ground(second if first == GROUND else first, farads)
+        elif farads < SMALL:
+            to_ground(first, farads)
+            to_ground(second, farads)
+        else:
+            kept.append(f"{name} {first} {second} {text}")
+    return kept + [f"CG{index} {net} {GROUND} {grounded[net]:.6g}" for index, net in enumerate(order)]
+
+
 def merge(text, fringe=None):
     """Merged netlist, its finger and device counts. With fringe (from
     kit_fringe) the outer fringe that merging drops is added back."""
     output = []
     groups = {}
     order = []
+    capacitors = []
     inside = None
     fingers = devices = 0
 
@@ -187,7 +228,7 @@ def merge(text, fringe=None):
             if inside:
                 raise NetlistError(f"line {number}: .subckt inside {inside}")
             inside = words[1] if len(words) > 1 else "?"
-            groups, order = {}, []
+            groups, order, capacitors = {}, [], []
             output.append(line)
             continue
         if keyword == ".ends":
@@ -195,9 +236,14 @@ def merge(text, fringe=None):
                 raise NetlistError(f"line {number}: .ends with no .subckt")
             for index, key in enumerate(order):
                 output += merged_lines(f"XM{index}", key, groups[key], fringe)
+            output += wiring_lines(capacitors)
             devices += len(order)
             inside = None
             output.append(line)
+            continue
+
+        if inside and keyword.startswith("c"):
+            capacitors.append((number, words))
             continue
 
         finger = mos_finger(number, words) if keyword.startswith("x") else None
@@ -243,6 +289,7 @@ def main(argv):
         return 1
     target.parent.mkdir(parents=True, exist_ok=True)
     header = f"* parallel fingers merged by layout/merge_fingers.py from {source.name},\n"
+    header += f"* couplings under {SMALL * 1e15:g} fF moved to ground at both ends,\n"
     header += ("* with the kit's own ng scaling of the gate fringe\n" if kit_only else
                "* with the outer gate fringe of the kit's cfrw that merging drops added back\n")
     target.write_text(header + merged, encoding="utf-8")

@@ -209,3 +209,50 @@ def test_command_kit_fringe_adds_no_capacitor(tmp_path):
     assert len(capacitors(full.read_text())) == 2
     assert capacitors(kit.read_text()) == {}
     assert "ng scaling" in kit.read_text()
+
+
+# ------------------------------------------------------------------------------
+# Wiring capacitance
+# ------------------------------------------------------------------------------
+def ground_caps(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith("CG"):
+            assert words[2] == "vss"
+            found[words[1]] = float(words[3])
+    return found
+
+
+def test_small_couplings_go_to_ground_at_both_ends():
+    text = "\n".join([
+        ".subckt cell a b c vss",
+        finger("X0", "a", "b", "vss"),
+        "Cw0 a b 5e-17",
+        "Cw1 a vss 2e-15",
+        "Cw2 vss b 1e-15",
+        "Cw3 b c 3e-16",
+        "Cw4 c a 9e-17",
+        ".ends cell",
+    ])
+    merged, _, _ = merge_fingers.merge(text)
+    grounded = ground_caps(merged)
+    assert grounded["a"] == pytest.approx(2e-15 + 5e-17 + 9e-17)
+    assert grounded["b"] == pytest.approx(1e-15 + 5e-17)
+    assert grounded["c"] == pytest.approx(9e-17)
+    assert "Cw3 b c 3e-16" in merged
+    assert not any(word in merged for word in ("Cw0", "Cw1", "Cw2", "Cw4"))
+
+
+def test_coupling_at_the_threshold_stays():
+    text = ".subckt cell a b vss\n" + finger("X0", "a", "b", "vss") + "\nCw0 b a 1e-16\n.ends cell\n"
+    merged, _, _ = merge_fingers.merge(text)
+    assert "Cw0 b a 1e-16" in merged
+    assert ground_caps(merged) == {}
+
+
+@pytest.mark.parametrize("line", ["Cw0 a b", "Cw0 a b 1e-16 extra", "Cw0 a b many", "Cw0 a vss -1e-15"])
+def test_garbled_capacitor_fails(line):
+    text = ".subckt cell a b vss\n" + finger("X0", "a", "b", "vss") + f"\n{line}\n.ends cell\n"
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.merge(text)
