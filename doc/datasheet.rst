@@ -202,7 +202,10 @@ margin is the worse of the two.
 
 The rows that the gate fringe moves are held on the kit-ng netlist in their
 own configuration. The table below gives them alone, with their figures in
-each band.
+each band. Three detector rows miss there at 2.3 GHz (a negative margin) and
+stand in signoff/pending: the input reading at -40 dBm at slow_hot and at
+fast process, 85 C and 1.08 V, and the input change at the self-test tone
+at that crossing.
 
 .. include:: characteristics_kit.rst
 
@@ -615,7 +618,44 @@ substrate tie against LU.b's 20 um, and the least margin beside a wide
 line), and the wiring capacitance that Magic extracts. For every block the
 kit's KLayout DRC finds no error and netgen LVS matches the schematic.
 
-@@LAYOUT_TABLE@@
+.. list-table:: Drawn blocks (CI run on commit ce50e83)
+   :header-rows: 1
+
+   * - Block
+     - Script
+     - Size (um)
+     - Area (um2)
+     - Farthest N+ from a tie (um)
+     - Least wide-line margin (um)
+     - Wiring (fF)
+   * - lna_core
+     - layout/lna_core.py
+     - 208.3 by 73.2
+     - 15247
+     - 8.1
+     - 0.43
+     - 342
+   * - out_buffer
+     - layout/out_buffer.py
+     - 63.2 by 73.2
+     - 4628
+     - 4.0
+     - 0.31
+     - 132
+   * - lna_bias
+     - layout/lna_bias.py
+     - 58.0 by 62.3
+     - 3618
+     - 2.7
+     - 0.60
+     - 160
+   * - det_pair
+     - layout/det_pair.py
+     - 62.6 by 58.3
+     - 3648
+     - 3.7
+     - 0.06
+     - 192
 
 .. image:: lna_core_layout.png
 

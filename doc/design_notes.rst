@@ -1258,6 +1258,14 @@ core-seconds, and the serial judge brought the flow from 20.5 minutes to
 about 3. The whole of both configurations is about 4,800 core-seconds
 against about 8,100 before.
 
+With every block drawn and the detector rows judged on the kit-ng netlist as
+well, the clean-clone CI run on commit ce50e83 took 20 min 11 s on 8 cores
+with nothing else running: signoff/alolna4.toml spec 640 s and faults 48 s,
+signoff/alolna4_kit.toml spec 354 s, and the four block configurations
+under a minute each. Its detector runs took 2,135 core-seconds (60 runs) on
+the fringe netlist and 1,256 (40 runs) on the kit-ng one, about 36 s a run
+after the reduction of section 16.
+
 13 Cascode Decap
 ================
 

@@ -49,7 +49,7 @@ def test_mean_rows_judge_the_mean_at_each_point():
 
 
 def test_sources():
-    assert datasheet_table.source(GAIN) == "extracted core"
+    assert datasheet_table.source(GAIN) == "extracted blocks"
     assert datasheet_table.source({"figure": "model.gain_error_db"}).startswith("model")
     assert datasheet_table.source({"figure": "selftest.failures"}) == "logic (Icarus)"
 
@@ -135,8 +135,8 @@ def test_bound_takes_the_worse_margin_from_either_run():
         assert every["nf"] == fringe["nf"]
         lines = datasheet_table.table([GAIN, NOISE], every, both)
         assert float(lines[4].split("-", 1)[1]) == pytest.approx(worst)
-        assert lines[5].strip() == "- extracted core, both bounds"
-        assert lines[11].strip() == "- extracted core"
+        assert lines[5].strip() == "- extracted blocks, both bounds"
+        assert lines[11].strip() == "- extracted blocks"
 
 
 def test_bound_row_missing_or_unknown_fails():

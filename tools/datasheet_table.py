@@ -20,8 +20,8 @@ BAND = re.compile(r"\bband_ghz=([0-9.]+)")
 
 # Source of each bench's figures, in the datasheet's terms
 SOURCES = {
-    "model":          "model (extracted core)",
-    "yield":          "model (extracted core)",
+    "model":          "model (extracted blocks)",
+    "yield":          "model (extracted blocks)",
     "selftest":       "logic (Icarus)",
     "selftest_flow":  "routed logic (OpenROAD)",
     "resistor_noise": "schematic (lone resistor)",
@@ -108,7 +108,7 @@ def words(text):
 
 def source(row, both=False):
     bench = row["figure"].split(".")[0]
-    text = SOURCES.get(bench, "extracted core")
+    text = SOURCES.get(bench, "extracted blocks")
     return f"{text}, both bounds" if both else text
 
 

@@ -34,88 +34,101 @@ the two detectors, so that a DC-only test reads the gain of each band.
 
 ## Results
 
+Four of four leaf blocks are drawn and signed off on their own, with the
+kit's KLayout DRC clean and netgen LVS matching, in the CI run of .ci/run on
+commit ce50e83 (20 min 11 s on 8 cores, clean clone, empty HOME).
+
+| Block | Drawn by | Size (um) | Configuration | Verdict |
+|---|---|---|---|---|
+| lna_core (cascode, bank, cascode decap) | layout/lna_core.py | 208.3 by 73.2 | signoff/lna_core.toml | SIGNOFF PASS |
+| out_buffer (follower, sink, output capacitor) | layout/out_buffer.py | 63.2 by 73.2 | signoff/out_buffer.toml | SIGNOFF PASS |
+| lna_bias (mirrors, replica, TEST switch, decaps) | layout/lna_bias.py | 58.0 by 62.3 | signoff/lna_bias.toml | SIGNOFF PASS |
+| det_pair (both detectors and their pin taps) | layout/det_pair.py | 62.6 by 58.3 | signoff/det_pair.toml | SIGNOFF PASS |
+
 The table below is spec/table.md of `signoff run signoff/alolna4.toml` in
-the CI run of .ci/run on commit 488d3ea, which ended SIGNOFF PASS with 34
-of 34 rows and 3 of 3 planted faults, over the corners typical, slow_cold,
-slow_hot and fast_cold and the four band states. The whole CI run took
-13 min 57 s on 8 cores. The drawn core lna_core and buffer out_buffer are
-simulated from their extractions: Magic's capacitance, fingers merged by
-`make extract`, with the outer gate fringe that the kit's multi-finger
-model drops added back, so that they carry what Magic's per-finger netlist
-carries. The bias and detectors are simulated from their schematics, so
-signoff prints such rows as met "on the schematic". The model rows come
-from the Python model on the extracted blocks, the sequencer rows from
-Icarus and from the stock OpenROAD flow. doc/datasheet.rst gives the least,
-greatest and margin of every row from the same run.
+the same run, which ended SIGNOFF PASS with 34 of 34 rows and 3 of 3 planted
+faults, over the corners typical, slow_cold, slow_hot and fast_cold and the
+four band states. Every block is simulated from its extraction: Magic's
+capacitance, fingers merged by `make extract`, with the outer gate fringe
+that the kit's multi-finger model drops added back and couplings under
+0.1 fF moved to ground, and the cascode decap's drawn lead as 30 pH in
+series. signoff prints such rows as "met". The model rows come from the
+Python model on the extracted blocks, the sequencer rows from Icarus and
+from the stock OpenROAD flow. doc/datasheet.rst gives the least, greatest
+and margin of every row from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transient power gain, -40 dBm CW at band centre, after a band switch | at least 8, at most 20 | 14.68 | dB | typical band_ghz=2.5 | 14.561 | 14.68 | met on the schematic |
-| Transient power gain at every corner | at least 8, at most 20 | 11.365 | dB | slow_hot band_ghz=2.3 | 11.365 | 16.161 | met on the schematic |
-| Power gain S21 at band centre | at least 8, at most 20 | 11.409 | dB | slow_hot band_ghz=2.3 | 11.409 | 16.205 | met on the schematic |
-| Noise figure at band centre, 50 ohm source | at most 5 | 3.4623 | dB | slow_hot band_ghz=5.8 | 1.6018 | 3.4623 | met on the schematic |
-| Input reflection S11 at band centre | at most -6 | -9.0705 | dB | slow_hot band_ghz=5.8 | -36.623 | -9.0705 | met on the schematic |
-| Tank peak against its band centre | at least -8, at most 8 | -6.081 | % | slow_hot band_ghz=5.8 | -6.081 | 3.7717 | met on the schematic |
-| Least Rollett factor K from 0.5 to 15 GHz | at least 1 | 9.2784 |  | fast_cold band_ghz=5.8 | 9.2784 | 263.56 | met on the schematic |
-| Greatest \|delta\| from 0.5 to 15 GHz | at most 1 | 0.99219 |  | slow_hot band_ghz=2.3 | 0.5442 | 0.99219 | met on the schematic |
-| Detector gain reading less \|V(out)/V(in)\| at the pins, -40 dBm CW, test mode | at least -1.5, at most 1.5 | -0.10443 | dB | fast_cold band_ghz=2.3 | -0.10443 | 0.049781 | met on the schematic |
-| Supply power, test mode off | at most 18 | 13.576 | mW | typical | 13.576 | 13.576 | met on the schematic |
-| Model gain less transistor S21 at band centre, same corner | at least -1, at most 1 | 0.23155 | dB | fast_cold band_ghz=3.5 | -0.070268 | 0.23155 | met on the schematic |
-| Share of mismatch samples whose model tank centre is within 8% in all four bands | at least 0.95 | 1 |  | slow_hot vdd=1.08, mean of 10 samples | 1 | 1 | met on the schematic |
+| Transient power gain, -40 dBm CW at band centre, after a band switch | at least 8, at most 20 | 14.701 | dB | typical band_ghz=5.8 | 14.61 | 14.701 | met |
+| Transient power gain at every corner | at least 8, at most 20 | 11.372 | dB | slow_hot band_ghz=2.3 | 11.372 | 16.189 | met |
+| Power gain S21 at band centre | at least 8, at most 20 | 11.416 | dB | slow_hot band_ghz=2.3 | 11.416 | 16.388 | met |
+| Noise figure at band centre, 50 ohm source | at most 5 | 3.4438 | dB | slow_hot band_ghz=5.8 | 1.6025 | 3.4438 | met |
+| Input reflection S11 at band centre | at most -6 | -9.361 | dB | slow_hot band_ghz=5.8 | -35.605 | -9.361 | met |
+| Tank peak against its band centre | at least -8, at most 8 | -6.0963 | % | slow_hot band_ghz=5.8 | -6.0963 | 3.7814 | met |
+| Least Rollett factor K from 0.5 to 15 GHz | at least 1 | 9.5378 |  | fast_cold band_ghz=5.8 | 9.5378 | 274.76 | met |
+| Greatest \|delta\| from 0.5 to 15 GHz | at most 1 | 0.65158 |  | fast_cold band_ghz=2.3 | 0.54439 | 0.65158 | met |
+| Detector gain reading less \|V(out)/V(in)\| at the pins, -40 dBm CW, test mode | at least -1.5, at most 1.5 | -0.13623 | dB | fast_cold band_ghz=2.3 | -0.13623 | 0.044289 | met |
+| Supply power, test mode off | at most 18 | 13.576 | mW | typical | 13.576 | 13.576 | met |
+| Model gain less transistor S21 at band centre, same corner | at least -1, at most 1 | -0.22482 | dB | slow_cold band_ghz=5.8 | -0.22482 | 0.20695 | met |
+| Share of mismatch samples whose model tank centre is within 8% in all four bands | at least 0.95 | 1 |  | slow_hot vdd=1.08, mean of 10 samples | 1 | 1 | met |
 | Failed checks of the self-checking sequencer testbench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Worst setup slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 | 36.514 | ns | typical | 36.514 | 36.514 | met |
-| Worst hold slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 | 0.0984 | ns | typical | 0.0984 | 0.0984 | met |
+| Worst setup slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 | 36.097 | ns | typical | 36.097 | 36.097 | met |
+| Worst hold slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 | 0.0853 | ns | typical | 0.0853 | 0.0853 | met |
 | Detailed-route violations of the sequencer | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Input IP3 at 3.5 GHz from a two-tone run | at least -12 | -10.498 | dBm | fast_cold band_ghz=3.5 | -10.498 | -7.8461 | met on the schematic (stretch) |
-| Least rise of the output detector reading per step, -50 to -30 dBm at 3.5 GHz | at least 0 | 70.464 | uV | slow_hot band_ghz=3.5 | 70.464 | 334.43 | met on the schematic (stretch) |
-| S11 in the 5.8 GHz state, 2 dB inside the specification's limit | at most -8 | -9.0705 | dB | slow_hot band_ghz=5.8 | -10.234 | -9.0705 | met on the schematic |
-| S11 at every band centre, 2 dB inside the specification's limit, on both fringe bounds | at most -8 | -9.0705 | dB | slow_hot band_ghz=5.8 | -36.623 | -9.0705 | met on the schematic |
-| Least distance outside its window of a part just above 20 dB or just below 8 dB at the self-test tone | at least 0 | 0.28686 | dB | slow_hot band_ghz=2.3 | 0.28686 | 1.0427 | met on the schematic |
-| Standard-cell area of the routed sequencer, fill and taps aside | at most 20000 | 18817 | um2 | typical | 18817 | 18817 | met |
+| Input IP3 at 3.5 GHz from a two-tone run | at least -12 | -10.528 | dBm | fast_cold band_ghz=3.5 | -10.528 | -7.8637 | met (stretch) |
+| Least rise of the output detector reading per step, -50 to -30 dBm at 3.5 GHz | at least 0 | 62.41 | uV | slow_hot band_ghz=3.5 | 62.41 | 290.66 | met (stretch) |
+| S11 in the 5.8 GHz state, 2 dB inside the specification's limit | at most -8 | -9.361 | dB | slow_hot band_ghz=5.8 | -10.655 | -9.361 | met |
+| S11 at every band centre, 2 dB inside the specification's limit, on both fringe bounds | at most -8 | -9.361 | dB | slow_hot band_ghz=5.8 | -35.605 | -9.361 | met |
+| Least distance outside its window of a part just above 20 dB or just below 8 dB at the self-test tone | at least 0 | 0.22439 | dB | slow_hot band_ghz=5.8 | 0.22439 | 0.88249 | met |
+| Input detector reading at -40 dBm, resolvable in a transient at reltol 1e-5 | at least 0.2 | 0.29569 | mV | slow_hot band_ghz=2.3 | 0.29569 | 0.76385 | met |
+| Input detector reading at -40 dBm, fast process at 85 C and 1.08 V | at least 0.2 | 0.27191 | mV | fast_cold band_ghz=2.3 temp=85 vdd=1.08 | 0.27191 | 0.3482 | met |
+| Input detector change at the -25 dBm self-test tone, twice the 8-code floor at 1.32 V | at least 5.16 | 9.2737 | mV | slow_hot band_ghz=2.3 rf_dbm=-25 | 9.2737 | 23.486 | met |
+| Input detector change at the self-test tone, fast process at 85 C and 1.08 V | at least 5.16 | 8.5029 | mV | fast_cold band_ghz=2.3 rf_dbm=-25 temp=85 vdd=1.08 | 8.5029 | 10.852 | met |
+| Standard-cell area of the routed sequencer, fill and taps aside | at most 20000 | 18888 | um2 | typical | 18888 | 18888 | met |
 | Serial judge results that differ from full-width products, corner and random codes in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Least VDS above saturation of M1, M2 and the follower sink, 5.8 GHz state | at least 100 | 124.16 | mV | slow_cold band_ghz=5.8 | 124.16 | 124.16 | met on the schematic |
-| Supply power, test mode off, in every band state | at most 18 | 13.576 | mW | typical band_ghz=3.5 | 13.576 | 13.576 | met on the schematic |
-| Detector gain reading less \|V(out)/V(in)\| at the pins, 10 fixed-seed mismatch samples | at least -1.5, at most 1.5 | -0.1711 | dB | typical band_ghz=2.3 sample 1 | -0.1711 | 0.16261 | met on the schematic |
-| Input detector reading at -40 dBm, resolvable in a transient at reltol 1e-5 | at least 0.2 | 0.33093 | mV | slow_hot band_ghz=2.3 | 0.33093 | 0.84672 | met on the schematic |
-| Peak-to-peak RF left on either DET pin over the smaller reading, 1 pF pin load | at most 0.1 | 0.002808 |  | slow_cold band_ghz=2.3 | 0.000783 | 0.002808 | met on the schematic |
-| IM3 rise per dB of input between the two-tone runs at -35 and -30 dBm per tone | at least 2.7, at most 3.3 | 3.1561 |  | fast_cold band_ghz=3.5 | 3.0272 | 3.1561 | met on the schematic (stretch) |
+| Least VDS above saturation of M1, M2 and the follower sink, 5.8 GHz state | at least 100 | 124.16 | mV | slow_cold band_ghz=5.8 | 124.16 | 124.16 | met |
+| Supply power, test mode off, in every band state | at most 18 | 13.576 | mW | typical band_ghz=3.5 | 13.576 | 13.576 | met |
+| Detector gain reading less \|V(out)/V(in)\| at the pins, 10 fixed-seed mismatch samples | at least -1.5, at most 1.5 | -0.1222 | dB | typical band_ghz=2.3 sample 6 | -0.1222 | 0.078068 | met |
+| Peak-to-peak RF left on either DET pin over the smaller reading, 1 pF pin load | at most 0.1 | 0.005951 |  | slow_cold band_ghz=2.3 | 0.000783 | 0.005951 | met |
+| IM3 rise per dB of input between the two-tone runs at -35 and -30 dBm per tone | at least 2.7, at most 3.3 | 3.1568 |  | fast_cold band_ghz=3.5 | 3.0271 | 3.1568 | met (stretch) |
 | Noise power of a lone rppd over 4kTR, so that nf_db counts resistor noise | at least 0.95, at most 1.05 | 0.9999 |  | slow_hot | 0.9999 | 0.99994 | met |
 | Noise power of a lone rhigh over 4kTR, so that nf_db counts resistor noise | at least 0.95, at most 1.05 | 0.99442 |  | slow_cold | 0.99442 | 0.99798 | met |
-| Tank peak against its band centre, 10 fixed-seed mismatch samples at 1.08 V | at least -8, at most 8 | -6.2015 | % | slow_hot band_ghz=5.8 vdd=1.08 sample 8 | -6.2015 | 3.7098 | met on the schematic |
-| Input detector reading at -40 dBm, fast process at 85 C and 1.08 V | at least 0.2 | 0.30874 | mV | fast_cold band_ghz=2.3 temp=85 vdd=1.08 | 0.30874 | 0.393 | met on the schematic |
-| Input detector change at the -25 dBm self-test tone, twice the 8-code floor at 1.32 V | at least 5.16 | 10.358 | mV | slow_hot band_ghz=2.3 rf_dbm=-25 | 10.358 | 25.959 | met on the schematic |
-| Input detector change at the self-test tone, fast process at 85 C and 1.08 V | at least 5.16 | 9.6339 | mV | fast_cold band_ghz=2.3 rf_dbm=-25 temp=85 vdd=1.08 | 9.6339 | 12.221 | met on the schematic |
-| S21 pair separation of the 2.3 and 2.5 GHz states across their two tones, less the self-test pair guard | at least 0 | 1.0797 | dB | slow_hot | 1.0797 | 2.5463 | met on the schematic |
+| Tank peak against its band centre, 10 fixed-seed mismatch samples at 1.08 V | at least -8, at most 8 | -6.1766 | % | slow_hot band_ghz=5.8 vdd=1.08 sample 1 | -6.1766 | 3.7211 | met |
+| S21 pair separation of the 2.3 and 2.5 GHz states across their two tones, less the self-test pair guard | at least 0 | 1.0632 | dB | slow_hot | 1.0632 | 2.533 | met |
 
-The kit's own multi-finger netlist of the core and buffer keeps 1/ng of the
-outer gate fringe and is the other bound of what silicon may carry.
+The kit's own multi-finger netlist of every block keeps 1/ng of the outer
+gate fringe and is the other bound of what silicon may carry.
 signoff/alolna4_kit.toml holds it to the rows that the fringe moves, at the
-specification's limits, and ended SIGNOFF PASS in the same CI run with
-these figures (bias and detectors from their schematics).
+specification's limits and the project's own, and ended SIGNOFF OPEN in the
+same run: its three missed rows are the input detector readings at 2.3 GHz,
+which stand in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S11 in the 5.8 GHz state, 2 dB inside the specification's limit | at most -8 | -15.547 | dB | slow_hot band_ghz=5.8 | -28.72 | -15.547 | met on the schematic |
-| S11 at every band centre, 2 dB inside the specification's limit, on both fringe bounds | at most -8 | -8.9193 | dB | fast_cold band_ghz=3.5 | -28.72 | -8.9193 | met on the schematic |
-| Least distance outside its window of a part just above 20 dB or just below 8 dB at the self-test tone | at least 0 | 0.31567 | dB | slow_cold band_ghz=3.5 | 0.31567 | 1.7455 | met on the schematic |
-| Power gain S21 at band centre | at least 8, at most 20 | 18.592 | dB | slow_cold band_ghz=5.8 | 12.071 | 18.592 | met on the schematic |
-| Noise figure at band centre, 50 ohm source | at most 5 | 2.8227 | dB | slow_hot band_ghz=2.3 | 1.491 | 2.8227 | met on the schematic |
-| Input reflection S11 at band centre | at most -6 | -8.9193 | dB | fast_cold band_ghz=3.5 | -28.72 | -8.9193 | met on the schematic |
-| Tank peak against its band centre | at least -8, at most 8 | 6.0805 | % | fast_cold band_ghz=5.8 | -3.9821 | 6.0805 | met on the schematic |
-| Least Rollett factor K from 0.5 to 15 GHz | at least 1 | 10.247 |  | fast_cold band_ghz=5.8 | 10.247 | 490.39 | met on the schematic |
-| Greatest \|delta\| from 0.5 to 15 GHz | at most 1 | 0.64902 |  | fast_cold band_ghz=2.3 | 0.54196 | 0.64902 | met on the schematic |
-| Model gain less transistor S21 at band centre, same corner | at least -1, at most 1 | -0.4622 | dB | slow_cold band_ghz=5.8 | -0.4622 | 0.08886 | met on the schematic |
+| S11 in the 5.8 GHz state, 2 dB inside the specification's limit | at most -8 | -16.099 | dB | slow_hot band_ghz=5.8 | -31.655 | -16.099 | met |
+| S11 at every band centre, 2 dB inside the specification's limit, on both fringe bounds | at most -8 | -8.9043 | dB | fast_cold band_ghz=3.5 | -31.655 | -8.9043 | met |
+| Least distance outside its window of a part just above 20 dB or just below 8 dB at the self-test tone | at least 0 | 0.25621 | dB | slow_cold band_ghz=3.5 | 0.25621 | 1.6823 | met |
+| Input detector reading at -40 dBm, resolvable in a transient at reltol 1e-5 | at least 0.2 | 0.16472 | mV | slow_hot band_ghz=2.3 | 0.16472 | 1.076 | missed |
+| Input detector reading at -40 dBm, fast process at 85 C and 1.08 V | at least 0.2 | 0.15657 | mV | fast_cold band_ghz=2.3 temp=85 vdd=1.08 | 0.15657 | 0.48235 | missed |
+| Input detector change at the -25 dBm self-test tone, twice the 8-code floor at 1.32 V | at least 5.16 | 5.1877 | mV | slow_hot band_ghz=2.3 rf_dbm=-25 | 5.1877 | 32.746 | met |
+| Input detector change at the self-test tone, fast process at 85 C and 1.08 V | at least 5.16 | 4.9089 | mV | fast_cold band_ghz=2.3 rf_dbm=-25 temp=85 vdd=1.08 | 4.9089 | 14.986 | missed |
+| Power gain S21 at band centre | at least 8, at most 20 | 18.708 | dB | slow_cold band_ghz=5.8 | 12.075 | 18.708 | met |
+| Noise figure at band centre, 50 ohm source | at most 5 | 2.8242 | dB | slow_hot band_ghz=2.3 | 1.4909 | 2.8242 | met |
+| Input reflection S11 at band centre | at most -6 | -8.9043 | dB | fast_cold band_ghz=3.5 | -31.655 | -8.9043 | met |
+| Tank peak against its band centre | at least -8, at most 8 | 6.1143 | % | fast_cold band_ghz=5.8 | -3.9816 | 6.1143 | met |
+| Least Rollett factor K from 0.5 to 15 GHz | at least 1 | 10.493 |  | fast_cold band_ghz=5.8 | 10.493 | 519.97 | met |
+| Greatest \|delta\| from 0.5 to 15 GHz | at most 1 | 0.64917 |  | fast_cold band_ghz=2.3 | 0.54208 | 0.64917 | met |
+| Model gain less transistor S21 at band centre, same corner | at least -1, at most 1 | -0.5666 | dB | slow_cold band_ghz=5.8 | -0.5666 | 0.081918 | met |
 
-The drawn blocks have their own configurations, signoff/lna_core.toml and
-signoff/out_buffer.toml, which ended SIGNOFF PASS in the same CI run: the
-kit's KLayout DRC found no error, netgen LVS matched, the planted layout
-fault of the core was caught by LVS, and their rows were these. Their
-simulated rows use Magic's own netlist, one device for each finger.
+The block configurations ran their own rows in the same run. Their simulated
+rows use Magic's own netlist, one device for each finger, and each planted
+layout fault (bank enables swapped in the core, the taps' pins exchanged in
+the detector pair, a mirror finger moved in the bias) was caught by LVS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Tank peak of the extracted core against its band centre | at least -8, at most 8 | -5.1755 | % | slow_hot band_ghz=2.3 | -5.1755 | 4.0031 | met |
+| Tank peak of the extracted core against its band centre | at least -8, at most 8 | -5.1675 | % | slow_hot band_ghz=2.3 | -5.1675 | 4.0166 | met |
 | N+ areas outside a well with some part farther than 20 um from a substrate tie (LU.b) | at most 0 | 0 |  | typical | 0 | 0 | met |
 | 20 um less the greatest distance from an N+ area to its nearest substrate tie | at least 0 | 11.9 | um | typical | 11.9 | 11.9 | met |
 | Pairs spaced below the wide-line space of Metal1 to Metal5 and TopMetal2 | at most 0 | 0 |  | typical | 0 | 0 | met |
@@ -129,13 +142,34 @@ simulated rows use Magic's own netlist, one device for each finger.
 | Pairs spaced below the wide-line space of Metal1 to Metal5 and TopMetal2 | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Least space beside a wide line less its required space | at least 0 | 0.31 | um | typical | 0.31 | 0.31 | met |
 
-Three items stand open in signoff/pending, which CI prints. The self-test
-windows, set from parts at the 8 and 20 dB limits on both bounds, fail good
-kit-ng parts in the 5.8 GHz band (typical, slow_cold, fast_cold) and the
-2.5 GHz band (fast_cold), which the testbench lists as misses
-(doc/design_notes.rst, section 10.3). On the kit-ng netlist the 2.3 GHz
-input detector reading falls below the project's 0.2 mV at -40 dBm and
-5.16 mV at -25 dBm at the hot crossings of make crossings (section 9.5).
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Cascode current over IBIAS, 160 by design, bounded by the supply power and gain margins | at least 74, at most 233 | 176.92 |  | fast_cold | 140.02 | 176.92 | met |
+| N+ areas outside a well with some part farther than 20 um from a substrate tie (LU.b) | at most 0 | 0 |  | typical | 0 | 0 | met |
+| 20 um less the greatest distance from an N+ area to its nearest substrate tie | at least 0 | 17.3 | um | typical | 17.3 | 17.3 | met |
+| Pairs spaced below the wide-line space of Metal1 to Metal5 and TopMetal2 | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Least space beside a wide line less its required space | at least 0 | 0.6 | um | typical | 0.6 | 0.6 | met |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output over input reading of the extracted pair less conv_db and the pins' own ratio, equal -25 dBm tones at 3.5 GHz; a third of the 1.5 dB gain-reading budget | at least -0.5, at most 0.5 | 0.43641 | dB | slow_cold | 0.31068 | 0.43641 | met |
+| N+ areas outside a well with some part farther than 20 um from a substrate tie (LU.b) | at most 0 | 0 |  | typical | 0 | 0 | met |
+| 20 um less the greatest distance from an N+ area to its nearest substrate tie | at least 0 | 16.3 | um | typical | 16.3 | 16.3 | met |
+| Pairs spaced below the wide-line space of Metal1 to Metal5 and TopMetal2 | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Least space beside a wide line less its required space | at least 0 | 0.06 | um | typical | 0.06 | 0.06 | met |
+
+Six items stand open in signoff/pending, which CI prints. On the kit-ng
+netlist the 2.3 GHz input detector reads 0.165 mV at -40 dBm at slow_hot and
+0.157 mV at fast process, 85 C and 1.08 V against the project's 0.2 mV, and
+4.91 mV at the -25 dBm self-test tone at that crossing against 5.16 mV. The
+input pin term 20 log10 abs(1 + S11) is about -2.8 dB there against 0 dB on
+the fringe netlist, and the drawn pair reads about 0.9 dB below its
+schematic (doc/design_notes.rst, section 14.5). The hot crossings of make
+crossings were not run again on the drawn pair. The self-test windows, set
+from parts at the 8 and 20 dB limits on both bounds, fail good kit-ng parts
+in the 5.8 GHz band (typical, slow_cold, fast_cold) and the 2.5 GHz band
+(fast_cold) and a good fringe part at slow_hot in the 2.3 GHz band, which
+the testbench lists as misses (section 14.6).
 
 ## Use
 
