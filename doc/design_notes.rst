@@ -1466,6 +1466,48 @@ at kit-ng fast_cold in the 2.5 GHz band (-0.335 dB). The 2.3 GHz case is new
 to the testbench's list. Its guard was -0.051 dB in the record of commit
 16f97ef as well, where the testbench passed it; why was not traced.
 
+14.7 Input reading on the kit-ng netlist
+----------------------------------------
+
+On the kit-ng netlist the input detector reads 0.165 mV at -40 dBm in the
+2.3 GHz state at slow_hot and 0.157 mV at fast process, 85 C and 1.08 V,
+against the project's 0.2 mV, and 4.91 mV at the -25 dBm tone at that
+crossing against 5.16 mV (CI run on commit ce50e83). The kit-ng input pin
+carries 20 log10 abs(1 + S11) of about -2.8 dB in that state, where the
+fringe netlist carries 0 dB, so the gate of the input detector sees less
+swing for the same source. Two attempts with a larger input tap were run in
+a scratch copy of commit 53387a1 (layout/det_pair.py and det_pair.sp
+changed together, DRC and LVS clean, the detector bench on
+signoff/alolna4_kit.toml at fast_cold, 85 C and 1.08 V, 2.3 GHz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input tap
+     - Reading at -40 dBm (mV)
+     - Change at -25 dBm (mV)
+     - Worst S11 (dB)
+   * - 8 um (drawn)
+     - 0.157
+     - 4.91
+     - -8.90
+   * - 11 um
+     - 0.182
+     - 5.71
+     - not run
+   * - 14 um
+     - 0.195
+     - 6.12
+     - -8.89 (kit-ng fast_cold, 2.3 GHz)
+
+The tap's gain falls off as it grows past the gate node's own capacitance,
+and 14 um still leaves the -40 dBm reading short. Turning the tap so that
+its top plate faces the detector gate, which takes the bottom plate's
+parasitic off the gate node, is the next step to try together with a 14 to
+16 um tap. Any change of the taps needs the conversion ratio and the
+self-test windows taken again, which was not done here, and the drawn 8 um
+tap stays.
+
 15 Bias Drawn
 =============
 
