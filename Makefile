@@ -54,21 +54,9 @@ extract: build/pex/lna_core.spice build/pex/out_buffer.spice \
          build/pex/lna_bias.spice build/pex/lna_bias_kit.spice \
          build/pex/det_pair.spice build/pex/det_pair_kit.spice
 
-build/pex/lna_core.spice: build/gds/lna_core.gds spice/lna_core.sp layout/merge_fingers.py
-	signoff extract signoff/lna_core.toml
-	python3 layout/merge_fingers.py build/extracted/lna_core.spice $@
-
-build/pex/out_buffer.spice: build/gds/out_buffer.gds spice/out_buffer.sp layout/merge_fingers.py
-	signoff extract signoff/out_buffer.toml
-	python3 layout/merge_fingers.py build/extracted/out_buffer.spice $@
-
-build/pex/lna_bias.spice: build/gds/lna_bias.gds spice/lna_bias.sp layout/merge_fingers.py
-	signoff extract signoff/lna_bias.toml
-	python3 layout/merge_fingers.py build/extracted/lna_bias.spice $@
-
-build/pex/det_pair.spice: build/gds/det_pair.gds spice/det_pair.sp layout/merge_fingers.py
-	signoff extract signoff/det_pair.toml
-	python3 layout/merge_fingers.py build/extracted/det_pair.spice $@
+build/pex/%.spice: build/gds/%.gds spice/%.sp layout/merge_fingers.py
+	signoff extract signoff/$*.toml
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
 
 build/pex/%_kit.spice: build/pex/%.spice
 	python3 layout/merge_fingers.py --kit-fringe build/extracted/$*.spice $@
