@@ -42,6 +42,7 @@ XCORE   gate  deg   tank  vcas  decap  en0  en1  en2  vdd  vss  lna_core
 * takes the next 10 um up. About 100 pH would put the decap's series
 * resonance at 5.6 GHz, leaving M2's gate inductive above it.
 LCAS    vcas  decap  {lead_um*1p}
+
 XBUF    tank  rfout vbn   vdd   vss  out_buffer
 XBIAS   ibias test  vb1   vcas  vbn  vbd  vdd  vss  lna_bias
 
@@ -54,10 +55,13 @@ XDET    rfin  rfout vbd   det_in  det_out  vdd  vss  det_pair
 * Supply decoupling and wire loads
 * ------------------------------------------------------------------------------
 XCD     vdd   vss   cap_cmim  w=115u   l=115u
+
+* Every block's own wiring is extracted, the detector taps' leads among it.
+* RFIN and RFOUT keep the routes from the pads to the match, the buffer and
+* det_pair, which no block draws.
 XWI     rfin  vss   cparasitic  c=20f
 XWX     inx   vss   cparasitic  c=10f
-* The core's own wiring is extracted. Gate and tank keep only the leads from
-* Lg and Lt to the core's pins.
+* Gate and tank keep only the leads from Lg and Lt to the core's pins.
 XWG     gate  vss   cparasitic  c=5f
 XWT     tank  vss   cparasitic  c=5f
 XWO     rfout vss   cparasitic  c=20f
