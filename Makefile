@@ -125,7 +125,7 @@ cosim: $(VENV)/ready extract
 flow:
 	sh flow/run.sh
 
-# The conversion ratio in benches/conversion.inc is raw_db less pins_db of this run.
+# The conversion ratio in benches/reading.inc is raw_db less pins_db of this run.
 calibrate: $(VENV)/ready extract
 	$(WITH_PY) signoff sim $(CONFIG) detector --corner typical --at band_ghz=3.5
 

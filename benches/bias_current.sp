@@ -1,5 +1,8 @@
 * bias_current.sp  Cascode current of the bias block against IBIAS
 * ==============================================================================
+.include spice/lna_core.sp
+.include spice/out_buffer.sp
+.include spice/det_pair.sp
 
 * ------------------------------------------------------------------------------
 * Supply, reference and TEST
@@ -13,45 +16,19 @@ RTEST   testd  test   1k
 XDUT    ibias  test   vb1  vcas  vbn  vbd  vdd  0  lna_bias
 
 * ------------------------------------------------------------------------------
-* Cascode M1, M2
+* Loads: the core, the buffer and the detector pair
 * ------------------------------------------------------------------------------
 * Ld and Lg carry no DC in lna_top, nor does Ls, so M1's gate sits on vb1 and
-* its source on ground. Lt holds the tank at vdd, and VREAD reads the current.
+* its source on ground. Lt holds the tank at vdd, and VREAD reads the cascode
+* current. The bank is in the 5.8 GHz state, which draws no DC on the tank.
 RLD     vb1    gate   1
-XM1     casc   gate   0      0    sg13_lv_nmos  w=240u l=0.13u ng=120
-+       as=46.20p   ad=45.6p   ps=290.2u  pd=285.6u
-XM2     tank   vcas   casc   0    sg13_lv_nmos  w=240u l=0.13u ng=120
-+       as=46.20p   ad=45.6p   ps=290.2u  pd=285.6u
+XCORE   gate   0      tank   vcas   vcas   0      0      0      vdd    0      lna_core
 VREAD   vdd    tank   0
-
-* ------------------------------------------------------------------------------
-* Follower and its sink on vbn
-* ------------------------------------------------------------------------------
-XMF     vdd    vdd    src    0    sg13_lv_nmos  w=96u  l=0.13u ng=48
-+       as=18.84p  ad=18.24p  ps=118.8u  pd=114.2u
-XMS     src    vbn    0      0    sg13_lv_nmos  w=96u  l=0.26u ng=48
-+       as=18.84p  ad=18.24p  ps=118.8u  pd=114.2u
-
-* ------------------------------------------------------------------------------
-* Detectors and pin-driver sinks on vbd
-* ------------------------------------------------------------------------------
-XRGI    vbd    dini   0      rhigh w=0.5u l=8u b=0
-XRGO    vbd    dino   0      rhigh w=0.5u l=8u b=0
-XMDI    drni   dini   0      0    sg13_lv_nmos w=12u l=0.2u ng=6
-+       ad=2.28p as=2.88p pd=14.28u ps=18.88u
-XMDO    drno   dino   0      0    sg13_lv_nmos w=12u l=0.2u ng=6
-+       ad=2.28p as=2.88p pd=14.28u ps=18.88u
-XRLI    vdd    drni   0      rppd w=0.5u l=283u b=0
-XRLO    vdd    drno   0      rppd w=0.5u l=283u b=0
-
-XMBI    pbi    vbd    0      0    sg13_lv_nmos w=12u l=0.2u ng=6
-+       ad=2.28p as=2.88p pd=14.28u ps=18.88u
-XPBI    pbi    pbi    vdd    vdd  sg13_lv_pmos w=8u l=0.5u ng=4
-+       ad=1.52p as=2.12p pd=9.52u ps=14.12u
-XMBO    pbo    vbd    0      0    sg13_lv_nmos w=12u l=0.2u ng=6
-+       ad=2.28p as=2.88p pd=14.28u ps=18.88u
-XPBO    pbo    pbo    vdd    vdd  sg13_lv_pmos w=8u l=0.5u ng=4
-+       ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XBUF    vdd    out    vbn    vdd    0      out_buffer
+RLO     out    0      50
+XDET    rfin   rfout  vbd    det_in det_out vdd   0      det_pair
+RSI     rfin   0      50
+RSO     rfout  0      50
 
 * ------------------------------------------------------------------------------
 * Reading

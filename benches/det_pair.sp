@@ -7,19 +7,11 @@
 * ------------------------------------------------------------------------------
 * The same tone and power reach both pins, so the ratio of the two readings
 * is the conversion ratio that the amplifier's detector bench holds as
-* conv_db. Windows are those of the detector bench.
+* conv_db. benches/reading.inc holds it and the reading windows.
 .param band_ghz = 3.5
 .param t_rf     = 25n
 .param rf_dbm   = -25
-.include benches/conversion.inc
-
-.csparam band_ghz  = {band_ghz}
-.csparam conv_db   = {conv_db}
-.csparam off_start = 5n
-.csparam off_stop  = {t_rf}
-.csparam on_start  = {t_rf + 70n}
-.csparam on_stop   = {t_rf + 90n}
-.csparam t_stop    = {t_rf + 90n}
+.include benches/reading.inc
 
 * ------------------------------------------------------------------------------
 * Supply, bias and TEST

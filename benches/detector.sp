@@ -6,10 +6,8 @@
 * ------------------------------------------------------------------------------
 * Conditions
 * ------------------------------------------------------------------------------
-* Windows follow the loaded DET time constant, tau = 8.9 ns at slow_cold.
 * TEST is high in the operating point, so the run starts with the detectors
-* settled and the tone-off window opens at once. The tone starts at 25 ns
-* and is read from 8 tau (70 ns) after it.
+* settled and the tone-off window opens at once. The tone starts at 25 ns.
 .param band_ghz   = 3.5
 .param from_ghz   = {band_ghz}
 .param t_switch   = 1n
@@ -20,15 +18,7 @@
 .param tank_q     = 10
 .param tank_scale = 1
 
-.include benches/conversion.inc
-
-.csparam band_ghz  = {band_ghz}
-.csparam conv_db   = {conv_db}
-.csparam off_start = 5n
-.csparam off_stop  = {t_rf}
-.csparam on_start  = {t_rf + 70n}
-.csparam on_stop   = {t_rf + 90n}
-.csparam t_stop    = {t_rf + 90n}
+.include benches/reading.inc
 .include benches/stimulus.inc
 
 * after the include, since the last definition of a parameter holds

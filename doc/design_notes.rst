@@ -1430,7 +1430,7 @@ on commit bc390eb). Extraction puts 7.6 fF on the input gate node and
 block's edges to the pair at its centre and the taps' bottom plates. The
 ratio of the two readings moves far less, by -0.045, -0.027 and -0.014 dB
 at 2.3, 3.5 and 5.8 GHz, and the conversion ratio was taken again on the
-drawn pair (-11.9176 dB, benches/conversion.inc). Turning the taps so
+drawn pair (-11.9176 dB, benches/reading.inc). Turning the taps so
 that their top plates face the detector gates would take part of the
 parasitic off the gate nodes; it was not tried.
 

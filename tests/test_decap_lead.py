@@ -11,9 +11,13 @@ import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+import decap_lead  # noqa: E402
+from runs import measure  # noqa: E402
+
 LEAD = re.compile(r"^decap lead: top plate (\d+\.\d+) um, bottom plate (\d+\.\d+) um$")
 TOTAL = re.compile(r"^decap_lead_um = (\d+\.\d+)$")
-DEFAULT = re.compile(r"\blead_um=(\d+(?:\.\d+)?)\b")
 MIM = (36, 0)
 
 
@@ -26,13 +30,6 @@ def lead_lengths(text):
     if abs(sum(parts) - float(total[0].group(1))) > 0.011:
         raise ValueError("the decap lead total is not the sum of its parts")
     return parts
-
-
-def lead_default(text):
-    found = DEFAULT.findall(text)
-    if len(found) != 1:
-        raise ValueError(f"lna_top holds {len(found)} lead_um defaults, expected one")
-    return float(found[0])
 
 
 # ------------------------------------------------------------------------------
@@ -49,7 +46,7 @@ def drawing(tmp_path_factory):
 
 def test_default_covers_drawn_lead(drawing):
     top, bottom = lead_lengths(drawing[0])
-    default = lead_default((ROOT / "spice" / "lna_top.sp").read_text())
+    default = decap_lead.lead_default((ROOT / "spice" / "lna_top.sp").read_text())
     assert default >= top + bottom
     assert default < top + bottom + 10
 
@@ -78,7 +75,7 @@ def test_reader_known_lines():
     text = "build/gds/lna_core.gds: 1 x 1 um\ndecap lead: top plate 14.69 um, bottom plate 14.45 um\n" \
            "decap_lead_um = 29.14\n"
     assert lead_lengths(text) == (14.69, 14.45)
-    assert lead_default("+ fq=3.5e9 track=0 lead_um=30\nLCAS vcas decap {lead_um*1p}\n") == 30.0
+    assert decap_lead.lead_default("+ fq=3.5e9 track=0 lead_um=30\nLCAS vcas decap {lead_um*1p}\n") == 30.0
 
 
 @pytest.mark.parametrize("text", ["", "decap_lead_um = 29.14\n",
@@ -93,5 +90,5 @@ def test_reader_refuses_missing_or_garbled(text):
 
 @pytest.mark.parametrize("text", ["+ fq=3.5e9\n", "+ lead_um=30\n+ lead_um=40\n", "+ lead_um=abc\n"])
 def test_default_reader_refuses_missing_or_doubled(text):
-    with pytest.raises(ValueError):
-        lead_default(text)
+    with pytest.raises(measure.MeasureError):
+        decap_lead.lead_default(text)

@@ -29,11 +29,17 @@ LIMITS = {"k_min": (1.0, None), "delta_max": (None, 1.0), "gain_db": (8.0, 20.0)
 # ------------------------------------------------------------------------------
 # Copy with the lead
 # ------------------------------------------------------------------------------
-def set_lead(text, lead_um):
-    """lna_top with its one lead_um default replaced."""
+def lead_default(text):
+    """The one lead_um default of lna_top, in um."""
     found = DEFAULT.findall(text)
     if len(found) != 1:
         raise measure.MeasureError(f"lna_top holds {len(found)} lead_um defaults, expected one")
+    return float(found[0])
+
+
+def set_lead(text, lead_um):
+    """lna_top with its one lead_um default replaced."""
+    lead_default(text)
     return DEFAULT.sub(f"lead_um={lead_um:g}", text)
 
 

@@ -1,0 +1,20 @@
+* ==============================================================================
+* reading.inc  Detector conversion ratio and reading windows
+* ==============================================================================
+* raw_db less pins_db of the detector bench at typical in the 3.5 GHz band, on
+* every block's extraction with its gate fringe (raw_db 1.523238, pins_db
+* 13.440836, make calibrate on the netlists of make extract at commit 797e449
+* with the small couplings moved to ground).
+.param conv_db = -11.917598
+
+* The including deck sets band_ghz and t_rf, the start of its tone. Windows
+* follow the loaded DET time constant, tau = 8.9 ns at slow_cold: the tone-off
+* level is read before the tone and the tone-on level from 8 tau (70 ns) after
+* it.
+.csparam band_ghz  = {band_ghz}
+.csparam conv_db   = {conv_db}
+.csparam off_start = 5n
+.csparam off_stop  = {t_rf}
+.csparam on_start  = {t_rf + 70n}
+.csparam on_stop   = {t_rf + 90n}
+.csparam t_stop    = {t_rf + 90n}

@@ -177,7 +177,7 @@ the testbench lists as misses (section 14.6).
 |---|---|
 | `make` | Simulates the function and sparam benches at typical in all four bands and prints the results |
 | `make check` | Installs the Python packages it needs (in build/venv), draws and extracts the four blocks, runs the tests, compares the merged extraction with Magic's per-finger netlist (`make fringe-compare`) and runs `signoff run` on each configuration in signoff/ |
-| `make calibrate` | Runs the detector bench at typical in the 3.5 GHz band; raw_db less pins_db is the conversion ratio typed into benches/conversion.inc |
+| `make calibrate` | Runs the detector bench at typical in the 3.5 GHz band; raw_db less pins_db is the conversion ratio typed into benches/reading.inc |
 | `make taps` | S-parameters with and without the detector taps |
 | `make layout` | Draws the core, output buffer, bias and detector pair (build/gds/BLOCK.gds) with layout/BLOCK.py |
 | `make extract` | Extracts the four drawn blocks with `signoff extract`, merges their fingers and adds back the gate fringe that merging drops (build/pex/BLOCK.spice), and writes the kit-ng twins (build/pex/BLOCK_kit.spice) |
