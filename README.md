@@ -121,7 +121,10 @@ which stand in signoff/pending.
 | Greatest \|delta\| from 0.5 to 15 GHz | at most 1 | 0.64917 |  | fast_cold band_ghz=2.3 | 0.54208 | 0.64917 | met |
 | Model gain less transistor S21 at band centre, same corner | at least -1, at most 1 | -0.5666 | dB | slow_cold band_ghz=5.8 | -0.5666 | 0.081918 | met |
 
-The block configurations ran their own rows in the same run. Their simulated
+The block configurations ran their own rows in the same run; the bias row
+below is from the CI run on commit deb3f5e, whose bench loads the bias with
+the schematics of the core, buffer and detector pair (the other block rows
+read the same in both runs). Their simulated
 rows use Magic's own netlist, one device for each finger, and each planted
 layout fault (bank enables swapped in the core, the taps' pins exchanged in
 the detector pair, a mirror finger moved in the bias) was caught by LVS.
@@ -144,7 +147,7 @@ the detector pair, a mirror finger moved in the bias) was caught by LVS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Cascode current over IBIAS, 160 by design, bounded by the supply power and gain margins | at least 74, at most 233 | 176.92 |  | fast_cold | 140.02 | 176.92 | met |
+| Cascode current over IBIAS, 160 by design, bounded by the supply power and gain margins | at least 74, at most 233 | 176.8 |  | fast_cold | 140.31 | 176.8 | met |
 | N+ areas outside a well with some part farther than 20 um from a substrate tie (LU.b) | at most 0 | 0 |  | typical | 0 | 0 | met |
 | 20 um less the greatest distance from an N+ area to its nearest substrate tie | at least 0 | 17.3 | um | typical | 17.3 | 17.3 | met |
 | Pairs spaced below the wide-line space of Metal1 to Metal5 and TopMetal2 | at most 0 | 0 |  | typical | 0 | 0 | met |
