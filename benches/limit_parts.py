@@ -42,11 +42,15 @@ PARTS = {
 # whatever the Q. From CENTRE_TRIM to Q_TRIM the Q rises to 1000, and from
 # Q_TRIM the switches that are on in the band widen linearly up to
 # SWITCH_MAX, since their on-resistance is then the main loss of the tank.
+# The tank's own resistors, RL and the one in series with the fixed
+# capacitor, lengthen with them up to RESISTOR_MAX, because in the 5.8 GHz
+# state no switch is on and those two carry the loss that is left.
 TRIM_LOW    = -1.5
 CENTRE_TRIM = 1.0
 Q_TRIM      = 3.0
 TRIM_HIGH   = 4.0
 SWITCH_MAX  = 4.0
+RESISTOR_MAX = 10.0
 MAX_RUNS    = 24
 
 S21_LINE = re.compile(r"^\s*s21_db\s*=\s*(\S+)\s*$", re.M)
@@ -68,6 +72,22 @@ def knob(trim, centred):
         return 10 ** (1 + (trim - CENTRE_TRIM) / (Q_TRIM - CENTRE_TRIM) * 2), centred, 1.0
     share = (trim - Q_TRIM) / (TRIM_HIGH - Q_TRIM)
     return 1000.0, centred, 1 + share * (SWITCH_MAX - 1)
+
+
+def pin_term(s11):
+    """20 log10 abs(1 + S11) in dB, the input pin voltage over the incident wave."""
+    if not abs(s11) < 1:
+        raise MeasureError(f"|S11| is {abs(s11):.6g}, a passive input needs less than 1")
+    return 20 * math.log10(abs(1 + s11))
+
+
+def compression(s21_db, pin_db, pins_db):
+    """Small-signal pin voltage ratio, S21 less the input pin term, less the
+    pin voltage ratio read at the tone. Positive when the tone compresses."""
+    for value, what in ((s21_db, "S21"), (pin_db, "pin term"), (pins_db, "pin ratio at the tone")):
+        if not math.isfinite(value):
+            raise MeasureError(f"{what} is {value}")
+    return s21_db - pin_db - pins_db
 
 
 def centring(peak_ghz, band_ghz):
@@ -156,9 +176,28 @@ def scaled_instance(netlist, cell, name, keys, scale):
     return "\n".join(lines) + "\n"
 
 
+def resistor_scale(switch_scale):
+    """Length scale of the tank's resistors that goes with a switch scale."""
+    return 1 + (switch_scale - 1) * (RESISTOR_MAX - 1) / (SWITCH_MAX - 1)
+
+
+def tank_resistors(netlist):
+    """Names of the rppd resistors of lna_core on the tank, or in series
+    with a capacitor from the tank."""
+    _, body = blocks.subcircuit(netlist, "lna_core")
+    parts = blocks.instances(body)
+    plates = {"tank"} | {node for part in parts if part.model == "cap_cmim" and "tank" in part.nodes[:2]
+                         for node in part.nodes[:2]}
+    found = [part.name for part in parts if part.model == "rppd" and plates & set(part.nodes[:2])]
+    if not found:
+        raise MeasureError("lna_core has no rppd on its tank")
+    return found
+
+
 def widened_netlist(netlist, band_ghz, scale):
     """The netlist with the switches that are on in the band widened by
-    scale, their junctions with them. The fingers keep their count."""
+    scale, their junctions with them, and the tank's resistors lengthened
+    by the matching resistor scale. The fingers keep their count."""
     if scale == 1.0:
         return netlist
     if band_ghz not in blocks.BAND_CODES:
@@ -168,6 +207,8 @@ def widened_netlist(netlist, band_ghz, scale):
     for index, switch in enumerate(core.switches):
         if code[2 - index]:
             netlist = scaled_instance(netlist, "lna_core", switch, ["w", "ad", "as", "pd", "ps"], scale)
+    for resistor in tank_resistors(netlist):
+        netlist = scaled_instance(netlist, "lna_core", resistor, ["l"], resistor_scale(scale))
     return netlist
 
 
@@ -205,6 +246,7 @@ class Bench:
         self.top.parent.mkdir(parents=True, exist_ok=True)
         self.top.write_text(blocks.top_without_cells())
         self.known = {}
+        self.pin_terms = {}
         self.runs = 0
         self.peak_ghz = None
 
@@ -232,6 +274,10 @@ class Bench:
         found = S21_LINE.findall(measure.read_text(place / f"{name}.log"))
         if len(found) != 1:
             raise MeasureError(f"{name}: {len(found)} s21_db lines in its log")
+        freq, (s11,) = measure.read_sweep(place / "s11.txt", 1)
+        if len(freq) != 1 or not math.isclose(freq[0], self.band_ghz * 1e9, rel_tol=1e-6):
+            raise MeasureError(f"{name}: s11.txt does not hold the one point at {self.band_ghz:g} GHz")
+        self.pin_terms[trim] = pin_term(complex(s11[0]))
         return measure.parse_number(found[0], f"{name} s21_db")
 
     def part(self, name):
@@ -245,9 +291,10 @@ class Bench:
         return detector_post.evaluate(place)
 
     def figures(self, name, trim, s21):
-        """Knob, S21 and reading of one part."""
+        """Knob, S21, reading and compression at the tone of one part."""
         tank_q, tank_scale, switch_scale = knob(trim, self.centred())
         reading = self.reading(name, trim)
+        pin_db = self.pin_terms[trim]
         return {
             f"{name}_trim":         trim,
             f"{name}_tank_q":       tank_q,
@@ -257,6 +304,9 @@ class Bench:
             f"{name}_raw_db":       reading["raw_db"],
             f"{name}_din_mv":       reading["din_mv"],
             f"{name}_dout_mv":      reading["dout_mv"],
+            f"{name}_pin_term_db":  pin_db,
+            f"{name}_pins_db":      reading["pins_db"],
+            f"{name}_compression_db": compression(s21, pin_db, reading["pins_db"]),
         }
 
 

@@ -272,15 +272,25 @@ left = X_BANK
 for cap_w, cap_l, fingers, enable in BANK:
     left = branch(left, cap_w, cap_l, fingers, enable) + BRANCH_GAP
 
-# fixed capacitor XCF, bottom plate to the ground column
+# fixed capacitor XCF, bottom plate through XRCF to the ground column
 XCF   = 8.0
 XCF_X = left + 0.6
-X_VSS = XCF_X + XCF + 1.2
+RCF_W = 2.0
+RCF_L = 1.6
+X_RCF = XCF_X + XCF + 1.2
+Y_RCF = Y_CAP + 3.0
+X_VSS = X_RCF + RCF_W + 1.2
 place(pcell("cmim", w=f"{XCF}u", l=f"{XCF}u"), XCF_X, Y_CAP)
 XCF_TAB = max(XCF - 0.76, 1.7)   # TM1.a, 1.64 um least width
 box("TopMetal1", XCF_X + (XCF - XCF_TAB) / 2, Y_BUS[1] - 0.5, XCF_X + (XCF + XCF_TAB) / 2, Y_CAP + max(XCF, 1.0))
-box("Metal5", XCF_X + XCF, Y_CAP + 0.75, X_VSS + COLUMN, Y_CAP + 2.75)
-via("Metal3", "Metal5", X_VSS + 1.0, Y_CAP + 1.75)
+
+# upper head to the bottom plate, lower head to the ground column
+place(pcell("rppd", w=f"{RCF_W}u", l=f"{RCF_L}u", b=0), X_RCF, Y_RCF)
+box("Metal1", X_RCF + 0.02, Y_RCF + RCF_L + 0.13, X_RCF + RCF_W - 0.02, Y_RCF + RCF_L + 1.6)
+via("Metal1", "Metal5", X_RCF + RCF_W / 2, Y_RCF + RCF_L + 0.95)
+box("Metal5", XCF_X + XCF, Y_RCF + RCF_L + 0.45, X_RCF + RCF_W - 0.02, Y_RCF + RCF_L + 1.45)
+box("Metal1", X_RCF + 0.02, Y_RCF - 1.6, X_VSS + COLUMN, Y_RCF - 0.13)
+via("Metal1", "Metal3", X_VSS + 1.0, Y_RCF - 0.9)
 
 # ------------------------------------------------------------------------------
 # Tank bus

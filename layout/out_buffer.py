@@ -43,7 +43,7 @@ POLY_OVER  = 0.18    # gate end past active
 # ------------------------------------------------------------------------------
 # Floorplan
 # ------------------------------------------------------------------------------
-FINGERS    =   48
+FINGERS    =   80
 L_FOLLOWER =    0.13
 L_SINK     =    0.26
 GAP        =    3.0    # follower to sink, active to active
@@ -53,7 +53,10 @@ GATE_M2    =    0.9    # in strap under the follower's gate bar
 STACK_STEP =    2.5    # pitch of the src stacks up to TopMetal1
 CAP        =   62.0    # XCO, 6 pF
 Y_CAP      =    5.6    # bottom edge of the MIM, 1 um of Metal5 space above the src stacks
-PIN_TAB    =    2.0    # vdd tab left of the follower, out tab above the cap
+PIN_TAB    =    2.0    # vdd tab left of the follower, out tab above the resistor
+RO_W       =   24.0    # XRO, 8.3 ohm of rppd
+RO_L       =    0.5
+HEAD_PAD   =    1.4    # Metal1 pad beyond each contact head, for the via stacks
 
 # ------------------------------------------------------------------------------
 # Layout and drawing helpers
@@ -176,10 +179,30 @@ X_CAP = (RIGHT - CAP) / 2
 place(pcell("cmim", w=f"{CAP}u", l=f"{CAP}u"), X_CAP, Y_CAP)
 box("TopMetal1", max(0.0, X_CAP + 0.13), sum(SRC_BAR) / 2 - 0.82,
     min(RIGHT, X_CAP + CAP - 0.13), Y_CAP + 1.0)
+box("TopMetal1", 0.0, sum(SRC_BAR) / 2 - 0.82, RIGHT, sum(SRC_BAR) / 2 + 0.82)   # stacks beyond the cap
 
+# ------------------------------------------------------------------------------
+# Output resistor XRO
+# ------------------------------------------------------------------------------
+# One wide rppd above the cap, its lower head on the bottom plate and its
+# upper head on the out pin, each through a row of Metal1 to Metal5 stacks.
 CAP_TOP = Y_CAP + CAP + 0.6
-box("Metal5", RIGHT / 2 - 2.0, CAP_TOP - 0.5, RIGHT / 2 + 2.0, CAP_TOP + PIN_TAB)
-port("out", "Metal5", RIGHT / 2 - 1.5, CAP_TOP, RIGHT / 2 + 1.5, CAP_TOP + PIN_TAB - 0.3)
+X_RO    = (RIGHT - RO_W) / 2
+Y_RO    = CAP_TOP + 0.6 + HEAD_PAD + 0.43
+place(pcell("rppd", w=f"{RO_W}u", l=f"{RO_L}u", b=0), X_RO, Y_RO)
+
+low  = (Y_RO - 0.43 - HEAD_PAD, Y_RO - 0.13)
+high = (Y_RO + RO_L + 0.13, Y_RO + RO_L + 0.43 + HEAD_PAD)
+stacks_ro = int((RO_W - 2.0) / STACK_STEP) + 1
+for head in (low, high):
+    box("Metal1", X_RO + 0.02, head[0], X_RO + RO_W - 0.02, head[1])
+    middle_y = (head[0] + head[1]) / 2 + (-0.15 if head is low else 0.15)
+    for step in range(stacks_ro):
+        via("Metal1", "Metal5", X_RO + 1.0 + step * STACK_STEP, middle_y, columns=3, rows=2)
+    box("Metal5", X_RO + 0.02, middle_y - 0.6, X_RO + RO_W - 0.02, middle_y + 0.6)
+
+box("Metal5", X_RO + 0.02, CAP_TOP - 0.5, X_RO + RO_W - 0.02, (low[0] + low[1]) / 2)
+port("out", "Metal5", RIGHT / 2 - 1.5, high[1] - 1.0, RIGHT / 2 + 1.5, high[1] - 0.2)
 
 # ------------------------------------------------------------------------------
 # Supplies

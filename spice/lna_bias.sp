@@ -12,7 +12,7 @@
 * Its narrow fingers carry less per micron, which makes up for the sink
 * drain sitting at 0.45 V against 0.6 V here.
 xn0    ibias  ibias  vss   vss  sg13_lv_nmos w=1.64u l=0.26u ng=2
-+      ad=0.3116p as=0.5576p pd=2.4u ps=4.64u                    ; 50 uA, 1/60 of the 3 mA sink
++      ad=0.3116p as=0.5576p pd=2.4u ps=4.64u                    ; 50 uA, 1/98 of the 5 mA sink
 xrbn   ibias  vbn    vss   rhigh w=0.5u l=4u b=0                 ; 12 kohm
 xcbn   vbn    vss          cap_cmim w=36u l=36u                  ; 2 pF
 

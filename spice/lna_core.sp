@@ -39,8 +39,14 @@ XRL     tank  vdd   vss   rppd  w=4u l=14u
 * ------------------------------------------------------------------------------
 * The two fringe bounds differ by about 100 fF on the tank. The fixed part
 * puts the 5.8 GHz state midway between them (about 6 % low with the whole
-* fringe and 6 % high on the kit-ng netlist at the worst corners).
-XCF     tank  vss   cap_cmim  w=8u    l=8u
+* fringe and 5 % high on the kit-ng netlist at the worst corners).
+* XRCF in series makes XCF lossy where it matters most. Its parallel
+* equivalent falls as 1/omega^2, about 600 ohm at 5.8 GHz against some
+* 4 kohm at 2.3 GHz, which takes about 2 dB off the 5.8 GHz band and 0.5 dB
+* off the lowest. The effective capacitance drops by a third at 5.8 GHz,
+* which pays for the wider follower's gate on the tank.
+XCF     tank  cfb   cap_cmim  w=8u    l=8u
+XRCF    cfb   vss   vss   rppd  w=2u l=1.6u b=0                  ; 240 ohm
 
 * Bottom plate (MINUS) faces the switch so its parasitic stays in the branch.
 * Each branch centres its own band between the two bounds in the same way.
