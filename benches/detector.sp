@@ -15,6 +15,7 @@
 .param t_test     = 1n
 .param t_rf       = 25n
 .param rf_dbm     = -40
+.csparam rf_dbm   = {rf_dbm}
 .param tank_q     = 10
 .param tank_scale = 1
 
@@ -44,6 +45,6 @@ CDO     det_out  0  1p
 save v(det_in) v(det_out) v(rfin) v(rfout) v(vdd)
 tran 2p $&t_stop 0 4p
 wrdata det.txt v(det_in) v(det_out) v(rfin) v(rfout) v(vdd)
-print band_ghz conv_db off_start off_stop on_start on_stop > params.txt
+print band_ghz rf_dbm conv_db off_start off_stop on_start on_stop > params.txt
 .endc
 .end

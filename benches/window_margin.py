@@ -3,8 +3,6 @@
 # window_margin.py  Parts just outside 8 and 20 dB against the windows
 # ==============================================================================
 
-import math
-import re
 import sys
 from pathlib import Path
 
@@ -15,32 +13,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import blocks  # noqa: E402
 import limit_parts  # noqa: E402
 import measure  # noqa: E402
-from measure import MeasureError  # noqa: E402
-
-WINDOWS = ROOT / "rtl" / "selftest_windows.svh"
-NAMES   = {2.3: "2G3", 2.5: "2G5", 3.5: "3G5", 5.8: "5G8"}
-
-CONSTANT = re.compile(r"^\s*localparam\s+int\s+(\w+)\s*=\s*([0-9]+)\s*;", re.M)
-
-
-def edges(path, band_ghz):
-    """Lower and upper edge of a band's window in raw dB."""
-    found = {}
-    for name, value in CONSTANT.findall(measure.read_text(path)):
-        if name in found:
-            raise MeasureError(f"{Path(path).name} sets {name} twice")
-        found[name] = int(value)
-    label = NAMES.get(band_ghz)
-    if label is None:
-        raise MeasureError(f"band_ghz {band_ghz:g} is not a band centre")
-    names = ["WINDOW_SCALE", f"LOWER_{label}", f"UPPER_{label}"]
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"{Path(path).name} lacks {', '.join(missing)}")
-    scale, lower, upper = (found[name] for name in names)
-    if not 0 < lower < upper or scale <= 0:
-        raise MeasureError(f"{Path(path).name}: the {label} window {lower} to {upper} over {scale} is empty")
-    return 10 * math.log10(lower / scale), 10 * math.log10(upper / scale)
+from detector_post import WINDOWS, edges  # noqa: E402
 
 
 def margins(raised_raw, lowered_raw, lower_db, upper_db):

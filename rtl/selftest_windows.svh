@@ -22,6 +22,7 @@
 
 localparam int FLOOR        = 8;     // least input change in codes
 localparam int WINDOW_SCALE = 1024;  // denominator of the window multiples
+localparam int SHIFT_MDB    = 110;   // detector mismatch shift in 0.001 dB
 
 // Windows on dout/din at the self-test tone, 0.110 dB of detector
 // mismatch inside the worst reading of a part at 8.0 to 8.2 or 19.8 to 20.0 dB

@@ -20,7 +20,7 @@ WINDOWS  = {"off_start": 5e-9, "off_stop": 15e-9, "on_start": 25e-9, "on_stop": 
 
 
 def write_run(folder, d_in=0.5e-3, d_out=5e-3, pins_db=8.2, conv_db=1.5,
-              ripple_in=0.2e-3, ripple_out=0.2e-3, **overrides):
+              ripple_in=0.2e-3, ripple_out=0.2e-3, rf_dbm=-40, **overrides):
     freq = BAND_GHZ * 1e9
     rng = np.random.default_rng(21)
     steps = rng.uniform(0.4, 1.6, 7000) / (40 * freq)
@@ -45,7 +45,7 @@ def write_run(folder, d_in=0.5e-3, d_out=5e-3, pins_db=8.2, conv_db=1.5,
         columns += [time, value]
     np.savetxt(folder / "det.txt", np.column_stack(columns), fmt="% .10e")
 
-    params = {"band_ghz": BAND_GHZ, "conv_db": conv_db, **WINDOWS}
+    params = {"band_ghz": BAND_GHZ, "rf_dbm": rf_dbm, "conv_db": conv_db, **WINDOWS}
     params.update(overrides)
     text = "".join(f"{name} = {value:.10e}\n" for name, value in params.items() if value is not None)
     (folder / "params.txt").write_text(text)
@@ -108,6 +108,60 @@ def test_command_line(tmp_path):
     assert list(figures) == ["din_mv", "dout_mv", "raw_db", "reading_db", "pins_db", "gain_error_db",
                              "ripple_in_uv", "ripple_out_uv", "ripple_ratio"]
     assert float(figures["gain_error_db"]) == pytest.approx(0.3, abs=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Accept margin at the self-test tone
+# ------------------------------------------------------------------------------
+
+SELFTEST_WINDOWS = """localparam int WINDOW_SCALE = 1024;
+localparam int SHIFT_MDB    = 150;   // comment
+localparam int LOWER_3G5    = 512;
+localparam int UPPER_3G5    = 16384;
+"""
+
+
+def test_accept_margin_sides():
+    # The nearer edge counts, whichever side it lies on, less the shift
+    assert detector_post.accept_margin(1.0, -2.0, 10.0, 0.1) == pytest.approx(2.9)
+    assert detector_post.accept_margin(9.0, -2.0, 10.0, 0.1) == pytest.approx(0.9)
+    assert detector_post.accept_margin(11.0, -2.0, 10.0, 0.1) == pytest.approx(-1.1)
+    assert detector_post.accept_margin(-3.0, -2.0, 10.0, 0.0) == pytest.approx(-1.0)
+
+
+def test_accept_margin_at_the_tone(tmp_path, monkeypatch):
+    # raw 10 dB in a window of -3.01 to +12.04 dB, 0.15 dB of shift
+    windows = tmp_path / "selftest_windows.svh"
+    windows.write_text(SELFTEST_WINDOWS)
+    monkeypatch.setattr(detector_post, "WINDOWS", windows)
+    write_run(tmp_path, rf_dbm=-25)
+    figures = detector_post.evaluate(tmp_path)
+    assert detector_post.mismatch_shift(windows) == pytest.approx(0.15)
+    assert figures["window_accept_margin_db"] == pytest.approx(12.041 - 10.0 - 0.15, abs=0.05)
+
+    # Away from the tone no margin is taken
+    write_run(tmp_path, rf_dbm=-40)
+    assert "window_accept_margin_db" not in detector_post.evaluate(tmp_path)
+
+
+@pytest.mark.parametrize("text, message", [
+    (SELFTEST_WINDOWS.replace("SHIFT_MDB", "SHIFT"), "lacks SHIFT_MDB"),
+    (SELFTEST_WINDOWS.replace("LOWER_3G5", "LOWER_2G3"), "lacks LOWER_3G5"),
+    (SELFTEST_WINDOWS + "localparam int SHIFT_MDB = 1;\n", "twice"),
+])
+def test_accept_margin_faults(tmp_path, monkeypatch, text, message):
+    windows = tmp_path / "selftest_windows.svh"
+    windows.write_text(text)
+    monkeypatch.setattr(detector_post, "WINDOWS", windows)
+    write_run(tmp_path, rf_dbm=-25)
+    with pytest.raises(measure.MeasureError, match=message):
+        detector_post.evaluate(tmp_path)
+
+
+def test_missing_level_fails(tmp_path):
+    write_run(tmp_path, rf_dbm=None)
+    with pytest.raises(measure.MeasureError):
+        detector_post.evaluate(tmp_path)
 
 
 # ------------------------------------------------------------------------------

@@ -49,6 +49,23 @@ def test_knob_faults(trim, centred, message):
         limit_parts.knob(trim, centred)
 
 
+def test_pin_term():
+    # A matched input carries the whole wave, a short none of it
+    assert limit_parts.pin_term(0j) == pytest.approx(0.0)
+    assert limit_parts.pin_term(-0.5 + 0j) == pytest.approx(-6.0206, abs=1e-4)
+    assert limit_parts.pin_term(0.5j) == pytest.approx(0.9691, abs=1e-4)
+    with pytest.raises(MeasureError, match="passive"):
+        limit_parts.pin_term(1.0 + 0j)
+
+
+def test_compression_sign():
+    # S21 20 dB, pin term -2 dB: small-signal pin ratio 22 dB
+    assert limit_parts.compression(20.0, -2.0, 21.6) == pytest.approx(0.4)
+    assert limit_parts.compression(20.0, 2.0, 18.0) == pytest.approx(0.0)
+    with pytest.raises(MeasureError, match="S21"):
+        limit_parts.compression(float("nan"), 0.0, 18.0)
+
+
 def test_centring():
     # A peak 4.35 % low needs 8.5 % less inductance, a peak high needs more
     assert limit_parts.centring(2.2, 2.3) == pytest.approx(0.91493, abs=1e-5)
@@ -135,6 +152,43 @@ def test_switches_widened(band, widened):
         assert after[name]["l"] == before[name]["l"]
     assert "w=240u" in limit_parts.widened_netlist(CORE, 2.3, 2.5)
     assert limit_parts.widened_netlist(CORE, 2.3, 1.0) == CORE
+
+
+def test_resistor_scale():
+    assert limit_parts.resistor_scale(1.0) == pytest.approx(1.0)
+    assert limit_parts.resistor_scale(limit_parts.SWITCH_MAX) == pytest.approx(limit_parts.RESISTOR_MAX)
+
+
+SERIES_CAP = CORE.replace("X30 tank vdd vss rppd l=8.2u w=4u b=0",
+                          "X30 tank vdd vss rppd l=8.2u w=4u b=0\nX31 tank cfb cap_cmim l=8u w=8u\n"
+                          "X32 cfb vss vss rppd l=1.6u w=2u b=0\nX33 vdd vss vss rppd l=3u w=2u b=0")
+
+
+def resistor_lengths(netlist):
+    found = {}
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0] in ("X30", "X32", "X33"):
+            values = dict(word.split("=") for word in words if "=" in word)
+            found[words[0]] = limit_parts.blocks.spice_number(values["l"], "l")
+    return found
+
+
+@pytest.mark.parametrize("band", [2.3, 5.8])
+def test_tank_resistors_lengthened(band):
+    # RL and the fixed capacitor's resistor lengthen, a resistor off the tank does not
+    assert sorted(limit_parts.tank_resistors(SERIES_CAP)) == ["x30", "x32"]
+    before = resistor_lengths(SERIES_CAP)
+    after = resistor_lengths(limit_parts.widened_netlist(SERIES_CAP, band, 2.5))
+    scale = limit_parts.resistor_scale(2.5)
+    assert after["X30"] == pytest.approx(scale * before["X30"])
+    assert after["X32"] == pytest.approx(scale * before["X32"])
+    assert after["X33"] == before["X33"]
+
+
+def test_tank_resistors_missing():
+    with pytest.raises(MeasureError, match="no rppd"):
+        limit_parts.tank_resistors(CORE.replace("X30 tank vdd vss rppd", "X30 tank vdd vss rhigh"))
 
 
 @pytest.mark.parametrize("text, band, message", [

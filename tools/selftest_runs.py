@@ -41,7 +41,8 @@ OWN_CODE = {tone: int(runs.STATES[tone], 2) for tone in runs.BANDS}
 STATE_FIGURES    = ["s21_db", "match_db", "pins_db"]
 DETECTOR_FIGURES = ["din_mv", "dout_mv", "raw_db", "reading_db", "pins_db"]
 PART_NAMES       = ["inside_upper", "raised", "inside_lower", "lowered"]
-PART_FIGURES     = ["trim", "tank_q", "tank_scale", "switch_scale", "s21_db", "raw_db", "din_mv", "dout_mv"]
+PART_FIGURES     = ["trim", "tank_q", "tank_scale", "switch_scale", "s21_db", "raw_db", "din_mv", "dout_mv",
+                    "pin_term_db", "pins_db", "compression_db"]
 HEADER           = ["netlist", "corner", "bench", "code", "tone_ghz", "rf_dbm", "figure", "value"]
 
 NUMBER      = r"-?[0-9]+(?:\.[0-9]*)?(?:e[+-]?[0-9]+)?"

@@ -644,6 +644,7 @@ def windows_text(provenance, windows, guard, shift):
     lines += ["// Do not edit.", ""]
     lines += [constant("FLOOR", FLOOR, "least input change in codes"),
               constant("WINDOW_SCALE", SCALE, "denominator of the window multiples"),
+              constant("SHIFT_MDB", round(shift * 1000), "detector mismatch shift in 0.001 dB"),
               "",
               f"// Windows on dout/din at the self-test tone, {shift:.3f} dB of detector",
               "// mismatch inside the worst reading of a part at 8.0 to 8.2 or 19.8 to 20.0 dB"]
