@@ -1508,6 +1508,124 @@ parasitic off the gate node, is the next step to try together with a 14 to
 self-test windows taken again, which was not done here, and the drawn 8 um
 tap stays.
 
+14.8 Detector gain against its load and bias
+--------------------------------------------
+
+A third attempt at the kit-ng input reading looked for about 35 % more
+conversion gain in both detectors alike, from a larger load or a lower
+bias. It does not exist on the present device. A weak-inversion detector
+turns a gate swing v into a drain current step I (gm/Id)^2 v^2 / 4, which
+flows into the load in parallel with the device's own output resistance,
+1 / (lambda I) with lambda = gds/Id. The reading is therefore::
+
+    (gm/Id)^2 v^2 / 4 * 1 / (lambda + 1 / (I RL))
+
+and I RL is the drop across the load, VDD less the drain. The operating
+point of the schematic pair on the bias schematic gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Id (uA)
+     - lambda (1/V)
+     - gm/Id (1/V)
+     - Drain (V)
+   * - typical
+     - 5.15
+     - 1.42
+     - 26.4
+     - 0.459
+   * - slow_cold
+     - 3.91
+     - 1.49
+     - 34.6
+     - 0.468
+   * - slow_hot
+     - 4.25
+     - 1.56
+     - 23.9
+     - 0.401
+   * - fast, 85 C, 1.08 V
+     - 5.41
+     - 1.51
+     - 22.3
+     - 0.371
+
+At slow_hot the last factor is 1 / (1.56 + 1 / 0.68 V) = 0.33 V. No load
+can lift it above 1 / lambda = 0.64 V, and 35 % more (0.45 V) would take a
+drop of 1.45 V across the load. With the drain let down to 0.2 V, about
+70 mV above the device's saturation voltage, it gains 12 % at most. The drop is
+not free either: at a fixed VBD a larger load lowers the drain, and
+drain-induced barrier lowering takes current off the device, which is why
+note 4.3 saw 125 to 145 kohm move the reading by under 1 %. Longer square-law
+devices do not help: at VBD the halo implant gives more current with length,
+and lambda falls only to 1.13 per V at 0.3 um and 0.95 per V at 0.4 um, while
+gm/Id falls and the gate capacitance on the tap grows. gm/Id at the hot
+corners is already about 2 per V below its weak-inversion limit (26.0 per V
+at slow_hot and 24.4 per V at fast 85 C), and a quarter of the current
+gives 25.6 and 24.2 per V, so a deeper bias adds 15 to 18 %.
+
+Scratch transients of the schematic pair on the bias schematic (equal
+-25 dBm tones on both pins from 50 ohm at 2.3 GHz, input reading 70 to
+90 ns after the tone) bear this out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - slow_hot (mV)
+     - fast, 85 C, 1.08 V (mV)
+     - slow_cold (mV)
+   * - drawn, 283 um loads (145 kohm)
+     - 39.8
+     - 33.6
+     - 72.7
+   * - 350 um loads
+     - 39.5
+     - 33.3
+     - 73.5
+   * - 425 um loads
+     - 38.7
+     - 32.5
+     - 73.2
+   * - 600 um loads
+     - 35.6
+     - 26.7
+     - 72.1
+   * - replica xmdr twice as wide, 560 um loads
+     - 44.2
+     - 37.9
+     - 84.8
+   * - cascode on each detector, gate at VBD + 0.3 V
+     - 61.6
+     - 53.9
+     - 67.2
+   * - cascode, gate at VBD + 0.35 V
+     - not run
+     - not run
+     - 92.0
+
+Half the current density with twice the load gains 11 to 17 % and halves
+the pin drivers' current with it, so the reading 50 to 70 ns after the
+tone already falls 4 % short of the window's at slow_cold; a quarter of the density gains no
+more and settles too slowly for the windows. On the kit-ng netlist, 425 um
+loads (53 um segments, built and extracted, DRC and LVS not run) read
+0.161 mV at slow_hot and 0.154 mV at the fast, hot, low-supply crossing at
+-40 dBm, and 4.83 mV at that crossing at -25 dBm, each below the drawn
+pair's 0.164, 0.157 and 4.93 mV (detector bench on
+signoff/alolna4_kit.toml, 2.3 GHz, commit 24c20f6).
+
+A cascode over each square-law device lifts the device's output resistance
+far above the load, and the reading then follows I RL: 50 to 60 % more at
+typical and the hot corners with its gate at VBD + 0.3 V (an ideal source
+in the scratch deck). A fixed gate does
+not serve: at 0.55 V the slow_cold detector is pushed out of saturation and
+reads 3.8 mV. The gate has to track VBD by about one gate-source voltage
+of the cascode, for instance from a cascode stacked on the replica xmdr in
+lna_bias, which takes a new det_pair pin and a second interleaved row in
+the pair's layout. The load, bias and devices of the drawn pair stay.
+
 15 Bias Drawn
 =============
 
