@@ -458,7 +458,9 @@ below gives each finding with its fix and the run that covers it.
 The same review left one risk open: the 8 pF cascode decap sat in the bias
 block, which was not drawn, so its lead to M2's gate was counted nowhere.
 The detectors, their taps and the bias were drawn as well, so that every
-leaf block of the amplifier is simulated from its extraction.
+leaf block of the amplifier is simulated from its extraction. The finding
+is named DC-1, since the numbers from RV-16 on belong to the review of
+section 7.
 
 .. list-table::
    :header-rows: 1
@@ -469,7 +471,7 @@ leaf block of the amplifier is simulated from its extraction.
      - Severity
      - Fix or reason for none
      - Covered by
-   * - RV-16
+   * - DC-1
      - Every corner and band with a 1 mm lead between M2's gate and the
        8 pF decap (1 nH in series): K falls to -114 at slow_cold in the
        2.3 GHz state, near 12 GHz, and to -0.83 at fast_cold in the
