@@ -437,13 +437,22 @@ outside = detector(+1, "B", "det_out")
 # ------------------------------------------------------------------------------
 # Input tap xti at the RFIN pin
 # ------------------------------------------------------------------------------
-# Bottom plate (Metal5) on dini, top plate (TopMetal1) on rfin
-TAP_IN = 8.0
-inside.place(pcell("cmim", w=f"{TAP_IN}u", l=f"{TAP_IN}u"), X_TAP, 0.0)
-inside.box("Metal4", X_GATE_R + 0.6, Y_GATE[0], X_TAP + 0.8, Y_GATE[1])
-inside.via("Metal4", "Metal5", X_TAP - 0.2, sum(Y_GATE) / 2, columns=2)
-inside.box("TopMetal1", X_TAP + TAP_IN / 2, 2.0, X_TAP + TAP_IN + 2.5, 6.0)
-port("rfin", "TopMetal1", inside.x(X_TAP + TAP_IN + 0.8), 2.5, inside.x(X_TAP + TAP_IN + 2.3), 5.5)
+# Top plate (TopMetal1) on dini, bottom plate (Metal5) on rfin, so that the
+# bottom plate's parasitic loads the pin and not the detector gate. The gate
+# line climbs to TopMetal1 beside the cap, as on the output side, and the
+# bottom plate reaches out to a TopMetal1 pad for the pin.
+TAP_IN   = 14.0          # input reading on the kit-ng netlist, whose pin swings 2.8 dB less at 2.3 GHz
+X_TAP_IN = X_TAP + 1.0   # room for the gate line's via stack
+Y_TAP_IN = TAP_IN / 2
+X_RFIN   = X_TAP_IN + TAP_IN + 2.7
+inside.place(pcell("cmim", w=f"{TAP_IN}u", l=f"{TAP_IN}u"), X_TAP_IN, 0.0)
+inside.box("Metal4", X_GATE_R + 0.6, Y_GATE[0], X_GATE_R + 1.4, Y_TAP_IN + 0.6)
+inside.via("Metal4", "TopMetal1", X_GATE_R + 1.0, Y_TAP_IN, columns=2, rows=2)
+inside.box("TopMetal1", X_GATE_R + 0.15, Y_TAP_IN - 0.85, X_TAP_IN + TAP_IN / 2, Y_TAP_IN + 0.85)
+inside.box("Metal5", X_TAP_IN + TAP_IN, Y_TAP_IN - 2.0, X_RFIN + 0.9, Y_TAP_IN + 2.0)
+inside.via("Metal5", "TopMetal1", X_RFIN, Y_TAP_IN, columns=2, rows=2)
+inside.box("TopMetal1", X_RFIN - 0.9, Y_TAP_IN - 2.0, X_RFIN + 0.9, Y_TAP_IN + 2.0)
+port("rfin", "TopMetal1", inside.x(X_RFIN - 0.7), Y_TAP_IN - 1.5, inside.x(X_RFIN + 0.7), Y_TAP_IN + 1.5)
 
 # ------------------------------------------------------------------------------
 # Output taps xto and xts at the RFOUT pin

@@ -11,15 +11,17 @@
 * Pin taps
 * ------------------------------------------------------------------------------
 * The output tap divides about 12 dB more than the input one, so both
-* detectors see similar drive at the self-test tone.
-xti    rfin   dini   cap_cmim w=8u l=8u
+* detectors see similar drive at the self-test tone. The input tap is turned,
+* its bottom plate on rfin, so that the plate's parasitic loads the pin and
+* not the detector gate.
+xti    dini   rfin   cap_cmim w=14u l=14u                       ; 14 um for the kit-ng input reading at 2.3 GHz
 xto    rfout  dino   cap_cmim w=3.4u l=3.4u
 xts    dino   vss    cap_cmim w=5.6u l=5.6u
 
 * ------------------------------------------------------------------------------
 * Gate bias
 * ------------------------------------------------------------------------------
-xrgi   vbd    dini   vss  rhigh w=0.5u l=8u b=0                 ; 24 kohm, 33x the input tap's reactance at 2.3 GHz
+xrgi   vbd    dini   vss  rhigh w=0.5u l=8u b=0                 ; 24 kohm, 100x the input tap's reactance at 2.3 GHz
 xrgo   vbd    dino   vss  rhigh w=0.5u l=8u b=0
 
 * ------------------------------------------------------------------------------
