@@ -10,7 +10,7 @@
 * ------------------------------------------------------------------------------
 * Pin taps
 * ------------------------------------------------------------------------------
-* The output tap divides about 12 dB more than the input one, so both
+* The output tap divides about 13 dB more than the input one, so both
 * detectors see similar drive at the self-test tone. The input tap is turned,
 * its bottom plate on rfin, so that the plate's parasitic loads the pin and
 * not the detector gate.
