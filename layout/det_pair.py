@@ -441,7 +441,7 @@ outside = detector(+1, "B", "det_out")
 # bottom plate's parasitic loads the pin and not the detector gate. The gate
 # line climbs to TopMetal1 beside the cap, as on the output side, and the
 # bottom plate reaches out to a TopMetal1 pad for the pin.
-TAP_IN   = 14.0          # input reading on the kit-ng netlist, whose pin swings 2.8 dB less at 2.3 GHz
+TAP_IN   = 10.0          # kit-ng input change at 2.3 GHz, whose pin swings 2.8 dB less
 X_TAP_IN = X_TAP + 1.0   # room for the gate line's via stack
 Y_TAP_IN = TAP_IN / 2
 X_RFIN   = X_TAP_IN + TAP_IN + 2.7
