@@ -441,9 +441,9 @@ outside = detector(+1, "B", "det_out")
 # bottom plate's parasitic loads the pin and not the detector gate. The gate
 # line climbs to TopMetal1 beside the cap, as on the output side, and the
 # bottom plate reaches out to a TopMetal1 pad for the pin.
-TAP_IN   = 10.0          # kit-ng input change at 2.3 GHz, whose pin swings 2.8 dB less
+TAP_IN   =  9.0          # kit-ng input change at 2.3 GHz, whose pin swings 2.8 dB less
 X_TAP_IN = X_TAP + 1.0   # room for the gate line's via stack
-Y_TAP_IN = TAP_IN / 2
+Y_TAP_IN = 5.0          # TopMetal1 line 1.64 um clear of the gate's TopMetal1 below
 X_RFIN   = X_TAP_IN + TAP_IN + 2.7
 inside.place(pcell("cmim", w=f"{TAP_IN}u", l=f"{TAP_IN}u"), X_TAP_IN, 0.0)
 inside.box("Metal4", X_GATE_R + 0.6, Y_GATE[0], X_GATE_R + 1.4, Y_TAP_IN + 0.6)

@@ -14,7 +14,7 @@
 * detectors see similar drive at the self-test tone. The input tap is turned,
 * its bottom plate on rfin, so that the plate's parasitic loads the pin and
 * not the detector gate.
-xti    dini   rfin   cap_cmim w=10u l=10u                       ; 10 um for the kit-ng input change at 2.3 GHz
+xti    dini   rfin   cap_cmim w=9u l=9u                         ; 9 um for the kit-ng input change at 2.3 GHz
 xto    rfout  dino   cap_cmim w=3.4u l=3.4u
 xts    dino   vss    cap_cmim w=5.6u l=5.6u
 
