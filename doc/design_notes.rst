@@ -1626,6 +1626,57 @@ of the cascode, for instance from a cascode stacked on the replica xmdr in
 lna_bias, which takes a new det_pair pin and a second interleaved row in
 the pair's layout. The load, bias and devices of the drawn pair stay.
 
+14.9 Turned input tap
+---------------------
+
+The input tap xti is now turned, its bottom plate on rfin and its top plate
+on the detector gate, so that the plate's parasitic loads the pin and not
+the gate node. Turned taps of 14, 10 and 9 um were drawn in turn (commits
+93dec1a, 5d6bd11 and a391397). The pair's reading ratio sets the upper
+bound: at 10 um it read 0.530 dB at slow_cold, outside its +-0.5 dB, so
+the tap came down to 9 um. The 14 um turned tap's own figures were not
+kept. At 9 um the first drawing broke TM1.b, since the TopMetal1 line to the
+pin pad ran 1.33 um from the gate's TopMetal1; the line now runs at
+y = 5 um, 1.64 um clear. On the 9 um tap, with the conversion ratio taken
+again (-12.255623 dB, make calibrate on commit a391397):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 8 um, not turned
+     - 9 um, turned
+     - Limit
+   * - det_pair_ratio, worst (slow_cold)
+     - within limit
+     - 0.492 dB
+     - -0.5 to 0.5 dB
+   * - Kit-ng input reading, -40 dBm, slow_hot, 2.3 GHz
+     - 0.165 mV
+     - 0.174 mV
+     - at least 0.2 mV
+   * - Same, fast process, 85 C, 1.08 V
+     - 0.157 mV
+     - 0.170 mV
+     - at least 0.2 mV
+   * - Kit-ng input change, -25 dBm, slow_hot, 2.3 GHz
+     - 5.159 mV
+     - 5.48 mV
+     - at least 5.16 mV
+   * - Same, fast process, 85 C, 1.08 V
+     - 4.91 mV
+     - 5.31 mV
+     - at least 5.16 mV
+
+(9 um: ``signoff run signoff/det_pair.toml``, SIGNOFF PASS, and the
+detector bench on signoff/alolna4_kit.toml at those corners, one run each,
+commit a391397 with the new conversion ratio; 8 um figures from the CI run
+named in 14.7, except 5.159 mV, the detector bench on the design of commit
+24c20f6.) The -25 dBm rows are met on both bounds. The -40 dBm kit-ng
+reading stays about 15 % short after six attempts (taps of 11 and 14 um,
+turned taps of 14, 10 and 9 um, a larger load or lower bias): the pair's
+ratio limit caps the input tap, and the cascode of 14.8 is the step left.
+
 15 Bias Drawn
 =============
 
