@@ -182,19 +182,32 @@ def tank_tab(x):
 # ------------------------------------------------------------------------------
 # The switch sits over its capacitor, with the drain bar turned toward the
 # bottom plate. Feeds and inverter stand to the right in one fixed pattern.
-def branch(left, cap_w, cap_l, fingers, enable):
+def branch(left, cap_w, cap_l, fingers, enable, series):
     switch_w = nmos_width(fingers)
     sx = left + max(0.0, (cap_w + 1.2 - switch_w) / 2)
     cx = sx + switch_w / 2 - cap_w / 2
     yt = Y_CAP + cap_l
-    sy = yt + 3.0
+    sy = yt + 3.0 + (SERIES_RISE if series else 0.0)
     centre = sx + switch_w / 2
 
     # capacitor, bottom plate up to the switch drain
     place(pcell("cmim", w=f"{cap_w}u", l=f"{cap_l}u"), cx, Y_CAP)
     box("Metal5", centre - 1.0, yt, centre + 1.0, yt + 1.81)
-    via("Metal2", "Metal5", centre, yt + 1.5, columns=4)
-    box("Metal2", centre - 1.0, yt + 1.19, centre + 1.0, sy + 0.3)
+    if series:
+        # rsil between the bottom plate and the drain, heads across the route
+        rw, rl = series
+        ry = yt + 2.6
+        place(pcell("rsil", w=f"{rw}u", l=f"{rl}u", b=0), centre - rw / 2, ry)
+        box("Metal5", centre - rw / 2 + 0.02, yt, centre + rw / 2 - 0.02, yt + 1.81)
+        box("Metal1", centre - rw / 2 + 0.02, yt + 0.4, centre + rw / 2 - 0.02, ry - 0.1)
+        via("Metal1", "Metal5", centre, yt + 1.1, columns=int(rw / 0.9))
+        box("Metal1", centre - rw / 2 + 0.02, ry + rl + 0.1, centre + rw / 2 - 0.02, ry + rl + 1.5)
+        via("Metal1", "Metal2", centre, ry + rl + 0.9, columns=int(rw / 0.9))
+        box("Metal2", centre - rw / 2 + 0.02, ry + rl + 0.4, centre + rw / 2 - 0.02, ry + rl + 1.4)
+        box("Metal2", centre - 1.0, ry + rl + 0.4, centre + 1.0, sy + 0.3)
+    else:
+        via("Metal2", "Metal5", centre, yt + 1.5, columns=4)
+        box("Metal2", centre - 1.0, yt + 1.19, centre + 1.0, sy + 0.3)
     tank_tab(cx + cap_w / 2)
 
     # switch and its ground
@@ -259,18 +272,20 @@ def branch(left, cap_w, cap_l, fingers, enable):
 # ------------------------------------------------------------------------------
 # Capacitor bank
 # ------------------------------------------------------------------------------
-#          cap_w   cap_l   fingers  enable
+# XRS1 in the en1 branch adds a loss in the 2.3 and 2.5 GHz states only.
+SERIES_RISE = 4.5
+#          cap_w   cap_l   fingers  enable  series rsil (w, l)
 BANK = [
-    (25.1,   27.35,  68,      "en0"),   # XC0, XS0
-    (31.2,   32.25,  74,      "en1"),   # XC1, XS1
-    (18.3,   20.15,  24,      "en2"),   # XC2, XS2
+    (25.1,   27.35,  68,      "en0",  None),         # XC0, XS0
+    (28.5,   32.25,  74,      "en1",  (12.0, 1.6)),  # XC1, XS1, XRS1
+    (17.0,   20.15,  24,      "en2",  None),         # XC2, XS2
 ]
-RAIL_VSS = Y_CAP + max(cap_l for _, cap_l, _, _ in BANK) + 3.0 + 12.2
+RAIL_VSS = Y_CAP + max(cap_l + (SERIES_RISE if series else 0.0) for _, cap_l, _, _, series in BANK) + 3.0 + 12.2
 RAIL_VDD = RAIL_VSS + 3.0
 
 left = X_BANK
-for cap_w, cap_l, fingers, enable in BANK:
-    left = branch(left, cap_w, cap_l, fingers, enable) + BRANCH_GAP
+for cap_w, cap_l, fingers, enable, series in BANK:
+    left = branch(left, cap_w, cap_l, fingers, enable, series) + BRANCH_GAP
 
 # fixed capacitor XCF, bottom plate through XRCF to the ground column
 XCF   = 8.0

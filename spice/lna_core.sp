@@ -49,10 +49,16 @@ XCF     tank  cfb   cap_cmim  w=8u    l=8u
 XRCF    cfb   vss   vss   rppd  w=2u l=1.6u b=0                  ; 240 ohm
 
 * Bottom plate (MINUS) faces the switch so its parasitic stays in the branch.
-* Each branch centres its own band between the two bounds in the same way.
+* XC1 and XC2 put the two lowest bands about 2 % above the midpoint of the
+* bounds, where the slow corners' low tank costs more gain than the fast
+* corners' high one does. That narrows the good parts' spread of S21 there.
 XC0     tank  sw0   cap_cmim  w=25.1u l=27.35u
-XC1     tank  sw1   cap_cmim  w=31.2u l=32.25u
-XC2     tank  sw2   cap_cmim  w=18.3u l=20.15u
+XC1     tank  bot1  cap_cmim  w=28.5u l=32.25u
+XC2     tank  sw2   cap_cmim  w=17u   l=20.15u
+
+* About 1.8 ohm in series with XC1 takes 0.3 dB off the 2.3 and 2.5 GHz
+* states alone, so their good parts clear the upper window edge.
+XRS1    bot1  sw1   vss   rsil  w=12u l=1.6u b=0
 
 * Switch widths give a branch Q of 10 or more in the band each one sets.
 XS0     sw0   g0    vss   vss  sg13_lv_nmos  w=136u l=0.13u ng=68

@@ -16,13 +16,15 @@
 * Input match
 * ------------------------------------------------------------------------------
 * Cb and the shunt Ld form a high-pass section that, with the Lg-Cgs series
-* resonance, holds S11 near -9 dB or better in every band on both fringe
-* bounds. The kit-ng netlist carries less gate fringe on M1 and loses match
-* at 3.5 GHz, the whole fringe loses it at 5.8 GHz, and a smaller Ld loses
-* it at 2.3 GHz on the kit-ng netlist. These three set the values.
-XCB     rfin  inx   cap_cmim  w=23.7u  l=23.7u
-XLD     inx   vb1   ind_q10   l=4.9n  fq={fq}  track={track}
-XLG     inx   gate  ind_q10   l=4.5n  fq={fq}  track={track}
+* resonance, holds S11 at -8.5 dB or better in every band on both fringe
+* bounds. M1's gate-drain fringe, which only one bound carries, moves the
+* pin term 20 log10 abs(1 + S11) that the input detector reads. A larger Ld
+* and Lg with a smaller Cb lift the kit-ng input resistance at 2.3 GHz from
+* about 28 toward 40 ohm, which narrows that term's spread between the
+* bounds in the two lowest bands.
+XCB     rfin  inx   cap_cmim  w=22u    l=22u
+XLD     inx   vb1   ind_q10   l=5.3n  fq={fq}  track={track}
+XLG     inx   gate  ind_q10   l=5n    fq={fq}  track={track}
 XLS     deg   vss   ind_q10   l=0.85n fq={fq}  track={track}
 
 * 10 pF holds the foot of Ld at RF ground (7 ohm at 2.3 GHz).
