@@ -1828,3 +1828,99 @@ The budget of 0.5 dB is therefore not met at 5.8 GHz within 5.4 mA and
 16.5 mW. It is a budget of the windows, not a row, and the windows are set
 from the compressed parts themselves, so what it costs is room inside the
 5.8 GHz window, which that band has.
+
+18 Pin Term and the Two Lowest Bands
+====================================
+
+18.1 What was left after the follower
+-------------------------------------
+
+With the follower, the output resistor and XRCF drawn, ``make
+selftest-runs`` on commit 9c2a135 still failed good parts in two bands.
+The window's guard was -0.056 dB at 2.3 GHz (fringe slow_hot, below the
+lower edge) and -0.524 dB at 2.5 GHz (kit-ng fast_cold, above the upper
+edge). Less the mismatch shift of 0.271 dB the least margins were -0.33 and
+-0.80 dB, and at 2.5 GHz both edges were short. The 5.8 GHz band, which
+had failed at three corners, now held 2.28 dB of guard.
+
+The S-parameters of that netlist at the band centres gave the cause. At
+2.3 GHz the fringe netlist's input resistance was 46 to 49 ohm and the
+kit-ng netlist's 27 to 28 ohm, so the pin term 20 log10 abs(1 + S11) was
+-0.2 to +0.2 dB against -2.1 to -2.8 dB, while S11 was -8.9 dB or better
+on both. On scratch copies of the fringe netlist, taking out M1's restored
+gate-drain fringe (CFD1, 47.6 fF) cut the worst difference of the pin term
+between the bounds at 2.3 GHz from 3.03 to 1.48 dB, and taking out its
+gate-source fringe (CFS1) alone cut it to 2.36 dB. The gate-drain fringe
+sees the whole gate voltage, while Ls bootstraps the gate-source one. M2
+1.5 times wider left the difference at 3.20 dB, so the Miller gain of the
+cascode node is not what carries it.
+
+18.2 Attempts
+-------------
+
+Each attempt below was a scratch copy of the extracted blocks of commit
+9c2a135 at the four corners on both bounds (sparam bench), with the window
+margins estimated from the record of ``make selftest-runs``: each good
+part's raw reading moved by its change of S21 less pin term, and each limit
+part's by the change of its pin term.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Least margin at 2.3 GHz (dB)
+     - Least margin at 2.5 GHz (dB)
+     - Cost
+   * - None (commit 9c2a135, measured)
+     - -0.33
+     - -0.80
+     -
+   * - Match alone: 369 points of Cb 20 to 30 um, Ld 4.0 to 6.5 nH, Lg 3.3
+       to 5.6 nH, Ls 0.75 to 1.0 nH
+     - below 0 at every point with S11 at most -8 dB
+     -
+     - the points that clear both bands have S11 of -6.0 to -7.2 dB, past
+       the row input_match_margin
+   * - XC1 9 % and XC2 4 % smaller (tanks of the two bands about 2.3 %
+       higher)
+     - +0.30 and -0.17
+     - +0.60 and -0.30
+     - kit-ng fast_cold tank near +7 %
+   * - Same, with XS1 at 112 um
+     - lower
+     - lower
+     - the loss is in the switch's on-resistance, which is highest at
+       slow_hot, so it takes 0.64 dB off the weakest part against 0.29 dB
+       off the strongest
+   * - Detector mismatch taken at -25 dBm instead of -40 dBm (10 samples)
+     - same
+     - same
+     - gain error sigma 0.147 dB at 2.3 GHz and 0.142 dB at 5.8 GHz, the
+       same shift
+   * - Match Cb 22 um, Ld 5.3 nH, Lg 5 nH; XC1 28.5 um, XC2 17 um wide;
+       rsil 12 by 1.6 um in series with XC1 (drawn, commit b0f9170)
+     - +0.14 (lower), +0.28 (upper)
+     - +0.29 (lower), +0.15 (upper)
+     - S11 worst -8.59 dB, kit-ng fast_cold tank +7.28 %, weakest S21
+       11.21 dB
+
+The S21 spread of the good parts is itself part tank detuning. The loaded
+tank has a Q near 8 at 2.3 GHz, and its centre lies 6 % low at the slow
+corners and 3 to 5 % high at fast_cold. Moving the two lowest bands up by
+about 2 % lifts the slow corners, which sit furthest off, and lowers the
+fast ones. The limit is the tank row at kit-ng fast_cold, which now reads
++7.28 % against 8 %.
+
+The new match raises the kit-ng input resistance at 2.3 GHz to about 40
+ohm, so its pin term there rose from -2.80 to -1.71 dB at slow_hot. The
+fringe netlist's rose too, from -0.05 to +0.99 dB, so the worst difference
+between the bounds stayed at 3.0 dB at 2.3 GHz and fell from 2.46 to
+2.30 dB at 2.5 GHz. Most of the gain in margin is in the tank. The higher
+kit-ng pin term also lifts its input reading at -40 dBm (section 14.7).
+
+XRS1 is an rsil because a series resistor of about 2 ohm in the XC1
+branch gives a loss that is nearly the same at every corner (parallel
+equivalent about 4 kohm at 2.5 GHz), which the switch's on-resistance does
+not. Its temperature coefficient (3100 ppm/K) makes it larger at the hot
+corners, where the weakest parts lie, and the estimate above includes it.
+rppd would need a width of about 80 um for the same resistance.

@@ -490,3 +490,83 @@ section 7.
      - Rows stability_k, stability_delta and gain on both configurations
        with LCAS; test_decap_lead (the lead in lna_top is not below the
        drawn one); make decap-lead.
+
+7 Review of the Self-Test on Both Bounds
+========================================
+
+The plan for a self-test that serves both fringe bounds (architecture,
+section 7) was read against the specification and the built design, and
+its budgets were worked through by hand. The four findings on the plan,
+and two more on the design that it proposed, are listed below with what
+now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - RV-16
+     - ``make selftest-runs`` on commit 17fb3ed: good parts read outside
+       their window in the 5.8 GHz band at kit-ng typical, slow_cold and
+       fast_cold (guard -0.921 dB), the 2.5 GHz band at kit-ng fast_cold
+       (-0.335 dB) and the 2.3 GHz band at fringe slow_hot (-0.054 dB).
+     - Serious
+     - The follower at 5 mA, an 8.3 ohm output resistor and 240 ohm in
+       series with XCF mended the 5.8 GHz band (design notes, section 17).
+       The two lower bands needed a retuned match, XC1 and XC2 made
+       smaller and an rsil in series with XC1 (section 18).
+     - Row window_accept_margin on both configurations, from the
+       detector bench at -25 dBm; ``make selftest-runs`` and ``make
+       selftest``, where a good part outside its window is a listed miss.
+   * - RV-17
+     - Typical, 3.5 GHz, fringe netlist: output IP3 near +5 dBm whatever
+       the core's gain, so the follower limits linearity and compresses a
+       20 dB part at the self-test tone.
+     - Serious
+     - Follower and sink at 80 fingers each (5 mA), at the old current
+       density. IIP3 at 3.5 GHz is -6.06 dBm at its worst corner
+       (fast_cold) on commit b0f9170, against -9.78 dBm at typical on commit b7f2dec.
+     - Row iip3_every_corner (at least -8 dBm, every corner, fringe
+       configuration); the window_reject bench prints the raised part's
+       compression.
+   * - RV-18
+     - Kit-ng, slow_hot, 2.3 GHz, -40 dBm: input reading 0.165 mV against
+       0.2 mV, 0.157 mV at fast process, 85 C and 1.08 V.
+     - Minor
+     - The input tap turned and set to 9 um (design notes, section 14.9),
+       and the match of section 18, which lifts the kit-ng pin term at
+       2.3 GHz by about 1.1 dB.
+     - Rows detector_input_reading and detector_input_reading_ff_hot on
+       alolna4_kit; ``make crossings`` on both bounds.
+   * - RV-19
+     - The crossings rows of signoff/pending came from commit 7a51c84,
+       with the detectors and bias then schematic.
+     - Minor
+     - ``make crossings`` run again on the drawn blocks, on both bounds
+       (design notes, section 5).
+     - The crossings record of the design notes, section 5.
+   * - RV-20
+     - The follower and sink twice as wide (6 mA): 17.30 mW at typical,
+       the fringe slow_hot 5.8 GHz tank at -9.0 %, kit-ng slow_cold
+       5.8 GHz S21 at 21.24 dB.
+     - Serious
+     - 5 mA, not 6 mA (16.06 mW at typical). XRCF in series with XCF
+       takes about 40 fF of effective tank capacitance off at 5.8 GHz,
+       which pays for the wider follower's gate, so XCF kept its size,
+       and it lowers the 5.8 GHz gain with little effect below.
+     - Rows gain_margin (11 to 18.5 dB, every band and corner, both
+       configurations), tank_centre and supply_power.
+   * - RV-21
+     - An explicit gate-source capacitor that halves the pin term's
+       spread costs 3.6 to 4.8 dB of S21 and takes the weakest part below
+       8 dB.
+     - Serious
+     - No such capacitor was added. The match values alone could not
+       clear the windows with S11 at most -8 dB, and the room came from
+       the bank instead: the two lowest tanks moved up by about 2 % and a
+       loss in series with XC1 (design notes, section 18).
+     - Row gain_margin; the attempts of design notes, section 18.2.

@@ -167,6 +167,11 @@ def find_core(netlist_text):
         switch = single(gated, f"switches fed from {enable}")
         device = next(d for d in nmos if d.name == switch)
         node = next((n for n in (device.nodes[0], device.nodes[2]) if n != "vss"), None)
+        # a series rsil between capacitor and drain counts with the switch
+        series = [r.nodes[1] if r.nodes[0] == node else r.nodes[0]
+                  for r in parts if r.model == "rsil" and node in r.nodes[:2]]
+        if node is not None and len(series) == 1:
+            node = series[0]
         if node is None or not any(node in c.nodes[:2] for c in branch_caps):
             raise MeasureError(f"the switch fed from {enable} has no branch capacitor on the tank")
         if switch in switches:

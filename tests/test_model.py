@@ -221,6 +221,21 @@ def test_find_core():
     assert len(core.wiring) == 4
 
 
+def test_find_core_series_resistor():
+    text = (CASES / "model_core.spice").read_text().replace(
+        "X21 tank sw1 cap_cmim", "X30 sw1 bot1 vss rsil l=1.6u w=12u\nX21 tank bot1 cap_cmim")
+    core = blocks.find_core(text)
+    assert core.switches == ["xm0", "xm1", "xm7"]
+    assert core.branch_nodes == ["sw0", "bot1", "sw2"]
+
+
+def test_find_core_series_resistor_off_the_tank():
+    text = (CASES / "model_core.spice").read_text().replace(
+        "X21 tank sw1 cap_cmim", "X30 sw1 bot1 vss rsil l=1.6u w=12u\nX21 vdd bot1 cap_cmim")
+    with pytest.raises(MeasureError, match="no branch capacitor"):
+        blocks.find_core(text)
+
+
 @pytest.mark.parametrize("change, message", [
     (("XM4 casc vcas tank", "XM4 casc vss tank"), "gated by vcas"),
     (("X12 en1 g1", "X12 en1 g0"), "one switch on two enables"),
