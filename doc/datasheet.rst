@@ -487,21 +487,22 @@ A stuck band switch is found with two more readings: EN = 111 at the
 2.5 GHz tone and EN = 011 at the 2.3 GHz tone. With out(code, tone) the
 output change of each reading, the pair separation is
 10 log10 [out(111, 2.3) out(011, 2.5) / (out(111, 2.5) out(011, 2.3))],
-which must be at least the pair guard of section 8.1 (1372/1024, or
-1.271 dB). The 2.3 and 2.5 GHz bands both fail when it is not. A switch
+which must be at least the pair guard of section 8.1 (1284/1024, or
+0.983 dB). The 2.3 and 2.5 GHz bands both fail when it is not. A switch
 stuck in the other states moves a band out of its window (section 8.1
 gives which check catches each fault).
 
 The source power cancels in each factor of the pair separation only if it
 repeats between the two readings at one tone, and any change of it between
-them enters the separation in full. The guard leaves 0.40 dB on either
+them enters the separation in full. The guard leaves 0.236 dB on either
 side after one ADC code of error on each change (section 8.1). A tester
-keeps within that when its source repeats its power within 0.1 dB between
-two readings at one tone, which costs at most 0.2 dB over the two tones,
-and its voltmeter reads each DET pin within 20 uV. The least output change
-of the four pair readings is 3.98 mV (fringe netlist, slow_hot,
-EN = 111 at 2.5 GHz, from the record behind section 8.1), so the voltmeter
-costs at most 0.044 dB a change and 0.18 dB over the four. Within one
+keeps within that when its source repeats its power within 0.05 dB between
+two readings at one tone, which costs at most 0.1 dB over the two tones,
+and its voltmeter reads each DET pin within 10 uV. The least output change
+of the four pair readings is 18 codes, 4.75 mV (fringe netlist, slow_hot,
+EN = 111 at 2.5 GHz, from the testbench codes of the record behind
+section 8.1), so the voltmeter costs at most 0.019 dB a change and 0.08 dB
+over the four. Within one
 window reading the source must not move between the reads of DET_IN and
 DET_OUT, since that change enters the ratio in full.
 

@@ -1924,3 +1924,26 @@ equivalent about 4 kohm at 2.5 GHz), which the switch's on-resistance does
 not. Its temperature coefficient (3100 ppm/K) makes it larger at the hot
 corners, where the weakest parts lie, and the estimate above includes it.
 rppd would need a width of about 80 um for the same resistance.
+
+18.3 Record on the drawn change
+-------------------------------
+
+``make selftest-runs RUNS_JOBS=8`` on commit b0f9170 (41 minutes on eight
+cores) put every good part inside its window on both bounds. The least
+guards are 0.463, 0.688, 2.843 and 1.819 dB in the 2.3, 2.5, 3.5 and
+5.8 GHz bands, and the mismatch shift of that record is 0.190 dB, so the
+least margin of a good part after its own shift is 0.27 dB (2.3 GHz). The
+estimate of section 18.2 had given 0.14 dB with the old shift of
+0.271 dB, or 0.22 dB with the new one. Every raised and lowered part
+still fails its band, by 0.332 dB at least, and ``make selftest`` ends
+with 0 failures and the same four listed misses as before (S2 stuck on at
+fringe typical and fast_cold and kit-ng typical and fast_cold, where the
+part fails but the 3.5 GHz band is read in a wrong state and passes).
+
+The change costs pair margin. The 2.3 GHz tank at kit-ng fast_cold now
+lies 7.3 % high, close to the 2.5 GHz tone, so the least good pair
+separation fell from 2.07 to 1.40 dB, and the guard that lies halfway
+(PAIR_GUARD 1284, 0.983 dB) leaves 0.236 dB on either side after one code
+of error on each change, against 0.309 dB before. The datasheet's tester
+procedure was tightened to match (source repeatability 0.05 dB, voltmeter
+10 uV).

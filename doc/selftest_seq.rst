@@ -474,28 +474,28 @@ runs the states and detector benches and the limit parts on both netlists
 through tools/selftest_runs.py into tb/selftest_readings.csv, and then
 tools/selftest_windows.py. ``make selftest-windows`` runs the second step
 alone on the recorded table. The record below is ``make selftest-runs
-RUNS_JOBS=7`` on commit 17fb3ed, on every block's extraction on both fringe
-bounds at the four corners. It took 43.4 minutes on seven cores.
+RUNS_JOBS=8`` on commit b0f9170, on every block's extraction on both fringe
+bounds at the four corners. It took 41 minutes on eight cores.
 
 Every raised and lowered part fails its own band at every corner on both
-netlists, by at least the reject margin below. The windows also fail good
-parts in the 2.3, 2.5 and 5.8 GHz bands, because the reading's offset from S21
-differs between the two bounds by more than the window leaves. At 2.3 GHz
-the input pin of the kit-ng netlist carries 20 log10 abs(1 + S11) of -2.16
-to -2.80 dB against -0.15 to +0.20 dB on the fringe netlist, so a kit-ng
-part reads 2.4 to 2.9 dB higher at the same S21, and at 2.5 GHz 1.4 to
-2.5 dB. At 5.8 GHz the kit-ng good parts have 17.4 to 18.7 dB of S21. They
-read above the fringe netlist's 19.9 dB part at slow_hot, whose reading the
--25 dBm tone compresses by about 2.4 dB more than that of an 8 dB part. The
-mismatch shift of 0.110 dB on each edge adds to both. The testbench lists
-each failing good part as a miss (section 9), and signoff/pending lists
-them.
+netlists, by at least the reject margin below, and every good part reads
+inside its window. The least guard is 0.463 dB (2.3 GHz), against a
+mismatch shift of 0.190 dB, so each good part keeps at least 0.27 dB after
+its own detector's shift as well. The reading's offset from S21 still
+differs between the bounds by up to 3.0 dB at 2.3 GHz, through the input
+pin term 20 log10 abs(1 + S11), and the windows hold it because the two
+lowest tanks sit about 2 % above the midpoint of the bounds, which narrows
+the good parts' spread of S21 (alolna4 Design Notes, section 18). The
+earlier record on commit 17fb3ed failed good parts in the 2.3, 2.5 and
+5.8 GHz bands, and the one on commit 9c2a135 in the 2.3 and 2.5 GHz bands.
 
-The mismatch shift is the greatest gain error of the ten fixed-seed
-samples of the row detector_gain_mismatch, the detector's own error and not
-the raw reading's, which carries the amplifier's mismatch as well. With the
-detectors drawn it fell from 0.168 dB on their schematic (record of commit
-16f97ef) to 0.110 dB on their extraction.
+The mismatch shift is the greatest change of the detector's gain error
+between the nominal run and each of ten fixed-seed samples at -40 dBm, in
+the 2.3 and 5.8 GHz bands, the detector's own error and not the raw
+reading's, which carries the amplifier's mismatch as well. It was 0.271 dB
+in the record of commit 9c2a135 and is 0.190 dB in this one, the same seeds
+on a different match. A scratch run of the same samples at the -25 dBm
+tone gave the same spread (sigma 0.147 and 0.142 dB).
 
 .. include:: selftest_windows.rst
 
@@ -520,10 +520,11 @@ and -D buffer).
 
 The pair separation of each corner and netlist is listed against the guard
 in the generated tables of section 7.2. In that record the least
-separation of a good part is 2.334 dB (fringe netlist, slow_hot), and the
-greatest of a stuck S2 with one code of error on each output change is
-0.870 dB, against a guard of 1.271 dB (PAIR_GUARD 1372). The pair_margin
-row repeats the check in CI on the netlist under judgement.
+separation of a good part is 1.398 dB (kit-ng netlist, fast_cold), where
+the 2.3 GHz tank lies 7.3 % high and so closest to the 2.5 GHz tone. The
+guard is 0.983 dB (PAIR_GUARD 1284), and one code of error on each output
+change leaves 0.236 dB on either side. The pair_margin row repeats the
+check in CI on the netlist under judgement.
 
 A stuck switch replaces its bit of the commanded code. The table below gives
 the state that each stuck switch leaves in each reading. A reading whose
@@ -898,7 +899,8 @@ changes of 45, 56, 58 and 51 codes and output changes of 121, 112, 80 and
 46 codes in the four own readings, raw ratios of +4.30, +3.01, +1.40 and
 -0.45 dB, and 50 and 56 codes (111 at 2.5 GHz) and 44 and 89 codes (011
 at 2.3 GHz) in the two cross readings, a pair separation of 4.34 dB. With
-the windows of section 7.2 the same codes pass in every band (raw windows
--0.60 to +5.84, -2.07 to +5.08, -5.22 to +4.42 and -3.31 to +4.96 dB)
-and the pair clears the 1.271 dB guard. That judgement is worked from the
-printed codes and was not run.
+the windows of section 7.2 (record of commit b0f9170) the same codes pass
+in every band (raw windows -2.00 to +4.98, -3.35 to +4.59, -5.33 to +4.47
+and -3.88 to +6.05 dB) and the pair clears the 0.983 dB guard. That
+judgement is worked from the printed codes and was not run, and the cosim
+itself was not run again on the circuit of that commit.
