@@ -470,90 +470,166 @@ headroom power stability model``, commit 0f1de0a).
 
 `make crossings` runs the headroom, power, tank, sparam, noise and detector
 benches once in all four band states at the corners of tools/crossings.toml,
-which the sign-off corners skip. The run below was made on commit 6e145e5,
-with the core and buffer from their extractions (fingers merged, gate
-fringe restored) and the bias and detectors schematic. The table gives the
-worst figure of each bench at each crossing. The S11 column gives the
-worst of the four bands, which was the 3.5 GHz state at every crossing, and
-then the 5.8 GHz state.
+which the sign-off corners skip, on both fringe bounds. The run below was
+made on commit b0f9170 with every block from its extraction (``make
+crossings CROSS_JOBS=8``, 25 minutes on eight cores). The table gives the
+worst figure of each bench at each crossing: S11 is the worst of the four
+bands, the input reading is the least at -40 dBm, the input change the
+least at the -25 dBm tone, and the last column the least
+window_accept_margin (a good part's distance inside its window less the
+mismatch shift, windows of the record of commit b0f9170).
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing
+   * - Crossing and netlist
      - Headroom (mV)
      - Power (mW)
      - Tank (%)
      - S21 (dB)
-     - S11, 5.8 GHz S11 (dB)
+     - S11 (dB)
      - NF (dB)
      - Input reading (mV)
-     - Gain error (dB)
-   * - ss, -40 C, 1.32 V, wcs
+     - Input change (mV)
+     - Accept margin (dB)
+   * - ss, -40 C, 1.32 V, wcs, fringe
      - 334.9
-     - 15.07
-     - -4.22 to -0.73
-     - 14.49 to 17.46
-     - -10.28, -12.60
-     - 2.12
-     - 0.776
-     - 0.029
-   * - ff, 85 C, 1.08 V, bcs
+     - 17.93
+     - -6.06 to -3.21
+     - 13.56 to 15.26
+     - -9.47
+     - 2.59
+     - 0.800
+     - 24.63
+     - 2.59
+   * - ff, 85 C, 1.08 V, bcs, fringe
      - 214.8
-     - 12.22
-     - -0.16 to 4.37
-     - 12.26 to 14.70
-     - -8.46, -12.54
-     - 2.98
-     - 0.289
-     - -0.059
-   * - ff, 85 C, 1.08 V, wcs
+     - 14.38
+     - -6.93 to 5.02
+     - 11.92 to 13.22
+     - -8.50
+     - 3.58
+     - 0.306
+     - 9.54
+     - 0.53
+   * - ff, 85 C, 1.08 V, wcs, fringe
      - 214.8
-     - 12.22
-     - -4.69 to -1.29
-     - 11.58 to 15.18
-     - -10.59, -10.64
-     - 3.02
-     - 0.340
-     - 0.024
-   * - ss, 85 C, 1.08 V, bcs
+     - 14.38
+     - -6.74 to -3.95
+     - 11.55 to 12.47
+     - -8.59
+     - 3.73
+     - 0.356
+     - 11.10
+     - 0.95
+   * - ss, 85 C, 1.08 V, bcs, fringe
      - 115.1
-     - 11.13
-     - -0.45 to 4.50
-     - 11.51 to 14.66
-     - -8.38, -13.16
-     - 3.08
-     - 0.322
-     - -0.025
-   * - ss, -40 C, 1.08 V, bcs
+     - 13.24
+     - -7.03 to 5.25
+     - 11.69 to 12.65
+     - -8.33
+     - 3.70
+     - 0.334
+     - 10.40
+     - -0.01
+   * - ss, -40 C, 1.08 V, bcs, fringe
      - 124.2
-     - 10.98
-     - -0.01 to 4.78
-     - 13.09 to 16.17
-     - -8.40, -14.12
-     - 2.18
-     - 0.540
-     - -0.047
-   * - ff, -40 C, 1.32 V, wcs
+     - 13.11
+     - -6.60 to 5.63
+     - 13.00 to 14.14
+     - -8.57
+     - 2.63
+     - 0.570
+     - 17.97
+     - 1.40
+   * - ff, -40 C, 1.32 V, wcs, fringe
      - 416.4
-     - 16.28
-     - -4.33 to -0.53
-     - 14.62 to 17.26
-     - -10.54, -11.94
-     - 2.08
-     - 0.648
-     - -0.034
+     - 19.14
+     - -6.18 to -3.44
+     - 13.50 to 15.37
+     - -9.33
+     - 2.56
+     - 0.682
+     - 21.06
+     - 2.53
+   * - ss, -40 C, 1.32 V, wcs, kit-ng
+     - 334.9
+     - 17.93
+     - -2.87 to 4.79
+     - 15.98 to 16.39
+     - -9.12
+     - 2.02
+     - 0.468
+     - 14.57
+     - -0.93
+   * - ff, 85 C, 1.08 V, bcs, kit-ng
+     - 214.8
+     - 14.38
+     - 3.22 to 6.74
+     - 13.03 to 14.79
+     - -8.34
+     - 3.21
+     - 0.230
+     - 7.19
+     - 2.91
+   * - ff, 85 C, 1.08 V, wcs, kit-ng
+     - 214.8
+     - 14.38
+     - -3.46 to 3.74
+     - 13.51 to 14.39
+     - -9.35
+     - 2.85
+     - 0.208
+     - 6.52
+     - 2.03
+   * - ss, 85 C, 1.08 V, bcs, kit-ng
+     - 115.1
+     - 13.24
+     - 3.20 to 6.98
+     - 12.29 to 14.70
+     - -8.20
+     - 3.29
+     - 0.246
+     - 7.69
+     - 2.87
+   * - ss, -40 C, 1.08 V, bcs, kit-ng
+     - 124.2
+     - 13.11
+     - 3.76 to 7.32
+     - 13.65 to 15.73
+     - -8.43
+     - 2.38
+     - 0.451
+     - 14.23
+     - 2.06
+   * - ff, -40 C, 1.32 V, wcs, kit-ng
+     - 416.4
+     - 19.14
+     - -3.00 to 4.75
+     - 15.91 to 16.54
+     - -9.45
+     - 2.00
+     - 0.414
+     - 12.91
+     - -0.91
 
-Every row held at every crossing in this run. The least S11 margin in the
-5.8 GHz state is at fast process, 85 C and 1.08 V with slow passives
-(-10.64 dB against the project's -8 dB), and the least input reading at
-fast process, 85 C and 1.08 V with fast passives (0.289 mV). The ripple at
-the DET pins stayed below 0.003 of the least reading. An earlier run of the
-same target, before the gate fringe was restored, had missed the input
-reading at fast process, 85 C and 1.08 V (0.179 mV at 2.3 GHz with the 6 um
-input tap, commit cdfc110). The input tap went to 8 um square then, and
-that crossing is still the project's row detector_input_reading_ff_hot.
-The logs are written to build/crossings/ and are not kept.
+Three things miss at the crossings, and signoff/pending lists them. The
+kit-ng 2.3 GHz part at -40 C and 1.32 V with slow passives reads above its
+window (margin -0.93 dB at ss and -0.91 dB at ff). Slow passives put that
+tank near its centre, where the fast corners' bank sits 7 % high, and cold
+at 1.32 V gives the most gm, so S21 reaches 16.39 dB there against 15.19 dB
+at the sign-off corners, and the reading passes the upper edge, which the
+20 dB parts of the sign-off corners set. The fringe 2.3 GHz part at ss,
+85 C, 1.08 V with fast passives lies 0.178 dB inside its window and
+-0.012 dB after the mismatch shift. Supply power at ff, -40 C, 1.32 V is
+19.14 mW on both bounds, against the specification's 18 mW, which binds at
+typical (16.06 mW).
+
+Every other row held. The input readings of the kit-ng netlist, which
+missed at the hot crossings in the run on commit 7a51c84, now read
+0.208 mV at least (ff, 85 C, 1.08 V, slow passives), and the least input
+change at the tone is 6.52 mV at the same crossing. The logs are written
+to build/crossings/ and are not kept.
 
 6 Self-Test Logic
 =================
