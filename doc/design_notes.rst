@@ -2023,3 +2023,9 @@ separation fell from 2.07 to 1.40 dB, and the guard that lies halfway
 of error on each change, against 0.309 dB before. The datasheet's tester
 procedure was tightened to match (source repeatability 0.05 dB, voltmeter
 10 uV).
+
+The kit-ng input reading at -40 dBm in the 2.3 GHz state, which stood in
+signoff/pending since section 14.7, rose with the pin term from 0.174 to
+0.224 mV at slow_hot (record of make selftest-runs on commit b0f9170), and
+to 0.208 mV at the worst crossing (section 5), so neither the detector's
+conversion gain nor its tap had to change again.
