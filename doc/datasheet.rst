@@ -119,7 +119,8 @@ With EN driven through 10 kohm with 2 ns edges, the weakest driver that the
 part allows, the gain comes within 0.1 dB of its final value within the
 times below after the change from the neighbouring state (settling bench,
 ``signoff sim tools/plots.toml settling`` at the four corners, extracted
-core and buffer with the whole fringe, circuit of commit 78f3931). The
+core and buffer with the whole fringe, circuit of commit 78f3931, not run
+again since the follower, the match and the bank were changed). The
 slowest changes are those that turn a switch on. An earlier record of the
 same bench ran with the control register's 1 kohm and 100 ps edges,
 because the bench set its driver before the stimulus file set it again,
@@ -202,10 +203,13 @@ margin is the worse of the two.
 
 The rows that the gate fringe moves are held on the kit-ng netlist in their
 own configuration. The table below gives them alone, with their figures in
-each band. Three detector rows miss there at 2.3 GHz (a negative margin) and
-stand in signoff/pending: the input reading at -40 dBm at slow_hot and at
-fast process, 85 C and 1.08 V, and the input change at the self-test tone
-at that crossing.
+each band. Every row holds there as well.
+
+IIP3 at 3.5 GHz is -5.25, -5.20, -4.30 and -6.06 dBm at typical,
+slow_cold, slow_hot and fast_cold, against the project's -8 dBm at every
+corner and the specification's stretch goal of -12 dBm (row
+iip3_every_corner, fringe netlist, CI run of .ci/run on commit dc026ea). Supply power at typical, 1.2 V
+and 27 C is 16.06 mW in every band state.
 
 .. include:: characteristics_kit.rst
 
@@ -267,10 +271,9 @@ noise of M2 and the thermal noise of the tank losses. The detector taps, the
 follower's noise and the bias noise are left out.
 
 The model bench also simulates the transistor S21 at the same corner and
-band. The table below gives the model gain less that S21 in dB, with the
-model's tank centre error at typical in parentheses (model_gain rows of the
-CI run on commit 488d3ea, core and buffer extracted with the whole gate
-fringe and as the kit's multi-finger netlist).
+band. The table below gives the model gain less that S21 in dB (model_gain
+rows of the CI run of .ci/run on commit dc026ea, every block extracted with the whole gate fringe and as the
+kit's multi-finger netlist).
 
 .. list-table::
    :header-rows: 1
@@ -281,52 +284,55 @@ fringe and as the kit's multi-finger netlist).
      - 3.5 GHz
      - 5.8 GHz
    * - typical, fringe
-     - +0.161 (-0.90 %)
-     - +0.192 (-0.95 %)
-     - +0.173 (-1.88 %)
-     - +0.006 (-4.65 %)
+     - +0.159
+     - +0.187
+     - +0.167
+     - -0.088
    * - typical, kit-ng
-     - +0.073 (+0.48 %)
-     - +0.084 (+0.54 %)
-     - +0.039 (+1.25 %)
-     - -0.300 (+4.52 %)
+     - +0.066
+     - +0.076
+     - +0.056
+     - -0.227
    * - slow_cold, fringe
-     - +0.154
+     - +0.159
      - +0.168
-     - +0.138
-     - -0.070
+     - +0.131
+     - -0.163
    * - slow_cold, kit-ng
-     - +0.083
-     - +0.089
-     - +0.034
-     - -0.462
+     - +0.079
+     - +0.082
+     - +0.046
+     - -0.315
    * - slow_hot, fringe
-     - +0.132
-     - +0.146
-     - +0.120
-     - -0.062
+     - +0.135
+     - +0.145
+     - +0.118
+     - -0.148
    * - slow_hot, kit-ng
-     - +0.074
-     - +0.078
-     - +0.029
-     - -0.459
-   * - fast_cold, fringe
-     - +0.115
-     - +0.181
-     - +0.232
-     - +0.157
-   * - fast_cold, kit-ng
+     - +0.070
+     - +0.071
      - +0.042
-     - +0.059
-     - +0.058
-     - -0.136
+     - -0.312
+   * - fast_cold, fringe
+     - +0.124
+     - +0.188
+     - +0.238
+     - +0.007
+   * - fast_cold, kit-ng
+     - +0.043
+     - +0.061
+     - +0.079
+     - -0.125
 
-The model's tank centres lie within 0.24 percentage points of the tank
-bench at typical on both netlists, and its noise figure below the noise
-bench (1.60 against 1.99 dB at typical, 3.5 GHz, fringe netlist), since
+At typical on the fringe netlist the model's tank centres lie at +0.91,
++0.63, -2.92 and -5.83 % (model bench, ``signoff sim signoff/alolna4.toml
+model --corner typical``, circuit of commit b0f9170) against +0.58, +0.36,
+-3.18 and -6.56 % from the tank bench of the CI run, within 0.73
+percentage points, and its noise figure lies below the noise bench (1.68
+against 2.08 dB at 3.5 GHz), since
 the follower and the bias are silent in it. At typical it takes 68.8 mS of
-gm, 131 fF of Cgs and 71 fF of Cgd for M1, and 409 fF (fringe) or 329 fF
-(kit-ng) of fixed tank capacitance. The model holds
+gm, 131 fF of Cgs and 71 fF of Cgd for M1, and 439 fF (fringe, at 3.5 GHz) of
+fixed tank capacitance (model bench at typical, circuit of commit b0f9170). The model holds
 the cascode gate at AC ground, which the 8 pF decoupling now makes true
 (design notes, section 4.8).
 
@@ -349,11 +355,11 @@ all from the model on the extracted core.
    * - Row tank_yield, slow_hot, 1.08 V
      - 10
      - 1.0
-     - -5.97 % (5.8 GHz)
+     - see below
    * - Row tank_yield, fast_cold, 1.08 V
      - 10
      - 1.0
-     - +3.99 % (2.3 GHz)
+     - see below
    * - make yield, slow_hot, 1.08 V
      - 200
      - 1.0
@@ -363,9 +369,13 @@ all from the model on the extracted core.
      - 1.0
      - +4.02 % (2.3 GHz)
 
-The rows are from the CI run on commit 488d3ea. make yield ran ``signoff
-sim signoff/alolna4.toml yield --corner slow_hot,fast_cold --at vdd=1.08
---samples 200`` on the same commit (core and buffer extracted with the
+The two row entries are from the CI run of .ci/run on commit dc026ea, which prints the share and not the
+worst error of the model. The transistor row tank_centre_mismatch of the
+same run, ten samples at each of those corners at 1.08 V, read -6.98 % at
+worst (slow_hot, 5.8 GHz). make yield was not run again on the retuned
+bank, and its entries are the record of commit 488d3ea, where it ran
+``signoff sim signoff/alolna4.toml yield --corner slow_hot,fast_cold --at
+vdd=1.08 --samples 200`` (core and buffer extracted with the
 whole gate fringe) on five cores, with no failed run. The spread within a
 corner is small (sigma 0.02 to 0.09 percentage points), so the yield is set
 by the corners, which leave at least 1.87 points of margin. The yield was
@@ -378,7 +388,7 @@ Against the transistor row tank_centre_mismatch at the same corners and
 seeds (CI run on commit 36e73ac, before the bank was centred between the
 bounds), the model's centres lay -0.03 to +0.17 percentage points from it
 on average, and 0.32 points at most (slow_hot, 5.8 GHz). That comparison
-was not repeated on commit 488d3ea. Each block deck draws
+was not repeated since. Each block deck draws
 its own mismatch from the seed, so a model sample and a transistor sample
 with the same seed are not the same part.
 
@@ -555,7 +565,7 @@ by the same script and gives the S21 range sure to pass in each band.
 ----------
 
 The table below lists the sequencer's own checks and their results. Rows
-named by the CI run come from the run of .ci/run on commit 488d3ea.
+named by the CI run come from the run of .ci/run on commit dc026ea.
 
 .. list-table::
    :header-rows: 1
@@ -566,9 +576,9 @@ named by the CI run come from the run of .ci/run on commit 488d3ea.
    * - Self-checking testbench, 4119 checks over 126 cases: the good part,
        one raised and one lowered part and the six stuck switches at every
        corner on both fringe bounds, and band-edge cases
-     - 0 failures, 7 listed misses: the good kit-ng part at typical,
-       slow_cold and fast_cold (section 8.1), and S2 stuck on at four
-       points, which fails the part but leaves the 3.5 GHz band unflagged
+     - 0 failures, 4 listed misses: S2 stuck on at fringe typical and
+       fast_cold and kit-ng typical and fast_cold, which fails the part but
+       leaves the 3.5 GHz band unflagged
      - selftest bench, CI run
    * - Serial judge against 64-bit reference products, 12348 window and
        2572 pair judgements
@@ -578,25 +588,30 @@ named by the CI run come from the run of .ci/run on commit 488d3ea.
      - 0 unknown outputs
      - selftest bench, CI run
    * - Worst setup and hold slack, slow and fast corners, 5 % derate
-     - 36.51 ns and 0.098 ns
+     - 36.38 ns and 0.097 ns
      - selftest_flow bench, CI run
    * - Detailed-route violations
      - 0
      - selftest_flow bench, CI run
    * - Standard-cell area and cells, fill and taps aside
-     - 18817 um2, 1448 cells (127 flops)
+     - 19135 um2, 1479 cells (128 flops)
      - selftest_flow bench, row flow_area, CI run
    * - Least distance outside its window of a raised or lowered part
-     - 0.287 dB (fringe) and 0.316 dB (kit-ng)
+     - 0.372 dB (fringe) and 0.450 dB (kit-ng)
      - window_reject bench on both bounds, CI run
+   * - Least distance inside its window of a good part, less the mismatch
+       shift
+     - 0.273 dB (fringe) and 0.454 dB (kit-ng)
+     - detector bench at -25 dBm on both bounds, row
+       window_accept_margin, CI run
    * - Pair separation less the pair guard, four corners
-     - 1.08 dB at least (slow_hot)
+     - 1.01 dB at least (fast_cold)
      - states bench, row pair_margin, CI run
    * - Least input change at the tone, four corners
-     - 10.36 mV (32 codes at 1.32 V)
+     - 12.52 mV (fringe) and 7.04 mV (kit-ng), 38 and 21 codes at 1.32 V
      - detector bench at -25 dBm, CI run
    * - Least input change at fast process, 85 C, 1.08 V
-     - 9.63 mV (29 codes at 1.32 V)
+     - 9.54 mV (fringe) and 7.19 mV (kit-ng), 29 and 22 codes at 1.32 V
      - detector bench at -25 dBm, CI run
    * - Co-simulation with the transistor amplifier at typical
      - pass, band_fail 0000, done at 23.8 us
@@ -622,7 +637,7 @@ substrate tie against LU.b's 20 um, and the least margin beside a wide
 line), and the wiring capacitance that Magic extracts. For every block the
 kit's KLayout DRC finds no error and netgen LVS matches the schematic.
 
-.. list-table:: Drawn blocks (CI run on commit ce50e83)
+.. list-table:: Drawn blocks (CI run of .ci/run on commit dc026ea)
    :header-rows: 1
 
    * - Block
@@ -634,18 +649,18 @@ kit's KLayout DRC finds no error and netgen LVS matches the schematic.
      - Wiring (fF)
    * - lna_core
      - layout/lna_core.py
-     - 208.3 by 73.2
-     - 15247
+     - 210.8 by 76.5
+     - 16119
      - 8.1
      - 0.43
-     - 342
+     - 354
    * - out_buffer
      - layout/out_buffer.py
-     - 63.2 by 73.2
-     - 4628
+     - 99.6 by 76.0
+     - 7571
      - 4.0
      - 0.31
-     - 132
+     - 201
    * - lna_bias
      - layout/lna_bias.py
      - 58.0 by 62.3
@@ -655,18 +670,19 @@ kit's KLayout DRC finds no error and netgen LVS matches the schematic.
      - 160
    * - det_pair
      - layout/det_pair.py
-     - 62.6 by 58.3
-     - 3648
+     - 65.7 by 58.3
+     - 3829
      - 3.7
      - 0.06
-     - 192
+     - 193
 
 .. image:: lna_core_layout.png
 
 The cascode sits along the bottom of the core, with the TopMetal1 tank bus
 above it. The three branches stand over the bus in one orientation, each
 capacitor with its bottom plate toward its switch, and the supplies run on
-Metal3 and Metal4 around the cell. The 8 pF cascode decap stands left of
+Metal3 and Metal4 around the cell. The rsil XRS1 lies between XC1's bottom
+plate and its switch, across the branch's route. The 8 pF cascode decap stands left of
 the supply column, level with M2's gate strap. Its top plate has its own
 pin (decap) 1.1 um from the vcas pin, and lna_top joins the two through the
 drawn lead of 29.1 um (14.7 um to the top plate and 14.5 um from the bottom
@@ -712,8 +728,8 @@ The blocks' own rows, in the same run, are listed below.
 10 Budgets
 ==========
 
-The plan's budgets are compared below with the figures of the CI run on
-commit 488d3ea, core and buffer extracted with the whole gate fringe
+The plan's budgets are compared below with the figures of the CI run of
+.ci/run on commit dc026ea, every block extracted with the whole gate fringe
 (fringe) and as the kit's multi-finger netlist (kit-ng).
 
 .. list-table::
@@ -723,33 +739,45 @@ commit 488d3ea, core and buffer extracted with the whole gate fringe
      - Budget
      - Figure
    * - Supply power at typical
-     - 13.7 mW
-     - 13.58 mW
+     - 13.7 mW, 16.5 mW with the follower of architecture section 7
+     - 16.06 mW
    * - Gain at typical
      - 13 to 17 dB in every band
-     - 14.63 to 15.06 dB (fringe), 15.10 to 17.68 dB (kit-ng)
+     - 12.67 to 14.44 dB (fringe), 15.10 to 15.59 dB (kit-ng)
+   * - Gain at every corner
+     - 11 to 18.5 dB (row gain_margin)
+     - 11.21 to 15.75 dB (fringe), 12.72 to 16.68 dB (kit-ng)
    * - Tank centre at typical
      - within 2 %
-     - -4.67 to -1.13 % (fringe), +0.38 to +4.33 % (kit-ng)
+     - -6.56 to +0.58 % (fringe), +0.28 to +3.88 % (kit-ng)
    * - Noise figure at typical
      - at most 3.8 dB
-     - 1.99 to 2.83 dB (fringe), 1.84 to 2.45 dB (kit-ng)
+     - 2.08 to 3.13 dB (fringe), 1.87 to 2.52 dB (kit-ng)
    * - Least K at fast_cold
      - at least 1.2
-     - 9.28 (fringe), 10.25 (kit-ng)
-   * - Input detector reading at -40 dBm
+     - 15.33 (fringe), 18.70 (kit-ng)
+   * - Input detector reading at -40 dBm, every corner
      - at least 0.2 mV
-     - 0.33 mV
+     - 0.401 mV (fringe), 0.224 mV (kit-ng)
    * - Detector reading error
      - 1.2 dB before mismatch
-     - 0.10 dB worst
+     - 0.19 dB worst
    * - Detector filter time constant
      - at most 5 ns
      - 8.9 ns with the 1 pF pin load (slow_cold)
+   * - Compression of a 20 dB part at the -25 dBm tone
+     - at most 0.5 dB
+     - 0.27 to 0.57 dB below 5.8 GHz, up to 0.67 dB at 5.8 GHz (design
+       notes, section 17.5, commit 24c20f6)
 
-The tank centre misses the plan's 2 % at typical in the 5.8 GHz state,
-because the bank is centred between the two fringe bounds, which differ by
-about 100 fF on the tank. The specification's 8 % holds on both.
+The tank centre misses the plan's 2 % at typical in the 3.5 and 5.8 GHz
+states on the fringe netlist and in the 2.3, 2.5 and 5.8 GHz states on the
+kit-ng one, because the bank is centred between the two fringe bounds,
+which differ by about 100 fF on the tank, and the two lowest bands sit
+about 2 % above that midpoint. The specification's 8 % holds on both.
+The gain at typical misses the plan's 13 dB in the 5.8 GHz state on the
+fringe netlist, where XRCF takes gain off so that the kit-ng parts stay
+below 18.5 dB.
 The detector time constant exceeds the plan's budget because the plan did
 not load the pin. The reading windows follow the loaded figure.
 
@@ -759,10 +787,11 @@ not load the pin. The reading windows follow the loaded figure.
 The table below sets the typical figures of alolna4 beside the simulated
 results of the band-switchable WiMAX LNA in Design of Band Switchable Low
 Noise Amplifiers (Y.-T. Hung, 2009), Table 4.1, which used a 0.18 um CMOS
-process at 1.5 V. The alolna4 figures are from the CI run on commit 488d3ea
-at typical (core and buffer extracted with the whole gate fringe), S22
-from the sparam bench of make plots on the same commit, and IIP3 from the
-two-tone bench, which runs in the 3.5 GHz state only.
+process at 1.5 V. The alolna4 figures are from the CI run of .ci/run on
+commit dc026ea at typical (every block extracted with the whole gate
+fringe), S22 from the sparam bench of make plots on the circuit of commit
+b0f9170, and IIP3 from the two-tone bench, which runs in the 3.5 GHz state
+only.
 
 The figures are listed below, alolna4 first and the reference in
 parentheses.
@@ -781,38 +810,39 @@ parentheses.
      - 1.2 V (1.5 V)
      - 1.2 V (1.5 V)
    * - S11 (dB)
-     - -19.0 (-9.2)
-     - -16.9 (-12.7)
-     - -12.5 (-9)
-     - -9.5 (-10.2)
+     - -13.3 (-9.2)
+     - -11.3 (-12.7)
+     - -10.7 (-9)
+     - -9.7 (-10.2)
    * - S22 (dB)
-     - -10.8 (-9)
-     - -11.0 (-9)
-     - -11.9 (-10)
-     - -17.1 (-15.2)
+     - -9.2 (-9)
+     - -9.3 (-9)
+     - -10.4 (-10)
+     - -13.2 (-15.2)
    * - Power gain (dB)
-     - 14.63 (10.1)
-     - 14.74 (11.1)
-     - 14.74 (13.5)
-     - 15.06 (15.3)
+     - 14.44 (10.1)
+     - 14.27 (11.1)
+     - 14.03 (13.5)
+     - 12.67 (15.3)
    * - Noise figure (dB)
-     - 2.44 (4)
-     - 2.20 (3.5)
-     - 1.99 (2.8)
-     - 2.83 (3.4)
+     - 2.54 (4)
+     - 2.30 (3.5)
+     - 2.08 (2.8)
+     - 3.13 (3.4)
    * - IIP3 (dBm)
      - not run (-7)
      - not run (-8)
-     - -9.75 (-8)
+     - -5.25 (-8)
      - not run (-10)
    * - Power (mW)
-     - 13.58 (11.5)
-     - 13.58 (11.5)
-     - 13.58 (11.5)
-     - 13.58 (11.5)
+     - 16.06 (11.5)
+     - 16.06 (11.5)
+     - 16.06 (11.5)
+     - 16.06 (11.5)
 
-alolna4 gives 1.2 to 4.5 dB more gain below 5.8 GHz and 0.24 dB less at
-5.8 GHz, and 0.6 to 1.6 dB less noise figure in every band, from a lower
-supply at about 2 mW more power. Its gain stays within 0.43 dB across the
-bands where the reference's spans 5.2 dB. Its IIP3 at 3.5 GHz is 1.75 dB
-below the reference's. The reference also gives P1dB, which alolna4 does not simulate.
+alolna4 gives 0.5 to 4.3 dB more gain below 5.8 GHz and 2.6 dB less at
+5.8 GHz, where XRCF holds the kit-ng bound below 18.5 dB, and 0.3 to 1.5 dB
+less noise figure in every band, from a lower supply at about 4.6 mW more
+power. Its gain stays within 1.8 dB across the bands where the
+reference's spans 5.2 dB. Its IIP3 at 3.5 GHz is 2.75 dB above the
+reference's. The reference also gives P1dB, which alolna4 does not simulate.

@@ -36,17 +36,18 @@ the two detectors, so that a DC-only test reads the gain of each band.
 
 Four of four leaf blocks are drawn and signed off on their own, with the
 kit's KLayout DRC clean and netgen LVS matching, in the CI run of .ci/run on
-commit ce50e83 (20 min 11 s on 8 cores, clean clone, empty HOME).
+commit dc026ea (25 min 3 s on 8 cores, clean clone with shared/ beside it,
+empty HOME).
 
 | Block | Drawn by | Size (um) | Configuration | Verdict |
 |---|---|---|---|---|
-| lna_core (cascode, bank, cascode decap) | layout/lna_core.py | 208.3 by 73.2 | signoff/lna_core.toml | SIGNOFF PASS |
-| out_buffer (follower, sink, output capacitor) | layout/out_buffer.py | 63.2 by 73.2 | signoff/out_buffer.toml | SIGNOFF PASS |
+| lna_core (cascode, bank, cascode decap) | layout/lna_core.py | 210.8 by 76.5 | signoff/lna_core.toml | SIGNOFF PASS |
+| out_buffer (follower, sink, output capacitor) | layout/out_buffer.py | 99.6 by 76.0 | signoff/out_buffer.toml | SIGNOFF PASS |
 | lna_bias (mirrors, replica, TEST switch, decaps) | layout/lna_bias.py | 58.0 by 62.3 | signoff/lna_bias.toml | SIGNOFF PASS |
-| det_pair (both detectors and their pin taps) | layout/det_pair.py | 62.6 by 58.3 | signoff/det_pair.toml | SIGNOFF PASS |
+| det_pair (both detectors and their pin taps) | layout/det_pair.py | 65.7 by 58.3 | signoff/det_pair.toml | SIGNOFF PASS |
 
 The table below is spec/table.md of `signoff run signoff/alolna4.toml` in
-the same run, which ended SIGNOFF PASS with 34 of 34 rows and 3 of 3 planted
+the same run, which ended SIGNOFF PASS with 37 of 37 rows and 3 of 3 planted
 faults, over the corners typical, slow_cold, slow_hot and fast_cold and the
 four band states. Every block is simulated from its extraction: Magic's
 capacitance, fingers merged by `make extract`, with the outer gate fringe
@@ -59,120 +60,121 @@ and margin of every row from the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transient power gain, -40 dBm CW at band centre, after a band switch | at least 8, at most 20 | 14.701 | dB | typical band_ghz=5.8 | 14.61 | 14.701 | met |
-| Transient power gain at every corner | at least 8, at most 20 | 11.372 | dB | slow_hot band_ghz=2.3 | 11.372 | 16.189 | met |
-| Power gain S21 at band centre | at least 8, at most 20 | 11.416 | dB | slow_hot band_ghz=2.3 | 11.416 | 16.388 | met |
-| Noise figure at band centre, 50 ohm source | at most 5 | 3.4438 | dB | slow_hot band_ghz=5.8 | 1.6025 | 3.4438 | met |
-| Input reflection S11 at band centre | at most -6 | -9.361 | dB | slow_hot band_ghz=5.8 | -35.605 | -9.361 | met |
-| Tank peak against its band centre | at least -8, at most 8 | -6.0963 | % | slow_hot band_ghz=5.8 | -6.0963 | 3.7814 | met |
-| Least Rollett factor K from 0.5 to 15 GHz | at least 1 | 9.5378 |  | fast_cold band_ghz=5.8 | 9.5378 | 274.76 | met |
-| Greatest \|delta\| from 0.5 to 15 GHz | at most 1 | 0.65158 |  | fast_cold band_ghz=2.3 | 0.54439 | 0.65158 | met |
-| Detector gain reading less \|V(out)/V(in)\| at the pins, -40 dBm CW, test mode | at least -1.5, at most 1.5 | -0.13623 | dB | fast_cold band_ghz=2.3 | -0.13623 | 0.044289 | met |
-| Supply power, test mode off | at most 18 | 13.576 | mW | typical | 13.576 | 13.576 | met |
-| Model gain less transistor S21 at band centre, same corner | at least -1, at most 1 | -0.22482 | dB | slow_cold band_ghz=5.8 | -0.22482 | 0.20695 | met |
+| Transient power gain, -40 dBm CW at band centre, after a band switch | at least 8, at most 20 | 12.265 | dB | typical band_ghz=5.8 | 12.265 | 14.429 | met |
+| Transient power gain at every corner | at least 8, at most 20 | 10.896 | dB | slow_hot band_ghz=5.8 | 10.896 | 15.713 | met |
+| Power gain S21 at band centre | at least 8, at most 20 | 11.206 | dB | slow_hot band_ghz=3.5 | 11.206 | 15.752 | met |
+| Noise figure at band centre, 50 ohm source | at most 5 | 3.8541 | dB | slow_hot band_ghz=5.8 | 1.6732 | 3.8541 | met |
+| Input reflection S11 at band centre | at most -6 | -8.6408 | dB | slow_hot band_ghz=5.8 | -16.387 | -8.6408 | met |
+| Tank peak against its band centre | at least -8, at most 8 | -6.882 | % | slow_hot band_ghz=5.8 | -6.882 | 5.5449 | met |
+| Least Rollett factor K from 0.5 to 15 GHz | at least 1 | 15.33 |  | fast_cold band_ghz=5.8 | 15.33 | 251.81 | met |
+| Greatest \|delta\| from 0.5 to 15 GHz | at most 1 | 0.68259 |  | fast_cold band_ghz=2.3 | 0.58365 | 0.68259 | met |
+| Detector gain reading less \|V(out)/V(in)\| at the pins, -40 dBm CW, test mode | at least -1.5, at most 1.5 | -0.18557 | dB | fast_cold band_ghz=2.3 | -0.18557 | 0.088452 | met |
+| Supply power, test mode off | at most 18 | 16.061 | mW | typical | 16.061 | 16.061 | met |
+| Model gain less transistor S21 at band centre, same corner | at least -1, at most 1 | 0.23811 | dB | fast_cold band_ghz=3.5 | -0.16313 | 0.23811 | met |
 | Share of mismatch samples whose model tank centre is within 8% in all four bands | at least 0.95 | 1 |  | slow_hot vdd=1.08, mean of 10 samples | 1 | 1 | met |
 | Failed checks of the self-checking sequencer testbench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Worst setup slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 | 36.097 | ns | typical | 36.097 | 36.097 | met |
-| Worst hold slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 | 0.0853 | ns | typical | 0.0853 | 0.0853 | met |
+| Worst setup slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 | 36.379 | ns | typical | 36.379 | 36.379 | met |
+| Worst hold slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 | 0.0971 | ns | typical | 0.0971 | 0.0971 | met |
 | Detailed-route violations of the sequencer | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Input IP3 at 3.5 GHz from a two-tone run | at least -12 | -10.528 | dBm | fast_cold band_ghz=3.5 | -10.528 | -7.8637 | met (stretch) |
-| Least rise of the output detector reading per step, -50 to -30 dBm at 3.5 GHz | at least 0 | 62.41 | uV | slow_hot band_ghz=3.5 | 62.41 | 290.66 | met (stretch) |
-| S11 in the 5.8 GHz state, 2 dB inside the specification's limit | at most -8 | -9.361 | dB | slow_hot band_ghz=5.8 | -10.655 | -9.361 | met |
-| S11 at every band centre, 2 dB inside the specification's limit, on both fringe bounds | at most -8 | -9.361 | dB | slow_hot band_ghz=5.8 | -35.605 | -9.361 | met |
-| Least distance outside its window of a part just above 20 dB or just below 8 dB at the self-test tone | at least 0 | 0.22439 | dB | slow_hot band_ghz=5.8 | 0.22439 | 0.88249 | met |
-| Input detector reading at -40 dBm, resolvable in a transient at reltol 1e-5 | at least 0.2 | 0.29569 | mV | slow_hot band_ghz=2.3 | 0.29569 | 0.76385 | met |
-| Input detector reading at -40 dBm, fast process at 85 C and 1.08 V | at least 0.2 | 0.27191 | mV | fast_cold band_ghz=2.3 temp=85 vdd=1.08 | 0.27191 | 0.3482 | met |
-| Input detector change at the -25 dBm self-test tone, twice the 8-code floor at 1.32 V | at least 5.16 | 9.2737 | mV | slow_hot band_ghz=2.3 rf_dbm=-25 | 9.2737 | 23.486 | met |
-| Input detector change at the self-test tone, fast process at 85 C and 1.08 V | at least 5.16 | 8.5029 | mV | fast_cold band_ghz=2.3 rf_dbm=-25 temp=85 vdd=1.08 | 8.5029 | 10.852 | met |
-| Standard-cell area of the routed sequencer, fill and taps aside | at most 20000 | 18888 | um2 | typical | 18888 | 18888 | met |
+| Input IP3 at 3.5 GHz from a two-tone run | at least -12 | -6.0614 | dBm | fast_cold band_ghz=3.5 | -6.0614 | -4.2992 | met (stretch) |
+| Least rise of the output detector reading per step, -50 to -30 dBm at 3.5 GHz | at least 0 | 54.465 | uV | slow_hot band_ghz=3.5 | 54.465 | 260.1 | met (stretch) |
+| S11 in the 5.8 GHz state, 2 dB inside the specification's limit | at most -8 | -8.6408 | dB | slow_hot band_ghz=5.8 | -11.091 | -8.6408 | met |
+| S11 at every band centre, 2 dB inside the specification's limit, on both fringe bounds | at most -8 | -8.6408 | dB | slow_hot band_ghz=5.8 | -16.387 | -8.6408 | met |
+| Least distance outside its window of a part just above 20 dB or just below 8 dB at the self-test tone | at least 0 | 0.3724 | dB | fast_cold band_ghz=2.5 | 0.3724 | 1.0145 | met |
+| S21 at band centre, 3 dB above the specification's least and 1.5 dB below its greatest, so that the self-test windows fit | at least 11, at most 18.5 | 11.206 | dB | slow_hot band_ghz=3.5 | 11.206 | 15.752 | met |
+| Input detector reading at -40 dBm, resolvable in a transient at reltol 1e-5 | at least 0.2 | 0.40138 | mV | slow_hot band_ghz=2.3 | 0.40138 | 0.8816 | met |
+| Input detector reading at -40 dBm, fast process at 85 C and 1.08 V | at least 0.2 | 0.30581 | mV | fast_cold band_ghz=5.8 temp=85 vdd=1.08 | 0.30581 | 0.4472 | met |
+| Input detector change at the -25 dBm self-test tone, twice the 8-code floor at 1.32 V | at least 5.16 | 12.518 | mV | slow_hot band_ghz=2.3 rf_dbm=-25 | 12.518 | 27.142 | met |
+| Least distance inside its self-test window of a good part's reading at the -25 dBm tone, less the detector mismatch shift | at least 0 | 0.27333 | dB | slow_hot band_ghz=2.3 rf_dbm=-25 | 0.27333 | 4.6483 | met |
+| Input detector change at the self-test tone, fast process at 85 C and 1.08 V | at least 5.16 | 9.5425 | mV | fast_cold band_ghz=5.8 rf_dbm=-25 temp=85 vdd=1.08 | 9.5425 | 13.918 | met |
+| Standard-cell area of the routed sequencer, fill and taps aside | at most 20000 | 19135 | um2 | typical | 19135 | 19135 | met |
 | Serial judge results that differ from full-width products, corner and random codes in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Least VDS above saturation of M1, M2 and the follower sink, 5.8 GHz state | at least 100 | 124.16 | mV | slow_cold band_ghz=5.8 | 124.16 | 124.16 | met |
-| Supply power, test mode off, in every band state | at most 18 | 13.576 | mW | typical band_ghz=3.5 | 13.576 | 13.576 | met |
-| Detector gain reading less \|V(out)/V(in)\| at the pins, 10 fixed-seed mismatch samples | at least -1.5, at most 1.5 | -0.1222 | dB | typical band_ghz=2.3 sample 6 | -0.1222 | 0.078068 | met |
-| Peak-to-peak RF left on either DET pin over the smaller reading, 1 pF pin load | at most 0.1 | 0.005951 |  | slow_cold band_ghz=2.3 | 0.000783 | 0.005951 | met |
-| IM3 rise per dB of input between the two-tone runs at -35 and -30 dBm per tone | at least 2.7, at most 3.3 | 3.1568 |  | fast_cold band_ghz=3.5 | 3.0271 | 3.1568 | met (stretch) |
+| Supply power, test mode off, in every band state | at most 18 | 16.061 | mW | typical band_ghz=5.8 | 16.061 | 16.061 | met |
+| Detector gain reading less \|V(out)/V(in)\| at the pins, 10 fixed-seed mismatch samples | at least -1.5, at most 1.5 | 0.18997 | dB | typical band_ghz=5.8 sample 6 | -0.17405 | 0.18997 | met |
+| Peak-to-peak RF left on either DET pin over the smaller reading, 1 pF pin load | at most 0.1 | 0.007397 |  | slow_cold band_ghz=2.5 | 0.000734 | 0.007397 | met |
+| IM3 rise per dB of input between the two-tone runs at -35 and -30 dBm per tone | at least 2.7, at most 3.3 | 3.0996 |  | fast_cold band_ghz=3.5 | 3.0214 | 3.0996 | met (stretch) |
+| Input IP3 at 3.5 GHz from a two-tone run, 4 dB above the specification's stretch goal | at least -8 | -6.0614 | dBm | fast_cold band_ghz=3.5 | -6.0614 | -4.2992 | met |
 | Noise power of a lone rppd over 4kTR, so that nf_db counts resistor noise | at least 0.95, at most 1.05 | 0.9999 |  | slow_hot | 0.9999 | 0.99994 | met |
 | Noise power of a lone rhigh over 4kTR, so that nf_db counts resistor noise | at least 0.95, at most 1.05 | 0.99442 |  | slow_cold | 0.99442 | 0.99798 | met |
-| Tank peak against its band centre, 10 fixed-seed mismatch samples at 1.08 V | at least -8, at most 8 | -6.1766 | % | slow_hot band_ghz=5.8 vdd=1.08 sample 1 | -6.1766 | 3.7211 | met |
-| S21 pair separation of the 2.3 and 2.5 GHz states across their two tones, less the self-test pair guard | at least 0 | 1.0632 | dB | slow_hot | 1.0632 | 2.533 | met |
+| Tank peak against its band centre, 10 fixed-seed mismatch samples at 1.08 V | at least -8, at most 8 | -6.9771 | % | slow_hot band_ghz=5.8 vdd=1.08 sample 2 | -6.9771 | 5.5217 | met |
+| S21 pair separation of the 2.3 and 2.5 GHz states across their two tones, less the self-test pair guard | at least 0 | 1.0132 | dB | fast_cold | 1.0132 | 2.0116 | met |
 
 The kit's own multi-finger netlist of every block keeps 1/ng of the outer
 gate fringe and is the other bound of what silicon may carry.
 signoff/alolna4_kit.toml holds it to the rows that the fringe moves, at the
-specification's limits and the project's own, and ended SIGNOFF OPEN in the
-same run: its three missed rows are the input detector readings at 2.3 GHz,
-which stand in signoff/pending.
+specification's limits and the project's own, and ended SIGNOFF PASS with
+16 of 16 rows in the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| S11 in the 5.8 GHz state, 2 dB inside the specification's limit | at most -8 | -16.099 | dB | slow_hot band_ghz=5.8 | -31.655 | -16.099 | met |
-| S11 at every band centre, 2 dB inside the specification's limit, on both fringe bounds | at most -8 | -8.9043 | dB | fast_cold band_ghz=3.5 | -31.655 | -8.9043 | met |
-| Least distance outside its window of a part just above 20 dB or just below 8 dB at the self-test tone | at least 0 | 0.25621 | dB | slow_cold band_ghz=3.5 | 0.25621 | 1.6823 | met |
-| Input detector reading at -40 dBm, resolvable in a transient at reltol 1e-5 | at least 0.2 | 0.16472 | mV | slow_hot band_ghz=2.3 | 0.16472 | 1.076 | missed |
-| Input detector reading at -40 dBm, fast process at 85 C and 1.08 V | at least 0.2 | 0.15657 | mV | fast_cold band_ghz=2.3 temp=85 vdd=1.08 | 0.15657 | 0.48235 | missed |
-| Input detector change at the -25 dBm self-test tone, twice the 8-code floor at 1.32 V | at least 5.16 | 5.1877 | mV | slow_hot band_ghz=2.3 rf_dbm=-25 | 5.1877 | 32.746 | met |
-| Input detector change at the self-test tone, fast process at 85 C and 1.08 V | at least 5.16 | 4.9089 | mV | fast_cold band_ghz=2.3 rf_dbm=-25 temp=85 vdd=1.08 | 4.9089 | 14.986 | missed |
-| Power gain S21 at band centre | at least 8, at most 20 | 18.708 | dB | slow_cold band_ghz=5.8 | 12.075 | 18.708 | met |
-| Noise figure at band centre, 50 ohm source | at most 5 | 2.8242 | dB | slow_hot band_ghz=2.3 | 1.4909 | 2.8242 | met |
-| Input reflection S11 at band centre | at most -6 | -8.9043 | dB | fast_cold band_ghz=3.5 | -31.655 | -8.9043 | met |
-| Tank peak against its band centre | at least -8, at most 8 | 6.1143 | % | fast_cold band_ghz=5.8 | -3.9816 | 6.1143 | met |
-| Least Rollett factor K from 0.5 to 15 GHz | at least 1 | 10.493 |  | fast_cold band_ghz=5.8 | 10.493 | 519.97 | met |
-| Greatest \|delta\| from 0.5 to 15 GHz | at most 1 | 0.64917 |  | fast_cold band_ghz=2.3 | 0.54208 | 0.64917 | met |
-| Model gain less transistor S21 at band centre, same corner | at least -1, at most 1 | -0.5666 | dB | slow_cold band_ghz=5.8 | -0.5666 | 0.081918 | met |
+| S11 in the 5.8 GHz state, 2 dB inside the specification's limit | at most -8 | -15.797 | dB | slow_hot band_ghz=5.8 | -24.343 | -15.797 | met |
+| S11 at every band centre, 2 dB inside the specification's limit, on both fringe bounds | at most -8 | -8.5902 | dB | fast_cold band_ghz=3.5 | -25.755 | -8.5902 | met |
+| Least distance outside its window of a part just above 20 dB or just below 8 dB at the self-test tone | at least 0 | 0.45013 | dB | slow_cold band_ghz=3.5 | 0.45013 | 1.7715 | met |
+| S21 at band centre, 3 dB above the specification's least and 1.5 dB below its greatest, so that the self-test windows fit | at least 11, at most 18.5 | 12.718 | dB | slow_hot band_ghz=2.3 | 12.718 | 16.682 | met |
+| Input detector reading at -40 dBm, resolvable in a transient at reltol 1e-5 | at least 0.2 | 0.22412 | mV | slow_hot band_ghz=2.3 | 0.22412 | 1.1503 | met |
+| Input detector reading at -40 dBm, fast process at 85 C and 1.08 V | at least 0.2 | 0.22974 | mV | fast_cold band_ghz=2.3 temp=85 vdd=1.08 | 0.22974 | 0.52485 | met |
+| Input detector change at the -25 dBm self-test tone, twice the 8-code floor at 1.32 V | at least 5.16 | 7.041 | mV | slow_hot band_ghz=2.3 rf_dbm=-25 | 7.041 | 34.92 | met |
+| Least distance inside its self-test window of a good part's reading at the -25 dBm tone, less the detector mismatch shift | at least 0 | 0.45447 | dB | typical band_ghz=2.3 rf_dbm=-25 | 0.45447 | 4.6125 | met |
+| Input detector change at the self-test tone, fast process at 85 C and 1.08 V | at least 5.16 | 7.191 | mV | fast_cold band_ghz=2.3 rf_dbm=-25 temp=85 vdd=1.08 | 7.191 | 16.28 | met |
+| Power gain S21 at band centre | at least 8, at most 20 | 16.682 | dB | fast_cold band_ghz=3.5 | 12.718 | 16.682 | met |
+| Noise figure at band centre, 50 ohm source | at most 5 | 2.9117 | dB | slow_hot band_ghz=5.8 | 1.5203 | 2.9117 | met |
+| Input reflection S11 at band centre | at most -6 | -8.5902 | dB | fast_cold band_ghz=3.5 | -25.755 | -8.5902 | met |
+| Tank peak against its band centre | at least -8, at most 8 | 7.2825 | % | fast_cold band_ghz=2.3 | -3.3687 | 7.2825 | met |
+| Least Rollett factor K from 0.5 to 15 GHz | at least 1 | 18.701 |  | fast_cold band_ghz=5.8 | 18.701 | 466.94 | met |
+| Greatest \|delta\| from 0.5 to 15 GHz | at most 1 | 0.68044 |  | fast_cold band_ghz=2.3 | 0.58163 | 0.68044 | met |
+| Model gain less transistor S21 at band centre, same corner | at least -1, at most 1 | -0.31531 | dB | slow_cold band_ghz=5.8 | -0.31531 | 0.082025 | met |
 
-The block configurations ran their own rows in the same run; the bias row
-below is from the CI run on commit deb3f5e, whose bench loads the bias with
-the schematics of the core, buffer and detector pair (the other block rows
-read the same in both runs). Their simulated
+The block configurations ran their own rows in the same run, and the
+tables below are theirs, in the order core, buffer, bias and detector
+pair. Their simulated
 rows use Magic's own netlist, one device for each finger, and each planted
 layout fault (bank enables swapped in the core, the taps' pins exchanged in
 the detector pair, a mirror finger moved in the bias) was caught by LVS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Tank peak of the extracted core against its band centre | at least -8, at most 8 | -5.1675 | % | slow_hot band_ghz=2.3 | -5.1675 | 4.0166 | met |
 | N+ areas outside a well with some part farther than 20 um from a substrate tie (LU.b) | at most 0 | 0 |  | typical | 0 | 0 | met |
 | 20 um less the greatest distance from an N+ area to its nearest substrate tie | at least 0 | 11.9 | um | typical | 11.9 | 11.9 | met |
 | Pairs spaced below the wide-line space of Metal1 to Metal5 and TopMetal2 | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Least space beside a wide line less its required space | at least 0 | 0.43 | um | typical | 0.43 | 0.43 | met |
+| Tank peak of the extracted core against its band centre | at least -8, at most 8 | 5.9805 | % | fast_cold band_ghz=2.3 | -5.779 | 5.9805 | met |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Voltage gain of the extracted follower from its input pin into 50 ohm | at least -7 | -6.585 | dB | slow_hot band_ghz=5.8 | -6.585 | -5.7507 | met |
 | N+ areas outside a well with some part farther than 20 um from a substrate tie (LU.b) | at most 0 | 0 |  | typical | 0 | 0 | met |
 | 20 um less the greatest distance from an N+ area to its nearest substrate tie | at least 0 | 16 | um | typical | 16 | 16 | met |
 | Pairs spaced below the wide-line space of Metal1 to Metal5 and TopMetal2 | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Least space beside a wide line less its required space | at least 0 | 0.31 | um | typical | 0.31 | 0.31 | met |
+| Voltage gain of the extracted follower from its input pin into 50 ohm | at least -7 | -6.1864 | dB | slow_hot band_ghz=5.8 | -6.1864 | -5.4453 | met |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Cascode current over IBIAS, 160 by design, bounded by the supply power and gain margins | at least 74, at most 233 | 176.8 |  | fast_cold | 140.31 | 176.8 | met |
 | N+ areas outside a well with some part farther than 20 um from a substrate tie (LU.b) | at most 0 | 0 |  | typical | 0 | 0 | met |
 | 20 um less the greatest distance from an N+ area to its nearest substrate tie | at least 0 | 17.3 | um | typical | 17.3 | 17.3 | met |
 | Pairs spaced below the wide-line space of Metal1 to Metal5 and TopMetal2 | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Least space beside a wide line less its required space | at least 0 | 0.6 | um | typical | 0.6 | 0.6 | met |
+| Cascode current over IBIAS, 160 by design, bounded by the supply power and gain margins | at least 74, at most 233 | 176.8 |  | fast_cold | 140.31 | 176.8 | met |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output over input reading of the extracted pair less conv_db and the pins' own ratio, equal -25 dBm tones at 3.5 GHz; a third of the 1.5 dB gain-reading budget | at least -0.5, at most 0.5 | 0.43641 | dB | slow_cold | 0.31068 | 0.43641 | met |
 | N+ areas outside a well with some part farther than 20 um from a substrate tie (LU.b) | at most 0 | 0 |  | typical | 0 | 0 | met |
 | 20 um less the greatest distance from an N+ area to its nearest substrate tie | at least 0 | 16.3 | um | typical | 16.3 | 16.3 | met |
 | Pairs spaced below the wide-line space of Metal1 to Metal5 and TopMetal2 | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Least space beside a wide line less its required space | at least 0 | 0.06 | um | typical | 0.06 | 0.06 | met |
+| Output over input reading of the extracted pair less conv_db and the pins' own ratio, equal -25 dBm tones at 3.5 GHz; a third of the 1.5 dB gain-reading budget | at least -0.5, at most 0.5 | 0.49111 | dB | slow_cold | 0.31109 | 0.49111 | met |
 
-Six items stand open in signoff/pending, which CI prints. On the kit-ng
-netlist the 2.3 GHz input detector reads 0.165 mV at -40 dBm at slow_hot and
-0.157 mV at fast process, 85 C and 1.08 V against the project's 0.2 mV, and
-4.91 mV at the -25 dBm self-test tone at that crossing against 5.16 mV. The
-input pin term 20 log10 abs(1 + S11) is about -2.8 dB there against 0 dB on
-the fringe netlist, and the drawn pair reads about 0.9 dB below its
-schematic (doc/design_notes.rst, section 14.5). The hot crossings of make
-crossings were not run again on the drawn pair. The self-test windows, set
-from parts at the 8 and 20 dB limits on both bounds, fail good kit-ng parts
-in the 5.8 GHz band (typical, slow_cold, fast_cold) and the 2.5 GHz band
-(fast_cold) and a good fringe part at slow_hot in the 2.3 GHz band, which
-the testbench lists as misses (section 14.6).
+Two items stand open in signoff/pending, which CI prints, and both come
+from `make crossings`, outside the sign-off corners. At -40 C and 1.32 V
+with slow passives the good kit-ng part of the 2.3 GHz band reaches
+16.39 dB and reads above its self-test window (margin -0.93 dB), and the
+fringe part at ss, 85 C, 1.08 V with fast passives lies 0.012 dB short of
+its window once the mismatch shift is taken off. Supply power at ff,
+-40 C, 1.32 V is 19.14 mW against the 18 mW that the specification sets
+at typical, where it is 16.06 mW (doc/design_notes.rst, section 5). At the
+four sign-off corners every good part reads inside its window on both
+bounds, and every part outside 8 to 20 dB outside it (section 18).
 
 ## Use
 
@@ -190,7 +192,7 @@ the testbench lists as misses (section 14.6).
 | `make decap-lead` | Stability and sparam benches at every corner and band with a longer cascode decap lead (`LEAD=1000` um by default), outside CI |
 | `make crossings` | Runs the shortest block benches at the crossings in tools/crossings.toml on both fringe bounds, outside CI |
 | `make selftest` | Runs the sequencer's self-checking testbench and its reset test in Icarus |
-| `make selftest-runs` | Runs the states and detector benches and the parts trimmed to the gain limits at the four corners on both fringe bounds, and the detector mismatch samples (about 23 min on five cores, `RUNS_JOBS=5`), then derives the self-test windows, pair guard and testbench cases from them |
+| `make selftest-runs` | Runs the states and detector benches and the parts trimmed to the gain limits at the four corners on both fringe bounds, and the detector mismatch samples (41 min on eight cores with `RUNS_JOBS=8` in the last run), then derives the self-test windows, pair guard and testbench cases from them |
 | `make selftest-windows` | Derives the self-test windows, pair guard and testbench cases again from the recorded runs in tb/selftest_readings.csv |
 | `make flow` | Takes selftest_seq through the stock OpenROAD flow for ihp-sg13g2 and prints its slack, route violations, standard-cell area and cell count |
 | `make cosim` | Runs selftest_seq in Icarus through d_cosim against the transistor amplifier at typical, its six readings (29 min on one core in the last run) |
