@@ -1209,7 +1209,8 @@ nothing in CI. They stand in signoff/pending under the crossings
 configuration. A larger Ld (5.25 nH with Lg 4.6 nH and Ls 0.9 nH gave a
 worst S11 of -8.06 dB over both bounds and corners in the second grid of
 note 9.2) would raise the input impedance at 2.3 GHz. It was not run
-through the detector.
+through the detector. The match of section 18 later took that way, and
+the rows are met since (section 5).
 
 10 Self-Test Windows from Limit Parts
 =====================================
@@ -1254,6 +1255,7 @@ kit-ng gain at 5.8 GHz, for example a loss that grows with frequency on the
 tank (a resistor in series with XCF), and a match whose phase holds
 abs(1 + S11) alike on both bounds at 2.3 and 2.5 GHz. Both move the drawn
 core or the match and need the record of make selftest-runs again.
+Sections 17 and 18 made both changes.
 
 10.4 A parameter set before the stimulus file
 ---------------------------------------------
