@@ -1996,12 +1996,18 @@ between the bounds stayed at 3.0 dB at 2.3 GHz and fell from 2.46 to
 2.30 dB at 2.5 GHz. Most of the gain in margin is in the tank. The higher
 kit-ng pin term also lifts its input reading at -40 dBm (section 14.7).
 
-XRS1 is an rsil because a series resistor of about 2 ohm in the XC1
-branch gives a loss that is nearly the same at every corner (parallel
-equivalent about 4 kohm at 2.5 GHz), which the switch's on-resistance does
-not. Its temperature coefficient (3100 ppm/K) makes it larger at the hot
-corners, where the weakest parts lie, and the estimate above includes it.
-rppd would need a width of about 80 um for the same resistance.
+XRS1 is an rsil of about 1.7 ohm (12 by 1.6 um) in series with XC1, so it
+acts in the 2.3 and 2.5 GHz states alone. Its parallel equivalent R (1 +
+Q^2) is about 1.2 kohm across a tank of 80 to 90 ohm at 2.5 GHz. On the
+drawn core it takes 0.27 to 0.42 dB off the strongest parts of those two
+states and 0.56 to 0.68 dB off the weakest (fringe slow_hot), against the
+same core with XRS1 shorted (scratch sparam runs at the four corners on
+both bounds). The loss is larger at slow_hot because rsil's temperature
+coefficient (3100 ppm/K) raises it there, so it is not the uniform loss
+that was sought. It was kept because the estimate of the margins, which
+includes it, still came out positive on both edges, and the record of
+section 18.3 bore that out. rppd would need a width of about 80 um for the
+same resistance.
 
 18.3 Record on the drawn change
 -------------------------------

@@ -56,8 +56,9 @@ XC0     tank  sw0   cap_cmim  w=25.1u l=27.35u
 XC1     tank  bot1  cap_cmim  w=28.5u l=32.25u
 XC2     tank  sw2   cap_cmim  w=17u   l=20.15u
 
-* About 1.8 ohm in series with XC1 takes 0.3 dB off the 2.3 and 2.5 GHz
-* states alone, so their good parts clear the upper window edge.
+* About 1.7 ohm in series with XC1 takes 0.3 to 0.4 dB off the strongest
+* parts of the 2.3 and 2.5 GHz states, and no other state, so that they
+* clear the upper window edge. It costs the weakest up to 0.7 dB.
 XRS1    bot1  sw1   vss   rsil  w=12u l=1.6u b=0
 
 * Switch widths give a branch Q of 10 or more in the band each one sets.
