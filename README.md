@@ -36,8 +36,10 @@ the two detectors, so that a DC-only test reads the gain of each band.
 
 Four of four leaf blocks are drawn and signed off on their own, with the
 kit's KLayout DRC clean and netgen LVS matching, in the CI run of .ci/run on
-commit dc026ea (25 min 3 s on 8 cores, clean clone with shared/ beside it,
-empty HOME).
+commit d17261d (31 min 28 s on 8 cores, clean clone with shared/ beside it,
+empty HOME). The run on commit dc026ea, with the same circuit and the same
+figures, took 25 min 3 s, and every step of the later run, the tests
+included, took about a quarter longer on the same machine.
 
 | Block | Drawn by | Size (um) | Configuration | Verdict |
 |---|---|---|---|---|
