@@ -3,8 +3,8 @@
 * ==============================================================================
 * raw_db less pins_db of the detector bench at typical in the 3.5 GHz band, on
 * every block's extraction with its gate fringe (raw_db 0.329037, pins_db
-* 12.583568, make calibrate on the retuned match and bank, before their
-* commit, against -12.255623 dB on the match of commit a391397).
+* 12.583568, make calibrate on the netlists of make extract at commit
+* b0f9170, against -12.255623 dB on the match of commit a391397).
 .param conv_db = -12.254531
 
 * The including deck sets band_ghz and t_rf, the start of its tone. Windows

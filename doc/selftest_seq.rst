@@ -495,7 +495,8 @@ the 2.3 and 5.8 GHz bands, the detector's own error and not the raw
 reading's, which carries the amplifier's mismatch as well. It was 0.271 dB
 in the record of commit 9c2a135 and is 0.190 dB in this one, the same seeds
 on a different match. A scratch run of the same samples at the -25 dBm
-tone gave the same spread (sigma 0.147 and 0.142 dB).
+tone, on the circuit of commit 9c2a135, gave the same spread as at -40 dBm
+(sigma 0.147 and 0.142 dB).
 
 .. include:: selftest_windows.rst
 

@@ -187,12 +187,11 @@ def branch(left, cap_w, cap_l, fingers, enable, series):
     sx = left + max(0.0, (cap_w + 1.2 - switch_w) / 2)
     cx = sx + switch_w / 2 - cap_w / 2
     yt = Y_CAP + cap_l
-    sy = yt + 3.0 + (SERIES_RISE if series else 0.0)
+    sy = yt + 3.0 + rise(series)
     centre = sx + switch_w / 2
 
     # capacitor, bottom plate up to the switch drain
     place(pcell("cmim", w=f"{cap_w}u", l=f"{cap_l}u"), cx, Y_CAP)
-    box("Metal5", centre - 1.0, yt, centre + 1.0, yt + 1.81)
     if series:
         # rsil between the bottom plate and the drain, heads across the route
         rw, rl = series
@@ -206,6 +205,7 @@ def branch(left, cap_w, cap_l, fingers, enable, series):
         box("Metal2", centre - rw / 2 + 0.02, ry + rl + 0.4, centre + rw / 2 - 0.02, ry + rl + 1.4)
         box("Metal2", centre - 1.0, ry + rl + 0.4, centre + 1.0, sy + 0.3)
     else:
+        box("Metal5", centre - 1.0, yt, centre + 1.0, yt + 1.81)
         via("Metal2", "Metal5", centre, yt + 1.5, columns=4)
         box("Metal2", centre - 1.0, yt + 1.19, centre + 1.0, sy + 0.3)
     tank_tab(cx + cap_w / 2)
@@ -273,14 +273,18 @@ def branch(left, cap_w, cap_l, fingers, enable, series):
 # Capacitor bank
 # ------------------------------------------------------------------------------
 # XRS1 in the en1 branch adds a loss in the 2.3 and 2.5 GHz states only.
-SERIES_RISE = 4.5
+# Its branch stands 4.5 um taller to make room for it.
+def rise(series):
+    return 4.5 if series else 0.0
+
+
 #          cap_w   cap_l   fingers  enable  series rsil (w, l)
 BANK = [
     (25.1,   27.35,  68,      "en0",  None),         # XC0, XS0
     (28.5,   32.25,  74,      "en1",  (12.0, 1.6)),  # XC1, XS1, XRS1
     (17.0,   20.15,  24,      "en2",  None),         # XC2, XS2
 ]
-RAIL_VSS = Y_CAP + max(cap_l + (SERIES_RISE if series else 0.0) for _, cap_l, _, _, series in BANK) + 3.0 + 12.2
+RAIL_VSS = Y_CAP + max(cap_l + rise(series) for _, cap_l, _, _, series in BANK) + 3.0 + 12.2
 RAIL_VDD = RAIL_VSS + 3.0
 
 left = X_BANK
