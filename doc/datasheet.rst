@@ -208,7 +208,7 @@ each band. Every row holds there as well.
 IIP3 at 3.5 GHz is -5.25, -5.20, -4.30 and -6.06 dBm at typical,
 slow_cold, slow_hot and fast_cold, against the project's -8 dBm at every
 corner and the specification's stretch goal of -12 dBm (row
-iip3_every_corner, fringe netlist, CI run of .ci/run on commit d17261d). Supply power at typical, 1.2 V
+iip3_every_corner, fringe netlist, CI run of .ci/run on commit 2c24c73). Supply power at typical, 1.2 V
 and 27 C is 16.06 mW in every band state.
 
 .. include:: characteristics_kit.rst
@@ -272,7 +272,7 @@ follower's noise and the bias noise are left out.
 
 The model bench also simulates the transistor S21 at the same corner and
 band. The table below gives the model gain less that S21 in dB (model_gain
-rows of the CI run of .ci/run on commit d17261d, every block extracted with the whole gate fringe and as the
+rows of the CI run of .ci/run on commit 2c24c73, every block extracted with the whole gate fringe and as the
 kit's multi-finger netlist).
 
 .. list-table::
@@ -369,7 +369,7 @@ all from the model on the extracted core.
      - 1.0
      - +4.02 % (2.3 GHz)
 
-The two row entries are from the CI run of .ci/run on commit d17261d, which prints the share and not the
+The two row entries are from the CI run of .ci/run on commit 2c24c73, which prints the share and not the
 worst error of the model. The transistor row tank_centre_mismatch of the
 same run, ten samples at each of those corners at 1.08 V, read -6.98 % at
 worst (slow_hot, 5.8 GHz). make yield was not run again on the retuned
@@ -565,7 +565,7 @@ by the same script and gives the S21 range sure to pass in each band.
 ----------
 
 The table below lists the sequencer's own checks and their results. Rows
-named by the CI run come from the run of .ci/run on commit d17261d.
+named by the CI run come from the run of .ci/run on commit 2c24c73.
 
 .. list-table::
    :header-rows: 1
@@ -637,7 +637,7 @@ substrate tie against LU.b's 20 um, and the least margin beside a wide
 line), and the wiring capacitance that Magic extracts. For every block the
 kit's KLayout DRC finds no error and netgen LVS matches the schematic.
 
-.. list-table:: Drawn blocks (CI run of .ci/run on commit d17261d)
+.. list-table:: Drawn blocks (CI run of .ci/run on commit 2c24c73)
    :header-rows: 1
 
    * - Block
@@ -729,7 +729,7 @@ The blocks' own rows, in the same run, are listed below.
 ==========
 
 The plan's budgets are compared below with the figures of the CI run of
-.ci/run on commit d17261d, every block extracted with the whole gate fringe
+.ci/run on commit 2c24c73, every block extracted with the whole gate fringe
 (fringe) and as the kit's multi-finger netlist (kit-ng).
 
 .. list-table::
@@ -788,7 +788,7 @@ The table below sets the typical figures of alolna4 beside the simulated
 results of the band-switchable WiMAX LNA in Design of Band Switchable Low
 Noise Amplifiers (Y.-T. Hung, 2009), Table 4.1, which used a 0.18 um CMOS
 process at 1.5 V. The alolna4 figures are from the CI run of .ci/run on
-commit d17261d at typical (every block extracted with the whole gate
+commit 2c24c73 at typical (every block extracted with the whole gate
 fringe), S22 from the sparam bench of make plots on the circuit of commit
 b0f9170, and IIP3 from the two-tone bench, which runs in the 3.5 GHz state
 only.

@@ -36,10 +36,11 @@ the two detectors, so that a DC-only test reads the gain of each band.
 
 Four of four leaf blocks are drawn and signed off on their own, with the
 kit's KLayout DRC clean and netgen LVS matching, in the CI run of .ci/run on
-commit d17261d (31 min 28 s on 8 cores, clean clone with shared/ beside it,
-empty HOME). The run on commit dc026ea, with the same circuit and the same
-figures, took 25 min 3 s, and every step of the later run, the tests
-included, took about a quarter longer on the same machine.
+commit 2c24c73 (32 min 27 s on 8 cores with nothing else running, clean
+clone with shared/ beside it, empty HOME). That is over the 30-minute aim.
+The run on commit dc026ea, with the same circuit and the same figures, took
+25 min 3 s on the same machine, and the later runs were slower at every
+step, the Python tests included (52 s against 38 s).
 
 | Block | Drawn by | Size (um) | Configuration | Verdict |
 |---|---|---|---|---|
