@@ -245,10 +245,12 @@ The module's parameters are listed below.
 
 The loaded DET time constant is 8.9 ns at slow_cold with the 1 pF pin load
 (detector bench), so 9 time constants are 80 ns. The detector also needs
-about 160 ns (18 time constants) after TEST rises before its tone-off level
-holds, because its drain falls 0.5 V at turn-on. The detector benches start
-with TEST high in the operating point and so leave that start out. SETTLE
-covers both.
+time after TEST rises before its tone-off level holds, because its drain
+falls 0.5 V at turn-on. That start takes about 160 ns (18 time constants)
+at typical, and longer at slow_cold after TEST has been low for a long
+time. The detector benches start with TEST high in the operating point and
+so leave the start out, and no bench of the project measures it at
+slow_cold. SETTLE is sized to cover the start at typical and the settling.
 
 The constants of rtl/selftest_windows.svh are listed below. They are
 generated, and their values stand in section 7.
@@ -604,8 +606,9 @@ outside each band's lower and upper limit, in both orders, and pair cases one
 code on each side of the guard, with changes of up to 3900 codes. Each case
 carries the band_fail of the generator's own judgement of its codes.
 
-Each DET pin settles to its level with a time constant of 8.9 ns and starts
-160 ns after TEST rises. With TEST low or IBIAS open the pin is not driven and
+Each DET pin settles to its level with a time constant of 8.9 ns. The model
+starts the pin 160 ns after TEST rises, which is the start at typical. At
+slow_cold, after TEST has been low for a long time, a real pin starts later. With TEST low or IBIAS open the pin is not driven and
 holds its level whatever the tone does. A state and tone that a case lists no
 reading for leaves the pins at their tone-off levels. The ADC converts with
 one code of VDD/4096 and answers with a four-phase adc_valid. The tester
