@@ -2,11 +2,14 @@
 // selftest_judge.sv  Detector changes and serial window and pair judge
 // ==============================================================================
 
-module selftest_judge (
+module selftest_judge #(
+    parameter int AVERAGE_LOG2 = 5     // 32 conversions of each pin a level
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [11:0] adc_data,
     input  logic        take,
+    input  logic        restart,
     input  logic        tone_on,
     input  logic        output_side,
     input  logic        window_request,
@@ -16,6 +19,7 @@ module selftest_judge (
     input  logic [1:0]  slot,
     output logic [11:0] change_in,
     output logic [11:0] change_out,
+    output logic        level_last,
     output logic        judged,
     output logic        fail
 );
@@ -36,6 +40,14 @@ module selftest_judge (
     localparam int FACTOR_W   = $clog2(TERM_MAX + 1);
     localparam int SUM_W      = FACTOR_W + 2;
 
+    // A level is the sum of AVERAGE codes, and a change the difference of
+    // two such sums over AVERAGE, in codes.
+    localparam int AVERAGE      = 1 << AVERAGE_LOG2;
+    localparam int LEVEL_W      = 12 + AVERAGE_LOG2;
+
+    // One counter numbers the bits of a pass and the conversions of a level
+    localparam int COUNT_W      = larger(5, AVERAGE_LOG2);
+
     // Pair slots: a = 111 at 2.3 GHz, b = 111 at 2.5 GHz, d = 011 at 2.5 GHz.
     // c = 011 at 2.3 GHz is the last reading and stays in change_out.
     localparam int SLOT_A = 0;
@@ -55,15 +67,19 @@ module selftest_judge (
     // Binary state codes, since Yosys would give each pass a flop
     (* fsm_encoding = "binary" *)
     pass_t                     pass;
-    logic [4:0]                count;
+    logic [COUNT_W-1:0]        count;
     logic signed [SUM_W-1:0]   sum;
     logic [11:0]               slot_a;
     logic [11:0]               slot_b;
     logic [11:0]               slot_d;
 
-    logic [11:0]               held;
-    logic [12:0]               drop;
-    logic [11:0]               change;
+    logic [LEVEL_W-1:0]        level_in;
+    logic [LEVEL_W-1:0]        level_out;
+    logic [LEVEL_W-1:0]        held;
+    logic [LEVEL_W-1:0]        addend;
+    logic [LEVEL_W:0]          total_codes;
+    logic [LEVEL_W-1:0]        level;
+    logic                      first;
     logic                      last;
     logic                      in_bit;
     logic                      out_bit;
@@ -103,16 +119,26 @@ module selftest_judge (
     endfunction
 
     // ==========================================================================
-    // Changes
+    // Levels and changes
     // ==========================================================================
-    // The tone-off code is held, and the tone-on code replaces it by the
-    // change, off less on and held at 0 when negative. One subtractor serves
-    // both detectors, which are read in turn. After a time-out a change may
-    // still hold its tone-off code, which is harmless because the band is
-    // failed by then and a judgement can only add failures.
-    assign held   = output_side ? change_out : change_in;
-    assign drop   = {1'b0, held} - {1'b0, adc_data};
-    assign change = tone_on ? (drop[12] ? '0 : drop[11:0]) : adc_data;
+    // Each level is read as AVERAGE conversions of each pin in turn, input
+    // first. The tone-off codes are summed, and the tone-on codes are taken
+    // off that sum, held at 0 once it would go negative, since the level
+    // falls with the tone on. The change register holds the upper 12 bits of
+    // the sum, which are the change in codes once both levels are in. The
+    // lower bits sit in the accumulator while no pass runs, so the sums need
+    // no flops of their own. The sum starts at AVERAGE/2, so the change is
+    // rounded to the nearest code.
+    assign level_in    = {change_in, sum[AVERAGE_LOG2-1:0]};
+    assign level_out   = {change_out, sum[2*AVERAGE_LOG2-1:AVERAGE_LOG2]};
+    assign first       = !tone_on && (count == '0);
+    assign level_last  = (count == COUNT_W'(AVERAGE - 1));
+    assign held        = first ? LEVEL_W'(AVERAGE / 2) : (output_side ? level_out : level_in);
+    assign addend      = LEVEL_W'(adc_data) ^ {LEVEL_W{tone_on}};
+    assign total_codes = {1'b0, held} + {1'b0, addend} + (LEVEL_W + 1)'(tone_on);
+
+    // A borrow out of the tone-on subtraction leaves the top bit clear
+    assign level = (tone_on && !total_codes[LEVEL_W]) ? '0 : total_codes[LEVEL_W-1:0];
 
     // ==========================================================================
     // Shift and add
@@ -128,7 +154,7 @@ module selftest_judge (
     // half loaded into slot a or b, and the guard pass takes product_ad
     // PAIR_SCALE - product_bc PAIR_GUARD over their 24 bits, shifting both
     // out.
-    assign last    = (count == ((pass == GUARD) ? 5'd23 : 5'd11));
+    assign last    = (count == ((pass == GUARD) ? COUNT_W'(23) : COUNT_W'(11)));
     assign in_bit  = change_in[count[3:0]];
     assign out_bit = change_out[count[3:0]];
     assign ad_bit  = slot_d[0];
@@ -153,7 +179,9 @@ module selftest_judge (
     // ==========================================================================
     // A request is held until judged rises and is then dropped, as in the
     // ADC handshake. fail holds until the next request. Codes are taken and
-    // changes stored only between passes.
+    // changes stored only between passes. restart comes after the last code
+    // of every reading and before any pass, and clears the fraction bits
+    // and the conversion count that a level leaves in the accumulator.
     assign judged = (pass == DONE);
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -168,10 +196,14 @@ module selftest_judge (
             slot_b     <= '0;
             slot_d     <= '0;
         end else begin
-            if (take && output_side) begin
-                change_out <= change;
+            if (restart) begin
+                count <= '0;
+                sum   <= '0;
+            end else if (take && output_side) begin
+                {change_out, sum[2*AVERAGE_LOG2-1:AVERAGE_LOG2]} <= level;
+                count <= count + 1'b1;
             end else if (take) begin
-                change_in <= change;
+                {change_in, sum[AVERAGE_LOG2-1:0]} <= level;
             end
 
             if (store) begin
@@ -196,7 +228,7 @@ module selftest_judge (
 
                 LOWER, UPPER, PRODUCT_AD, PRODUCT_BC, GUARD: begin
                     sum   <= last ? SUM_W'(0) : shifted;
-                    count <= last ? 5'd0 : count + 1'b1;
+                    count <= last ? '0 : count + 1'b1;
 
                     case (pass)
                         PRODUCT_AD: begin

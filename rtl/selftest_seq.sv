@@ -4,6 +4,7 @@
 
 module selftest_seq #(
     parameter int SETTLE   = 8,     // 400 ns, past the detector start and 9 loaded DET time constants
+    parameter int AVERAGE_LOG2 = 5, // 32 conversions of each pin a level, for the pins' own noise
     parameter int ADC_WAIT = 64,    // 3.2 us for each phase of the ADC handshake
     parameter int RF_WAIT  = 65535  // 3.3 ms for the tester's source to switch
 ) (
@@ -92,6 +93,7 @@ module selftest_seq #(
     logic [11:0]          change_out;
     logic                 floor_fail;
     logic [3:0]           step_bits;
+    logic                 level_last;
     logic                 judged;
     logic                 judge_fail;
     logic [3:0]           final_fail;
@@ -182,11 +184,14 @@ module selftest_seq #(
     assign final_fail  = band_fail | (judge_fail ? PAIR_BANDS : 4'b0000);
 
     // Changes, window products and pair products, one bit a clock
-    selftest_judge judge (
+    selftest_judge #(
+        .AVERAGE_LOG2   (AVERAGE_LOG2)
+    ) judge (
         .clk            (clk),
         .rst_n          (rst_n),
         .adc_data       (adc_data),
         .take           (take),
+        .restart        (state == TONE_OFF),
         .tone_on        (tone_on),
         .output_side    (select),
         .window_request (state == WINDOW),
@@ -196,6 +201,7 @@ module selftest_seq #(
         .slot           (step_slot(step)),
         .change_in      (change_in),
         .change_out     (change_out),
+        .level_last     (level_last),
         .judged         (judged),
         .fail           (judge_fail)
     );
@@ -271,15 +277,23 @@ module selftest_seq #(
                                 state  <= READ_OFF_OUT;
                             end
                             READ_OFF_OUT: begin
-                                rf_req <= 1'b1;
-                                state  <= TONE_ON;
+                                if (level_last) begin
+                                    rf_req <= 1'b1;
+                                    state  <= TONE_ON;
+                                end else begin
+                                    state  <= READ_OFF_IN;
+                                end
                             end
                             READ_ON_IN: begin
                                 state  <= READ_ON_OUT;
                             end
                             default: begin
-                                rf_req <= 1'b0;
-                                state  <= TONE_OFF;
+                                if (level_last) begin
+                                    rf_req <= 1'b0;
+                                    state  <= TONE_OFF;
+                                end else begin
+                                    state  <= READ_ON_IN;
+                                end
                             end
                         endcase
                     end else if (adc_expired) begin

@@ -33,7 +33,7 @@ localparam int UPPER_2G5    = 2948;  // +4.592 dB raw, part +4.782 dB
 localparam int LOWER_3G5    = 300;   // -5.332 dB raw, part -5.535 dB
 localparam int UPPER_3G5    = 2864;  // +4.467 dB raw, part +4.658 dB
 localparam int LOWER_5G8    = 419;   // -3.881 dB raw, part -4.078 dB
-localparam int UPPER_5G8    = 4121;  // +6.047 dB raw, part +6.237 dB
+localparam int UPPER_5G8    = 4095;  // +6.020 dB raw, part +6.237 dB
 
 // Guard on out(111, 2.3) out(011, 2.5) / (out(111, 2.5) out(011, 2.3))
 localparam int PAIR_SCALE   = 1024;  // denominator of the pair guard

@@ -1134,7 +1134,7 @@ task automatic load_case(input int index);
             set_reading(0, 3'b111, 0, 2810,  151);
             set_reading(1, 3'b011, 1, 2696,  151);
             set_reading(2, 3'b001, 2, 2656,  152);
-            set_reading(3, 3'b000, 3, 3081,  150);
+            set_reading(3, 3'b000, 3, 3075,  150);
             set_reading(4, 3'b111, 1, 2696, 3076);
             set_reading(5, 3'b011, 0, 2810, 3076);
         end
@@ -1143,7 +1143,7 @@ task automatic load_case(input int index);
             set_reading(0, 3'b111, 0, 2810,  150);
             set_reading(1, 3'b011, 1, 2696,  152);
             set_reading(2, 3'b001, 2, 2656,  151);
-            set_reading(3, 3'b000, 3, 3081,  151);
+            set_reading(3, 3'b000, 3, 3075,  151);
             set_reading(4, 3'b111, 1, 2696, 3076);
             set_reading(5, 3'b011, 0, 2810, 3075);
         end
@@ -1152,7 +1152,7 @@ task automatic load_case(input int index);
             set_reading(0, 3'b111, 0, 2248, 1512);
             set_reading(1, 3'b011, 1, 2248, 1970);
             set_reading(2, 3'b001, 2, 2248, 2419);
-            set_reading(3, 3'b000, 3, 2248, 1738);
+            set_reading(3, 3'b000, 3, 2248, 1745);
             set_reading(4, 3'b111, 1, 2248,    2);
             set_reading(5, 3'b011, 0, 2248, 3010);
         end
@@ -1161,7 +1161,7 @@ task automatic load_case(input int index);
             set_reading(0, 3'b111, 0, 2248, 1512);
             set_reading(1, 3'b011, 1, 2248, 1970);
             set_reading(2, 3'b001, 2, 2248, 2419);
-            set_reading(3, 3'b000, 3, 2248, 1738);
+            set_reading(3, 3'b000, 3, 2248, 1745);
             set_reading(4, 3'b111, 1, 2248,    1);
             set_reading(5, 3'b011, 0, 2248, 3010);
         end

@@ -21,6 +21,7 @@ module selftest_judge_tb;
     logic        rst_n = 1'b0;
     logic [11:0] adc_data = '0;
     logic        take = 1'b0;
+    logic        restart = 1'b0;
     logic        tone_on = 1'b0;
     logic        output_side = 1'b0;
     logic        window_request = 1'b0;
@@ -30,6 +31,7 @@ module selftest_judge_tb;
     logic [1:0]  slot = '0;
     logic [11:0] change_in;
     logic [11:0] change_out;
+    logic        level_last;
     logic        judged;
     logic        fail;
 
@@ -38,6 +40,7 @@ module selftest_judge_tb;
         .rst_n          (rst_n),
         .adc_data       (adc_data),
         .take           (take),
+        .restart        (restart),
         .tone_on        (tone_on),
         .output_side    (output_side),
         .window_request (window_request),
@@ -47,11 +50,15 @@ module selftest_judge_tb;
         .slot           (slot),
         .change_in      (change_in),
         .change_out     (change_out),
+        .level_last     (level_last),
         .judged         (judged),
         .fail           (fail)
     );
 
     always #(CLOCK_NS / 2.0) clk = ~clk;
+
+    int average;                            // codes of each pin a level
+    initial average = 1 << dut.AVERAGE_LOG2;
 
     // ==========================================================================
     // Full-width reference
@@ -92,6 +99,7 @@ module selftest_judge_tb;
     int pairs = 0;
     int window_fails = 0;
     int pair_fails = 0;
+    int roundings = 0;
 
     function automatic int code(input longint value);
         if (value < 0) return 0;
@@ -117,20 +125,33 @@ module selftest_judge_tb;
         end
     endtask
 
-    // One code, taken as the sequencer takes it at the end of a handshake
-    task automatic take_code(input bit side, input bit on, input int value);
+    // One code, taken as the sequencer takes it at the end of a handshake.
+    // level_last must be high on the last output code of a level alone.
+    task automatic take_code(input bit side, input bit on, input int value, input bit last_code);
         adc_data    = 12'(value);
         output_side = side;
         tone_on     = on;
         take        = 1'b1;
+        if (side && level_last !== last_code) begin
+            failures++;
+            $display("failed level_last %b on output code %0d of a level", level_last, value);
+        end
         @(negedge clk);
         take        = 1'b0;
         adc_data    = 12'(random_code());
     endtask
 
-    // Tone-off and tone-on codes of one change, at a random level. A change
-    // of 0 is made by a tone-on code at or above the tone-off code half the
-    // time, which the judge holds at 0.
+    // Cleared after the last code of a reading, as the sequencer does while
+    // it waits for rf_ack to fall
+    task automatic end_reading;
+        restart = 1'b1;
+        @(negedge clk);
+        restart = 1'b0;
+    endtask
+
+    // Tone-off and tone-on codes of one change, a fresh random level for
+    // each conversion. A change of 0 is made by tone-on codes at or above
+    // the tone-off codes half the time, which the judge holds at 0.
     task automatic code_pair(input int change, output int off, output int on);
         if (change == 0 && $random(seed) % 2 == 0) begin
             off = random_code();
@@ -141,22 +162,74 @@ module selftest_judge_tb;
         end
     endtask
 
-    // Four codes in the order of a reading, then the two changes checked
+    // The codes of one reading, both pins in turn, average of each with
+    // the tone off and then on
+    localparam int MOST = 128;              // largest average the arrays hold
+    int off_in  [0:MOST-1];
+    int on_in   [0:MOST-1];
+    int off_out [0:MOST-1];
+    int on_out  [0:MOST-1];
+
+    task automatic read_level;
+        for (int index = 0; index < average; index++) begin
+            take_code(1'b0, 1'b0, off_in[index], 1'b0);
+            take_code(1'b1, 1'b0, off_out[index], index == average - 1);
+        end
+        for (int index = 0; index < average; index++) begin
+            take_code(1'b0, 1'b1, on_in[index], 1'b0);
+            take_code(1'b1, 1'b1, on_out[index], index == average - 1);
+        end
+        end_reading();
+    endtask
+
+    // The change that the judge must hold: the difference of the sums over
+    // average, rounded to the nearest code and held at 0
+    function automatic longint rounded_change(input bit side);
+        longint total;
+        total = average / 2;
+        for (int index = 0; index < average; index++) begin
+            total += side ? off_out[index] - on_out[index] : off_in[index] - on_in[index];
+        end
+        return (total < 0) ? 0 : total / average;
+    endfunction
+
     task automatic make_changes(input int din, input int dout);
-        int off_in;
-        int on_in;
-        int off_out;
-        int on_out;
-        code_pair(din, off_in, on_in);
-        code_pair(dout, off_out, on_out);
-        take_code(1'b0, 1'b0, off_in);
-        take_code(1'b1, 1'b0, off_out);
-        take_code(1'b0, 1'b1, on_in);
-        take_code(1'b1, 1'b1, on_out);
+        int off;
+        int on;
+        for (int index = 0; index < average; index++) begin
+            code_pair(din, off, on);
+            off_in[index] = off;
+            on_in[index]  = on;
+            code_pair(dout, off, on);
+            off_out[index] = off;
+            on_out[index]  = on;
+        end
+        read_level();
         if (change_in !== 12'(din) || change_out !== 12'(dout)) begin
             failures++;
-            $display("failed changes of codes %0d %0d %0d %0d: %0d %0d, expected %0d %0d",
-                     off_in, off_out, on_in, on_out, change_in, change_out, din, dout);
+            $display("failed changes %0d %0d, expected %0d %0d", change_in, change_out, din, dout);
+        end
+    endtask
+
+    // Random codes on both sides, so the sums carry a remainder to round
+    task automatic random_changes;
+        longint din;
+        longint dout;
+        int     spread;
+        spread = 1 + $unsigned($random(seed)) % 64;
+        for (int index = 0; index < average; index++) begin
+            on_in[index]   = $unsigned($random(seed)) % (4096 - spread);
+            off_in[index]  = on_in[index] + $unsigned($random(seed)) % spread;
+            on_out[index]  = random_code();
+            off_out[index] = random_code();
+        end
+        din  = rounded_change(1'b0);
+        dout = rounded_change(1'b1);
+        read_level();
+        roundings++;
+        if (change_in !== 12'(din) || change_out !== 12'(dout)) begin
+            failures++;
+            $display("failed rounded changes %0d %0d, expected %0d %0d", change_in, change_out, din, dout);
         end
     endtask
 
@@ -246,6 +319,10 @@ module selftest_judge_tb;
 
     initial begin
         repeat (3) @(negedge clk);
+        if (average > MOST) begin
+            $display("error: the judge averages %0d codes, the testbench holds %0d", average, MOST);
+            $finish;
+        end
         rst_n = 1'b1;
         repeat (2) @(negedge clk);
 
@@ -276,14 +353,19 @@ module selftest_judge_tb;
             judge_pair(random_code(), random_code(), random_code(), random_code());
         end
 
+        // Sums with a remainder, and changes held at 0
+        for (int count = 0; count < RANDOM; count++) begin
+            random_changes();
+        end
+
         // Windows and pairs interleaved, so no pass relies on a cleared state
         for (int count = 0; count < RANDOM; count++) begin
             judge_window($unsigned($random(seed)) % 4, random_code(), random_code());
             judge_pair(random_code(), random_code(), random_code(), random_code());
         end
 
-        $display("judgements: %0d windows (%0d failing), %0d pairs (%0d failing)",
-                 windows, window_fails, pairs, pair_fails);
+        $display("judgements: %0d windows (%0d failing), %0d pairs (%0d failing), %0d rounded changes",
+                 windows, window_fails, pairs, pair_fails, roundings);
         $display("judge_failures = %0d", failures);
         $finish;
     end

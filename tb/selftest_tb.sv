@@ -11,7 +11,7 @@ module selftest_tb;
     // ==========================================================================
     localparam real CLOCK_NS  = 50.0;
     localparam real TAU_NS    = 8.9;     // loaded DET time constant, slow_cold, 1 pF
-    localparam real START_NS  = 160.0;   // detector start after TEST rises
+    localparam real START_NS  = 160.0;   // detector start after TEST rises, typical
     localparam real SETTLE_NS = 400.0;   // least wait before a code, from the two above
     localparam real CASE_NS   = 45.0e6;  // bound on one sequence, above 6 x 2 x RF_WAIT
     localparam int  STEPS     = 6;
@@ -47,6 +47,9 @@ module selftest_tb;
     logic        timeout;
 
     // Default parameters throughout
+    int average;                            // codes of each pin a level
+    initial average = 1 << dut.AVERAGE_LOG2;
+
     selftest_seq dut (
         .clk       (clk),
         .rst_n     (rst_n),
@@ -370,8 +373,8 @@ module selftest_tb;
     //   adc_select   adc_sel steady while adc_req or adc_valid is high
     //   settling     SETTLE_NS from the last change of EN, TEST or the tone to
     //                each adc_req rise
-    //   read_order   input then output code, tone off then tone on (cases
-    //                with no timeout)
+    //   read_order   input and output codes in turn, AVERAGE of each with
+    //                the tone off and then on (cases with no timeout)
     //   readings     the tone only on a state and tone the case lists
     //                (cases with no timeout)
     string failed [$];
@@ -454,7 +457,9 @@ module selftest_tb;
         if (watch) begin
             if (adc_valid !== 1'b0) bad_phase = 1'b1;
             if ($realtime - analog_change < SETTLE_NS) bad_settle = 1'b1;
-            if (clean && (adc_sel !== adc_requests[0] || rf_ack !== adc_requests[1])) bad_reads = 1'b1;
+            if (clean && (adc_sel !== adc_requests[0] || rf_ack !== adc_requests[dut.AVERAGE_LOG2 + 1])) begin
+                bad_reads = 1'b1;
+            end
             adc_requests++;
         end
     end
@@ -728,17 +733,19 @@ module selftest_tb;
         set_codes();
         run_case("output_rises", 4'b0011, 1'b0, STEPS, 0);
 
-        // ADC handshake
+        // ADC handshake. A reading takes 4 x average codes, so the stuck
+        // adc_valid follows the last tone-off code of the second reading and
+        // the missing one is the first tone-on code of the fourth.
         adc_hold = 20;
         run_case("adc_valid_held_short", 4'b0000, 1'b0, STEPS, 0);
         adc_hold = 20;
         kill_output(1);
         run_case("adc_valid_held_dead_2g5", 4'b0011, 1'b0, STEPS, 0);
-        adc_stuck_from = 5;
+        adc_stuck_from = 6 * average - 1;
         run_case("adc_valid_stuck", 4'b1111, 1'b1, 2, 0);
         adc_delay = 50;
         run_case("adc_valid_late", 4'b0000, 1'b0, STEPS, 0);
-        adc_missing = 14;
+        adc_missing = 14 * average;
         run_case("adc_valid_missing", 4'b1000, 1'b1, STEPS, 1);
 
         // Tester handshake

@@ -88,6 +88,17 @@ def test_known_windows(tmp_path):
     assert 8.1 < found["2.3"]["sure_low"] < found["2.3"]["sure_high"] < 19.95
 
 
+def test_upper_multiple_held_to_twelve_bits(tmp_path, monkeypatch):
+    # Parts at 19.8 to 20.0 dB reading 6.65 dB would give 4579 over 1024
+    parts = {netlist: {**entry, "inside_upper": (entry["inside_upper"][0], 6.65), "raised": (20.2, 7.0)}
+             for netlist, entry in PARTS.items()}
+    monkeypatch.setattr(sys.modules[__name__], "PARTS", parts)
+    _, _, _, found, _, _ = derive(tmp_path, table())
+    for tone in TONES:
+        assert found[tone]["upper"] == windows.MULTIPLE_MAX
+        assert found[tone]["lower"] == LOWER
+
+
 def test_limit_cases_fail_their_band(tmp_path):
     *_, cases = derive(tmp_path, table())
     limits = [case for case in cases if case["kind"] == windows.LIMIT]

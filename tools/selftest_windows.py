@@ -46,6 +46,7 @@ SMALL_DBM = -40
 
 # Sequencer constants: 12-bit ADC of VDD/4096 a code
 CODES = 4096
+MULTIPLE_MAX = 4095
 FLOOR = 8
 SCALE = 1024
 
@@ -246,11 +247,13 @@ def crossing(edge, near, far):
 def window(tone, terms, shift):
     """Multiples whose edges lie the detector shift inside the worst limit
     parts, rounded to the reject side, with the guard of the good parts and
-    the S21 ranges sure to pass and sure to fail."""
+    the S21 ranges that pass and fail without noise."""
     entries = [entry for (band, _), entry in terms.items() if band == tone]
     upper_part = min(entry["parts"]["inside_upper"]["raw_db"] for entry in entries)
     lower_part = max(entry["parts"]["inside_lower"]["raw_db"] for entry in entries)
-    upper = math.floor(SCALE * 10 ** ((upper_part - shift) / 10) + 1e-9)
+    # A multiple is held to 12 bits, which keeps the judge's accumulator
+    # narrow. Holding the upper one down only moves its edge to the reject side.
+    upper = min(math.floor(SCALE * 10 ** ((upper_part - shift) / 10) + 1e-9), MULTIPLE_MAX)
     lower = math.ceil(SCALE * 10 ** ((lower_part + shift) / 10) - 1e-9)
     if not 0 < lower < upper:
         raise WindowError(f"the {tone} GHz window is empty ({lower} to {upper} over {SCALE})")
@@ -738,9 +741,10 @@ def doc_text(provenance, windows, pair, shift, cases, data):
         "Each band's window, as multiples of 1/1024 on dout/din at -25 dBm, is listed below. The upper edge "
         "lies below the least raw reading of a part trimmed to 19.8 to 20.0 dB, and the lower edge above the "
         "greatest raw reading of a part trimmed to 8.0 to 8.2 dB, over the corners and both netlists. Each "
-        f"edge is moved by the greatest detector mismatch shift, {shift:.3f} dB, to the reject side. The guard "
+        f"edge is moved by the greatest detector mismatch shift, {shift:.3f} dB, to the reject side, and an "
+        f"upper multiple is held to {MULTIPLE_MAX}. The DET pins' own noise is not in the edges. The guard "
         "is the least distance of a good part's reading inside its window, and the reject margin the least "
-        "distance outside it of a part at 20.0 to 20.5 dB or 7.5 to 8.0 dB.",
+        "distance outside it of a part at 20.0 to 20.5 dB or 7.5 to 8.0 dB, both without noise.",
         ["Band", "LOWER, UPPER", "Raw window", "Guard", "Reject margin"],
         [[f"{tone} GHz", f"{limits['lower']}, {limits['upper']}",
           f"{limits['lower_db']:+.3f} to {limits['upper_db']:+.3f} dB", f"{limits['guard']:.3f} dB",
@@ -752,10 +756,11 @@ def doc_text(provenance, windows, pair, shift, cases, data):
                                                  for case in failing)
                   + ", and the testbench lists each of them as a miss.", ""]
     lines += rst_table(
-        "The S21 ranges of each band are listed below. A part at or beyond the S21 of the worst limit part "
-        "is sure to fail. The range sure to pass is found by a straight line through the good part's and the "
-        "limit part's readings at each corner and netlist.",
-        ["Band", "Good S21", "S21 sure to pass", "S21 sure to fail"],
+        "The S21 ranges of each band are listed below for readings without noise. A part at or beyond the "
+        "S21 of the worst limit part then fails. The range that then passes is found by a straight line "
+        "through the good part's and the limit part's readings at each corner and netlist. With the pins' "
+        "own noise a part near either range can read on the other side.",
+        ["Band", "Good S21", "S21 that passes", "S21 that fails"],
         [[f"{tone} GHz", f"{limits['good_s21'][0]:.2f} to {limits['good_s21'][1]:.2f} dB",
           f"{limits['sure_low']:.2f} to {limits['sure_high']:.2f} dB",
           f"below {limits['fail_low']:.2f} dB or above {limits['fail_high']:.2f} dB"]
@@ -788,7 +793,7 @@ def doc_text(provenance, windows, pair, shift, cases, data):
 def printed(windows, pair, shift, cases, data):
     guard_db, good_margin, stuck_margin = pair_margins(pair)
     out = [f"Detector mismatch shift {shift:.3f} dB",
-           "Band     LOWER  UPPER   guard      reject     S21 sure to pass     sure to fail"]
+           "Band     LOWER  UPPER   guard      reject     S21 that passes      fails"]
     for tone, limits in windows.items():
         out.append(f"{tone + ' GHz':<8} {limits['lower']:>5}  {limits['upper']:>5}   {limits['guard']:6.3f} dB  "
                    f"{limits['reject']:6.3f} dB  {limits['sure_low']:6.2f} to {limits['sure_high']:6.2f} dB   "
