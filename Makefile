@@ -10,7 +10,7 @@ CONFIG  := signoff/alolna4.toml
 BANDS   := band_ghz=2.3,2.5,3.5,5.8
 WITH_PY := PATH=$(BIN):$$PATH
 
-.PHONY: all check test signoff layout extract layout-png calibrate taps crossings selftest selftest-runs selftest-windows flow touchstone plots datasheet-tables cosim yield clean fringe-compare settling decap-lead
+.PHONY: all check test signoff layout extract layout-png calibrate taps crossings selftest selftest-runs selftest-windows change-noise flow touchstone plots datasheet-tables cosim yield clean fringe-compare settling decap-lead
 
 # ------------------------------------------------------------------------------
 # Main job: function and S-parameters at typical in all four bands
@@ -120,6 +120,15 @@ cosim: $(VENV)/ready extract
 	$(WITH_PY) signoff sim tools/cosim.toml cosim --corner typical --samples 0 > build/cosim/summary.txt 2>&1 \
 	  || { tail -20 build/cosim/summary.txt; exit 1; }
 	@grep -h -E "^(cosim|row) |band [0-9] test|done pass" build/cosim/summary.txt build/signoff/cosim.sim.cosim/spec/cosim/*/run.log
+
+# Noise of a DET pin change for the sequencer's and the tester's reads, from
+# .noise at the four corners on both fringe bounds
+change-noise: $(VENV)/ready extract
+	$(WITH_PY) signoff sim tools/selftest.toml det_noise --corner $(RUNS_CORNERS) --samples 0 -j 4 \
+	  --out build/change_noise/fringe > build/change_noise.log 2>&1 || { tail -20 build/change_noise.log; exit 1; }
+	$(WITH_PY) signoff sim tools/selftest.toml det_noise $(KIT_NETLISTS) --corner $(RUNS_CORNERS) --samples 0 -j 4 \
+	  --out build/change_noise/kit >> build/change_noise.log 2>&1 || { tail -20 build/change_noise.log; exit 1; }
+	$(BIN)/python tools/change_noise.py --runs build/change_noise
 
 # Stock OpenROAD flow of the sequencer alone, with its slack and violations
 flow:

@@ -11,7 +11,9 @@
 * sign-off benches give them.
 .param rf_dbm   = -25
 .param rf_emf   = {2*sqrt(100*pow(10, (rf_dbm - 30)/10))}
-.param t_stop   = 28u
+* A sequence of 32 conversions a level needs about 370 us with the 2-clock
+* ADC of tb/cosim_top.sv, worked from the handshake's clocks
+.param t_stop   = 450u
 .csparam t_stop = {t_stop}
 
 VDD     vdd   0     {vdd}

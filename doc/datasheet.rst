@@ -488,7 +488,8 @@ section 8. Every reading is taken at the self-test tone, the band centre at
 1. Apply VDD and the 50 uA IBIAS, set EN[2:0] for the state and raise TEST.
 2. With the source off, wait 1 us and read VDD less each DET pin.
 3. Turn the source on at the tone, wait 1 us and read again.
-4. Each detector change is the difference between steps 2 and 3.
+4. Repeat steps 2 and 3 sixteen times. Each detector change is the mean of
+   the sixteen differences between steps 2 and 3.
 
 Each band is read in its own state at its own centre. It passes when its
 input change is at least 8 VDD/4096 and the ratio of its output change to
@@ -519,6 +520,25 @@ over the four. Within one
 window reading the source must not move between the reads of DET_IN and
 DET_OUT, since that change enters the ratio in full.
 
+Each DET pin also carries its own noise, 0.81 to 1.08 mV rms from 100 kHz
+to 20 GHz, which the voltmeter's aperture removes, and a 1/f part, which
+it does not. With reads of 20 ms every 100 ms, one difference of step 4
+carries 0.21 to 0.23 mV rms, the mean of four alternations 0.10 to
+0.11 mV, and the mean of sixteen 0.048 to 0.054 mV, the same at every
+corner on both bounds within those ranges (tools/change_noise.py on the
+spectra of benches/det_noise.sp, an estimate from ``.noise``). About three
+quarters of that variance comes from frequencies below 10 Hz, where the
+bench's 1/f density is extended and not simulated. With sixteen
+alternations the pins cost 1.1 % of the least pair change of 4.75 mV,
+0.049 dB rms a change and 0.099 dB rms over the four, which is the largest
+term of the budget. After the source's 0.1 dB and the voltmeter's 0.08 dB,
+0.056 dB of the guard's 0.236 dB is left on either side, about half a
+standard deviation of the pins' noise, so a pair separation read within
+0.3 dB of the guard can fall on either side of it and should be read
+again. The least input change of a window reading, 7.04 mV, carries the
+same noise at 0.8 %, 0.04 dB rms of the ratio with its output change,
+against a guard of at least 0.27 dB.
+
 8 Self-Test Sequencer
 =====================
 
@@ -529,9 +549,12 @@ six readings: each band in its own state at its own tone, in the order 2.3,
 and the 2.5 GHz state (EN = 011) at the 2.3 GHz tone. Its ports, sequence,
 waits and constants are given in the alolna4 Self-Test Sequencer
 description. For each reading it sets EN and raises TEST, waits 8 clocks
-(400 ns at 20 MHz), takes the input and output codes with the tone off, asks
-the tester for the tone of band[1:0] with rf_req, waits again, takes both
-codes with the tone on, and drops rf_req.
+(400 ns at 20 MHz), takes 32 input and 32 output codes in turn with the tone
+off, asks the tester for the tone of band[1:0] with rf_req, waits again,
+takes 32 codes of each pin with the tone on, and drops rf_req. Each change
+is the difference of the two sums over 32, rounded to the nearest code.
+The averaging holds the pins' own noise on a change to 0.92 to 1.08 codes
+rms, against 4.4 to 5.3 codes from one conversion.
 
 A band fails when its input change is below 8 codes, or when its output
 change lies outside that band's window, LOWER/1024 to UPPER/1024 times the
@@ -545,6 +568,16 @@ The tester answers rf_req by setting its CW source to the centre of the band
 shown on band[1:0] at -25 dBm available at RFIN, and raises rf_ack once the
 tone is on. It turns the tone off when rf_req falls and then drops rf_ack.
 At the end it reads done, pass and band_fail.
+
+With the pins' own noise on every conversion, the sequencer failed the good
+part in 1 of 200 sequences at slow_hot on the fringe bound (its 2.3 GHz
+band) and in none at the other corners or on the kit-ng bound, and it
+failed every stuck switch in all 600 sequences at every corner on both
+bounds (section 8.2, an estimate from ``.noise``). The windows of section
+8.1 leave that noise out, so a part just beyond 8 or 20 dB can pass on a
+noisy reading, which 11 of 3200 sequences of the parts just beyond the
+limits did (alolna4 Self-Test Sequencer description, section 9.1). Both
+stand open in signoff/pending.
 
 8.1 Windows and Guard Bands
 ---------------------------
@@ -581,9 +614,18 @@ named by the CI run come from the run of .ci/run on commit 2c24c73.
        leaves the 3.5 GHz band unflagged
      - selftest bench, CI run
    * - Serial judge against 64-bit reference products, 12348 window and
-       2572 pair judgements
+       2572 pair judgements, and 400 readings of random codes against their
+       rounded sums
      - 0 failures
      - selftest bench, row selftest_judge, CI run
+   * - Good part with the DET pins' noise on every conversion, 200
+       sequences at each corner on each bound (estimate from ``.noise``)
+     - 1 of 200 failed at fringe slow_hot (2.3 GHz band), none elsewhere
+     - selftest_noise bench, row selftest_noise_good_fails, CI run
+   * - Each stuck switch with the same noise, 600 sequences at each corner
+       on each bound
+     - none passed
+     - selftest_noise bench, row selftest_noise_stuck_passes, CI run
    * - Reset test in Icarus
      - 0 unknown outputs
      - selftest bench, CI run

@@ -2037,3 +2037,130 @@ signoff/pending since section 14.7, rose with the pin term from 0.174 to
 0.224 mV at slow_hot (record of make selftest-runs on commit b0f9170), and
 to 0.208 mV at the worst crossing (section 5), so neither the detector's
 conversion gain nor its tap had to change again.
+
+19 DET Pin Noise and the Self-Test
+==================================
+
+19.1 One conversion a level
+---------------------------
+
+The windows and the pair guard were set from noiseless transients, and the
+sequencer took one ADC conversion of each level. Each DET pin carries the
+detector chain's own noise, which ngspice's transient leaves out. The bench
+benches/det_noise.sp (``.noise`` at each pin in test mode, 2.3 GHz state,
+1 pF on each pin) gives 0.81 to 1.08 mV rms from 100 kHz to 20 GHz over the
+corners on both bounds, 3.06 to 3.72 codes, and 0.19 to 0.21 mV of 1/f
+noise from 1 kHz to 100 kHz. tools/change_noise.py turns each spectrum into
+the noise of a change as the sequencer reads it: 4.4 to 5.3 codes rms with
+one conversion a level (``make change-noise`` on the circuit of commit
+6f31043). All of these are estimates from ``.noise``.
+
+tb/selftest_noise_tb.sv runs the sequencer in Icarus on the codes of
+tb/selftest_cases.svh, with each conversion carrying the pin's noise as a
+sum of first-order processes fitted to its spectrum (benches/det_noise_post.py).
+Run directly in Icarus on the sequencer of commit 3023a7d, with the
+components of each corner's run of ``make change-noise`` and a fixed seed
+for each, 200 good sequences and 100 of each stuck switch gave the counts
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fringe, good parts failed
+     - Fringe, stuck passed
+     - Kit-ng, good parts failed
+     - Kit-ng, stuck passed
+   * - typical
+     - 0
+     - 9
+     - 40
+     - 28
+   * - slow_cold
+     - 0
+     - 2
+     - 3
+     - 13
+   * - slow_hot
+     - 96
+     - 19
+     - 13
+     - 27
+   * - fast_cold
+     - 6
+     - 7
+     - 38
+     - 10
+
+Most failed good parts fail the 2.3 and 2.5 GHz bands, whose guards are the
+smallest (0.46 and 0.69 dB), and most passing stuck parts have S2 stuck off,
+whose pair separation lies 0.98 dB under the guard.
+
+19.2 Where the noise comes from
+-------------------------------
+
+Scratch runs of the detector deck with one source made noiseless at a time
+(slow_hot and typical, fringe netlist) split the pin noise as follows. Of
+the white part from 100 kHz to 20 MHz, 66 to 70 % is the thermal noise of
+the 24 kohm gate bias rhigh, which the detector amplifies like a signal,
+and 14 to 16 % the detector's own channel noise. Of the 1/f part from
+1 kHz to 100 kHz, 50 to 56 % comes from the vbd network in lna_bias, common
+to both detectors, and 30 to 32 % from the detector NMOS itself. No change
+to det_pair alone cut the noise of a change averaged over 10 us by four.
+A 6 kohm gate resistor with an RC filter on vbd gained 1.45 times, and a
+filter capacitor of 10 pF at the follower gate cut the white part by four
+at a settling time constant of about 2 us, which the detector benches
+could not afford to run.
+
+19.3 Averaging in the sequencer
+-------------------------------
+
+The sequencer now reads each level as 32 conversions of each pin in turn,
+and each change is the difference of the two sums over 32, rounded to the
+nearest code. The sums keep their fraction bits in the judge's accumulator,
+which is idle while a reading is taken, so no flop was added. The noise of
+a change falls to 0.92 to 1.08 codes in the same run, where the 1/f part
+holds about half of it. The upper window multiple is
+now held to 12 bits, which moved the 5.8 GHz upper edge from +6.047 to
++6.020 dB raw and narrowed the accumulator by one bit.
+
+The flow gave 19753 um2 with the same slack and no violation
+(``FLOW_CORES=2 sh flow/run.sh`` on commit 6f31043). The first
+version, which cleared the accumulator when a pass started and scaled the
+changes to quarter codes, came to 21301 um2 and then 20134 um2, above the
+20000 um2 of the row flow_area. Clearing it once a reading has ended, while
+the sequencer waits for rf_ack to fall, saved the rest.
+
+19.4 Attempts at the noisy row
+------------------------------
+
+The rows selftest_noise_good_fails and selftest_noise_stuck_passes hold
+the counts of the noisy testbench at 0, on both bounds at the four
+corners. Three attempts were recorded.
+
+1. 32 conversions a level (the design now). Every stuck switch failed in
+   every run, and every good part passed except one run of 200 at fringe
+   slow_hot, which failed the 2.3 GHz band (``signoff sim`` of the
+   selftest_noise bench on both configurations at the four corners, commit
+   6f31043). Parts just beyond 8 and 20 dB passed in 11 of 3200 sequences
+   of a direct run (alolna4 Self-Test Sequencer description, section 9.1).
+2. 64 conversions a level, in a scratch copy of the RTL. The fringe
+   slow_hot good part passed all 200 runs in a direct Icarus run, but the
+   flow gave 20093 um2, above the 20000 um2 of flow_area. Taking out the
+   rounding saves about 90 um2 in synthesis, and no other saving of that
+   size was found.
+3. Windows with the noise on the reject side. With each edge moved by one
+   standard deviation of a limit part's reading at 32 conversions, on top
+   of the mismatch shift, the 2.3 GHz lower edge passes the fringe
+   slow_hot good part, whose margin less its own shift becomes -0.014 dB,
+   so the row window_accept_margin would fail. Three standard deviations
+   give -0.65 dB. The windows therefore still leave the noise out. This
+   was a scratch computation, not kept, on the limit parts of
+   tb/selftest_readings.csv with the change noise of attempt 1.
+
+The noise of a change must fall to about 0.27 codes before three standard
+deviations fit on each side of the 2.3 GHz guard at slow_hot. Averaging
+alone can't get there, because the 1/f part of about 0.5 codes stays, so
+the remaining repair is in the circuit: the vbd network's and the
+detector's 1/f noise, and the gate bias resistor's thermal noise. The rows
+stay in signoff/pending until then.

@@ -497,8 +497,8 @@ section 7.
 The plan for a self-test that serves both fringe bounds (architecture,
 section 7) was read against the specification and the built design, and
 its budgets were worked through by hand. The four findings on the plan,
-and two more on the design that it proposed, are listed below with what
-now covers each.
+two more on the design that it proposed, and a later one on the built
+self-test are listed below with what now covers each.
 
 .. list-table::
    :header-rows: 1
@@ -570,3 +570,9 @@ now covers each.
        the bank instead: the two lowest tanks moved up by about 2 % and a
        loss in series with XC1 (design notes, section 18).
      - Row gain_margin; the attempts of design notes, section 18.2.
+   * - RV-22
+     - One conversion a level against about 3 codes rms of DET pin noise
+       failed 96 of 200 good parts at fringe slow_hot.
+     - Serious
+     - 32 conversions a level (design notes, section 19).
+     - Rows selftest_noise_good_fails and selftest_noise_stuck_passes.

@@ -8,7 +8,8 @@ alolna4 Self-Test Sequencer
 selftest_seq runs the production self-test of alolna4. It takes six readings
 in a fixed order. In each it sets a band state on EN, asks the tester for one
 of the four band tones, and reads both detectors through the receiver's
-12-bit auxiliary ADC with the tone off and then on. The first four readings
+12-bit auxiliary ADC with the tone off and then on, 32 conversions of each
+pin a level, so that the pins' own noise averages down. The first four readings
 take each band in its own state and judge the ratio of the two detector
 changes against that band's window. The last two read the 2.3 GHz state at
 the 2.5 GHz tone and the 2.5 GHz state at the 2.3 GHz tone, and a pair check
@@ -171,10 +172,10 @@ and starts the first reading. Each reading runs the steps below.
 
 1. EN is set for the reading's state and TEST is raised.
 2. The sequencer waits SETTLE clocks.
-3. The input and then the output code are taken with the tone off.
+3. 32 input and 32 output codes are taken in turn with the tone off.
 4. rf_req is raised, and the sequencer waits for rf_ack.
 5. The sequencer waits SETTLE clocks again.
-6. The input and then the output code are taken with the tone on.
+6. 32 input and 32 output codes are taken in turn with the tone on.
 7. rf_req is dropped, and the sequencer waits for rf_ack to fall.
 8. The reading is judged (sections 6 and 7).
 
@@ -220,7 +221,7 @@ Note that codes are requested at least 9 clocks (450 ns) after EN or TEST
 changes and at least 11 clocks after an edge of rf_ack, because of the
 synchronizer. With the testbench's models (6-clock conversions, tester
 answers of 0.9 to 3.1 us, tone released 0.7 us after rf_req falls), a
-passing sequence takes 46.3 us.
+conversion takes 13 clocks, a level 42 us and a passing sequence 567 us.
 
 5 Parameters and Constants
 ==========================
@@ -242,6 +243,10 @@ The module's parameters are listed below.
    * - RF_WAIT
      - 65535 clocks (3.3 ms)
      - Bound on each edge of rf_ack, for the tester's source to switch
+   * - AVERAGE_LOG2
+     - 5 (32 conversions)
+     - Conversions of each pin a level, against the pins' own noise
+       (section 6.2)
 
 The loaded DET time constant is 8.9 ns at slow_cold with the 1 pF pin load
 (detector bench), so 9 time constants are 80 ns. The detector also needs
@@ -275,8 +280,9 @@ generated, and their values stand in section 7.
 6 Checks
 ========
 
-Each change is the tone-off code less the tone-on code, held at 0 when
-negative, because a detector level falls with the tone on. With din and dout
+Each change is the sum of a pin's 32 tone-off codes less the sum of its 32
+tone-on codes, over 32 and rounded to the nearest code, and is held at 0
+when negative, because a detector level falls with the tone on. With din and dout
 the input and output changes of a reading in codes, band b's own reading
 passes when all of the following hold. The products are exact (section
 6.1).
@@ -317,12 +323,20 @@ because it can't tell which of the two states moved.
 6.1 Arithmetic
 --------------
 
-selftest_judge holds one input and one output change. The tone-off code of
-each detector is stored as it is taken, and the tone-on code replaces it by
-the change, through one 12-bit subtractor that the two detectors use in
-turn. After a time-out a change may still hold a tone-off code. Its band is
-failed by then, and a judgement can only add failures, so no part passes on
-it.
+selftest_judge holds one input and one output change. Each is the upper 12
+bits of a 17-bit sum, whose lower 5 bits sit in the accumulator of the
+passes below, which is idle while a reading is taken. The first tone-off
+code of a level loads the sum with 16 added, so the change comes out
+rounded, the next tone-off codes add to it, and the tone-on codes are taken
+off it, the sum being held at 0 once it would go negative. Since the codes
+only add and then only subtract, holding the sum at 0 on the way gives
+the same result as holding the final difference. One 18-bit adder serves
+both detectors in turn, and a 5-bit counter, the same one that counts the
+bits of a pass, counts the conversions. While the sequencer waits for
+rf_ack to fall at the end of a reading, the accumulator and the counter
+are cleared, which also drops a level left half read by a time-out. After
+a time-out a change may still hold part of a sum. Its band is failed by
+then, and a judgement can only add failures, so no part passes on it.
 
 selftest_judge forms every product with one serial shift-add unit: a signed
 accumulator, one adder and a 5-bit bit counter. Each pass takes one bit of
@@ -331,7 +345,8 @@ accumulator and halves it with an arithmetic shift. The bits that drop out
 below the accumulator are final, so its sign at the end of a pass is the
 sign of the whole sum of products, which is what each check compares with
 0. The accumulator therefore needs only two bits above the largest factor,
-14 bits with the constants of section 7. The passes are listed below, with
+14 bits with the constants of section 7, whose multiples are held to 12
+bits for that reason. The passes are listed below, with
 din and dout as in section 6 and ad and bc the pair products out_a x out_d
 and out_b x out_c.
 
@@ -376,6 +391,22 @@ products out.
 Every comparison therefore gives exactly the result of a compare at full
 width, for every code. A request from the sequencer is held until the judge
 answers and is then dropped, as in the ADC handshake.
+
+6.2 Noise of a Reading
+----------------------
+
+Each DET pin carries its own noise, 0.81 to 1.08 mV rms from 100 kHz to
+20 GHz over the corners on both bounds (3.1 to 3.7 codes), with a 1/f part
+of about 0.2 mV from 1 kHz to 100 kHz (benches/det_noise.sp, an estimate
+from ``.noise``). A conversion samples all of it. With one conversion a
+level, a change carries 4.4 to 5.3 codes rms, and with 32 conversions of
+each pin a level 0.92 to 1.08 codes, about half of it the 1/f part that
+averaging can't remove (tools/change_noise.py on the spectra of those runs,
+conversions 1.3 us apart on each pin). The least input change at the tone
+is 21 codes and the least output change of a pair reading 18 codes, so
+a change is read to about 5 %. The windows and the pair guard are set from
+noiseless readings (section 7), and section 9.1 gives the rate at which the
+noise fails good parts and passes stuck switches.
 
 7 Windows, Pair Guard and Fault Coverage
 ========================================
@@ -608,8 +639,9 @@ carries the band_fail of the generator's own judgement of its codes.
 
 Each DET pin settles to its level with a time constant of 8.9 ns. The model
 starts the pin 160 ns after TEST rises, which is the start at typical. At
-slow_cold, after TEST has been low for a long time, a real pin starts later. With TEST low or IBIAS open the pin is not driven and
-holds its level whatever the tone does. A state and tone that a case lists no
+slow_cold, after TEST has been low for a long time, a real pin starts
+later. With TEST low or IBIAS open the pin is not driven and holds its
+level whatever the tone does. A state and tone that a case lists no
 reading for leaves the pins at their tone-off levels. The ADC converts with
 one code of VDD/4096 and answers with a four-phase adc_valid. The tester
 reads band as rf_req rises and answers after a delay.
@@ -618,9 +650,9 @@ Every case checks the result (band_fail, pass and timeout), that done and
 pass hold, the number of rf_req and unanswered adc_req, the state and tone of
 each reading in order, that band is valid before rf_req rises and steady
 until rf_ack falls, the ownership of EN and TEST, the ADC handshake and
-select, at least 400 ns of settling before every code, the order of the four
-codes of a reading, and that the tone is only on for a listed state and
-tone. A stuck switch must fail the part, and the 3.5 and 5.8 GHz bands must
+select, at least 400 ns of settling before every code, the order of the
+codes of a reading (input and output in turn, 32 of each with the tone off
+and then on), and that the tone is only on for a listed state and tone. A stuck switch must fail the part, and the 3.5 and 5.8 GHz bands must
 pass where their own state is right, unless the good part of the same
 corner and netlist fails them as well. A raised or lowered part must fail
 the part. A good part that fails, a stuck switch that leaves a band read in
@@ -655,13 +687,14 @@ say. The other cases and their expected results are listed below.
    * - adc_valid held 20 clocks, alone and with a dead 2.5 GHz branch
      - 0000, 0011
      - 0
-   * - adc_valid stuck high from the sixth conversion
+   * - adc_valid stuck high from the last tone-off code of the second
+       reading
      - 1111
      - 1
    * - adc_valid late (50 clocks)
      - 0000
      - 0
-   * - adc_valid missing in the 5.8 GHz reading
+   * - adc_valid missing for the first tone-on code of the 5.8 GHz reading
      - 1000
      - 1
    * - rf_ack late (2.5 ms at the 2.5 GHz tone)
@@ -687,35 +720,97 @@ unknown at a falling clock edge after the first rising one.
 
 tb/selftest_judge_tb.sv drives selftest_judge alone and compares each
 result with the same check computed on 64-bit integers in the testbench.
-Every change is given as a tone-off and a tone-on code at a random level,
-in the order of a reading, and half of the zero changes have a tone-on code
-at or above the tone-off code. A change that differs from the one intended
-counts as a failure too. With a fixed seed it takes, in each band, every pair of the codes 0, 1, 2,
+Every change is given as 32 tone-off and 32 tone-on codes of each pin, in
+the order of a reading and each pair at a fresh random level, and half of
+the zero changes have tone-on codes at or above the tone-off codes. A
+change that differs from the one intended counts as a failure too, and so
+does level_last high on any output code but the last of a level. With a
+fixed seed it takes, in each band, every pair of the codes 0, 1, 2,
 FLOOR - 1, FLOOR, FLOOR + 1, 2047, 2048, 4093, 4094 and 4095, and for each
 of those input changes and 400 random ones the output changes on both
 window edges and one code either side, plus 400 random pairs of changes.
 The pair check takes the same corner codes, fourth changes on the guard
 and one code either side, 400 random sets of four changes, and 400 window
-and pair judgements in turn. It prints the count of results that differ as
+and pair judgements in turn. 400 readings of random codes, with sums that
+leave a remainder and changes that go negative, check the rounding and
+the hold at 0 against the same sums in 64-bit integers. It prints the count of results that differ as
 judge_failures, which the row selftest_judge of signoff/alolna4.toml holds
 at 0.
 
 On the cases generated from the runs of section 7.2, ``make selftest``
-(tb/run_selftest.sh, Icarus 13) on commit 45f198f printed failures = 0,
-unknown_outputs = 0, and judge_failures = 0 over 12348 window and 2572
-pair judgements, in about 7 s. Its misses line counted 7: the good parts of
-kit-ng typical (5.8 GHz), kit-ng slow_cold (5.8 GHz) and kit-ng fast_cold
-(2.5 and 5.8 GHz), and four stuck-switch cases (S2 stuck on at fringe
-typical and fast_cold and at kit-ng typical and fast_cold) that fail the
-part but leave the 3.5 GHz band unflagged.
-The same script is the selftest bench of signoff/alolna4.toml. Synthesis
-with ``yosys -p "read_slang -I rtl rtl/selftest_seq.sv
-rtl/selftest_judge.sv; synth -top selftest_seq; stat"`` (Yosys 0.69) on the
-same commit gave 1072 generic cells, 127 of them flops, and no latch.
+(tb/run_selftest.sh, Icarus 13) on commit 6f31043 printed failures = 0 over
+4119 checks, unknown_outputs = 0, and judge_failures = 0 over 12348 window
+and 2572 pair judgements and 400 rounded changes, in under a minute. Its
+misses line counted 4, the stuck-switch cases with S2 stuck on at fringe
+typical and fast_cold and at kit-ng typical and fast_cold, which fail the
+part but leave the 3.5 GHz band unflagged. The same script is the selftest
+bench of signoff/alolna4.toml. Synthesis with ``yosys -p "read_slang -I rtl
+rtl/selftest_seq.sv rtl/selftest_judge.sv; synth -top selftest_seq; stat"``
+(Yosys 0.69) on the same commit gave 1135 generic cells, 127 of them
+flops, and no latch.
 
 tests/faults/reversed_band_fail.patch is a planted fault that reverses the
 band_fail bits of the own readings. Applied to a copy of the project, it
 makes the testbench print failures above 0.
+
+9.1 Readings with the Pins' Noise
+---------------------------------
+
+tb/selftest_noise_tb.sv runs the sequencer on the same case codes, with
+every conversion sampling the pin's level plus its own noise. The noise of
+each pin is a sum of first-order processes fitted to its density from
+benches/det_noise.sp at the same corner and netlist, each advanced exactly
+over the time since the last conversion, so the conversions carry the pin's
+rms and its correlation in time, 1/f noise included. The two pins are drawn
+apart, although part of their 1/f noise comes from the shared vbd line, so
+the model leaves out a correlation that would cancel in the window ratio.
+The good part runs 200 sequences and each stuck switch 100, with a fixed
+seed for each corner and netlist. benches/selftest_noise.py runs the
+``.noise`` deck and then the testbench at each corner, and is the
+selftest_noise bench of both amplifier configurations, whose rows
+selftest_noise_good_fails and selftest_noise_stuck_passes hold both counts
+at 0. The counts of ``signoff sim`` of that bench at the four corners on
+both configurations, on commit 6f31043, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Fringe, good parts failed
+     - Fringe, stuck passed
+     - Kit-ng, good parts failed
+     - Kit-ng, stuck passed
+   * - typical
+     - 0 of 200
+     - 0 of 600
+     - 0 of 200
+     - 0 of 600
+   * - slow_cold
+     - 0 of 200
+     - 0 of 600
+     - 0 of 200
+     - 0 of 600
+   * - slow_hot
+     - 1 of 200 (2.3 GHz)
+     - 0 of 600
+     - 0 of 200
+     - 0 of 600
+   * - fast_cold
+     - 0 of 200
+     - 0 of 600
+     - 0 of 200
+     - 0 of 600
+
+The good part's failure at fringe slow_hot keeps selftest_noise_good_fails
+in signoff/pending. With +sequences_limit=50 the testbench also reads each
+band's raised and lowered parts, which lie just beyond 20 and 8 dB. Run so
+in Icarus at every corner and netlist (seeds 9101 to 9108, with the noise
+components of the runs of ``make change-noise``), 11 of those 3200
+sequences passed a part that must fail: the lowered part of the 2.3 GHz
+band at kit-ng slow_hot in 4 of 50, of the 2.5 GHz band at kit-ng typical
+in 3, of the 3.5 GHz band at fringe slow_hot in 3, and of the 5.8 GHz band
+at fringe fast_cold in 1. The windows leave the noise out (section 7.1),
+which signoff/pending lists as well.
 
 10 Implementation
 =================
@@ -739,11 +834,9 @@ with fill and tap cells aside (flow_area_um2, flow_cells), the flops and
 multi-input gates among them, and the total of the flow's own elapsed table
 (flow_seconds).
 
-The run below is ``FLOW_CORES=2 sh flow/run.sh`` on commit b692d89, with
-the RTL and the generated constants of that commit. The windows of section 7
-have changed since, which narrows the accumulator by one bit, and the flow
-has not been run on them. The flow's elapsed table
-totalled 137 s, and the script took 2 min 52 s.
+The run below is ``FLOW_CORES=2 sh flow/run.sh`` on commit 6f31043, with
+the RTL and the generated constants of that commit. The flow's elapsed
+table totalled 194 s on a machine running other jobs.
 
 .. list-table::
    :header-rows: 1
@@ -752,22 +845,29 @@ totalled 137 s, and the script took 2 min 52 s.
      - Result
      - Limit
    * - Worst setup slack, slow and fast
-     - 36.09 ns
+     - 36.11 ns
      - at least 0
    * - Worst hold slack, slow and fast
-     - 0.092 ns
+     - 0.090 ns
      - at least 0
    * - Detailed-route violations
      - 0
      - 0
    * - Standard-cell area, fill aside
-     - 19059 um2
+     - 19753 um2
      - at most 20000 um2
    * - Standard cells, fill aside
-     - 1463
+     - 1534 (127 flops, 923 multi-input gates)
      -
 
-The area is made up as below.
+Reading each level as 32 conversions added the wider sum adder, the hold
+at 0 and the routing of the fraction bits into the accumulator, about
+700 um2 against the run on commit b692d89 below, and no flop. The averaging
+is held at 32 conversions by this area. A scratch run of the flow with 64
+conversions gave 20093 um2.
+
+The area of the run on commit b692d89, one conversion a level, was made up
+as below.
 
 .. list-table::
    :header-rows: 1
@@ -907,4 +1007,7 @@ the windows of section 7.2 (record of commit b0f9170) the same codes pass
 in every band (raw windows -2.00 to +4.98, -3.35 to +4.59, -5.33 to +4.47
 and -3.88 to +6.05 dB) and the pair clears the 0.983 dB guard. That
 judgement is worked from the printed codes and was not run, and the cosim
-itself was not run again on the circuit of that commit.
+itself was not run again on the circuit of that commit. The sequencer now
+reads 32 conversions of each pin a level, so a sequence needs about 370 us
+of transient (benches/cosim.sp runs 450 us), and ``make cosim`` has not
+been run on it.

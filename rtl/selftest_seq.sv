@@ -3,10 +3,10 @@
 // ==============================================================================
 
 module selftest_seq #(
-    parameter int SETTLE   = 8,     // 400 ns, past the detector start and 9 loaded DET time constants
-    parameter int AVERAGE_LOG2 = 5, // 32 conversions of each pin a level, for the pins' own noise
-    parameter int ADC_WAIT = 64,    // 3.2 us for each phase of the ADC handshake
-    parameter int RF_WAIT  = 65535  // 3.3 ms for the tester's source to switch
+    parameter int SETTLE       = 8,     // 400 ns, past the detector start and 9 loaded DET time constants
+    parameter int AVERAGE_LOG2 = 5,     // 32 conversions of each pin a level, against the pins' own noise
+    parameter int ADC_WAIT     = 64,    // 3.2 us for each phase of the ADC handshake
+    parameter int RF_WAIT      = 65535  // 3.3 ms for the tester's source to switch
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -392,10 +392,13 @@ module selftest_noise_tb;
         end
     endtask
 
+    string limit_name [0:7] = '{"2g3_raised", "2g3_lowered", "2g5_raised", "2g5_lowered",
+                                "3g5_raised", "3g5_lowered", "5g8_raised", "5g8_lowered"};
     string corner;
     string noise_path;
     int    sequences_good  = 200;
     int    sequences_stuck = 100;
+    int    sequences_limit = 0;
     int    good_case;
     int    stuck_case   [0:STUCK_CASES-1];
     int    stuck_passes [0:STUCK_CASES-1] = '{0, 0, 0, 0, 0, 0};
@@ -417,7 +420,8 @@ module selftest_noise_tb;
         void'($value$plusargs("seed=%d", seed));
         void'($value$plusargs("sequences_good=%d", sequences_good));
         void'($value$plusargs("sequences_stuck=%d", sequences_stuck));
-        if (sequences_good < 1 || sequences_stuck < 1) begin
+        void'($value$plusargs("sequences_limit=%d", sequences_limit));
+        if (sequences_good < 1 || sequences_stuck < 1 || sequences_limit < 0) begin
             stop("sequence counts must be at least 1");
         end
         read_noise(noise_path);
@@ -456,6 +460,26 @@ module selftest_noise_tb;
                     stuck_passes[stuck]++;
                     stuck_total++;
                 end
+            end
+        end
+
+        // Parts just beyond 8 and 20 dB, read only when asked for, since the
+        // windows leave the noise out and these rates are a record, not a row
+        if (sequences_limit > 0) begin
+            foreach (limit_name[part]) begin
+                int limit_case;
+                int limit_passes;
+                find_case({corner, "_", limit_name[part]}, LIMIT, limit_case);
+                load_case(limit_case);
+                limit_passes = 0;
+                repeat (sequences_limit) begin
+                    run_sequence(result_pass, result_fail);
+                    if (result_pass === 1'b1) begin
+                        limit_passes++;
+                    end
+                end
+                $display("limit_case_passes %s_%s = %0d of %0d", corner, limit_name[part],
+                         limit_passes, sequences_limit);
             end
         end
 

@@ -168,7 +168,7 @@ the detector pair, a mirror finger moved in the bias) was caught by LVS.
 | Least space beside a wide line less its required space | at least 0 | 0.06 | um | typical | 0.06 | 0.06 | met |
 | Output over input reading of the extracted pair less conv_db and the pins' own ratio, equal -25 dBm tones at 3.5 GHz; a third of the 1.5 dB gain-reading budget | at least -0.5, at most 0.5 | 0.49111 | dB | slow_cold | 0.31109 | 0.49111 | met |
 
-Two items stand open in signoff/pending, which CI prints, and both come
+Four items stand open in signoff/pending, which CI prints. Two come
 from `make crossings`, outside the sign-off corners. At -40 C and 1.32 V
 with slow passives the good kit-ng part of the 2.3 GHz band reaches
 16.39 dB and reads above its self-test window (margin -0.93 dB), and the
@@ -177,7 +177,17 @@ its window once the mismatch shift is taken off. Supply power at ff,
 -40 C, 1.32 V is 19.14 mW against the 18 mW that the specification sets
 at typical, where it is 16.06 mW (doc/design_notes.rst, section 5). At the
 four sign-off corners every good part reads inside its window on both
-bounds, and every part outside 8 to 20 dB outside it (section 18).
+bounds without noise, and every part outside 8 to 20 dB outside it
+(section 18).
+
+The other two come from the DET pins' own noise, 0.81 to 1.08 mV rms
+(about 3 codes, an estimate from `.noise`). The sequencer reads each level
+as 32 conversions of each pin, and with that noise on every conversion it
+failed the good part in 1 of 200 sequences at fringe slow_hot and in none
+elsewhere, and failed every stuck switch in every run (the
+selftest_noise rows). The windows leave the noise out, so a part just
+beyond 8 or 20 dB can pass on a noisy reading (doc/design_notes.rst,
+section 19).
 
 ## Use
 
@@ -196,9 +206,10 @@ bounds, and every part outside 8 to 20 dB outside it (section 18).
 | `make crossings` | Runs the shortest block benches at the crossings in tools/crossings.toml on both fringe bounds, outside CI |
 | `make selftest` | Runs the sequencer's self-checking testbench and its reset test in Icarus |
 | `make selftest-runs` | Runs the states and detector benches and the parts trimmed to the gain limits at the four corners on both fringe bounds, and the detector mismatch samples (41 min on eight cores with `RUNS_JOBS=8` in the last run), then derives the self-test windows, pair guard and testbench cases from them |
+| `make change-noise` | Runs benches/det_noise.sp at the four corners on both fringe bounds and prints the noise of a DET pin change as the sequencer and the tester read it (tools/change_noise.py) |
 | `make selftest-windows` | Derives the self-test windows, pair guard and testbench cases again from the recorded runs in tb/selftest_readings.csv |
 | `make flow` | Takes selftest_seq through the stock OpenROAD flow for ihp-sg13g2 and prints its slack, route violations, standard-cell area and cell count |
-| `make cosim` | Runs selftest_seq in Icarus through d_cosim against the transistor amplifier at typical, its six readings (29 min on one core in the last run) |
+| `make cosim` | Runs selftest_seq in Icarus through d_cosim against the transistor amplifier at typical, its six readings (29 min on one core in the last run, on the sequencer that took one conversion a level; with 32 a level the transient is 16 times longer, and it was not run again) |
 | `make yield` | Model tank yield over 200 mismatch samples at slow_hot and at fast_cold, 1.08 V, and doc/yield.png |
 | `make touchstone` | Writes one .s2p file for each band state at typical into build/touchstone/ |
 | `make plots` | Renders the datasheet's S-parameter, tank and detector curves and prints the S21 derived from the detector reading |
