@@ -197,7 +197,8 @@ reason.
 The margin is the distance of the worst figure inside its limit. Rows marked
 stretch are printed but gate nothing. Where a row is judged on both fringe
 bounds, its least, greatest and margin are taken over both runs, so the
-margin is the worse of the two.
+margin is the worse of the two. The one negative margin, of the good part
+with the DET pins' noise, stands in signoff/pending (section 8).
 
 .. include:: characteristics.rst
 
@@ -208,7 +209,7 @@ each band. Every row holds there as well.
 IIP3 at 3.5 GHz is -5.25, -5.20, -4.30 and -6.06 dBm at typical,
 slow_cold, slow_hot and fast_cold, against the project's -8 dBm at every
 corner and the specification's stretch goal of -12 dBm (row
-iip3_every_corner, fringe netlist, CI run of .ci/run on commit 2c24c73). Supply power at typical, 1.2 V
+iip3_every_corner, fringe netlist, CI run of .ci/run on commit e14307d). Supply power at typical, 1.2 V
 and 27 C is 16.06 mW in every band state.
 
 .. include:: characteristics_kit.rst
@@ -272,7 +273,7 @@ follower's noise and the bias noise are left out.
 
 The model bench also simulates the transistor S21 at the same corner and
 band. The table below gives the model gain less that S21 in dB (model_gain
-rows of the CI run of .ci/run on commit 2c24c73, every block extracted with the whole gate fringe and as the
+rows of the CI run of .ci/run on commit e14307d, every block extracted with the whole gate fringe and as the
 kit's multi-finger netlist).
 
 .. list-table::
@@ -369,7 +370,7 @@ all from the model on the extracted core.
      - 1.0
      - +4.02 % (2.3 GHz)
 
-The two row entries are from the CI run of .ci/run on commit 2c24c73, which prints the share and not the
+The two row entries are from the CI run of .ci/run on commit e14307d, which prints the share and not the
 worst error of the model. The transistor row tank_centre_mismatch of the
 same run, ten samples at each of those corners at 1.08 V, read -6.98 % at
 worst (slow_hot, 5.8 GHz). make yield was not run again on the retuned
@@ -572,8 +573,8 @@ At the end it reads done, pass and band_fail.
 With the pins' own noise on every conversion, the sequencer failed the good
 part in 1 of 200 sequences at slow_hot on the fringe bound (its 2.3 GHz
 band) and in none at the other corners or on the kit-ng bound, and it
-failed every stuck switch in all 600 sequences at every corner on both
-bounds (section 8.2, an estimate from ``.noise``). The windows of section
+passed none of the 600 stuck-switch sequences at any corner on either
+bound (section 8.2, an estimate from ``.noise``). The windows of section
 8.1 leave that noise out, so a part just beyond 8 or 20 dB can pass on a
 noisy reading, which 11 of 3200 sequences of the parts just beyond the
 limits did (alolna4 Self-Test Sequencer description, section 9.1). Both
@@ -598,7 +599,7 @@ by the same script and gives the S21 range sure to pass in each band.
 ----------
 
 The table below lists the sequencer's own checks and their results. Rows
-named by the CI run come from the run of .ci/run on commit 2c24c73.
+named by the CI run come from the run of .ci/run on commit e14307d.
 
 .. list-table::
    :header-rows: 1
@@ -630,13 +631,13 @@ named by the CI run come from the run of .ci/run on commit 2c24c73.
      - 0 unknown outputs
      - selftest bench, CI run
    * - Worst setup and hold slack, slow and fast corners, 5 % derate
-     - 36.38 ns and 0.097 ns
+     - 36.11 ns and 0.090 ns
      - selftest_flow bench, CI run
    * - Detailed-route violations
      - 0
      - selftest_flow bench, CI run
    * - Standard-cell area and cells, fill and taps aside
-     - 19135 um2, 1479 cells (128 flops)
+     - 19753 um2, 1534 cells (127 flops)
      - selftest_flow bench, row flow_area, CI run
    * - Least distance outside its window of a raised or lowered part
      - 0.372 dB (fringe) and 0.450 dB (kit-ng)
@@ -679,7 +680,7 @@ substrate tie against LU.b's 20 um, and the least margin beside a wide
 line), and the wiring capacitance that Magic extracts. For every block the
 kit's KLayout DRC finds no error and netgen LVS matches the schematic.
 
-.. list-table:: Drawn blocks (CI run of .ci/run on commit 2c24c73)
+.. list-table:: Drawn blocks (CI run of .ci/run on commit e14307d)
    :header-rows: 1
 
    * - Block
@@ -771,7 +772,7 @@ The blocks' own rows, in the same run, are listed below.
 ==========
 
 The plan's budgets are compared below with the figures of the CI run of
-.ci/run on commit 2c24c73, every block extracted with the whole gate fringe
+.ci/run on commit e14307d, every block extracted with the whole gate fringe
 (fringe) and as the kit's multi-finger netlist (kit-ng).
 
 .. list-table::
@@ -830,7 +831,7 @@ The table below sets the typical figures of alolna4 beside the simulated
 results of the band-switchable WiMAX LNA in Design of Band Switchable Low
 Noise Amplifiers (Y.-T. Hung, 2009), Table 4.1, which used a 0.18 um CMOS
 process at 1.5 V. The alolna4 figures are from the CI run of .ci/run on
-commit 2c24c73 at typical (every block extracted with the whole gate
+commit e14307d at typical (every block extracted with the whole gate
 fringe), S22 from the sparam bench of make plots on the circuit of commit
 b0f9170, and IIP3 from the two-tone bench, which runs in the 3.5 GHz state
 only.

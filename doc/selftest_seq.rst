@@ -860,11 +860,11 @@ table totalled 194 s on a machine running other jobs.
      - 1534 (127 flops, 923 multi-input gates)
      -
 
-Reading each level as 32 conversions added the wider sum adder, the hold
-at 0 and the routing of the fraction bits into the accumulator, about
-700 um2 against the run on commit b692d89 below, and no flop. The averaging
-is held at 32 conversions by this area. A scratch run of the flow with 64
-conversions gave 20093 um2.
+Reading each level as 32 conversions adds the wider sum adder, the hold at
+0 and the routing of the fraction bits into the accumulator, about
+700 um2 against the run on commit b692d89 below, and no flop. That area
+holds the averaging at 32 conversions (alolna4 Design Notes, section
+19.4).
 
 The area of the run on commit b692d89, one conversion a level, was made up
 as below.

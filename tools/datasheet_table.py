@@ -24,6 +24,7 @@ SOURCES = {
     "yield":          "model (extracted blocks)",
     "selftest":       "logic (Icarus)",
     "selftest_flow":  "routed logic (OpenROAD)",
+    "selftest_noise": "logic (Icarus) with noise estimated by .noise on the extracted blocks",
     "resistor_noise": "schematic (lone resistor)",
     "kit_rules":      "drawn layout",
 }

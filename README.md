@@ -36,11 +36,8 @@ the two detectors, so that a DC-only test reads the gain of each band.
 
 Four of four leaf blocks are drawn and signed off on their own, with the
 kit's KLayout DRC clean and netgen LVS matching, in the CI run of .ci/run on
-commit 2c24c73 (32 min 27 s on 8 cores with nothing else running, clean
-clone with shared/ beside it, empty HOME). That is over the 30-minute aim.
-The run on commit dc026ea, with the same circuit and the same figures, took
-25 min 3 s on the same machine, and the later runs were slower at every
-step, the Python tests included (52 s against 38 s).
+commit e14307d (24 min 10 s on 8 cores with little else running, clean
+clone with shared/ beside it, empty HOME).
 
 | Block | Drawn by | Size (um) | Configuration | Verdict |
 |---|---|---|---|---|
@@ -50,8 +47,8 @@ step, the Python tests included (52 s against 38 s).
 | det_pair (both detectors and their pin taps) | layout/det_pair.py | 65.7 by 58.3 | signoff/det_pair.toml | SIGNOFF PASS |
 
 The table below is spec/table.md of `signoff run signoff/alolna4.toml` in
-the same run, which ended SIGNOFF PASS with 37 of 37 rows and 3 of 3 planted
-faults, over the corners typical, slow_cold, slow_hot and fast_cold and the
+the same run, which ended SIGNOFF OPEN with 38 of 39 rows met and 3 of 3
+planted faults caught, the missed row standing in signoff/pending, over the corners typical, slow_cold, slow_hot and fast_cold and the
 four band states. Every block is simulated from its extraction: Magic's
 capacitance, fingers merged by `make extract`, with the outer gate fringe
 that the kit's multi-finger model drops added back and couplings under
@@ -77,8 +74,8 @@ and margin of every row from the same run.
 | Share of mismatch samples whose model tank centre is within 8% in all four bands | at least 0.95 | 1 |  | slow_hot vdd=1.08, mean of 10 samples | 1 | 1 | met |
 | Failed checks of the self-checking sequencer testbench around the model | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Worst setup slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 | 36.379 | ns | typical | 36.379 | 36.379 | met |
-| Worst hold slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 | 0.0971 | ns | typical | 0.0971 | 0.0971 | met |
+| Worst setup slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 | 36.106 | ns | typical | 36.106 | 36.106 | met |
+| Worst hold slack of the routed sequencer at its slow and fast corners, 5% derate | at least 0 | 0.0903 | ns | typical | 0.0903 | 0.0903 | met |
 | Detailed-route violations of the sequencer | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Input IP3 at 3.5 GHz from a two-tone run | at least -12 | -6.0614 | dBm | fast_cold band_ghz=3.5 | -6.0614 | -4.2992 | met (stretch) |
 | Least rise of the output detector reading per step, -50 to -30 dBm at 3.5 GHz | at least 0 | 54.465 | uV | slow_hot band_ghz=3.5 | 54.465 | 260.1 | met (stretch) |
@@ -91,7 +88,9 @@ and margin of every row from the same run.
 | Input detector change at the -25 dBm self-test tone, twice the 8-code floor at 1.32 V | at least 5.16 | 12.518 | mV | slow_hot band_ghz=2.3 rf_dbm=-25 | 12.518 | 27.142 | met |
 | Least distance inside its self-test window of a good part's reading at the -25 dBm tone, less the detector mismatch shift | at least 0 | 0.27333 | dB | slow_hot band_ghz=2.3 rf_dbm=-25 | 0.27333 | 4.6483 | met |
 | Input detector change at the self-test tone, fast process at 85 C and 1.08 V | at least 5.16 | 9.5425 | mV | fast_cold band_ghz=5.8 rf_dbm=-25 temp=85 vdd=1.08 | 9.5425 | 13.918 | met |
-| Standard-cell area of the routed sequencer, fill and taps aside | at most 20000 | 19135 | um2 | typical | 19135 | 19135 | met |
+| Good-part sequences failed, of 200 fixed-seed runs with the DET pins' noise from .noise on every ADC conversion (estimate) | at most 0 | 1 |  | slow_hot | 0 | 1 | missed |
+| Stuck-switch sequences passed, of 600 fixed-seed runs with the DET pins' noise from .noise on every ADC conversion (estimate) | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Standard-cell area of the routed sequencer, fill and taps aside | at most 20000 | 19753 | um2 | typical | 19753 | 19753 | met |
 | Serial judge results that differ from full-width products, corner and random codes in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Least VDS above saturation of M1, M2 and the follower sink, 5.8 GHz state | at least 100 | 124.16 | mV | slow_cold band_ghz=5.8 | 124.16 | 124.16 | met |
 | Supply power, test mode off, in every band state | at most 18 | 16.061 | mW | typical band_ghz=5.8 | 16.061 | 16.061 | met |
@@ -108,7 +107,7 @@ The kit's own multi-finger netlist of every block keeps 1/ng of the outer
 gate fringe and is the other bound of what silicon may carry.
 signoff/alolna4_kit.toml holds it to the rows that the fringe moves, at the
 specification's limits and the project's own, and ended SIGNOFF PASS with
-16 of 16 rows in the same run.
+18 of 18 rows in the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -121,6 +120,8 @@ specification's limits and the project's own, and ended SIGNOFF PASS with
 | Input detector change at the -25 dBm self-test tone, twice the 8-code floor at 1.32 V | at least 5.16 | 7.041 | mV | slow_hot band_ghz=2.3 rf_dbm=-25 | 7.041 | 34.92 | met |
 | Least distance inside its self-test window of a good part's reading at the -25 dBm tone, less the detector mismatch shift | at least 0 | 0.45447 | dB | typical band_ghz=2.3 rf_dbm=-25 | 0.45447 | 4.6125 | met |
 | Input detector change at the self-test tone, fast process at 85 C and 1.08 V | at least 5.16 | 7.191 | mV | fast_cold band_ghz=2.3 rf_dbm=-25 temp=85 vdd=1.08 | 7.191 | 16.28 | met |
+| Good-part sequences failed, of 200 fixed-seed runs with the DET pins' noise from .noise on every ADC conversion (estimate) | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Stuck-switch sequences passed, of 600 fixed-seed runs with the DET pins' noise from .noise on every ADC conversion (estimate) | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Power gain S21 at band centre | at least 8, at most 20 | 16.682 | dB | fast_cold band_ghz=3.5 | 12.718 | 16.682 | met |
 | Noise figure at band centre, 50 ohm source | at most 5 | 2.9117 | dB | slow_hot band_ghz=5.8 | 1.5203 | 2.9117 | met |
 | Input reflection S11 at band centre | at most -6 | -8.5902 | dB | fast_cold band_ghz=3.5 | -25.755 | -8.5902 | met |
@@ -184,8 +185,8 @@ The other two come from the DET pins' own noise, 0.81 to 1.08 mV rms
 (about 3 codes, an estimate from `.noise`). The sequencer reads each level
 as 32 conversions of each pin, and with that noise on every conversion it
 failed the good part in 1 of 200 sequences at fringe slow_hot and in none
-elsewhere, and failed every stuck switch in every run (the
-selftest_noise rows). The windows leave the noise out, so a part just
+elsewhere, and passed none of the 600 stuck-switch sequences at any corner
+(the selftest_noise rows). The windows leave the noise out, so a part just
 beyond 8 or 20 dB can pass on a noisy reading (doc/design_notes.rst,
 section 19).
 
