@@ -591,7 +591,8 @@ detector mismatch shift. The trim is given in the alolna4 Self-Test
 Sequencer description, section 7.1. tools/selftest_windows.py (make
 selftest-runs) derives the windows from the recorded transistor runs below
 and writes them to rtl/selftest_windows.svh. The section below is generated
-by the same script and gives the S21 range sure to pass in each band.
+by the same script and gives the S21 range that passes in each band without
+noise.
 
 .. include:: selftest_windows.rst
 

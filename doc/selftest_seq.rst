@@ -478,7 +478,9 @@ edge above the greatest raw reading of its inside_lower parts. Each edge is
 moved by the greatest shift of the detector's gain error (reading less pin
 ratio, the figure of the row detector_gain_mismatch) of a mismatch sample
 from the nominal run, on the reject side, and rounded to the reject side as
-a multiple of 1/1024. The mismatch comes from 10 fixed-seed samples of the
+a multiple of 1/1024. An upper multiple is held to 4095, which keeps the
+accumulator at 14 bits and only moves that edge to the reject side. The
+DET pins' own noise is not in the edges (section 6.2). The mismatch comes from 10 fixed-seed samples of the
 detector deck at typical, 2.3 and 5.8 GHz and -40 dBm. The amplifier's own
 mismatch moves S21 and the pin ratio together, so it does not enter. A part at or beyond
 the S21 of the worst limit part therefore fails at every corner, and a part
