@@ -2146,9 +2146,11 @@ corners. Three attempts were recorded.
    of a direct run (alolna4 Self-Test Sequencer description, section 9.1).
 2. 64 conversions a level, in a scratch copy of the RTL. The fringe
    slow_hot good part passed all 200 runs in a direct Icarus run, but the
-   flow gave 20093 um2, above the 20000 um2 of flow_area. Taking out the
-   rounding saves about 90 um2 in synthesis, and no other saving of that
-   size was found.
+   flow gave 20093 um2, above the 20000 um2 of flow_area. With the
+   SETTLE and ADC_WAIT compares narrowed to the counter bits that their
+   states can reach, the flow gave 20044 um2, still above it, although
+   synthesis alone had shown 230 um2 less. The good part again passed all
+   200 runs at fringe slow_hot with the seed of the row's bench.
 3. Windows with the noise on the reject side. With each edge moved by one
    standard deviation of a limit part's reading at 32 conversions, on top
    of the mismatch shift, the 2.3 GHz lower edge passes the fringe
