@@ -759,7 +759,9 @@ makes the testbench print failures above 0.
 ---------------------------------
 
 tb/selftest_noise_tb.sv runs the sequencer on the same case codes, with
-every conversion sampling the pin's level plus its own noise. The noise of
+every conversion sampling the pin's level plus its own noise. It takes the
+steps, the detector settling and the ADC's quantization from
+tb/selftest_models.svh, which tb/selftest_tb.sv includes as well. The noise of
 each pin is a sum of first-order processes fitted to its density from
 benches/det_noise.sp at the same corner and netlist, each advanced exactly
 over the time since the last conversion, so the conversions carry the pin's

@@ -48,6 +48,11 @@ module selftest_judge #(
     // One counter numbers the bits of a pass and the conversions of a level
     localparam int COUNT_W      = larger(5, AVERAGE_LOG2);
 
+    // Both pins' fraction bits sit in the accumulator between passes
+    if (AVERAGE_LOG2 < 1 || 2 * AVERAGE_LOG2 > SUM_W) begin : fraction_bits
+        $error("AVERAGE_LOG2 must leave both pins' fraction bits room in the accumulator");
+    end
+
     // Pair slots: a = 111 at 2.3 GHz, b = 111 at 2.5 GHz, d = 011 at 2.5 GHz.
     // c = 011 at 2.3 GHz is the last reading and stays in change_out.
     localparam int SLOT_A = 0;

@@ -9,17 +9,9 @@ module selftest_noise_tb;
     // ==========================================================================
     // Constants
     // ==========================================================================
-    localparam real CLOCK_NS     = 50.0;
-    localparam real TAU_NS       = 8.9;      // loaded DET time constant, slow_cold, 1 pF
-    localparam real START_NS     = 160.0;    // detector start after TEST rises
     localparam real CASE_NS      = 45.0e6;   // bound on one sequence, above 6 x 2 x RF_WAIT
     localparam real RELEASE_NS   = 701.3;    // rf_ack fall after rf_req falls
     localparam int  ADC_DELAY    = 6;        // cycles from adc_req to adc_valid
-    localparam int  STEPS        = 6;
-    localparam int  GOOD         = 0;        // case kinds of selftest_cases.svh
-    localparam int  FAULT        = 1;
-    localparam int  EDGE         = 2;
-    localparam int  LIMIT        = 3;
     localparam int  STUCK_CASES  = 6;
     localparam int  PROCESSES    = 64;       // most noise processes of a file
     localparam int  NORMAL_SCALE = 1000000;  // $dist_normal gives integers
@@ -69,20 +61,14 @@ module selftest_noise_tb;
         .timeout   (timeout)
     );
 
+    wire biased = (test === 1'b1);
+
+    // Steps, case levels, detectors and ADC
+    `include "selftest_models.svh"
+
     always #(CLOCK_NS / 2.0) clk = ~clk;
 
-    logic [2:0] step_state [0:STEPS-1] = '{3'b111, 3'b011, 3'b001, 3'b000, 3'b111, 3'b011};
-    int         step_tone  [0:STEPS-1] = '{0, 1, 2, 3, 1, 0};
-    string      stuck_name [0:STUCK_CASES-1] = '{"s0_off", "s0_on", "s1_off", "s1_on", "s2_off", "s2_on"};
-
-    function automatic int step_of(input logic [2:0] state, input int tone);
-        for (int step = 0; step < STEPS; step++) begin
-            if (step_state[step] === state && step_tone[step] == tone) begin
-                return step;
-            end
-        end
-        return -1;
-    endfunction
+    string stuck_name [0:STUCK_CASES-1] = '{"s0_off", "s0_on", "s1_off", "s1_on", "s2_off", "s2_on"};
 
     task automatic stop(input string reason);
         $display("error: %s", reason);
@@ -92,16 +78,8 @@ module selftest_noise_tb;
     // ==========================================================================
     // Case settings
     // ==========================================================================
-    real   vdd = 1.2;
-    real   off_level [0:1];
-    real   on_level  [0:STEPS-1][0:1];
     string run_name;
     int    run_kind;
-    int    model_epoch = 0;
-
-    function automatic real code_level(input int code);
-        return (code + 0.5) * vdd / 4096.0;
-    endfunction
 
     task automatic set_case(input string name, input int kind, input real supply, input logic [3:0] expect_fail,
                             input logic [3:0] wrong, input int off_in, input int off_out);
@@ -235,61 +213,10 @@ module selftest_noise_tb;
     endfunction
 
     // ==========================================================================
-    // Amplifier and detectors
-    // ==========================================================================
-    // With TEST low the DET pin is not driven and holds its last level. A
-    // state and tone with no listed reading leaves the tone-off levels.
-    bit  tone_on = 1'b0;
-    int  tone_band = 0;
-    real segment_time   [0:1] = '{0.0, 0.0};
-    real segment_level  [0:1] = '{0.0, 0.0};
-    real segment_target [0:1] = '{0.0, 0.0};
-    bit  segment_driven [0:1] = '{1'b0, 1'b0};
-
-    wire detecting;
-    assign #(START_NS, 0.0) detecting = (test === 1'b1);
-
-    function automatic real det_voltage(input int pin);
-        if (!segment_driven[pin]) begin
-            return segment_level[pin];
-        end
-        return segment_target[pin]
-             + (segment_level[pin] - segment_target[pin]) * $exp(-($realtime - segment_time[pin]) / TAU_NS);
-    endfunction
-
-    always @(detecting or tone_on or tone_band or en or model_epoch) begin
-        real now_level;
-        int  step;
-        step = step_of(en, tone_band);
-        for (int pin = 0; pin < 2; pin++) begin
-            now_level           = det_voltage(pin);
-            segment_time[pin]   = $realtime;
-            segment_level[pin]  = now_level;
-            segment_driven[pin] = detecting;
-            segment_target[pin] = off_level[pin];
-            if (tone_on && step >= 0) begin
-                segment_target[pin] = on_level[step][pin];
-            end
-        end
-    end
-
-    // ==========================================================================
     // ADC
     // ==========================================================================
     // 12 bits over 0 to VDD. The pin and its noise are sampled as adc_req rises.
     int conversions = 0;
-
-    function automatic int adc_code(input real level);
-        real codes;
-        codes = level / vdd * 4096.0;
-        if (codes <= 0.0) begin
-            return 0;
-        end
-        if (codes >= 4095.0) begin
-            return 4095;
-        end
-        return $rtoi(codes);
-    endfunction
 
     always begin : adc_model
         int pin;

@@ -9,16 +9,8 @@ module selftest_tb;
     // ==========================================================================
     // Constants
     // ==========================================================================
-    localparam real CLOCK_NS  = 50.0;
-    localparam real TAU_NS    = 8.9;     // loaded DET time constant, slow_cold, 1 pF
-    localparam real START_NS  = 160.0;   // detector start after TEST rises, typical
-    localparam real SETTLE_NS = 400.0;   // least wait before a code, from the two above
+    localparam real SETTLE_NS = 400.0;   // least wait before a code, from the detector start and settling
     localparam real CASE_NS   = 45.0e6;  // bound on one sequence, above 6 x 2 x RF_WAIT
-    localparam int  STEPS     = 6;
-    localparam int  GOOD      = 0;       // case kinds of selftest_cases.svh
-    localparam int  FAULT     = 1;
-    localparam int  EDGE      = 2;
-    localparam int  LIMIT     = 3;
 
     // Floor, windows and pair guard of the sequencer
     `include "selftest_windows.svh"
@@ -72,34 +64,24 @@ module selftest_tb;
         .timeout   (timeout)
     );
 
+    // Dead parts, set by the cases
+    bit ibias_open;
+    bit test_dead;
+
+    wire biased = (test === 1'b1) && !test_dead && !ibias_open;
+
+    // Steps, case levels, detectors and ADC
+    `include "selftest_models.svh"
+
     always #(CLOCK_NS / 2.0) clk = ~clk;
-
-    // The four bands in their own states, then the 2.3 GHz state at the
-    // 2.5 GHz tone and the 2.5 GHz state at the 2.3 GHz tone
-    logic [2:0] step_state [0:STEPS-1] = '{3'b111, 3'b011, 3'b001, 3'b000, 3'b111, 3'b011};
-    int         step_tone  [0:STEPS-1] = '{0, 1, 2, 3, 1, 0};
-
-    function automatic int step_of(input logic [2:0] state, input int tone);
-        for (int step = 0; step < STEPS; step++) begin
-            if (step_state[step] === state && step_tone[step] == tone) begin
-                return step;
-            end
-        end
-        return -1;
-    endfunction
 
     // ==========================================================================
     // Case settings
     // ==========================================================================
-    real        vdd;
-    real        off_level [0:1];            // DET level with the tone off, input and output pin
-    real        on_level  [0:STEPS-1][0:1]; // DET level with the tone on, per step and pin
     string      run_name;
     int         run_kind;
     logic [3:0] run_expect;                 // band_fail of the reference judgement
     logic [3:0] run_wrong;                  // bands read in a wrong state, or a limit part's band
-    bit         ibias_open;
-    bit         test_dead;
     bit         tone_missing;
     int         adc_delay;                  // cycles from adc_req to adc_valid
     int         adc_hold;                   // cycles adc_valid stays high after adc_req falls
@@ -108,14 +90,8 @@ module selftest_tb;
     real        ack_delay [0:3];            // rf_ack rise after rf_req per tone, ns, negative for never
     real        release_ns;                 // rf_ack fall after rf_req falls
     int         ack_stuck_request;          // rf_req whose rf_ack never falls
-    int         model_epoch = 0;
     bit         watch = 1'b0;               // monitors on, and held handshakes kept
     bit         clean = 1'b0;               // no timeout expected
-
-    // Levels in the middle of a code, so each change is a whole number of codes
-    function automatic real code_level(input int code);
-        return (code + 0.5) * vdd / 4096.0;
-    endfunction
 
     task automatic set_case(input string name, input int kind, input real supply, input logic [3:0] expect_fail,
                             input logic [3:0] wrong, input int off_in, input int off_out);
@@ -210,47 +186,13 @@ module selftest_tb;
     endtask
 
     // ==========================================================================
-    // Amplifier and detectors
+    // Tone on an unlisted state
     // ==========================================================================
-    // Without bias or TEST the DET pin is not driven, and its 1 pF load holds
-    // the last level whatever the tone does. A state and tone that the case
-    // lists no reading for leaves the pins at their tone-off levels.
-    bit  tone_on = 1'b0;
-    int  tone_band = 0;
-    bit  unlisted = 1'b0;
-    real segment_time   [0:1] = '{0.0, 0.0};
-    real segment_level  [0:1] = '{0.0, 0.0};
-    real segment_target [0:1] = '{0.0, 0.0};
-    bit  segment_driven [0:1] = '{1'b0, 1'b0};
+    bit unlisted = 1'b0;
 
-    wire biased = (test === 1'b1) && !test_dead && !ibias_open;
-    wire detecting;
-    assign #(START_NS, 0.0) detecting = biased;
-
-    function automatic real det_voltage(input int pin);
-        if (!segment_driven[pin]) begin
-            return segment_level[pin];
-        end
-        return segment_target[pin]
-             + (segment_level[pin] - segment_target[pin]) * $exp(-($realtime - segment_time[pin]) / TAU_NS);
-    endfunction
-
-    always @(detecting or tone_on or tone_band or en or model_epoch) begin
-        real now_level;
-        int  step;
-        step = step_of(en, tone_band);
-        if (tone_on && step < 0 && watch) begin
+    always @(tone_on or tone_band or en) begin
+        if (tone_on && step_of(en, tone_band) < 0 && watch) begin
             unlisted = 1'b1;
-        end
-        for (int pin = 0; pin < 2; pin++) begin
-            now_level           = det_voltage(pin);
-            segment_time[pin]   = $realtime;
-            segment_level[pin]  = now_level;
-            segment_driven[pin] = detecting;
-            segment_target[pin] = off_level[pin];
-            if (tone_on && step >= 0) begin
-                segment_target[pin] = on_level[step][pin];
-            end
         end
     end
 
@@ -259,18 +201,6 @@ module selftest_tb;
     // ==========================================================================
     // 12 bits over 0 to VDD. The DET level is sampled as adc_req rises.
     int conversions = 0;
-
-    function automatic int adc_code(input real level);
-        real codes;
-        codes = level / vdd * 4096.0;
-        if (codes <= 0.0) begin
-            return 0;
-        end
-        if (codes >= 4095.0) begin
-            return 4095;
-        end
-        return $rtoi(codes);
-    endfunction
 
     always begin : adc_model
         int  index;
